@@ -1,0 +1,6 @@
+"""Radiation-hardened pad-ring cells for IHP SG13G2."""
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+CELLS = ("bp_schmitt",)

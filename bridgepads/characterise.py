@@ -1,0 +1,591 @@
+"""Liberty characterisation of the bridgepads cells on our own ngspice decks."""
+import argparse
+import itertools
+import math
+import os
+import re
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import ROOT, corners, liberty, spice
+
+KIT = "ihp-sg13g2"
+NETLIST = "build/extracted/{cell}.spice"
+LAYOUT = "build/gds/{cell}.gds"
+OUT = "build/lib"
+WORK = "build/characterise"
+PR_BOUNDARY = ((189, 0), (189, 4))
+
+# input transitions (ns, 10 to 90 %) and loads (pF), by pad side or core side
+TRANSITIONS = {"pad": (0.1, 1.0, 5.0), "core": (0.02, 0.25, 2.5)}
+LOADS = {"pad": (1.0, 30.0, 50.0, 60.0), "core": (0.002, 0.008, 0.025, 0.06)}
+
+START_NS = 0.1
+SETTLED = 0.02
+STEPS = 200
+OPTIONS = "method=gear trtol=0.15 reltol=1e-3 chgtol=1e-16"
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str
+    power: str = ""
+    ground: str = ""
+    function: str = ""
+    pad: bool = False
+
+    @property
+    def side(self):
+        return "pad" if self.pad else "core"
+
+
+@dataclass(frozen=True)
+class Arc:
+    related: str
+    pin: str
+    sense: str = "positive_unate"
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    pins: tuple
+    arcs: tuple
+    about: str = ""
+    settle_ns: float = 4.0
+
+    def pin(self, name):
+        for pin in self.pins:
+            if pin.name == name:
+                return pin
+        raise CharacteriseError(f"{self.name} has no pin {name}")
+
+    @property
+    def ports(self):
+        return [pin.name for pin in self.pins]
+
+    @property
+    def supplies(self):
+        return [pin for pin in self.pins if pin.direction in ("power", "ground")]
+
+    @property
+    def inputs(self):
+        return [pin for pin in self.pins if pin.direction == "input"]
+
+    @property
+    def outputs(self):
+        return [pin for pin in self.pins if pin.direction == "output"]
+
+
+CELLS = {
+    "bp_schmitt": Cell(
+        name="bp_schmitt",
+        pins=(
+            Pin("a", "input", "vddio", "vss", pad=True),
+            Pin("y", "output", "vdd", "vss", function="a"),
+            Pin("vddio", "power"),
+            Pin("vdd", "power"),
+            Pin("vss", "ground"),
+        ),
+        arcs=(Arc("a", "y"),),
+        about="a latch-based Schmitt trigger on vddio whose output is shifted down to vdd",
+    ),
+}
+
+
+def find_cell(name):
+    if name not in CELLS:
+        known = ", ".join(sorted(CELLS))
+        raise CharacteriseError(f"unknown cell {name} (known: {known})")
+    return CELLS[name]
+
+
+@dataclass
+class Grid:
+    transitions: tuple
+    loads: tuple
+
+    @property
+    def points(self):
+        return list(itertools.product(range(len(self.transitions)), range(len(self.loads))))
+
+
+def grid(cell, arc):
+    related, pin = cell.pin(arc.related), cell.pin(arc.pin)
+    return Grid(TRANSITIONS[related.side], LOADS[pin.side])
+
+
+@dataclass
+class ArcResult:
+    arc: Arc
+    grid: Grid
+    cell_rise: list
+    cell_fall: list
+    rise_transition: list
+    fall_transition: list
+    rise_energy: dict
+    fall_energy: dict
+
+
+@dataclass
+class CellResult:
+    cell: Cell
+    corner: corners.Corner
+    area: float
+    leakage: dict
+    capacitance: dict
+    arcs: list = field(default_factory=list)
+
+    @property
+    def cell_leakage(self):
+        return max(sum(by_supply.values()) for by_supply in self.leakage.values())
+
+
+# netlist and layout
+
+def read_subckt(cell, path):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{cell.name}: no netlist {path}")
+    lines = []
+    for raw in path.read_text(errors="replace").splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+
+    ports = None
+    closed = False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell.name:
+            ports = [word.lower() for word in words[2:] if "=" not in word]
+        elif keyword == ".ends" and ports is not None:
+            closed = True
+            break
+    if ports is None:
+        raise CharacteriseError(f"{cell.name}: {path} holds no .subckt {cell.name}")
+    if not closed:
+        raise CharacteriseError(f"{cell.name}: {path} has no .ends for {cell.name}")
+    if ports != cell.ports:
+        raise CharacteriseError(
+            f"{cell.name}: {path} has ports {' '.join(ports)}, expected {' '.join(cell.ports)}")
+    return path
+
+
+def layout_area(cell, path):
+    import klayout.db as kdb
+
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{cell.name}: no layout {path} (give --area until it exists)")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CharacteriseError(f"{cell.name}: can't read {path}: {error}") from None
+    top = layout.cell(cell.name)
+    if top is None:
+        raise CharacteriseError(f"{cell.name}: {path} has no cell {cell.name}")
+
+    box = kdb.Box()
+    for layer, datatype in PR_BOUNDARY:
+        index = layout.find_layer(layer, datatype)
+        if index is not None:
+            box += top.bbox_per_layer(index)
+    if box.empty():
+        raise CharacteriseError(f"{cell.name}: {path} has no prBoundary in {cell.name}")
+    return box.width() * layout.dbu * box.height() * layout.dbu
+
+
+def check_kit(limits):
+    try:
+        kit = tomllib.loads(Path(limits).read_text()).get("kit")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"{limits}: {error}") from None
+    if kit != KIT:
+        raise CharacteriseError(f"{limits}: kit {kit}, but the characteriser is for {KIT}")
+
+
+# deck
+
+def swing(cell, pin, corner):
+    supply = cell.pin(pin.power).name
+    if supply == "vdd":
+        return corner.vdd
+    if supply == "vddio":
+        return corner.vddio
+    raise CharacteriseError(f"{cell.name}: no voltage for supply {supply} of pin {pin.name}")
+
+
+def supply_voltage(name, corner):
+    return {"vdd": corner.vdd, "vddio": corner.vddio}.get(name, 0.0)
+
+
+def label(n, i, j):
+    return f"x{n}_{i}_{j}"
+
+
+def windows(cell, transition):
+    edge = transition / 0.8
+    length = edge + cell.settle_ns + transition
+    first = START_NS
+    second = first + length
+    return edge, length, first, second
+
+
+def deck(cell, corner, netlist):
+    lines = [f"* {cell.name} characterisation at {corner.name}", spice.header(corner).rstrip()]
+    levels = {pin.name: swing(cell, pin, corner) for pin in cell.inputs}
+    params = [f"{pin.name}_dc=0" for pin in cell.inputs]
+    params += ["slew=1n", "settle=1n", "t0=0.1n", "edge='slew/0.8'"]
+    params += [f"load_{pin.name}=1f" for pin in cell.outputs]
+    lines.append(".param " + " ".join(params))
+    lines.append(f".include {Path(netlist).resolve()}")
+
+    for pin in cell.supplies:
+        value = "0" if pin.direction == "ground" else f"{{{pin.name}}}"
+        lines.append(f"Vsupply_{pin.name} {pin.name} 0 {value}")
+    for pin in cell.inputs:
+        high = levels[pin.name]
+        lines.append(
+            f"Vin_{pin.name} {pin.name} 0 dc {{{pin.name}_dc}} pwl(0 0 {{t0}} 0 {{t0+edge}} {high:g} "
+            f"{{t0+edge+settle}} {high:g} {{t0+2*edge+settle}} 0)")
+    for pin in cell.outputs:
+        lines.append(f"Cload_{pin.name} {pin.name} 0 {{load_{pin.name}}}")
+    lines.append(f"Xdut {' '.join(cell.ports)} {cell.name}")
+    lines.append(f".option {OPTIONS}")
+
+    lines.append(".control")
+    for n, arc in enumerate(cell.arcs):
+        lines += arc_commands(cell, corner, n, arc)
+    lines += leakage_commands(cell, corner)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def arc_commands(cell, corner, n, arc):
+    related, pin = cell.pin(arc.related), cell.pin(arc.pin)
+    high_in, high_out = swing(cell, related, corner), swing(cell, pin, corner)
+    points = grid(cell, arc)
+    first_edge = ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
+    commands = []
+    for i, j in points.points:
+        transition, load = points.transitions[i], points.loads[j]
+        edge, length, first, second = windows(cell, transition)
+        finish = second + length + START_NS
+        name = label(n, i, j)
+        commands += [
+            f"alterparam slew={transition:g}n",
+            f"alterparam settle={length - edge:g}n",
+            f"alterparam t0={first:g}n",
+            f"alterparam load_{pin.name}={load:g}p",
+            "reset",
+            f"tran {finish / STEPS:g}n {finish:g}n 0 {min(edge, finish / STEPS * 10):g}n",
+        ]
+        for k, (start, output) in enumerate(((first, first_edge[0]), (second, first_edge[1])), 1):
+            stop = start + length
+            input_edge = "rise=1" if k == 1 else "fall=1"
+            output_edge = f"{output}=1"
+            low, high = (0.1, 0.9) if output == "rise" else (0.9, 0.1)
+            commands += [
+                f"meas tran {name}_{output}_delay trig v({related.name}) val={high_in / 2:g} {input_edge} "
+                f"targ v({pin.name}) val={high_out / 2:g} {output_edge}",
+                f"meas tran {name}_{output}_slew trig v({pin.name}) val={low * high_out:g} {output_edge} "
+                f"targ v({pin.name}) val={high * high_out:g} {output_edge}",
+                f"meas tran {name}_{output}_end find v({pin.name}) at={stop:g}n",
+                f"meas tran {name}_{output}_charge integ i(vin_{related.name}) from={start:g}n to={stop:g}n",
+            ]
+            for supply in cell.supplies:
+                if supply.direction == "power":
+                    commands.append(
+                        f"meas tran {name}_{output}_{supply.name} integ i(vsupply_{supply.name}) "
+                        f"from={start:g}n to={stop:g}n")
+    return commands
+
+
+def states(cell):
+    for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
+        yield dict(zip((pin.name for pin in cell.inputs), levels))
+
+
+def state_name(state):
+    return "_".join(f"{pin}{level}" for pin, level in state.items())
+
+
+def leakage_commands(cell, corner):
+    commands = []
+    for state in states(cell):
+        for pin, level in state.items():
+            commands.append(f"alterparam {pin}_dc={level * swing(cell, cell.pin(pin), corner):g}")
+        commands += ["reset", "op"]
+        for supply in cell.supplies:
+            if supply.direction == "power":
+                commands += [f"let leak_{state_name(state)}_{supply.name} = i(vsupply_{supply.name})",
+                             f"print leak_{state_name(state)}_{supply.name}"]
+    return commands
+
+
+# figures
+
+def describe(cell, measure):
+    match = re.match(r"x(\d+)_(\d+)_(\d+)_(rise|fall)_(\w+)", measure)
+    if not match:
+        return measure
+    n, i, j, output, what = int(match[1]), int(match[2]), int(match[3]), match[4], match[5]
+    if n >= len(cell.arcs):
+        return measure
+    arc = cell.arcs[n]
+    points = grid(cell, arc)
+    if i >= len(points.transitions) or j >= len(points.loads):
+        return measure
+    meaning = {
+        "delay": f"{arc.pin} never crossed 50 % on its {output}",
+        "slew": f"{arc.pin} never reached {'90' if output == 'rise' else '10'} % on its {output}",
+    }.get(what, f"{what} of the {output}")
+    return (f"{measure} ({arc.related} to {arc.pin}, {meaning}, transition {points.transitions[i]:g} ns, "
+            f"load {points.loads[j] * 1000:g} fF)")
+
+
+def failed_measures(log):
+    return re.findall(r"^\s*meas\s+tran\s+(\w+)\b.*failed!", log, re.M | re.I)
+
+
+def run(cell, corner, netlist, folder):
+    text = deck(cell, corner, netlist)
+    name = f"{cell.name}_{corner.name}"
+    try:
+        log = spice.run(text, folder, name)
+    except spice.SpiceError as error:
+        failed = [describe(cell, measure) for measure in failed_measures(_log(folder, name))]
+        detail = f"; failed: {', '.join(failed)}" if failed else ""
+        raise CharacteriseError(f"{cell.name} at {corner.name}: {error}{detail}") from None
+    return log
+
+
+def _log(folder, name):
+    path = Path(folder, f"{name}.out")
+    return path.read_text(errors="replace") if path.is_file() else ""
+
+
+def measure(figures, cell, corner, name):
+    if name not in figures:
+        raise CharacteriseError(f"{cell.name} at {corner.name}: ngspice gave no {describe(cell, name)}")
+    value = figures[name]
+    if not math.isfinite(value):
+        raise CharacteriseError(f"{cell.name} at {corner.name}: {describe(cell, name)} is {value}")
+    return value
+
+
+def results(cell, corner, log, area):
+    figures = spice.figures(log)
+    powers = [supply for supply in cell.supplies if supply.direction == "power"]
+
+    leakage = {}
+    for state in states(cell):
+        leakage[tuple(state.items())] = {
+            supply.name: -measure(figures, cell, corner, f"leak_{state_name(state)}_{supply.name}")
+            * supply_voltage(supply.name, corner) * 1e9
+            for supply in powers}
+
+    result = CellResult(cell=cell, corner=corner, area=area, leakage=leakage, capacitance={})
+    for n, arc in enumerate(cell.arcs):
+        result.arcs.append(arc_result(cell, corner, figures, n, arc, leakage, powers, result.capacitance))
+    return result
+
+
+def arc_result(cell, corner, figures, n, arc, leakage, powers, capacitance):
+    related, pin = cell.pin(arc.related), cell.pin(arc.pin)
+    high_in, high_out = swing(cell, related, corner), swing(cell, pin, corner)
+    points = grid(cell, arc)
+    shape = [[0.0] * len(points.loads) for _ in points.transitions]
+    tables = {key: [row[:] for row in shape] for key in
+              ("rise_delay", "fall_delay", "rise_slew", "fall_slew")}
+    energy = {(output, supply.name): [row[:] for row in shape]
+              for output in ("rise", "fall") for supply in powers}
+    charge = {"rise": [], "fall": []}
+    first_output = "rise" if arc.sense == "positive_unate" else "fall"
+
+    for i, j in points.points:
+        name = label(n, i, j)
+        transition, load = points.transitions[i], points.loads[j]
+        length = windows(cell, transition)[1]
+        for output in ("rise", "fall"):
+            get = lambda what: measure(figures, cell, corner, f"{name}_{output}_{what}")
+            delay, slew, end = get("delay"), get("slew"), get("end")
+            target = high_out if output == "rise" else 0.0
+            if abs(end - target) > SETTLED * high_out:
+                raise CharacteriseError(
+                    f"{cell.name} at {corner.name}: {describe(cell, name + '_' + output + '_end')} "
+                    f"is {end:.4g} V, not settled to {target:g} V")
+            if slew <= 0:
+                raise CharacteriseError(f"{cell.name} at {corner.name}: {describe(cell, name + '_' + output + '_slew')} is {slew:.4g}")
+            tables[f"{output}_delay"][i][j] = delay * 1e9
+            tables[f"{output}_slew"][i][j] = slew * 1e9
+
+            # input rising on the first edge under positive sense
+            input_rises = (output == first_output)
+            state = tuple((p.name, int(input_rises) if p is related else 0) for p in cell.inputs)
+            for supply in powers:
+                volts = supply_voltage(supply.name, corner)
+                drawn = -get(supply.name) * volts
+                drawn -= leakage[state][supply.name] * 1e-9 * length * 1e-9
+                if output == "rise" and supply.name == pin.power:
+                    drawn -= load * 1e-12 * high_out ** 2
+                energy[(output, supply.name)][i][j] = drawn * 1e12
+            if j == 0:
+                charge["rise" if input_rises else "fall"].append(abs(get("charge")))
+
+    middle = len(points.transitions) // 2
+    capacitance.setdefault(related.name, {
+        "rise": charge["rise"][middle] / high_in * 1e12,
+        "fall": charge["fall"][middle] / high_in * 1e12,
+    })
+    return ArcResult(
+        arc=arc, grid=points,
+        cell_rise=tables["rise_delay"], cell_fall=tables["fall_delay"],
+        rise_transition=tables["rise_slew"], fall_transition=tables["fall_slew"],
+        rise_energy={supply.name: energy[("rise", supply.name)] for supply in powers},
+        fall_energy={supply.name: energy[("fall", supply.name)] for supply in powers},
+    )
+
+
+# jobs
+
+def characterise(cell, corner, netlist, area, folder):
+    return results(cell, corner, run(cell, corner, netlist, folder), area)
+
+
+def jobs_default():
+    text = os.environ.get("BRIDGEPADS_JOBS", "2")
+    try:
+        jobs = int(text)
+    except ValueError:
+        raise CharacteriseError(f"BRIDGEPADS_JOBS={text} is not a count") from None
+    return jobs
+
+
+def run_all(tasks, jobs, work):
+    """tasks: (cell, corner, netlist, area); one folder per worker, each worker takes every jobs-th task."""
+    if jobs < 1:
+        raise CharacteriseError(f"--jobs {jobs}: at least one worker is needed")
+    shares = [tasks[k::jobs] for k in range(jobs)]
+
+    def worker(k):
+        folder = Path(work) / f"worker{k}"
+        return [characterise(*task, folder) for task in shares[k]]
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(worker, k) for k in range(jobs) if shares[k]]
+        done = []
+        errors = []
+        for future in futures:
+            try:
+                done += future.result()
+            except CharacteriseError as error:
+                errors.append(str(error))
+    if errors:
+        raise CharacteriseError("\n".join(errors))
+    return done
+
+
+def write_beside(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    os.replace(partial, path)
+
+
+def command_line(args):
+    words = ["python -m bridgepads.characterise"] + list(args.cells)
+    if args.netlist:
+        words += ["--netlist", shown(args.netlist)]
+    if args.area is not None:
+        words += ["--area", f"{args.area:g}"]
+    return " ".join(words)
+
+
+def shown(path):
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        return path.name
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m bridgepads.characterise")
+    parser.add_argument("cells", nargs="*", help="cells (default: all)")
+    parser.add_argument("--corner", action="append", help="a Liberty corner (default: all five)")
+    parser.add_argument("--netlist", help=f"netlist of the cell, may hold {{cell}} (default {NETLIST})")
+    parser.add_argument("--area", type=float, help="area in um2 in place of the layout's prBoundary")
+    parser.add_argument("--jobs", type=int, help="workers (default: BRIDGEPADS_JOBS, else 2)")
+    parser.add_argument("--limits", default=str(corners.LIMITS), help=argparse.SUPPRESS)
+    parser.add_argument("--out", default=str(ROOT / OUT), help=argparse.SUPPRESS)
+    parser.add_argument("--work", default=str(ROOT / WORK), help=argparse.SUPPRESS)
+    args = parser.parse_args(argv)
+    try:
+        written = characterise_library(args)
+    except (CharacteriseError, corners.CornerError, spice.SpiceError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        print("characterise: no Liberty file was written", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"wrote {shown(path)}")
+    return 0
+
+
+def characterise_library(args):
+    args.cells = args.cells or list(CELLS)
+    cells = [find_cell(name) for name in args.cells]
+    check_kit(args.limits)
+    available = [corner for corner in corners.load(args.limits) if corner.liberty]
+    if args.corner:
+        names = {corner.name: corner for corner in available}
+        unknown = [name for name in args.corner if name not in names]
+        if unknown:
+            raise CharacteriseError(f"unknown Liberty corner {', '.join(unknown)}")
+        chosen = [names[name] for name in args.corner]
+    else:
+        chosen = available
+    if args.netlist and len(cells) > 1 and "{cell}" not in args.netlist:
+        raise CharacteriseError("--netlist for several cells must hold {cell}")
+
+    tasks = []
+    for cell in cells:
+        netlist = read_subckt(cell, ROOT / (args.netlist or NETLIST).format(cell=cell.name))
+        area = args.area if args.area is not None else layout_area(cell, ROOT / LAYOUT.format(cell=cell.name))
+        if not area > 0:
+            raise CharacteriseError(f"{cell.name}: area {area:g} um2")
+        tasks += [(cell, corner, netlist, area) for corner in chosen]
+
+    jobs = args.jobs if args.jobs is not None else jobs_default()
+    done = run_all(tasks, jobs, args.work)
+
+    texts = {}
+    for corner in chosen:
+        cell_results = [result for cell in cells for result in done
+                        if result.cell is cell and result.corner is corner]
+        texts[corner.name] = liberty.library(corner, cell_results, command_line(args))
+    written = []
+    for name, text in texts.items():
+        path = Path(args.out) / f"bridgepads_{name}.lib"
+        write_beside(path, text)
+        written.append(path)
+    return written
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,248 @@
+"""Datasheets of the bridgepads cells from Liberty and the sign-off's spec/values.csv."""
+import argparse
+import csv
+import hashlib
+import json
+import sys
+import tomllib
+from pathlib import Path
+
+from . import ROOT, corners, liberty
+from .characterise import CharacteriseError, find_cell
+from .verilog import POINT
+
+CONFIG = "signoff/bridgepads.toml"
+VALUES = "build/signoff/bridgepads/spec/values.csv"
+LIBS = "build/lib"
+OUT = "doc/datasheets/{cell}.rst"
+COLUMNS = ["row", "where", "value", "unit", "netlist"]
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def rst_table(header, rows):
+    cells = [header] + rows
+    widths = [max(len(row[k]) for row in cells) for k in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(row):
+        return "  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip()
+
+    return [rule, line(header), rule] + [line(row) for row in rows] + [rule]
+
+
+def shown(path):
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        return path.name
+
+
+# specification rows
+
+def spec_rows(cell, config):
+    config = Path(config)
+    try:
+        project = tomllib.loads(config.read_text())
+        limits = tomllib.loads((ROOT / project["include"]).read_text())
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"{config}: can't read the configuration or its limits: {error}") from None
+    benches = [bench["name"] for bench in project.get("bench", []) if bench.get("cell") == cell.name]
+    rows = [row for row in limits.get("spec", [])
+            if row.get("figure", "").split(".")[0] in benches]
+    return benches, rows
+
+
+# values.csv and the run that wrote it
+
+def read_values(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(
+            f"no {shown(path)}: run `signoff run {CONFIG}` first (or give --values from `signoff sim`)")
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != COLUMNS:
+            raise DatasheetError(f"{shown(path)}: header {header}, expected {','.join(COLUMNS)}")
+        values = []
+        for number, fields in enumerate(reader, 2):
+            if len(fields) != len(COLUMNS):
+                raise DatasheetError(f"{shown(path)}:{number}: {len(fields)} fields, expected {len(COLUMNS)}")
+            entry = dict(zip(COLUMNS, fields))
+            try:
+                entry["value"] = float(entry["value"])
+            except ValueError:
+                raise DatasheetError(f"{shown(path)}:{number}: value {entry['value']} is no number") from None
+            values.append(entry)
+    return values
+
+
+def run_identity(values_path):
+    """A short name for the run that wrote values.csv, and a sentence about it."""
+    folder = Path(values_path).parent.parent
+    report = folder / "report.json"
+    if report.is_file():
+        try:
+            data = json.loads(report.read_text())
+            digest = hashlib.sha256(json.dumps(data["inputs"], sort_keys=True).encode()).hexdigest()[:8]
+            name = f"run {digest}"
+            about = (f"Run {digest} is the `signoff run` of {data['name']} by signoff {data['version']} "
+                     f"(verdict {data['verdict']}), named by a digest of its inputs in "
+                     f"{shown(report)}.")
+        except (ValueError, KeyError, TypeError) as error:
+            raise DatasheetError(f"{shown(report)}: can't read the run's identity: {error}") from None
+        return name, about
+    name = folder.name
+    return name, f"Run {name} is the signoff run whose folder is {shown(folder)}; it left no report.json."
+
+
+# Liberty per corner
+
+def corner_figures(cell, folder):
+    found = []
+    for corner in corners.liberty_corners():
+        path = liberty.path_for(folder, corner.name)
+        library = liberty.read(path)
+        cell_group = liberty.find_cell(library, path, cell.name)
+        figures = {"corner": corner, "path": path, "made_by": liberty.made_by(path)}
+        if not figures["made_by"]:
+            raise DatasheetError(f"{shown(path)}: the first line names no command")
+        for arc in cell.arcs:
+            timing = liberty.find_timing(library, path, cell.name, arc.related, arc.pin)
+            for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                transitions, loads, values = liberty.table(path, timing, name)
+                i, j = POINT
+                figures[(arc, name)] = values[i][j]
+                figures["point"] = (transitions[i], loads[j])
+        for pin in cell.inputs:
+            figures[(pin.name, "capacitance")] = number(path, cell_group, pin.name, "capacitance")
+        try:
+            figures["leakage"] = float(cell_group["cell_leakage_power"])
+        except (TypeError, ValueError):
+            raise DatasheetError(f"{shown(path)}: {cell.name} has no cell_leakage_power") from None
+        found.append(figures)
+    return found
+
+
+def number(path, cell_group, pin_name, attribute):
+    for group in cell_group.get_groups("pin"):
+        if str(group.args[0]).strip('"') == pin_name:
+            try:
+                return float(group[attribute])
+            except (TypeError, ValueError):
+                break
+    raise DatasheetError(f"{shown(path)}: pin {pin_name} has no {attribute}")
+
+
+# the page
+
+def page(cell, command, rows, values, identity, figures):
+    title = cell.name
+    lines = [f".. {command}", "", title, "=" * len(title), ""]
+    lines += [f"{cell.name} is {cell.about}.", ""]
+
+    lines += ["Ports", "-----", ""]
+    port_rows = []
+    for pin in cell.pins:
+        if pin.direction in ("power", "ground"):
+            port_rows.append([pin.name, pin.direction, "", ""])
+        else:
+            function = f"{pin.name} = {pin.function}" if pin.function else ""
+            side = "pad side" if pin.pad else "core side"
+            port_rows.append([pin.name, pin.direction, f"{pin.power}, {side}", function])
+    lines += rst_table(["Port", "Direction", "Supply", "Function"], port_rows) + [""]
+
+    lines += ["Thresholds", "----------", ""]
+    run_name, run_about = identity
+    lines += [f"The thresholds are shares of vddio, from spec/values.csv of {run_name}. {run_about}", ""]
+    names = [row["name"] for row in rows]
+    by_where = {}
+    for entry in values:
+        if entry["row"] in names:
+            by_where.setdefault(entry["where"], {})[entry["row"]] = entry
+    if not by_where:
+        raise DatasheetError(f"spec/values.csv holds no row of {cell.name} ({', '.join(names)})")
+    header = ["Corner"] + [f"{row.get('about', row['name'])} ({row.get('unit', '')})" for row in rows]
+    header += ["Netlist", "Source"]
+    table_rows = [["limit"] + [limit(row) for row in rows] + ["", ""]]
+    for where, entries in by_where.items():
+        netlists = sorted({entry["netlist"] for entry in entries.values()})
+        table_rows.append([where] + [f"{entries[name]['value']:.4g}" if name in entries else "not run"
+                                     for name in names] + [", ".join(netlists), run_name])
+    lines += rst_table(header, table_rows) + [""]
+
+    lines += ["Delays", "------", ""]
+    transition, load = figures[0]["point"]
+    commands = sorted({entry["made_by"] for entry in figures})
+    lines += [f"Delays and transitions are read from the Liberty files at an input transition of "
+              f"{transition:g} ns and a load of {load * 1000:g} fF. The Liberty files hold the full tables, "
+              f"and were written by `{'`, `'.join(commands)}`.", ""]
+    header = ["Corner"]
+    for arc in cell.arcs:
+        header += [f"{arc.related} to {arc.pin} rise (ns)", f"{arc.related} to {arc.pin} fall (ns)",
+                   f"{arc.pin} rise transition (ns)", f"{arc.pin} fall transition (ns)"]
+    header += [f"{pin.name} capacitance (fF)" for pin in cell.inputs] + ["Leakage (nW)", "Source"]
+    table_rows = []
+    for entry in figures:
+        row = [entry["corner"].name]
+        for arc in cell.arcs:
+            row += [f"{entry[(arc, name)]:.3f}" for name in
+                    ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
+        row += [f"{entry[(pin.name, 'capacitance')] * 1000:.2f}" for pin in cell.inputs]
+        row += [f"{entry['leakage']:.3g}", entry["path"].name]
+        table_rows.append(row)
+    lines += rst_table(header, table_rows)
+    return "\n".join(lines) + "\n"
+
+
+def limit(row):
+    words = []
+    if "min" in row:
+        words.append(f"at least {row['min']:g}")
+    if "max" in row:
+        words.append(f"at most {row['max']:g}")
+    return ", ".join(words) or "measured"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m bridgepads.datasheet")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--values", default=VALUES, help=f"spec/values.csv of a signoff run (default {VALUES})")
+    parser.add_argument("--lib-dir", default=LIBS, help=f"folder of the Liberty files (default {LIBS})")
+    parser.add_argument("--config", default=CONFIG, help=argparse.SUPPRESS)
+    parser.add_argument("--out", help=argparse.SUPPRESS)
+    args = parser.parse_args(argv)
+
+    for name in args.cells:
+        try:
+            cell = find_cell(name)
+            benches, rows = spec_rows(cell, ROOT / args.config)
+            if not rows:
+                raise DatasheetError(f"{args.config}: no specification row for {name}")
+            values_path = ROOT / args.values
+            values = read_values(values_path)
+            identity = run_identity(values_path)
+            figures = corner_figures(cell, ROOT / args.lib_dir)
+            command = f"python -m bridgepads.datasheet {name}"
+            for option, default in (("values", VALUES), ("lib_dir", LIBS)):
+                if getattr(args, option) != default:
+                    command += f" --{option.replace('_', '-')} {shown(ROOT / getattr(args, option))}"
+            text = page(cell, command, rows, values, identity, figures)
+        except (CharacteriseError, liberty.LibertyError, DatasheetError, corners.CornerError) as error:
+            print(f"datasheet: {error}", file=sys.stderr)
+            return 1
+        out = Path(args.out) if args.out else ROOT / OUT.format(cell=name)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        partial = out.with_name(out.name + ".partial")
+        partial.write_text(text)
+        partial.replace(out)
+        print(f"wrote {shown(out)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,201 @@
+"""Drawing helpers on PDKMaster for the HV leaves: MOS columns, double guard rings, wires and pins."""
+import math
+from dataclasses import dataclass, field
+
+from pdkmaster.design import factory as pdk_factory, library as pdk_library
+from pdkmaster.technology import geometry as geo
+
+from c4m.pdk import ihpsg13g2 as kit
+
+PRIMS = kit.tech.primitives
+ACTIV = PRIMS["Activ"]
+POLY = PRIMS["GatPoly"]
+CONT = PRIMS["Cont"]
+NWELL = PRIMS["NWell"]
+PSD = PRIMS["pSD"]
+OXIDE = PRIMS["ThickGateOx"]
+METAL = {n: PRIMS[f"Metal{n}"] for n in range(1, 6)}
+PIN = {n: PRIMS[f"Metal{n}.pin"] for n in range(1, 6)}
+VIA = {1: PRIMS["Via1"], 2: PRIMS["Via2"], 3: PRIMS["Via3"]}
+BOUNDARY = PRIMS["prBoundary"]
+HV_NMOS = PRIMS["sg13g2_hv_nmos"]
+HV_PMOS = PRIMS["sg13g2_hv_pmos"]
+
+GRID = 0.005
+
+# guard rings
+RING_WIDTH = 0.52
+RING_CONTACT = 0.16
+RING_PITCH = 0.36
+WELL_MARGIN = 0.62
+RING_CLEARANCE = 0.60
+PSD_MARGIN = 0.18
+OUTER_STEP = 1.80
+OXIDE_MARGIN = 0.70
+
+# MOS columns
+SD_WIDTH = 0.34
+CONTACT_OFFSET = 0.19
+PAD_OFFSET = 0.40
+PAD_HALF = 0.145
+DEVICE_GAP = 0.40
+STRIP = 0.20
+
+# metal
+M2_WIDTH = 0.20
+VIA_PAD = 0.29
+RAIL = 0.52
+
+
+def snap(value, up=True):
+    steps = value / GRID
+    steps = math.ceil(steps - 1e-6) if up else math.floor(steps + 1e-6)
+    return round(steps * GRID, 3)
+
+
+def rect(left, bottom, right, top):
+    return geo.Rect(left=round(left, 4), bottom=round(bottom, 4), right=round(right, 4), top=round(top, 4))
+
+
+def new_cell(name):
+    library = pdk_library.Library(name="bridgepads", tech=kit.tech)
+    factory = pdk_factory.CellFactory(lib=library, cktfab=kit.cktfab, layoutfab=kit.layoutfab)
+    return factory.new_cell(name=name)
+
+
+@dataclass
+class Device:
+    """One single-finger transistor; source on the ring side, gate and drain toward the centre."""
+    name: str
+    kind: str
+    w: float
+    l: float
+    source: str
+    gate: str
+    drain: str
+    bulk: str
+    x: float = 0.0
+    placed: dict = field(default_factory=dict)
+
+    @property
+    def span(self):
+        return self.l + 2 * (CONTACT_OFFSET + PAD_HALF)
+
+    @property
+    def source_x(self):
+        return self.x - self.l / 2 - CONTACT_OFFSET
+
+    @property
+    def drain_x(self):
+        return self.x + self.l / 2 + CONTACT_OFFSET
+
+
+class Drawer:
+    def __init__(self, cell, nets):
+        self.cell = cell
+        self.circuit = cell.circuit
+        self.layouter = cell.new_circuitlayouter()
+        self.layout = self.layouter.layout
+        self.nets = nets
+
+    def net(self, name):
+        return self.nets[name]
+
+    def shape(self, layer, box, net=None):
+        self.layout.add_shape(layer=layer, net=None if net is None else self.net(net), shape=box)
+
+    def wire(self, net, layer, box):
+        self.shape(layer, box, net)
+
+    def pin(self, net, level, box):
+        self.shape(METAL[level], box, net)
+        self.shape(PIN[level], box, net)
+
+    def contacts(self, net, x, y, count, vertical, bottom=ACTIV):
+        """A row or column of Cont on the ring pitch, centred on (x, y)."""
+        half = RING_CONTACT / 2
+        for index in range(count):
+            offset = (index - (count - 1) / 2) * RING_PITCH
+            cx, cy = (x, y + offset) if vertical else (x + offset, y)
+            self.shape(CONT, rect(cx - half, cy - half, cx + half, cy + half), net)
+
+    def via(self, net, level, x, y):
+        """One cut of Via<level> with square pads on both metals."""
+        cut = VIA[level].width / 2
+        pad = VIA_PAD / 2
+        self.shape(VIA[level], rect(x - cut, y - cut, x + cut, y + cut), net)
+        self.shape(METAL[level], rect(x - pad, y - pad, x + pad, y + pad), net)
+        self.shape(METAL[level + 1], rect(x - pad, y - pad, x + pad, y + pad), net)
+
+    def via_row(self, net, level, left, right, y):
+        pitch = VIA[level].width + VIA[level].min_space + 0.06
+        count = max(1, int((right - left - VIA_PAD) / pitch) + 1)
+        start = (left + right) / 2 - (count - 1) * pitch / 2
+        for index in range(count):
+            self.via(net, level, round(start + index * pitch, 3), y)
+
+    def mos(self, device, y_edge, facing_up):
+        """Place a device with its active edge toward the centre at y_edge."""
+        prim = HV_NMOS if device.kind == "n" else HV_PMOS
+        instance = self.circuit.instances[device.name]
+        centre_y = y_edge - device.w / 2 if facing_up else y_edge + device.w / 2
+        self.layouter.place(instance, x=device.x, y=centre_y, sd_width=SD_WIDTH)
+
+        bottom, top = centre_y - device.w / 2, centre_y + device.w / 2
+        rows = max(1, int((device.w - 2 * 0.07 - RING_CONTACT) / 0.34 + 1e-6) + 1)
+        for net, x in ((device.source, device.source_x), (device.drain, device.drain_x)):
+            height = rows * 0.34 - 0.18
+            for index in range(rows):
+                cy = centre_y + (index - (rows - 1) / 2) * 0.34
+                self.shape(CONT, rect(x - 0.08, cy - 0.08, x + 0.08, cy + 0.08), net)
+            self.wire(net, METAL[1], rect(x - STRIP / 2, centre_y - height / 2 - 0.05, x + STRIP / 2, centre_y + height / 2 + 0.05))
+
+        # gate contact toward the centre
+        pad_y = top + PAD_OFFSET if facing_up else bottom - PAD_OFFSET
+        poly_far = bottom - 0.18 if facing_up else top + 0.18
+        poly_near = pad_y + 0.15 if facing_up else pad_y - 0.15
+        self.wire(device.gate, POLY, rect(device.x - device.l / 2, min(poly_far, poly_near), device.x + device.l / 2, max(poly_far, poly_near)))
+        self.wire(device.gate, POLY, rect(device.x - 0.15, pad_y - 0.15, device.x + 0.15, pad_y + 0.15))
+        self.shape(CONT, rect(device.x - 0.08, pad_y - 0.08, device.x + 0.08, pad_y + 0.08), device.gate)
+        self.wire(device.gate, METAL[1], rect(device.source_x - PAD_HALF, pad_y - PAD_HALF, device.x + 0.08, pad_y + PAD_HALF))
+        self.via(device.gate, 1, device.source_x, pad_y)
+
+        # drain up to its via beside the gate pad
+        strip_end = pad_y + PAD_HALF if facing_up else pad_y - PAD_HALF
+        self.wire(device.drain, METAL[1], rect(device.drain_x - STRIP / 2, min(centre_y, strip_end), device.drain_x + STRIP / 2, max(centre_y, strip_end)))
+        self.via(device.drain, 1, device.drain_x, pad_y)
+
+        # source down to the inner ring
+        device.placed = dict(bottom=bottom, top=top, pad_y=pad_y)
+        return device.placed
+
+    def ring(self, net, centre_box, tie, well_net=None):
+        """A closed ring on the centre line of centre_box, contacted on the ring pitch and covered by Metal1."""
+        left, bottom, right, top = centre_box
+        half = RING_WIDTH / 2
+        segments = (
+            rect(left - half, bottom - half, right + half, bottom + half),
+            rect(left - half, top - half, right + half, top + half),
+            rect(left - half, bottom - half, left + half, top + half),
+            rect(right - half, bottom - half, right + half, top + half),
+        )
+        for box in segments:
+            self.wire(net, ACTIV, box)
+            self.wire(net, METAL[1], box)
+            if tie == "p":
+                self.shape(PSD, rect(box.left - PSD_MARGIN, box.bottom - PSD_MARGIN, box.right + PSD_MARGIN, box.top + PSD_MARGIN))
+            else:
+                self.wire(well_net, NWELL, rect(box.left - WELL_MARGIN, box.bottom - WELL_MARGIN, box.right + WELL_MARGIN, box.top + WELL_MARGIN))
+
+        across = round((right - left) / RING_PITCH)
+        up = round((top - bottom) / RING_PITCH)
+        assert abs(across * RING_PITCH - (right - left)) < 1e-6 and abs(up * RING_PITCH - (top - bottom)) < 1e-6
+        self.contacts(net, (left + right) / 2, bottom, across + 1, vertical=False)
+        self.contacts(net, (left + right) / 2, top, across + 1, vertical=False)
+        self.contacts(net, left, (bottom + top) / 2, up - 1, vertical=True)
+        self.contacts(net, right, (bottom + top) / 2, up - 1, vertical=True)
+
+
+def ring_size(length):
+    """Round a centre-line length up to a whole number of ring pitches."""
+    return round(math.ceil(length / RING_PITCH - 1e-6) * RING_PITCH, 3)

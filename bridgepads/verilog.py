@@ -1,0 +1,112 @@
+"""Verilog models of the bridgepads cells, with specify delays taken from Liberty."""
+import argparse
+import sys
+from pathlib import Path
+
+from . import ROOT, liberty
+from .characterise import CELLS, CharacteriseError, find_cell
+
+LIBS = "build/lib"
+CORNER = "typ_1p20V_3p30V_25C"
+OUT = "cells/{cell}/{cell}.v"
+
+# the table entry taken for specify: the middle input transition and the second load
+POINT = (1, 1)
+
+PRIMITIVES = {"positive_unate": "buf", "negative_unate": "not"}
+
+
+class VerilogError(Exception):
+    pass
+
+
+def delays(cell, folder, corner=CORNER, point=POINT):
+    path = liberty.path_for(folder, corner)
+    library = liberty.read(path)
+    found = []
+    for arc in cell.arcs:
+        timing = liberty.find_timing(library, path, cell.name, arc.related, arc.pin)
+        sense = str(timing["timing_sense"] or "").strip('"')
+        if sense != arc.sense:
+            raise VerilogError(f"{path}: arc {arc.related} to {arc.pin} is {sense or 'without sense'}, "
+                               f"the cell table says {arc.sense}")
+        picked = {}
+        for name in ("cell_rise", "cell_fall"):
+            transitions, loads, values = liberty.table(path, timing, name)
+            i, j = point
+            if i >= len(transitions) or j >= len(loads):
+                raise VerilogError(f"{path}: {name} has no entry {i}, {j}")
+            value = values[i][j]
+            least = min(min(row) for row in values)
+            most = max(max(row) for row in values)
+            if not least <= value <= most:
+                raise VerilogError(f"{path}: {name} {value} outside its table")
+            picked[name] = (value, transitions[i], loads[j])
+        found.append((arc, picked))
+    return path, found
+
+
+def module(cell, path, found, command):
+    inputs = [pin.name for pin in cell.pins if pin.direction == "input"]
+    outputs = [pin.name for pin in cell.pins if pin.direction == "output"]
+    supplies = [pin.name for pin in cell.supplies]
+
+    lines = [
+        f"// {command}",
+        f"// specify delays from {path.name}",
+        "`timescale 1ns/1ps",
+        "`celldefine",
+        f"module {cell.name} ({', '.join(cell.ports)});",
+    ]
+    lines += [f"  input {name};" for name in inputs]
+    lines += [f"  output {name};" for name in outputs]
+    lines += [f"  inout {name};" for name in supplies]
+    lines.append("")
+
+    for pin in cell.outputs:
+        arcs = [arc for arc in cell.arcs if arc.pin == pin.name]
+        if len(arcs) != 1 or pin.function != arcs[0].related:
+            raise VerilogError(f"{cell.name}: no gate for {pin.name} = {pin.function}")
+        lines.append(f"  {PRIMITIVES[arcs[0].sense]} ({pin.name}, {arcs[0].related});")
+    lines.append("")
+
+    lines.append("  specify")
+    for arc, picked in found:
+        polarity = "=>" if arc.sense != "non_unate" else "*>"
+        rise, transition, load = picked["cell_rise"]
+        fall = picked["cell_fall"][0]
+        lines.append(f"    // input transition {transition:g} ns, load {load * 1000:g} fF")
+        lines.append(f"    ({arc.related} {polarity} {arc.pin}) = ({rise:.3f}, {fall:.3f});")
+    lines += ["  endspecify", "endmodule", "`endcelldefine"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m bridgepads.verilog")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--lib-dir", default=LIBS, help=f"folder of the Liberty files (default {LIBS})")
+    parser.add_argument("--out", help=argparse.SUPPRESS)
+    args = parser.parse_args(argv)
+
+    for name in args.cells:
+        try:
+            cell = find_cell(name)
+            path, found = delays(cell, ROOT / args.lib_dir)
+            command = f"python -m bridgepads.verilog {name}"
+            if args.lib_dir != LIBS:
+                command += f" --lib-dir {args.lib_dir}"
+            text = module(cell, path, found, command)
+        except (CharacteriseError, liberty.LibertyError, VerilogError) as error:
+            print(f"verilog: {error}", file=sys.stderr)
+            return 1
+        out = Path(args.out) if args.out else ROOT / OUT.format(cell=name)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        partial = out.with_name(out.name + ".partial")
+        partial.write_text(text)
+        partial.replace(out)
+        print(f"wrote {out.relative_to(ROOT) if out.is_relative_to(ROOT) else out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

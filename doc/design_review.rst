@@ -1,0 +1,200 @@
+Design review
+=============
+
+These tables hold every finding against the plan in "bridgepads architecture" and the test,
+bench row or run that covers it. The first table follows the twelve findings of "Design review
+of the architecture", and the second holds three cases from a second review of the plan. When
+the part that covers a row lands, we change its last column to the test or signoff row that now
+runs, and until then the part stays in ``signoff/pending`` under its own key.
+
+So far only bp_schmitt is being built, with the pad template, the characteriser and the sign-off
+configuration. A row that depends on a later part names that part.
+
+Findings of the architecture review
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - 1
+     - With vdd at 0 V and vddio ramped to 3.3 V (tt, 25 C) the level shifter's latch settles
+       by node capacitance. With 12 fF on y and 10 fF on y_n the standard pad's p request
+       comes up low and the pad drives vddio.
+     - high
+     - Every output and bidirectional pad holds a vdd detector on vddio. It drives ``rst`` of
+       bp_level_up and an HV NMOS that holds N_G low. New locked rows powerup_leak (at most
+       1 uA) and powerup_glitch (at most 10 % of vddio). Case 1 below tightens the rule.
+     - Rows standard_powerup_leak, improved_powerup_leak, inout_powerup_leak and the three
+       ``_powerup_glitch`` rows at every corner, both ramp times. Not yet covered. Comes with
+       bp_pad_out_standard, bp_pad_out_improved and bp_pad_inout.
+   * - 2
+     - The core-driven NMOS was sized from linear-region currents. In saturation (L = 0.6 um,
+       ss, 125 C) it gives 15, 61 and 272 uA/um at 1.08, 1.6 and 3.0 V of gate, ratios of 4
+       and 17 rather than 2.4 and 5. 300 um pulls 50 pF to 30 % in 23.6 ns at a 3.0 V bus and
+       27.6 ns at 3.6 V, past the 20 ns access-time row before any other delay. 3.6 V was
+       not a corner.
+     - high
+     - The HV NMOS study reports the transient discharge time at 1.6, 3.0 and 3.6 V and
+       compares it with C times swing over Idsat. We expect 550 um or more, or the dual-drive
+       variant. Bench corner ss_1p08V_3p60V_125C is added.
+     - ``benches/hv_nmos_drive.sp`` and its study, rows spi_tvd_improved_hl and
+       spi_tvd_improved_lh at ss_1p08V_3p60V_125C. Not yet covered. Comes with the HV NMOS
+       study and bp_pad_out_improved.
+   * - 3
+     - Removing the N_D delay does not fail tnov_r. With representative sizes tnov_r is 6.10
+       against 6.11 ns (ss, 1.6 V), 3.52 against 3.52 ns (tt, 3.3 V) and 2.13 against 2.13 ns
+       (ff, 3.6 V). P_G cannot fall until P_D has risen, so the shifter sets tnov_r.
+     - high
+     - Locked row tnov_pd (P_D at 80 % of vddio to N_D at 50 % of vdd, at least 0) states the
+       P-gate driver's own break-before-make, and the fault points at it. Without the delay it
+       goes negative by about the shifter's delay at every corner.
+     - ``[[fault]]`` no_nd_delay with ``fails = spec:improved_tnov_pd``, and the clean pad
+       passing improved_tnov_pd at every corner. Not yet covered. Comes with
+       bp_pad_out_improved.
+   * - 4
+     - Dead times are worst with vdd high and vddio low, which no corner paired. An improved
+       pad tuned to pass the first seven corners (least tnov_f 0.47 ns) gives tnov_f of -0.05 ns (ff,
+       125 C), -0.02 ns (fs, 125 C) and 0.12 ns (fs, -40 C) at vdd 1.32 V and vddio 1.6 V.
+     - high
+     - Nine bench corners split the supplies and the devices, among them
+       ff_1p32V_1p60V_m40C, ff_1p32V_1p60V_125C, fs_1p32V_1p60V_m40C and
+       fs_1p32V_1p60V_125C. They are in the locked limits file now.
+     - The tnov_r and tnov_f rows of all three output benches (standard, improved and inout)
+       at all fourteen corners. Not yet covered. Comes with the output pads.
+   * - 5
+     - N_EN taken from P_D races the rise of P_G. On a falling output into 50 pF with a
+       400 um PMOS (0.71 pF of gate), tnov_f is -2.70, -0.98 and -0.07 ns at
+       typ_1p20V_1p60V_25C for P-gate pull-ups of 10, 20 and 40 um, and still -0.13 ns with a
+       stronger shifter.
+     - high
+     - N_EN stays P_D shifted back to 1.2 V, with a delay sized against the rise of P_G at the
+       split corners. If that cannot hold tnov_f at 0.2 ns within the access-time limit, the
+       pad also senses P_G, and the study documents that variant.
+     - Rows improved_tnov_f and inout_tnov_f at every corner and both loads. Not yet covered.
+       Comes with bp_pad_out_improved and bp_pad_inout.
+   * - 6
+     - The level shifter was sized into 5 fF. With PMOS 0.3/1.0 um and NMOS 2/0.45 um at
+       slow_1p08V_1p60V_125C, P_D reaches 50 % in 6.9, 11.5 and 20.8 ns into P-gate pull-ups
+       of 10, 20 and 40 um. That puts the rising access time at 22 to 32 ns against a 20 ns
+       row.
+     - high
+     - The latch drives only a small HV inverter pair inside the leaf, and the leaf is
+       characterised at its real load. A 1.0/0.45 um and 8/0.45 um latch rose in 1.3 ns into
+       20 fF and still switched at sf_1p08V_3p60V_m40C.
+     - The Liberty arcs of bp_level_up, and row spi_tvd_improved_lh at every corner. Not yet
+       covered. Comes with bp_level_up and the SPI read bench.
+   * - 7
+     - The plan's figure names did not match the lock. spi_read printed tvd_improved_ns where
+       the lock reads tvd_improved_lh_ns and tvd_improved_hl_ns, and lv_stress_v and
+       hv_stress_v had no definition. Twelve locked rows would have found no figure and
+       failed.
+     - medium
+     - The plan's bench table now carries the lock's names and defines every figure.
+     - The first whole signoff run with each bench, in which every row is measured. For the
+       schmitt bench this comes with bp_schmitt now, and for every other bench with its cell.
+   * - 8
+     - A spike filter timed by LV gates cannot meet 10 ns and 25 ns at every corner. A 20-stage
+       LV chain spreads 2.64 times from ff, -40 C to ss, 125 C, and sg13g2_dlygate4sd3_1
+       spreads 2.37 to 2.60 times, so 10 ns at the fast corner becomes 24 to 26 ns at the
+       slow one.
+     - medium
+     - The filter time comes from an rppd resistor and a cmim capacitor with a Schmitt
+       decision. Slow corners carry worst-case and fast corners best-case resistors and
+       capacitors. The spread arithmetic is done before layout. Case 2 below adds a rule.
+     - Rows filter_suppressed and filter_passed at every corner. Not yet covered. Comes with
+       bp_spike_filter.
+   * - 9
+     - The CI budget assumed 8 cores. The full library counts about 147 core-minutes of
+       characterisation, 56 of benches, 32 to 107 of the upset study and 60 of the rest, 300
+       to 370 in all. On 2 cores that is 150 to 185 minutes, past the 60-minute limit and CI's
+       120-minute cut-off.
+     - high
+     - A budget of 100 core-minutes, characterisation grids of 3 by 4 with both edges per run,
+       one deck run per bench point, the upset rows at two corners in CI and at every corner
+       under ``make corners``, and the kit comparison outside CI.
+     - ``.ci/run`` prints the wall and CPU time of each stage, each closing note gives them,
+       and reviews rerun it under ``taskset -c 0,1``.
+   * - 10
+     - A 1 A clamp bench breaks the overstress rule, and the clamp had no place in the frame.
+       A 757 um clamp holds 6.85 V at 1 A (tt) and 7.97 V (ss, 125 C). Holding under 4 V
+       needs about 2,300 um, about 70 um of height, plus the timer and trigger.
+     - medium
+     - Overstress rows apply to functional benches only. The clamp sits in the supply pads
+       at y = 3 to 146 um. hold_v is measured with its basis stated, and no HBM rating is
+       claimed.
+     - Rows clamp_leak, clamp_hold and clamp_trigger of the clamp bench, and the supply pads'
+       DRC and LVS. Not yet covered. Comes with bp_esd_clamp and the supply pads.
+   * - 11
+     - A 1.0 um side keep-out is too small beside kit cells. The kit's pads and fillers draw
+       NWell 0.62 um past their side edges, so our NWell 1.0 um inside ours sits 0.38 um from
+       theirs, under NW.b (0.62 um) and NW.b1 (1.8 um).
+     - medium
+     - A 2.5 um side keep-out for NWell, Activ, GatPoly and ThickGateOx, which leaves 1.88 um
+       to a kit neighbour's well. bp_ring_sample also places sg13g2_Filler2000 and
+       sg13g2_IOPadIn beside our pads in both flips.
+     - ``tests/test_template.py`` now. Later bp_ring_sample through signoff drc and lvs,
+       which comes with the ring cells.
+   * - 12
+     - A figure of the plan was wrong. The kit's 30 mA pad has 66 um of NMOS (15 fingers of
+       4.4 um), not about 130 um.
+     - low
+     - Corrected in the plan.
+     - None needed.
+
+Cases of the second review
+--------------------------
+
+None of the three parts is built yet. Case 2 was shown on a plain RC model with ideal sources
+(``doc/reports/issue6_cases.txt``). A single pulse needs 16.04 ns to cross the 60 % threshold,
+a single 10 ns spike peaks at 43.5 %, and two 10 ns spikes 2 ns apart reach 65.5 % and switch
+the output. With the capacitor reset to the rest level, the same burst peaks at 43.5 % and the
+single-pulse figures are unchanged. Cases 1 and 3 were not simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 16 36 16
+
+   * - Case
+     - Severity
+     - Status
+     - Rule for the part's design
+     - Pending key
+   * - 1. Reset may release a wrong shifter latch before vdd can correct it. With vdd at 0 V
+       and vddio at 3.6 V a latch powers up in the a = 1 state behind ``rst``. When the
+       detector releases ``rst`` near 0.6 V of vdd, the pull-down that should flip the latch
+       has 0.6 V on its gate against a threshold of up to 0.67 V and a fully driven PMOS,
+       so an output transistor
+       drives the bus until vdd is much higher. Layout capacitance always picks one latch
+       state, so powerup_glitch can pass while mismatched silicon fails.
+     - high
+     - Not built yet. Comes with bp_level_up and the output pads.
+     - ``rst`` forces the level shifter's latch nodes themselves to the a = 0 state, not only
+       y and y_n. powerup_glitch is run from both initial states of each latch.
+     - ``todo:case:reset_latch``
+   * - 2. The RC spike filter adds up short spikes and passes a burst. With a time constant of
+       17.5 ns and a 60 % threshold both single-pulse rows are met, yet two 10 ns spikes 2 ns
+       apart switch the output although no level held for the filter time. A bench that
+       starts settled and applies one pulse never shows this.
+     - medium
+     - Not built yet. Comes with bp_spike_filter.
+     - The filter discharges its capacitor quickly to the rest level whenever the input
+       returns to the present output level. The spike_filter bench measures suppressed_ns
+       with pulse pairs at short gaps as well as single pulses, in both polarities.
+     - ``todo:case:filter_burst``
+   * - 3. The optional parallel vddio-driven NMOS is outside the interlock and the dead-time
+       rows. On a rising output n_g falls at 0.5 ns, P_G at 3 ns and the parallel gate, after
+       its own shifter and driver, at about 3.5 ns. tnov_r reads 2.5 ns and passes while the
+       parallel NMOS overlaps the PMOS by 0.5 ns. On a falling output nothing makes the
+       parallel gate wait for N_EN or P_G. bp_pad_inout inherits the fault.
+     - high, if the variant is chosen
+     - Not built yet. Comes with the HV NMOS study and the output pads.
+     - If the parallel NMOS variant is chosen, its gate is interlocked with P_G in both
+       directions. tnov_r and tnov_f are computed for each NMOS gate, and the bench prints the
+       smaller.
+     - ``todo:case:parallel_nmos_interlock``

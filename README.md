@@ -1,0 +1,63 @@
+# bridgepads
+
+bridgepads is a library of radiation-hardened pad-ring cells for IHP SG13G2. The pads carry SPI and
+I2C Ultra-Fast-mode signals between 1.2 V core logic (vdd) and a 1.6 V to 3.3 V bus (vddio). The
+circuits follow "An Improved I/O Pin for Serial Communication Interfaces" (input buffer in Section
+3.1, output buffers in Sections 3.2 and 3.3), re-implemented in SG13G2 with our own sizing. Every
+HV transistor sits inside a double guard ring, and every cell is generated from Python.
+
+## Cells
+
+| Cell | What it is | State |
+|---|---|---|
+| bp_schmitt | latch Schmitt trigger on vddio, shifted to vdd | layout, LEF, Liberty at five corners, Verilog, datasheet |
+| bp_level_up, bp_nonoverlap, bp_spike_filter, bp_esd_clamp | leaves and blocks | not built yet |
+| bp_pad_in, bp_pad_out_standard, bp_pad_out_improved, bp_pad_inout | signal pads, 80 x 180 um | not built yet |
+| bp_pad_vddio, bp_pad_vdd, bp_pad_vss, bp_corner, bp_filler_* | supply and ring cells | not built yet |
+
+`signoff/pending` lists everything of the specification that is not built or not met yet. The pad
+frame is described in `doc/pad_template.rst`, and the design review table is
+`doc/design_review.rst`.
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine with the tools below:
+
+    make         # builds every view of every cell (GDS, LEF, extraction, Liberty, Verilog, datasheets)
+    make test    # runs the unit tests, builds every view and runs the sign-off
+
+The first call makes a Python venv in `.venv` and installs the pinned packages of
+`pyproject.toml` from PyPI (PDKMaster, c4m-pdk-ihpsg13g2, c4m-flexcell, klayout, numpy,
+liberty-parser, pytest). `make views` copies the rebuilt LEF and Liberty files over the committed
+ones in `lef/` and `lib/`.
+
+| Target | Output |
+|---|---|
+| `make gds` | `build/gds/CELL.gds` from `bridgepads/cells/CELL.py` |
+| `make lef` | `build/lef/CELL.lef` from the GDS and `bridgepads/template.py` |
+| `make extract` | `build/extracted/CELL.spice`, by `signoff extract` |
+| `make lib` | `build/lib/bridgepads_CORNER.lib`, by `bridgepads/characterise.py` on the extracted netlist |
+| `make verilog` | `cells/CELL/CELL.v`, with specify delays from Liberty |
+| `make datasheets` | `doc/datasheets/CELL.rst` |
+| `make signoff` | `signoff run signoff/bridgepads.toml` |
+
+## Tools
+
+| Tool | Used for | Where it comes from |
+|---|---|---|
+| Python 3.11 or newer, GNU make | generators, characteriser, tests | the system |
+| ngspice 45 | characterisation, benches | Debian or the machine image |
+| KLayout 0.30 | the kit's DRC and LVS decks | Debian or the machine image |
+| Magic and Netgen | extraction and LVS inside `signoff` | Debian or the machine image |
+| IHP SG13G2 kit (`ihp-sg13g2` under `$PDK_ROOT`) | models, decks, reference cells | the machine image |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, Liberty and model checks, benches | installed on the machine, on `PATH` |
+
+`signoff` is needed: `make test` and CI call it. Its last line is the verdict, and only a last
+line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending` with its reason.
+
+## Specification
+
+`signoff/bridgepads.limits.toml` is the locked specification (corners and rows) and must not be
+edited. `signoff/bridgepads.toml` includes it and adds the cells, the Liberty paths, the benches
+in `benches/` and the rebuilt views.
