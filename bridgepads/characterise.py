@@ -5,6 +5,7 @@ import math
 import os
 import re
 import sys
+import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -352,8 +353,10 @@ def describe(cell, measure):
         return measure
     meaning = {
         "delay": f"{arc.pin} never crossed 50 % on its {output}",
-        "slew": f"{arc.pin} never reached {'90' if output == 'rise' else '10'} % on its {output}",
-    }.get(what, f"{what} of the {output}")
+        "slew": f"{arc.pin} never passed both 10 % and 90 % on its {output}",
+        "end": f"{arc.pin} at the end of its {output}",
+        "charge": f"charge into {arc.related} on the {output} of {arc.pin}",
+    }.get(what, f"{what} current on the {output} of {arc.pin}")
     return (f"{measure} ({arc.related} to {arc.pin}, {meaning}, transition {points.transitions[i]:g} ns, "
             f"load {points.loads[j] * 1000:g} fF)")
 
@@ -477,14 +480,23 @@ def jobs_default():
 
 
 def run_all(tasks, jobs, work):
-    """tasks: (cell, corner, netlist, area); one folder per worker, each worker takes every jobs-th task."""
     if jobs < 1:
         raise CharacteriseError(f"--jobs {jobs}: at least one worker is needed")
     shares = [tasks[k::jobs] for k in range(jobs)]
+    failed = threading.Event()
 
     def worker(k):
         folder = Path(work) / f"worker{k}"
-        return [characterise(*task, folder) for task in shares[k]]
+        done = []
+        for task in shares[k]:
+            if failed.is_set():
+                break
+            try:
+                done.append(characterise(*task, folder))
+            except CharacteriseError:
+                failed.set()
+                raise
+        return done
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(worker, k) for k in range(jobs) if shares[k]]

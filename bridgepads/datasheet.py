@@ -90,9 +90,9 @@ def run_identity(values_path):
             data = json.loads(report.read_text())
             digest = hashlib.sha256(json.dumps(data["inputs"], sort_keys=True).encode()).hexdigest()[:8]
             name = f"run {digest}"
-            about = (f"Run {digest} is the `signoff run` of {data['name']} by signoff {data['version']} "
-                     f"(verdict {data['verdict']}), named by a digest of its inputs in "
-                     f"{shown(report)}.")
+            about = (f"Run {digest} is a `signoff run` of {data['name']} with signoff {data['version']}, "
+                     f"verdict {data['verdict']}. Its name is the start of a SHA-256 digest of the inputs "
+                     f"that {shown(report)} lists.")
         except (ValueError, KeyError, TypeError) as error:
             raise DatasheetError(f"{shown(report)}: can't read the run's identity: {error}") from None
         return name, about
@@ -168,7 +168,7 @@ def page(cell, command, rows, values, identity, figures):
         raise DatasheetError(f"spec/values.csv holds no row of {cell.name} ({', '.join(names)})")
     header = ["Corner"] + [f"{row.get('about', row['name'])} ({row.get('unit', '')})" for row in rows]
     header += ["Netlist", "Source"]
-    table_rows = [["limit"] + [limit(row) for row in rows] + ["", ""]]
+    table_rows = [["Limit"] + [limit(row) for row in rows] + ["", ""]]
     for where, entries in by_where.items():
         netlists = sorted({entry["netlist"] for entry in entries.values()})
         table_rows.append([where] + [f"{entries[name]['value']:.4g}" if name in entries else "not run"
@@ -178,9 +178,9 @@ def page(cell, command, rows, values, identity, figures):
     lines += ["Delays", "------", ""]
     transition, load = figures[0]["point"]
     commands = sorted({entry["made_by"] for entry in figures})
-    lines += [f"Delays and transitions are read from the Liberty files at an input transition of "
-              f"{transition:g} ns and a load of {load * 1000:g} fF. The Liberty files hold the full tables, "
-              f"and were written by `{'`, `'.join(commands)}`.", ""]
+    lines += [f"Delays and transitions are read from the Liberty files in {shown(figures[0]['path'].parent)} "
+              f"at an input transition of {transition:g} ns and a load of {load * 1000:g} fF. "
+              f"The Liberty files hold the full tables, and were written by `{'`, `'.join(commands)}`.", ""]
     header = ["Corner"]
     for arc in cell.arcs:
         header += [f"{arc.related} to {arc.pin} rise (ns)", f"{arc.related} to {arc.pin} fall (ns)",

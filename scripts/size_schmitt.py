@@ -4,7 +4,6 @@ import queue
 import re
 import sys
 import threading
-from dataclasses import replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -20,7 +19,8 @@ RISE_AIM = 65
 FALL_AIM = 33
 HYSTERESIS_AIM = 6
 
-# (W, L) in um of the vddio devices: input PMOS and NMOS, forward PMOS and NMOS, feedback PMOS and NMOS
+# (W, L) in um of the vddio devices: input PMOS and NMOS, forward PMOS and NMOS, feedback PMOS and NMOS.
+# Finger counts stay as the schematic has them, so every candidate runs with XP_INPUT in two fingers.
 DEVICES = ("XP_INPUT", "XN_INPUT", "XP_FORWARD", "XN_FORWARD", "XP_FEEDBACK", "XN_FEEDBACK")
 CANDIDATES = {
     "first_sweep": ((4, 0.45), (1.5, 0.45), (1, 0.45), (1, 0.45), (0.6, 0.7), (0.3, 0.7)),
@@ -210,8 +210,8 @@ def main(argv=None):
     for name, ((rise, rise_at), (fall, fall_at), (hysteresis, hysteresis_at)) in summaries.items():
         lines.append(f"{name:14} {rise:7.2f} {rise_at:24} {fall:7.2f} {fall_at:24} {hysteresis:7.2f} "
                      f"{hysteresis_at:24} {'met' if meets_aims(summaries[name]) else 'missed'}")
-    lines += ["", f"Chosen sizing at the locked corners. The last column is the largest move of the three "
-              f"figures with the ramp twice as slow."]
+    lines += ["", "Chosen sizing at the locked corners. The last column is the largest move of the three "
+              "figures with the ramp twice as slow."]
     lines += corner_table([(*row, move) for row, move in zip(tables[chosen], moves)], "slow ramp")
     lines += ["", "Chosen sizing at the other bus ends"]
     lines += corner_table(tables[chosen][len(locked):])

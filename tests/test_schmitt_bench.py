@@ -45,13 +45,16 @@ def crossing(sweep, level, rising):
 
 
 def read_sweep(path):
+    # wrdata writes the scale before each vector: a, v(a), a, v(y)
     rows = []
     for line in path.read_text().splitlines():
-        fields = line.split()
-        if not fields or not fields[0][0].isdigit() and fields[0][0] != "-":
-            continue
-        # wrdata writes the scale before each vector: a, v(a), a, v(y)
-        rows.append((float(fields[1]), float(fields[3])))
+        try:
+            fields = [float(field) for field in line.split()]
+        except ValueError:
+            raise ValueError(f"{path.name}: unreadable line: {line}") from None
+        if len(fields) != 4:
+            raise ValueError(f"{path.name}: expected 4 columns: {line}")
+        rows.append((fields[1], fields[3]))
     if len(rows) < 2:
         raise ValueError(f"{path.name}: no sweep data")
     return rows
@@ -132,11 +135,12 @@ def test_crossing_missing_fails():
         crossing([(0.0, 1.2), (1.0, 0.0)], 0.6, rising=True)
 
 
-def test_garbled_sweep_file_fails(tmp_path):
+def test_garbled_or_empty_sweep_file_fails(tmp_path):
     path = tmp_path / "up.txt"
-    path.write_text("no data here\n")
-    with pytest.raises(ValueError):
-        read_sweep(path)
+    for text in ("0 0 0 0\n1 1 1 1.2\nno data here\n", "0 0 0\n1 1 1\n", ""):
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            read_sweep(path)
 
 
 # sizing sweep choices

@@ -1,0 +1,118 @@
+import importlib.util
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from bridgepads import datasheet
+
+CASES = Path(__file__).resolve().parent / "cases" / "characterise"
+
+
+def _load(name):
+    spec = importlib.util.spec_from_file_location(f"datasheet_{name}", CASES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+SYNTHETIC = _load("synthetic")
+
+
+@pytest.fixture
+def run(tmp_path):
+    """A signoff run folder with values.csv and report.json, and Liberty files for the five corners."""
+    spec = tmp_path / "signoff" / "bridgepads" / "spec"
+    spec.mkdir(parents=True)
+    shutil.copy(CASES / "values.csv", spec / "values.csv")
+    shutil.copy(CASES / "report.json", spec.parent / "report.json")
+    SYNTHETIC.write_libs(tmp_path / "lib")
+    return tmp_path
+
+
+def generate(run, values=None, name="bp_schmitt"):
+    out = run / "out.rst"
+    values = values or run / "signoff" / "bridgepads" / "spec" / "values.csv"
+    code = datasheet.main([name, "--values", str(values), "--lib-dir", str(run / "lib"), "--out", str(out)])
+    return code, out
+
+
+def test_page_has_ports_thresholds_and_delays(run):
+    code, out = generate(run)
+    assert code == 0
+    text = out.read_text()
+    assert text.splitlines()[0].startswith(".. python -m bridgepads.datasheet bp_schmitt")
+    for heading in ("Ports", "Thresholds", "Delays"):
+        assert f"\n{heading}\n" in text
+    assert "a      input      vddio, pad side" in text
+    assert "y = a" in text
+    assert "50.85" in text and "43.71" in text and "7.14" in text
+    assert "at most 70" in text
+
+
+def test_every_figure_names_its_source(run):
+    code, out = generate(run)
+    text = out.read_text()
+    digest = datasheet.run_identity(run / "signoff" / "bridgepads" / "spec" / "values.csv")[0]
+    threshold_rows = [line for line in text.splitlines() if line.startswith("typ_1p20V_3p30V_25C  ")]
+    assert len(threshold_rows) == 2
+    assert threshold_rows[0].endswith(digest)
+    assert threshold_rows[1].endswith("bridgepads_typ_1p20V_3p30V_25C.lib")
+    assert "signoff 1.6c" in text
+    assert f"`{SYNTHETIC.COMMAND}`" in text
+
+
+def test_delays_come_from_each_corners_lib(run):
+    code, out = generate(run)
+    rows = [line.split() for line in out.read_text().splitlines() if line.endswith(".lib")]
+    assert len(rows) == 5
+    rises = [float(row[1]) for row in rows]
+    assert rises == sorted(rises) and rises[0] < rises[-1]
+
+
+def test_run_without_report_is_named_by_its_folder(run):
+    (run / "signoff" / "bridgepads" / "report.json").unlink()
+    code, out = generate(run)
+    assert code == 0
+    assert "Run bridgepads is the signoff run whose folder is" in out.read_text()
+
+
+def test_missing_values_fail(run, capsys):
+    code, out = generate(run, values=run / "nowhere" / "spec" / "values.csv")
+    assert code == 1 and not out.exists()
+    assert "run `signoff run signoff/bridgepads.toml` first" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, message", [
+    ("row;where;value\n", "header"),
+    ("row,where,value,unit,netlist\nschmitt_vt_rise,typ_1p20V_3p30V_25C,high,%,extracted\n", "no number"),
+    ("row,where,value,unit,netlist\nschmitt_vt_rise,typ_1p20V_3p30V_25C,50\n", "3 fields"),
+    ("row,where,value,unit,netlist\nother_row,typ_1p20V_3p30V_25C,50,%,extracted\n", "no row of bp_schmitt"),
+])
+def test_garbled_values_fail(run, capsys, text, message):
+    values = run / "signoff" / "bridgepads" / "spec" / "values.csv"
+    values.write_text(text)
+    code, out = generate(run)
+    assert code == 1 and not out.exists()
+    assert message in capsys.readouterr().err
+
+
+def test_garbled_report_fails(run, capsys):
+    (run / "signoff" / "bridgepads" / "report.json").write_text(json.dumps({"name": "bridgepads"}))
+    code, out = generate(run)
+    assert code == 1
+    assert "identity" in capsys.readouterr().err
+
+
+def test_missing_lib_fails(run, capsys):
+    next((run / "lib").glob("*slow_1p08V_1p60V*")).unlink()
+    code, out = generate(run)
+    assert code == 1 and not out.exists()
+    assert "no Liberty file" in capsys.readouterr().err
+
+
+def test_unknown_cell_fails(run, capsys):
+    code, out = generate(run, name="bp_nothing")
+    assert code == 1
+    assert "unknown cell bp_nothing" in capsys.readouterr().err

@@ -1,0 +1,102 @@
+import importlib.util
+import re
+from pathlib import Path
+
+import pytest
+
+from bridgepads import characterise, corners, liberty, verilog
+
+CASES = Path(__file__).resolve().parent / "cases" / "characterise"
+TYPICAL = "typ_1p20V_3p30V_25C"
+
+
+def _load(name):
+    spec = importlib.util.spec_from_file_location(f"verilog_{name}", CASES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+SYNTHETIC = _load("synthetic")
+
+
+@pytest.fixture
+def libs(tmp_path):
+    SYNTHETIC.write_libs(tmp_path / "lib")
+    return tmp_path / "lib"
+
+
+def generate(tmp_path, libs, name="bp_schmitt"):
+    out = tmp_path / "out.v"
+    code = verilog.main([name, "--lib-dir", str(libs), "--out", str(out)])
+    return code, out
+
+
+def test_module_has_ports_function_and_specify(tmp_path, libs):
+    code, out = generate(tmp_path, libs)
+    assert code == 0
+    text = out.read_text()
+    assert text.startswith("// python -m bridgepads.verilog bp_schmitt --lib-dir ")
+    assert "module bp_schmitt (a, y, vddio, vdd, vss);" in text
+    assert "  buf (y, a);" in text
+    for supply in ("vddio", "vdd", "vss"):
+        assert f"  inout {supply};" in text
+
+
+def test_specify_delays_are_the_stated_table_entries(tmp_path, libs):
+    code, out = generate(tmp_path, libs)
+    text = out.read_text()
+    rise, fall = map(float, re.search(r"\(a => y\) = \(([\d.]+), ([\d.]+)\);", text).groups())
+
+    path = liberty.path_for(libs, TYPICAL)
+    timing = liberty.find_timing(liberty.read(path), path, "bp_schmitt", "a", "y")
+    i, j = verilog.POINT
+    for name, value in (("cell_rise", rise), ("cell_fall", fall)):
+        transitions, loads, values = liberty.table(path, timing, name)
+        assert value == pytest.approx(values[i][j], abs=5e-4)
+        assert min(map(min, values)) <= value <= max(map(max, values))
+        assert f"input transition {transitions[i]:g} ns, load {loads[j] * 1000:g} fF" in text
+    assert f"from {path.name}" in text
+
+
+def test_unknown_cell_fails(tmp_path, libs, capsys):
+    code, out = generate(tmp_path, libs, "bp_nothing")
+    assert code == 1 and not out.exists()
+    assert "unknown cell bp_nothing" in capsys.readouterr().err
+
+
+def test_missing_lib_fails(tmp_path, capsys):
+    code, out = generate(tmp_path, tmp_path / "nowhere")
+    assert code == 1 and not out.exists()
+    assert "no Liberty file" in capsys.readouterr().err
+
+
+def test_garbled_lib_fails(tmp_path, libs, capsys):
+    path = liberty.path_for(libs, TYPICAL)
+    path.write_text(path.read_text()[:-40])
+    code, out = generate(tmp_path, libs)
+    assert code == 1 and not out.exists()
+    assert "can't parse" in capsys.readouterr().err
+
+
+def test_lib_without_the_arc_fails(tmp_path, libs, capsys):
+    path = liberty.path_for(libs, TYPICAL)
+    path.write_text(path.read_text().replace('related_pin : "a";', 'related_pin : "b";'))
+    code, out = generate(tmp_path, libs)
+    assert code == 1
+    assert "no arc from a to y" in capsys.readouterr().err
+
+
+def test_lib_with_the_other_sense_fails(tmp_path, libs, capsys):
+    path = liberty.path_for(libs, TYPICAL)
+    path.write_text(path.read_text().replace("positive_unate", "negative_unate"))
+    code, out = generate(tmp_path, libs)
+    assert code == 1
+    assert "negative_unate" in capsys.readouterr().err
+
+
+def test_old_model_stays_after_a_failure(tmp_path, capsys):
+    out = tmp_path / "out.v"
+    out.write_text("// the old model\n")
+    assert verilog.main(["bp_schmitt", "--lib-dir", str(tmp_path / "nowhere"), "--out", str(out)]) == 1
+    assert out.read_text() == "// the old model\n"
