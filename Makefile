@@ -48,9 +48,13 @@ verilog: $(VERILOG)
 cells/%.v: $(LIBS) bridgepads/verilog.py | venv
 	$(PY) -m bridgepads.verilog $(notdir $*)
 
+# each cell's bench, run by signoff on the extracted netlist at every corner
+BENCH_bp_schmitt := schmitt
+
 datasheets: $(DATASHEETS)
-doc/datasheets/%.rst: $(LIBS) spec/values.csv bridgepads/datasheet.py | venv
-	$(PY) -m bridgepads.datasheet $*
+doc/datasheets/%.rst: $(LIBS) build/extracted/%.spice bridgepads/datasheet.py | venv
+	signoff sim $(CONFIG) $(BENCH_$*)
+	$(PY) -m bridgepads.datasheet $* --values build/signoff/bridgepads.sim.$(BENCH_$*)/spec/values.csv
 
 # copy the rebuilt LEF and Liberty over the committed ones
 views: lef lib

@@ -371,13 +371,13 @@ def run(cell, corner, netlist, folder):
     try:
         log = spice.run(text, folder, name)
     except spice.SpiceError as error:
-        failed = [describe(cell, measure) for measure in failed_measures(_log(folder, name))]
+        failed = [describe(cell, measure) for measure in failed_measures(read_log(folder, name))]
         detail = f"; failed: {', '.join(failed)}" if failed else ""
         raise CharacteriseError(f"{cell.name} at {corner.name}: {error}{detail}") from None
     return log
 
 
-def _log(folder, name):
+def read_log(folder, name):
     path = Path(folder, f"{name}.out")
     return path.read_text(errors="replace") if path.is_file() else ""
 
@@ -430,15 +430,16 @@ def arc_result(cell, corner, figures, n, arc, leakage, powers, capacitance):
             target = high_out if output == "rise" else 0.0
             if abs(end - target) > SETTLED * high_out:
                 raise CharacteriseError(
-                    f"{cell.name} at {corner.name}: {describe(cell, name + '_' + output + '_end')} "
+                    f"{cell.name} at {corner.name}: {describe(cell, f'{name}_{output}_end')} "
                     f"is {end:.4g} V, not settled to {target:g} V")
             if slew <= 0:
-                raise CharacteriseError(f"{cell.name} at {corner.name}: {describe(cell, name + '_' + output + '_slew')} is {slew:.4g}")
+                raise CharacteriseError(
+                    f"{cell.name} at {corner.name}: {describe(cell, f'{name}_{output}_slew')} is {slew:.4g}")
             tables[f"{output}_delay"][i][j] = delay * 1e9
             tables[f"{output}_slew"][i][j] = slew * 1e9
 
-            # input rising on the first edge under positive sense
-            input_rises = (output == first_output)
+            # the input rises on the first edge, so a negative arc's output falls there
+            input_rises = output == first_output
             state = tuple((p.name, int(input_rises) if p is related else 0) for p in cell.inputs)
             for supply in powers:
                 volts = supply_voltage(supply.name, corner)

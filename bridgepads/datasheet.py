@@ -8,7 +8,7 @@ import tomllib
 from pathlib import Path
 
 from . import ROOT, corners, liberty
-from .characterise import CharacteriseError, find_cell
+from .characterise import CharacteriseError, find_cell, shown
 from .verilog import POINT
 
 CONFIG = "signoff/bridgepads.toml"
@@ -33,14 +33,6 @@ def rst_table(header, rows):
     return [rule, line(header), rule] + [line(row) for row in rows] + [rule]
 
 
-def shown(path):
-    path = Path(path)
-    try:
-        return str(path.resolve().relative_to(ROOT))
-    except ValueError:
-        return path.name
-
-
 # specification rows
 
 def spec_rows(cell, config):
@@ -51,9 +43,7 @@ def spec_rows(cell, config):
     except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
         raise DatasheetError(f"{config}: can't read the configuration or its limits: {error}") from None
     benches = [bench["name"] for bench in project.get("bench", []) if bench.get("cell") == cell.name]
-    rows = [row for row in limits.get("spec", [])
-            if row.get("figure", "").split(".")[0] in benches]
-    return benches, rows
+    return [row for row in limits.get("spec", []) if row.get("figure", "").split(".")[0] in benches]
 
 
 # values.csv and the run that wrote it
@@ -96,8 +86,11 @@ def run_identity(values_path):
         except (ValueError, KeyError, TypeError) as error:
             raise DatasheetError(f"{shown(report)}: can't read the run's identity: {error}") from None
         return name, about
-    name = folder.name
-    return name, f"Run {name} is the signoff run whose folder is {shown(folder)}; it left no report.json."
+    if ".sim." in folder.name:
+        config, bench = folder.name.split(".sim.", 1)
+        return (f"sim {bench}", f"Run sim {bench} is a `signoff sim` of bench {bench} of {config}, "
+                                f"which left no report.json in {shown(folder)}.")
+    return folder.name, f"Run {folder.name} is the signoff run in {shown(folder)}, which left no report.json."
 
 
 # Liberty per corner
@@ -156,9 +149,10 @@ def page(cell, command, rows, values, identity, figures):
             port_rows.append([pin.name, pin.direction, f"{pin.power}, {side}", function])
     lines += rst_table(["Port", "Direction", "Supply", "Function"], port_rows) + [""]
 
-    lines += ["Thresholds", "----------", ""]
+    lines += ["Specification", "-------------", ""]
     run_name, run_about = identity
-    lines += [f"The thresholds are shares of vddio, from spec/values.csv of {run_name}. {run_about}", ""]
+    lines += [f"The rows of the specification that {cell.name} must meet are taken from spec/values.csv "
+              f"of {run_name}. {run_about}", ""]
     names = [row["name"] for row in rows]
     by_where = {}
     for entry in values:
@@ -211,7 +205,8 @@ def limit(row):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bridgepads.datasheet")
     parser.add_argument("cells", nargs="+")
-    parser.add_argument("--values", default=VALUES, help=f"spec/values.csv of a signoff run (default {VALUES})")
+    parser.add_argument("--values", default=VALUES,
+                        help=f"spec/values.csv of a signoff run (default {VALUES})")
     parser.add_argument("--lib-dir", default=LIBS, help=f"folder of the Liberty files (default {LIBS})")
     parser.add_argument("--config", default=CONFIG, help=argparse.SUPPRESS)
     parser.add_argument("--out", help=argparse.SUPPRESS)
@@ -220,7 +215,7 @@ def main(argv=None):
     for name in args.cells:
         try:
             cell = find_cell(name)
-            benches, rows = spec_rows(cell, ROOT / args.config)
+            rows = spec_rows(cell, ROOT / args.config)
             if not rows:
                 raise DatasheetError(f"{args.config}: no specification row for {name}")
             values_path = ROOT / args.values

@@ -1,7 +1,6 @@
 """Liberty text for one corner of the bridgepads library, and reading it back."""
 from pathlib import Path
 
-
 THRESHOLDS = (
     ("input_threshold_pct_rise", 50),
     ("input_threshold_pct_fall", 50),
@@ -32,9 +31,19 @@ def index(values):
     return '"' + ", ".join(number(value) for value in values) + '"'
 
 
-def template_name(kind, grid):
-    return f"{kind}_{len(grid.transitions)}x{len(grid.loads)}_" + "_".join(
-        number(value).replace(".", "p") for value in (grid.transitions[0], grid.loads[0]))
+def templates(results):
+    """A template name for each distinct grid, numbered in order of appearance."""
+    names = {}
+    for result in results:
+        for arc in result.arcs:
+            key = (tuple(arc.grid.transitions), tuple(arc.grid.loads))
+            if key not in names:
+                names[key] = f"{len(key[0])}x{len(key[1])}_{len(names) + 1}"
+    return names
+
+
+def template_of(names, grid):
+    return names[(tuple(grid.transitions), tuple(grid.loads))]
 
 
 class Writer:
@@ -92,27 +101,19 @@ def library(corner, results, command):
     out.put(f"voltage_map (vddio, {number(corner.vddio)});")
     out.put("voltage_map (vss, 0);")
 
-    grids = {}
-    for result in results:
-        for arc in result.arcs:
-            grids.setdefault(template_name("delay", arc.grid), arc.grid)
-    for name, grid in grids.items():
-        out.open(f"lu_table_template ({name})")
-        out.attribute("variable_1", "input_net_transition")
-        out.attribute("variable_2", "total_output_net_capacitance")
-        out.put(f"index_1 ({index(grid.transitions)});")
-        out.put(f"index_2 ({index(grid.loads)});")
-        out.close()
-    for name, grid in grids.items():
-        out.open(f"power_lut_template ({name.replace('delay', 'energy', 1)})")
-        out.attribute("variable_1", "input_transition_time")
-        out.attribute("variable_2", "total_output_net_capacitance")
-        out.put(f"index_1 ({index(grid.transitions)});")
-        out.put(f"index_2 ({index(grid.loads)});")
-        out.close()
+    names = templates(results)
+    for group, kind, variable in (("lu_table_template", "delay", "input_net_transition"),
+                                  ("power_lut_template", "energy", "input_transition_time")):
+        for (transitions, loads), name in names.items():
+            out.open(f"{group} ({kind}_{name})")
+            out.attribute("variable_1", variable)
+            out.attribute("variable_2", "total_output_net_capacitance")
+            out.put(f"index_1 ({index(transitions)});")
+            out.put(f"index_2 ({index(loads)});")
+            out.close()
 
     for result in results:
-        cell(out, result)
+        cell(out, result, names)
     out.close()
     return "\n".join(out.lines) + "\n"
 
@@ -121,7 +122,7 @@ def when(state):
     return " & ".join(("" if level else "!") + pin for pin, level in state)
 
 
-def cell(out, result):
+def cell(out, result, names):
     spec = result.cell
     out.open(f"cell ({spec.name})")
     out.attribute("area", number(result.area))
@@ -162,14 +163,13 @@ def cell(out, result):
         if arcs:
             out.attribute("max_capacitance", number(max(max(arc.grid.loads) for arc in arcs)))
         for arc in arcs:
-            timing(out, arc)
+            timing(out, arc, template_of(names, arc.grid))
         out.close()
     out.close()
 
 
-def timing(out, arc):
-    template = template_name("delay", arc.grid)
-    energy = template.replace("delay", "energy", 1)
+def timing(out, arc, name):
+    template, energy = f"delay_{name}", f"energy_{name}"
     out.open("timing ()")
     out.attribute("related_pin", f'"{arc.arc.related}"')
     out.attribute("timing_sense", arc.arc.sense)
@@ -250,5 +250,6 @@ def table(path, timing_group, name):
     except (KeyError, TypeError, ValueError, IndexError) as error:
         raise LibertyError(f"{path}: bad {name} table: {error}") from None
     if len(values) != len(transitions) or any(len(row) != len(loads) for row in values):
-        raise LibertyError(f"{path}: {name} table is {len(values)} rows, not {len(transitions)} by {len(loads)}")
+        raise LibertyError(
+            f"{path}: {name} table is {len(values)} rows, not {len(transitions)} by {len(loads)}")
     return transitions, loads, values

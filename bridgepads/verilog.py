@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from . import ROOT, liberty
-from .characterise import CELLS, CharacteriseError, find_cell
+from .characterise import CharacteriseError, find_cell
 
 LIBS = "build/lib"
 CORNER = "typ_1p20V_3p30V_25C"
@@ -20,7 +20,7 @@ class VerilogError(Exception):
     pass
 
 
-def delays(cell, folder, corner=CORNER, point=POINT):
+def delays(cell, folder, corner=CORNER):
     path = liberty.path_for(folder, corner)
     library = liberty.read(path)
     found = []
@@ -33,14 +33,16 @@ def delays(cell, folder, corner=CORNER, point=POINT):
         picked = {}
         for name in ("cell_rise", "cell_fall"):
             transitions, loads, values = liberty.table(path, timing, name)
-            i, j = point
+            i, j = POINT
             if i >= len(transitions) or j >= len(loads):
                 raise VerilogError(f"{path}: {name} has no entry {i}, {j}")
-            value = values[i][j]
+            # the model carries the entry to 1 ps, and that must still lie within the table
+            value = round(values[i][j], 3)
             least = min(min(row) for row in values)
             most = max(max(row) for row in values)
             if not least <= value <= most:
-                raise VerilogError(f"{path}: {name} {value} outside its table")
+                raise VerilogError(f"{path}: {name} of {value:.3f} ns lies outside its table, "
+                                   f"{least:g} to {most:g} ns")
             picked[name] = (value, transitions[i], loads[j])
         found.append((arc, picked))
     return path, found
@@ -67,16 +69,17 @@ def module(cell, path, found, command):
         arcs = [arc for arc in cell.arcs if arc.pin == pin.name]
         if len(arcs) != 1 or pin.function != arcs[0].related:
             raise VerilogError(f"{cell.name}: no gate for {pin.name} = {pin.function}")
+        if arcs[0].sense not in PRIMITIVES:
+            raise VerilogError(f"{cell.name}: no gate for a {arcs[0].sense} arc")
         lines.append(f"  {PRIMITIVES[arcs[0].sense]} ({pin.name}, {arcs[0].related});")
     lines.append("")
 
     lines.append("  specify")
     for arc, picked in found:
-        polarity = "=>" if arc.sense != "non_unate" else "*>"
         rise, transition, load = picked["cell_rise"]
         fall = picked["cell_fall"][0]
         lines.append(f"    // input transition {transition:g} ns, load {load * 1000:g} fF")
-        lines.append(f"    ({arc.related} {polarity} {arc.pin}) = ({rise:.3f}, {fall:.3f});")
+        lines.append(f"    ({arc.related} => {arc.pin}) = ({rise:.3f}, {fall:.3f});")
     lines += ["  endspecify", "endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
 

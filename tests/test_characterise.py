@@ -130,7 +130,8 @@ def test_cell_leakage_is_the_larger_state(corner, leakage):
 
 @pytest.mark.parametrize("capacitance", [(0.013, 0.011), (0.011, 0.013)])
 def test_pin_capacitance_is_the_larger_edge(corner, capacitance):
-    text = liberty.library(corner, [SYNTHETIC.cell_result(corner, capacitance=capacitance)], SYNTHETIC.COMMAND)
+    result = SYNTHETIC.cell_result(corner, capacitance=capacitance)
+    text = liberty.library(corner, [result], SYNTHETIC.COMMAND)
     assert "capacitance : 0.013;" in text
     assert f"rise_capacitance : {capacitance[0]:g};" in text
 
@@ -281,3 +282,11 @@ def test_bad_layout_fails(tmp_path, case, message):
         path.write_text("not a layout\n")
     with pytest.raises(characterise.CharacteriseError, match=message):
         characterise.layout_area(characterise.CELLS["bp_schmitt"], path)
+
+
+def test_garbled_limits_fail(tmp_path, capsys):
+    limits = tmp_path / "garbled.limits.toml"
+    limits.write_text('kit = "ihp-sg13g2"\n[[corner]\nname = \n')
+    assert main(tmp_path, "bp_schmitt", "--limits", str(limits), "--area", "1",
+                "--netlist", str(CASES / "buffer.spice")) == 1
+    assert "garbled.limits.toml" in capsys.readouterr().err

@@ -38,12 +38,12 @@ def generate(run, values=None, name="bp_schmitt"):
     return code, out
 
 
-def test_page_has_ports_thresholds_and_delays(run):
+def test_page_has_ports_rows_and_delays(run):
     code, out = generate(run)
     assert code == 0
     text = out.read_text()
     assert text.splitlines()[0].startswith(".. python -m bridgepads.datasheet bp_schmitt")
-    for heading in ("Ports", "Thresholds", "Delays"):
+    for heading in ("Ports", "Specification", "Delays"):
         assert f"\n{heading}\n" in text
     assert "a      input      vddio, pad side" in text
     assert "y = a" in text
@@ -75,7 +75,18 @@ def test_run_without_report_is_named_by_its_folder(run):
     (run / "signoff" / "bridgepads" / "report.json").unlink()
     code, out = generate(run)
     assert code == 0
-    assert "Run bridgepads is the signoff run whose folder is" in out.read_text()
+    assert "Run bridgepads is the signoff run in " in out.read_text()
+
+
+def test_values_of_signoff_sim_name_the_bench(run):
+    sim = run / "signoff" / "bridgepads.sim.schmitt" / "spec"
+    sim.mkdir(parents=True)
+    shutil.copy(CASES / "values.csv", sim / "values.csv")
+    code, out = generate(run, values=sim / "values.csv")
+    assert code == 0
+    text = out.read_text()
+    assert "Run sim schmitt is a `signoff sim` of bench schmitt of bridgepads" in text
+    assert "extracted  sim schmitt" in text
 
 
 def test_missing_values_fail(run, capsys):

@@ -100,3 +100,13 @@ def test_old_model_stays_after_a_failure(tmp_path, capsys):
     out.write_text("// the old model\n")
     assert verilog.main(["bp_schmitt", "--lib-dir", str(tmp_path / "nowhere"), "--out", str(out)]) == 1
     assert out.read_text() == "// the old model\n"
+
+
+def test_delay_rounded_out_of_its_table_fails(tmp_path, libs, monkeypatch, capsys):
+    monkeypatch.setattr(verilog, "POINT", (0, 0))
+    path = liberty.path_for(libs, TYPICAL)
+    text = path.read_text()
+    path.write_text(text.replace('"0.2, 0.21, 0.22, 0.23"', '"0.2004, 0.21, 0.22, 0.23"', 1))
+    code, out = generate(tmp_path, libs)
+    assert code == 1
+    assert "lies outside its table" in capsys.readouterr().err

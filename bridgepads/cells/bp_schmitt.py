@@ -1,7 +1,7 @@
 """bp_schmitt: latch Schmitt trigger on vddio, HV inverter on vdd, flexcell LV inverter."""
 from c4m.pdk import ihpsg13g2 as kit
 
-from .. import layout as lay
+from .. import layout as lay, template
 from ..layout import Device, Drawer, rect
 
 KIND = "leaf"
@@ -15,12 +15,14 @@ PORTS = {
 
 # HV devices per column: (name, kind, w, l, source, gate, drain, bulk)
 VDDIO_COLUMNS = (
-    (("XN_INPUT", "n", 1.5, 0.45, "vss", "a", "n1", "vss"),
-     ("XP_INPUT", "p", 4.0, 0.45, "vddio", "a", "n1", "vddio")),
+    (("XN_INPUT", "n", 1.2, 0.45, "vss", "a", "n1", "vss"),
+     ("XP_INPUT_0", "p", 4.0, 0.45, "vddio", "a", "n1", "vddio")),
+    (None,
+     ("XP_INPUT_1", "p", 4.0, 0.45, "vddio", "a", "n1", "vddio")),
     (("XN_FORWARD", "n", 1.0, 0.45, "vss", "n1", "n2", "vss"),
      ("XP_FORWARD", "p", 1.0, 0.45, "vddio", "n1", "n2", "vddio")),
     (("XN_FEEDBACK", "n", 0.3, 0.7, "vss", "n2", "n1", "vss"),
-     ("XP_FEEDBACK", "p", 0.6, 0.7, "vddio", "n2", "n1", "vddio")),
+     ("XP_FEEDBACK", "p", 1.0, 0.7, "vddio", "n2", "n1", "vddio")),
 )
 VDD_COLUMNS = (
     (("XN_SHIFT", "n", 0.6, 0.45, "vss", "n2", "n3", "vss"),
@@ -28,8 +30,8 @@ VDD_COLUMNS = (
 )
 LV_INVERTER = "inv_x1"
 
-# spacing between the vddio and vdd groups: outer ring Activ to outer ring Activ
-GROUP_GAP = 6.30
+# vddio and vdd groups: outer ring Activ to outer ring Activ, so the wells keep the template's spacing
+GROUP_GAP = round(template.WELL_SPACING + 2 * lay.WELL_MARGIN + 0.06, 3)
 LV_GAP = 2.0
 TRACK_PITCH = 0.70
 
@@ -53,7 +55,11 @@ def _circuit(cell):
         group = []
         for pair in columns:
             placed = []
-            for name, kind, w, l, source, gate, drain, bulk in pair:
+            for spec in pair:
+                if spec is None:
+                    placed.append(None)
+                    continue
+                name, kind, w, l, source, gate, drain, bulk = spec
                 prim = lay.HV_NMOS if kind == "n" else lay.HV_PMOS
                 instance = circuit.instantiate(prim, name=name, w=w, l=l)
                 nets[source].childports += instance.ports["sourcedrain1"]
@@ -75,12 +81,16 @@ def _circuit(cell):
     return nets, devices, (inverter, lv_cell), (tie, tie_cell)
 
 
+def _lead(pair):
+    return pair[0] or pair[1]
+
+
 def _columns(group, left):
     """Set each column's gate x from the left edge of the device region; return the right edge."""
     x = left
     for pair in group:
-        half = pair[0].l / 2 + lay.SD_WIDTH
-        for device in pair:
+        half = _lead(pair).l / 2 + lay.SD_WIDTH
+        for device in filter(None, pair):
             device.x = round(x + half, 3)
         x += 2 * half + lay.DEVICE_GAP
     return x - lay.DEVICE_GAP
@@ -107,8 +117,8 @@ def build():
     nets, groups, (inverter, lv_cell), (tie, tie_cell) = _circuit(cell)
     draw = Drawer(cell, nets)
 
-    max_n = max(pair[0].w for group in groups for pair in group)
-    max_p = max(pair[1].w for group in groups for pair in group)
+    max_n = max(pair[0].w for group in groups for pair in group if pair[0])
+    max_p = max(pair[1].w for group in groups for pair in group if pair[1])
 
     # vertical plan, from the NMOS gate edge at y = 0
     n_region_y = (-max_n - 0.18, lay.PAD_OFFSET + lay.PAD_HALF)
@@ -138,12 +148,14 @@ def build():
     # devices
     for plan in plans:
         for nmos, pmos in plan["group"]:
-            draw.mos(nmos, 0.0, facing_up=True)
-            draw.mos(pmos, p_edge, facing_up=False)
+            if nmos:
+                draw.mos(nmos, 0.0, facing_up=True)
+            if pmos:
+                draw.mos(pmos, p_edge, facing_up=False)
 
     # one pSD over each PMOS row, so the devices' own implants do not leave slivers
     for plan in plans:
-        pmos = [pair[1] for pair in plan["group"]]
+        pmos = [pair[1] for pair in plan["group"] if pair[1]]
         left_x = pmos[0].x - pmos[0].l / 2 - lay.SD_WIDTH - lay.PSD_MARGIN
         right_x = pmos[-1].x + pmos[-1].l / 2 + lay.SD_WIDTH + lay.PSD_MARGIN
         draw.shape(lay.PSD, rect(left_x, p_edge - 0.4, right_x, p_edge + max(device.w for device in pmos) + 0.4))
@@ -164,10 +176,15 @@ def build():
         n_bottom = plan["n_inner"][1]
         p_top = plan["p_inner"][3]
         for nmos, pmos in plan["group"]:
-            draw.wire(nmos.source, lay.METAL[1], rect(nmos.source_x - lay.STRIP / 2, n_bottom, nmos.source_x + lay.STRIP / 2, nmos.placed["top"] - 0.05))
-            draw.wire(pmos.source, lay.METAL[1], rect(pmos.source_x - lay.STRIP / 2, pmos.placed["bottom"] + 0.05, pmos.source_x + lay.STRIP / 2, p_top))
-            for x, net in ((nmos.source_x, nmos.gate), (nmos.drain_x, nmos.drain)):
-                draw.wire(net, lay.METAL[2], rect(x - lay.M2_WIDTH / 2, nmos.placed["pad_y"], x + lay.M2_WIDTH / 2, pmos.placed["pad_y"]))
+            if nmos:
+                draw.wire(nmos.source, lay.METAL[1], rect(nmos.source_x - lay.STRIP / 2, n_bottom, nmos.source_x + lay.STRIP / 2, nmos.placed["top"] - 0.05))
+            if pmos:
+                draw.wire(pmos.source, lay.METAL[1], rect(pmos.source_x - lay.STRIP / 2, pmos.placed["bottom"] + 0.05, pmos.source_x + lay.STRIP / 2, p_top))
+            lead = _lead((nmos, pmos))
+            low = nmos.placed["pad_y"] if nmos else lay.PAD_OFFSET
+            high = pmos.placed["pad_y"] if pmos else p_edge - lay.PAD_OFFSET
+            for x, net in ((lead.source_x, lead.gate), (lead.drain_x, lead.drain)):
+                draw.wire(net, lay.METAL[2], rect(x - lay.M2_WIDTH / 2, low, x + lay.M2_WIDTH / 2, high))
 
     # oxide over both HV groups
     first_outer, last_outer = plans[0]["p_outer"], plans[-1]["p_outer"]
@@ -192,9 +209,10 @@ def build():
 
     taps = {net: [] for net in tracks}
     for plan in plans:
-        for nmos, pmos in plan["group"]:
-            taps[nmos.gate].append(nmos.source_x)
-            taps[nmos.drain].append(nmos.drain_x)
+        for pair in plan["group"]:
+            lead = _lead(pair)
+            taps[lead.gate].append(lead.source_x)
+            taps[lead.drain].append(lead.drain_x)
     for net, points in taps.items():
         for x in points:
             draw.via(net, 2, x, tracks[net])

@@ -18,7 +18,7 @@ XP_SHIFT n3 n2 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 XN_SHIFT n3 n2 vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 
 * output
-XP_OUTPUT y n3 vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
-XN_OUTPUT y n3 vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
+XP_OUTPUT y n3 vdd vdd sg13_lv_pmos w=1.45u l=0.13u ng=1 m=1
+XN_OUTPUT y n3 vss vss sg13_lv_nmos w=1.46u l=0.13u ng=1 m=1
 
 .ends bp_schmitt

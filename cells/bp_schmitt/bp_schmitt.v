@@ -1,0 +1,19 @@
+// python -m bridgepads.verilog bp_schmitt
+// specify delays from bridgepads_typ_1p20V_3p30V_25C.lib
+`timescale 1ns/1ps
+`celldefine
+module bp_schmitt (a, y, vddio, vdd, vss);
+  input a;
+  output y;
+  inout vddio;
+  inout vdd;
+  inout vss;
+
+  buf (y, a);
+
+  specify
+    // input transition 1 ns, load 8 fF
+    (a => y) = (0.555, 0.824);
+  endspecify
+endmodule
+`endcelldefine
