@@ -78,10 +78,6 @@ class Device:
     placed: dict = field(default_factory=dict)
 
     @property
-    def span(self):
-        return self.l + 2 * (CONTACT_OFFSET + PAD_HALF)
-
-    @property
     def source_x(self):
         return self.x - self.l / 2 - CONTACT_OFFSET
 
@@ -111,7 +107,7 @@ class Drawer:
         self.shape(METAL[level], box, net)
         self.shape(PIN[level], box, net)
 
-    def contacts(self, net, x, y, count, vertical, bottom=ACTIV):
+    def contacts(self, net, x, y, count, vertical):
         """A row or column of Cont on the ring pitch, centred on (x, y)."""
         half = RING_CONTACT / 2
         for index in range(count):
@@ -165,7 +161,6 @@ class Drawer:
         self.wire(device.drain, METAL[1], rect(device.drain_x - STRIP / 2, min(centre_y, strip_end), device.drain_x + STRIP / 2, max(centre_y, strip_end)))
         self.via(device.drain, 1, device.drain_x, pad_y)
 
-        # source down to the inner ring
         device.placed = dict(bottom=bottom, top=top, pad_y=pad_y)
         return device.placed
 

@@ -198,3 +198,41 @@ single-pulse figures are unchanged. Cases 1 and 3 were not simulated.
        directions. tnov_r and tnov_f are computed for each NMOS gate, and the bench prints the
        smaller.
      - ``todo:case:parallel_nmos_interlock``
+
+Found while building bp_schmitt
+-------------------------------
+
+These came up while the first cell went through the flow. The figures are from
+``signoff sim signoff/bridgepads.toml schmitt`` on the extracted netlist and from
+``scripts/size_schmitt.py`` (``doc/reports/schmitt_sizing.txt``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - The Schmitt falling threshold is lowest on a 1.6 V bus at -40 C with fast NMOS against
+       slow PMOS. The architecture's starting sizing gives 31.5 to 32.0 % of vddio at
+       fs_1p32V_1p60V_m40C, close to the 30 % row before any input protection.
+     - medium
+     - The input PMOS was doubled to 8 um (two fingers), the input NMOS cut to 1.2 um and the
+       feedback PMOS widened to 1 um. After extraction the least falling threshold is 38.55 %
+       (ss_1p08V_1p60V_m40C), the highest rising one 64.11 % (sf_1p08V_1p60V_125C) and the
+       least hysteresis 6.91 % (ss_1p08V_3p60V_125C).
+     - Rows schmitt_vt_rise, schmitt_vt_fall and schmitt_hysteresis at all fourteen corners in
+       ``signoff run``.
+   * - A bench whose output never switches can still print thresholds. With vdd at 0 V the
+       output is noise around 0 V, and a crossing at vdd/2 = 0 gave thresholds near 0 %.
+     - medium
+     - The bench judges y at vdd/2 with a floor of 0.25 V, which is exactly vdd/2 at every
+       corner, so a dead output makes the measure fail and the run error.
+     - ``tests/test_schmitt_bench.py`` (bench with vdd at 0 V must fail).
+   * - At the nine bench corners the logic check has no Liberty file and drove vddio as a
+       signal and a only to vdd, so fourteen logic items failed on a working cell.
+     - medium
+     - The cell's entry in ``signoff/bridgepads.toml`` states vddio as a bias at the corner's
+       vddio and a's input levels as 0 to vddio.
+     - The logic check, 20 of 20 items at every corner.

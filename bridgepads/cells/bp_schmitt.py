@@ -96,16 +96,13 @@ def _columns(group, left):
     return x - lay.DEVICE_GAP
 
 
-def _ring_boxes(region, pitch_from):
+def _ring_boxes(region):
     """Inner and outer ring centre lines around a device region, each side a whole number of pitches."""
     left, bottom, right, top = region
     offset = lay.RING_CLEARANCE + lay.RING_WIDTH / 2
     inner_left, inner_bottom = left - offset, bottom - offset
     inner_right = inner_left + lay.ring_size(right + offset - inner_left)
     inner_top = inner_bottom + lay.ring_size(top + offset - inner_bottom)
-    if pitch_from == "top":
-        shift = inner_top - (top + offset)
-        inner_bottom, inner_top = inner_bottom - shift, inner_top - shift
     inner = (inner_left, inner_bottom, inner_right, inner_top)
     step = lay.OUTER_STEP
     outer = (inner_left - step, inner_bottom - step, inner_right + step, inner_top + step)
@@ -129,7 +126,7 @@ def build():
     for group in groups:
         region_left = outer_left + lay.OUTER_STEP + ring_half + lay.RING_CLEARANCE
         region_right = _columns(group, region_left)
-        n_inner, n_outer = _ring_boxes((region_left, n_region_y[0], region_right, n_region_y[1]), "bottom")
+        n_inner, n_outer = _ring_boxes((region_left, n_region_y[0], region_right, n_region_y[1]))
         plans.append(dict(group=group, n_inner=n_inner, n_outer=n_outer))
         outer_left = n_outer[2] + lay.RING_WIDTH + GROUP_GAP
 
@@ -142,7 +139,7 @@ def build():
         left_x, _, right_x, _ = plan["n_inner"]
         region = (left_x + ring_half + lay.RING_CLEARANCE, p_edge - lay.PAD_OFFSET - lay.PAD_HALF,
                   right_x - ring_half - lay.RING_CLEARANCE, p_edge + max_p + 0.18)
-        p_inner, p_outer = _ring_boxes(region, "bottom")
+        p_inner, p_outer = _ring_boxes(region)
         plan["p_inner"], plan["p_outer"] = p_inner, p_outer
 
     # devices
@@ -268,10 +265,12 @@ def build():
     draw.via("vdd", 1, strap_x, lv_y + LV_HEIGHT - LV_RAIL_Y)
 
     # supply pins on the rails
-    for net, y in (("vss", n_bottom), ("vddio", p_top_inner), ("vdd", p_top_inner)):
-        x = outside_left if net != "vdd" else plans[1]["p_inner"][0]
-        if net == "vddio":
-            x = plans[0]["p_inner"][0]
+    supply_pins = (
+        ("vss", outside_left, n_bottom),
+        ("vddio", plans[0]["p_inner"][0], p_top_inner),
+        ("vdd", plans[1]["p_inner"][0], p_top_inner),
+    )
+    for net, x, y in supply_pins:
         draw.pin(net, 2, rect(x - rail, y - rail, x + 1.0, y + rail))
 
     # origin at the lower left corner, boundary around everything
