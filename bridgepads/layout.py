@@ -132,7 +132,6 @@ class Drawer:
 
     def mos(self, device, y_edge, facing_up):
         """Place a device with its active edge toward the centre at y_edge."""
-        prim = HV_NMOS if device.kind == "n" else HV_PMOS
         instance = self.circuit.instances[device.name]
         centre_y = y_edge - device.w / 2 if facing_up else y_edge + device.w / 2
         self.layouter.place(instance, x=device.x, y=centre_y, sd_width=SD_WIDTH)

@@ -1,25 +1,14 @@
 import dataclasses
-import importlib.util
 import re
-from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
 from bridgepads import characterise, corners, liberty
 
-CASES = Path(__file__).resolve().parent / "cases" / "characterise"
+from conftest import CHARACTERISE_CASES as CASES, SYNTHETIC
 TYPICAL = "typ_1p20V_3p30V_25C"
 
-
-def _load(name):
-    spec = importlib.util.spec_from_file_location(f"characterise_{name}", CASES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-SYNTHETIC = _load("synthetic")
 
 
 @pytest.fixture

@@ -1,23 +1,12 @@
-import importlib.util
 import json
 import shutil
-from pathlib import Path
 
 import pytest
 
 from bridgepads import datasheet
 
-CASES = Path(__file__).resolve().parent / "cases" / "characterise"
+from conftest import CHARACTERISE_CASES as CASES, SYNTHETIC
 
-
-def _load(name):
-    spec = importlib.util.spec_from_file_location(f"datasheet_{name}", CASES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-SYNTHETIC = _load("synthetic")
 
 
 @pytest.fixture

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from bridgepads import template
-from bridgepads.template import FRAME, KIT, Band, KeepOut, problems
+from bridgepads.template import FRAME, KIT, KeepOut, problems
 
 KIT_NAMES = {"iovdd": "vddio", "iovss": "vss", "vdd": "vdd", "vss": "vss"}
 

@@ -1,23 +1,12 @@
-import importlib.util
 import re
-from pathlib import Path
 
 import pytest
 
-from bridgepads import characterise, corners, liberty, verilog
+from bridgepads import liberty, verilog
 
-CASES = Path(__file__).resolve().parent / "cases" / "characterise"
+from conftest import SYNTHETIC
 TYPICAL = "typ_1p20V_3p30V_25C"
 
-
-def _load(name):
-    spec = importlib.util.spec_from_file_location(f"verilog_{name}", CASES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-SYNTHETIC = _load("synthetic")
 
 
 @pytest.fixture
