@@ -137,24 +137,15 @@ def test_buffer_is_characterised(tiny, corner, tmp_path):
     assert leakage[0] == pytest.approx(1.2 ** 2 / 1e9 * 1e9 + 3.3 ** 2 / 2e9 * 1e9, rel=1e-3)
 
 
-def test_output_short_of_half_fails(tiny, corner, tmp_path):
-    with pytest.raises(characterise.CharacteriseError, match="y never crossed 50 % on its rise"):
-        run_case(tiny, corner, "half", tmp_path)
-
-
-def test_output_short_of_ninety_percent_fails(tiny, corner, tmp_path):
-    with pytest.raises(characterise.CharacteriseError, match="never passed both 10 % and 90 % on its rise"):
-        run_case(tiny, corner, "ninety", tmp_path)
-
-
-def test_output_short_of_its_rail_fails(tiny, corner, tmp_path):
-    with pytest.raises(characterise.CharacteriseError, match="not settled to 1.2 V"):
-        run_case(tiny, corner, "unsettled", tmp_path)
-
-
-def test_ngspice_error_fails(tiny, corner, tmp_path):
-    with pytest.raises(characterise.CharacteriseError, match="ngspice failed"):
-        run_case(tiny, corner, "broken", tmp_path)
+@pytest.mark.parametrize("case, message", [
+    ("half", "y never crossed 50 % on its rise"),
+    ("ninety", "never passed both 10 % and 90 % on its rise"),
+    ("unsettled", "not settled to 1.2 V"),
+    ("broken", "ngspice failed"),
+])
+def test_bad_run_fails(tiny, corner, tmp_path, case, message):
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        run_case(tiny, corner, case, tmp_path)
 
 
 def test_corner_of_another_kit_fails(tiny, tmp_path):

@@ -68,20 +68,16 @@ def test_garbled_lib_fails(tmp_path, libs, capsys):
     assert "can't parse" in capsys.readouterr().err
 
 
-def test_lib_without_the_arc_fails(tmp_path, libs, capsys):
+@pytest.mark.parametrize("before, after, message", [
+    ('related_pin : "a";', 'related_pin : "b";', "no arc from a to y"),
+    ("positive_unate", "negative_unate", "negative_unate"),
+])
+def test_lib_with_a_wrong_arc_fails(tmp_path, libs, capsys, before, after, message):
     path = liberty.path_for(libs, TYPICAL)
-    path.write_text(path.read_text().replace('related_pin : "a";', 'related_pin : "b";'))
+    path.write_text(path.read_text().replace(before, after))
     code, out = generate(tmp_path, libs)
     assert code == 1
-    assert "no arc from a to y" in capsys.readouterr().err
-
-
-def test_lib_with_the_other_sense_fails(tmp_path, libs, capsys):
-    path = liberty.path_for(libs, TYPICAL)
-    path.write_text(path.read_text().replace("positive_unate", "negative_unate"))
-    code, out = generate(tmp_path, libs)
-    assert code == 1
-    assert "negative_unate" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
 
 
 def test_old_model_stays_after_a_failure(tmp_path, capsys):
