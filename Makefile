@@ -14,8 +14,8 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/bridgepads_%.lib)
-VERILOG := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
-DATASHEETS := $(CELLS:%=doc/datasheets/%.rst)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+DATASHEETS := $(CELLS:%=build/datasheets/%.rst)
 SOURCES := $(wildcard bridgepads/*.py bridgepads/cells/*.py)
 
 .PHONY: all venv gds lef extract lib verilog datasheets views signoff test unit clean
@@ -45,21 +45,23 @@ $(LIBS) &: $(EXTRACTED) bridgepads/characterise.py bridgepads/liberty.py bridgep
 	$(PY) -m bridgepads.characterise $(CELLS)
 
 verilog: $(VERILOG)
-cells/%.v: $(LIBS) bridgepads/verilog.py | venv
-	$(PY) -m bridgepads.verilog $(notdir $*)
+build/verilog/%.v: $(LIBS) bridgepads/verilog.py | venv
+	$(PY) -m bridgepads.verilog $*
 
 # each cell's bench, run by signoff on the extracted netlist at every corner
 BENCH_bp_schmitt := schmitt
 
 datasheets: $(DATASHEETS)
-doc/datasheets/%.rst: $(LIBS) build/extracted/%.spice bridgepads/datasheet.py | venv
+build/datasheets/%.rst: $(LIBS) build/extracted/%.spice bridgepads/datasheet.py | venv
 	signoff sim $(CONFIG) $(BENCH_$*)
 	$(PY) -m bridgepads.datasheet $* --values build/signoff/bridgepads.sim.$(BENCH_$*)/spec/values.csv
 
-# copy the rebuilt LEF and Liberty over the committed ones
-views: lef lib
+# copy the rebuilt views over the committed ones
+views: lef lib verilog datasheets
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
+	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/; done
+	cp build/datasheets/*.rst doc/datasheets/
 
 # CI sets STAGE to a timer that prints each stage's wall and CPU time
 TIMED = $(if $(STAGE),$(STAGE) $(1))

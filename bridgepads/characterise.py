@@ -12,6 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ROOT, corners, liberty, spice
+from .ports import ground as ground_port, table as port_table
 
 KIT = "ihp-sg13g2"
 NETLIST = "build/extracted/{cell}.spice"
@@ -32,20 +33,6 @@ OPTIONS = "method=gear trtol=0.15 reltol=1e-3 chgtol=1e-16"
 
 class CharacteriseError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class Pin:
-    name: str
-    direction: str
-    power: str = ""
-    ground: str = ""
-    function: str = ""
-    pad: bool = False
-
-    @property
-    def side(self):
-        return "pad" if self.pad else "core"
 
 
 @dataclass(frozen=True)
@@ -74,6 +61,10 @@ class Cell:
         return [pin.name for pin in self.pins]
 
     @property
+    def ground(self):
+        return ground_port(self.pins)
+
+    @property
     def supplies(self):
         return [pin for pin in self.pins if pin.direction in ("power", "ground")]
 
@@ -89,13 +80,7 @@ class Cell:
 CELLS = {
     "bp_schmitt": Cell(
         name="bp_schmitt",
-        pins=(
-            Pin("a", "input", "vddio", "vss", pad=True),
-            Pin("y", "output", "vdd", "vss", function="a"),
-            Pin("vddio", "power"),
-            Pin("vdd", "power"),
-            Pin("vss", "ground"),
-        ),
+        pins=port_table("bp_schmitt"),
         arcs=(Arc("a", "y"),),
         about="a latch-based Schmitt trigger on vddio whose output is shifted down to vdd",
     ),
@@ -222,7 +207,7 @@ def check_kit(limits):
 # deck
 
 def swing(cell, pin, corner):
-    supply = cell.pin(pin.power).name
+    supply = cell.pin(pin.supply).name
     if supply == "vdd":
         return corner.vdd
     if supply == "vddio":
@@ -445,7 +430,7 @@ def arc_result(cell, corner, figures, n, arc, leakage, powers, capacitance):
                 volts = supply_voltage(supply.name, corner)
                 drawn = -get(supply.name) * volts
                 drawn -= leakage[state][supply.name] * 1e-9 * length * 1e-9
-                if output == "rise" and supply.name == pin.power:
+                if output == "rise" and supply.name == pin.supply:
                     drawn -= load * 1e-12 * high_out ** 2
                 energy[(output, supply.name)][i][j] = drawn * 1e12
             if j == 0:

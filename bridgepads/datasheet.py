@@ -14,8 +14,14 @@ from .verilog import POINT
 CONFIG = "signoff/bridgepads.toml"
 VALUES = "build/signoff/bridgepads/spec/values.csv"
 LIBS = "build/lib"
-OUT = "doc/datasheets/{cell}.rst"
+OUT = "build/datasheets/{cell}.rst"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
+
+# the netlist column of spec/values.csv
+NETLISTS = {"layout": "on the extracted netlist", "schematic": "on the schematic"}
+
+# printed precision of each kind of figure
+FORMATS = {"spec": "{:.4g}", "delay": "{:.3f}", "capacitance": "{:.2f}", "leakage": "{:.3g}"}
 
 
 class DatasheetError(Exception):
@@ -80,17 +86,16 @@ def run_identity(values_path):
             data = json.loads(report.read_text())
             digest = hashlib.sha256(json.dumps(data["inputs"], sort_keys=True).encode()).hexdigest()[:8]
             name = f"run {digest}"
-            about = (f"Run {digest} is a `signoff run` of {data['name']} with signoff {data['version']}, "
-                     f"verdict {data['verdict']}. Its name is the start of a SHA-256 digest of the inputs "
-                     f"that {shown(report)} lists.")
+            about = (f"run {digest}, a `signoff run` of {data['name']} with signoff {data['version']} "
+                     f"and verdict {data['verdict']}, whose name is the start of a SHA-256 digest of the inputs "
+                     f"that {shown(report)} lists")
         except (ValueError, KeyError, TypeError) as error:
             raise DatasheetError(f"{shown(report)}: can't read the run's identity: {error}") from None
         return name, about
     if ".sim." in folder.name:
         config, bench = folder.name.split(".sim.", 1)
-        return (f"sim {bench}", f"Run sim {bench} is a `signoff sim` of bench {bench} of {config}, "
-                                f"which left no report.json in {shown(folder)}.")
-    return folder.name, f"Run {folder.name} is the signoff run in {shown(folder)}, which left no report.json."
+        return f"signoff sim {bench}", f"`signoff sim signoff/{config}.toml {bench}`"
+    raise DatasheetError(f"{shown(folder)} is neither a signoff run with its report.json nor a signoff sim")
 
 
 # Liberty per corner
@@ -145,14 +150,11 @@ def page(cell, command, rows, values, identity, figures):
             port_rows.append([pin.name, pin.direction, "", ""])
         else:
             function = f"{pin.name} = {pin.function}" if pin.function else ""
-            side = "pad side" if pin.pad else "core side"
-            port_rows.append([pin.name, pin.direction, f"{pin.power}, {side}", function])
+            port_rows.append([pin.name, pin.direction, f"{pin.supply}, {pin.side} side", function])
     lines += rst_table(["Port", "Direction", "Supply", "Function"], port_rows) + [""]
 
     lines += ["Specification", "-------------", ""]
     run_name, run_about = identity
-    lines += [f"The rows of the specification that {cell.name} must meet are taken from spec/values.csv "
-              f"of {run_name}. {run_about}", ""]
     names = [row["name"] for row in rows]
     by_where = {}
     for entry in values:
@@ -160,12 +162,16 @@ def page(cell, command, rows, values, identity, figures):
             by_where.setdefault(entry["where"], {})[entry["row"]] = entry
     if not by_where:
         raise DatasheetError(f"spec/values.csv holds no row of {cell.name} ({', '.join(names)})")
+    netlists = {entry["netlist"] for entries in by_where.values() for entry in entries.values()}
+    netlist = NETLISTS.get(" ".join(sorted(netlists)), "on the netlists that the Netlist column names")
+    lines += [f"The rows of the specification that {cell.name} must meet were measured by {run_about} "
+              f"{netlist}, and are read from its spec/values.csv.", ""]
     header = ["Corner"] + [f"{row.get('about', row['name'])} ({row.get('unit', '')})" for row in rows]
     header += ["Netlist", "Source"]
     table_rows = [["Limit"] + [limit(row) for row in rows] + ["", ""]]
     for where, entries in by_where.items():
         netlists = sorted({entry["netlist"] for entry in entries.values()})
-        table_rows.append([where] + [f"{entries[name]['value']:.4g}" if name in entries else "not run"
+        table_rows.append([where] + [FORMATS["spec"].format(entries[name]['value']) if name in entries else "not run"
                                      for name in names] + [", ".join(netlists), run_name])
     lines += rst_table(header, table_rows) + [""]
 
@@ -184,10 +190,10 @@ def page(cell, command, rows, values, identity, figures):
     for entry in figures:
         row = [entry["corner"].name]
         for arc in cell.arcs:
-            row += [f"{entry[(arc, name)]:.3f}" for name in
+            row += [FORMATS["delay"].format(entry[(arc, name)]) for name in
                     ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
-        row += [f"{entry[(pin.name, 'capacitance')] * 1000:.2f}" for pin in cell.inputs]
-        row += [f"{entry['leakage']:.3g}", entry["path"].name]
+        row += [FORMATS["capacitance"].format(entry[(pin.name, "capacitance")] * 1000) for pin in cell.inputs]
+        row += [FORMATS["leakage"].format(entry["leakage"]), entry["path"].name]
         table_rows.append(row)
     lines += rst_table(header, table_rows)
     return "\n".join(lines) + "\n"

@@ -1,8 +1,6 @@
 """LEF 5.8 abstract of a bridgepads cell, from its GDS and the pad template."""
 import argparse
-import importlib
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -10,6 +8,7 @@ import klayout.db as db
 from c4m.pdk.ihpsg13g2.pdkmaster import gds_layers, textgds_layers
 
 from . import ROOT, template
+from .ports import PortError, lef_table, table as port_table
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
@@ -32,19 +31,14 @@ def layer_map():
 
 
 def cell_table(cell):
-    if not re.fullmatch(r"[a-z][a-z0-9_]*", cell):
-        raise LefError(f"unknown cell {cell}")
-    name = f"bridgepads.cells.{cell}"
     try:
-        module = importlib.import_module(name)
-    except ModuleNotFoundError as error:
-        if error.name in (name, "bridgepads.cells"):
-            raise LefError(f"unknown cell {cell}: no module {name}") from None
-        raise
-    missing = [field for field in ("PORTS", "KIND") if not hasattr(module, field)]
-    if missing:
-        raise LefError(f"{name} defines no {' or '.join(missing)}")
-    return module.PORTS, module.KIND
+        table = port_table(cell)
+    except PortError as error:
+        raise LefError(str(error)) from None
+    module = sys.modules[f"bridgepads.cells.{cell}"]
+    if not hasattr(module, "KIND"):
+        raise LefError(f"bridgepads.cells.{cell} defines no KIND")
+    return lef_table(table), module.KIND
 
 
 def _check_table(ports, kind):

@@ -147,8 +147,8 @@ def cell(out, result, names):
             continue
         out.open(f"pin ({pin.name})")
         out.attribute("direction", pin.direction)
-        out.attribute("related_power_pin", pin.power)
-        out.attribute("related_ground_pin", pin.ground)
+        out.attribute("related_power_pin", pin.supply)
+        out.attribute("related_ground_pin", spec.ground)
         if pin.direction == "input":
             capacitance = result.capacitance[pin.name]
             out.attribute("capacitance", number(max(capacitance.values())))

@@ -8,7 +8,7 @@ from .characterise import CharacteriseError, find_cell
 
 LIBS = "build/lib"
 CORNER = "typ_1p20V_3p30V_25C"
-OUT = "cells/{cell}/{cell}.v"
+OUT = "build/verilog/{cell}.v"
 
 # the table entry taken for specify: the middle input transition and the second load
 POINT = (1, 1)

@@ -60,22 +60,30 @@ def test_delays_come_from_each_corners_lib(run):
     assert rises == sorted(rises) and rises[0] < rises[-1]
 
 
-def test_run_without_report_is_named_by_its_folder(run):
+def test_run_without_report_fails(run, capsys):
     (run / "signoff" / "bridgepads" / "report.json").unlink()
     code, out = generate(run)
-    assert code == 0
-    assert "Run bridgepads is the signoff run in " in out.read_text()
+    assert code == 1 and not out.exists()
+    assert "neither a signoff run with its report.json nor a signoff sim" in capsys.readouterr().err
 
 
-def test_values_of_signoff_sim_name_the_bench(run):
+def test_values_of_signoff_sim_name_the_command(run):
     sim = run / "signoff" / "bridgepads.sim.schmitt" / "spec"
     sim.mkdir(parents=True)
     shutil.copy(CASES / "values.csv", sim / "values.csv")
     code, out = generate(run, values=sim / "values.csv")
     assert code == 0
-    text = out.read_text()
-    assert "Run sim schmitt is a `signoff sim` of bench schmitt of bridgepads" in text
-    assert "extracted  sim schmitt" in text
+    text = " ".join(out.read_text().split())
+    assert "measured by `signoff sim signoff/bridgepads.toml schmitt` on the extracted netlist" in text
+    assert "layout signoff sim schmitt" in text
+
+
+def test_schematic_values_say_so(run):
+    values = run / "signoff" / "bridgepads" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace(",layout", ",schematic"))
+    code, out = generate(run)
+    assert code == 0
+    assert " on the schematic, and are read" in " ".join(out.read_text().split())
 
 
 def test_missing_values_fail(run, capsys):
@@ -86,9 +94,9 @@ def test_missing_values_fail(run, capsys):
 
 @pytest.mark.parametrize("text, message", [
     ("row;where;value\n", "header"),
-    ("row,where,value,unit,netlist\nschmitt_vt_rise,typ_1p20V_3p30V_25C,high,%,extracted\n", "no number"),
+    ("row,where,value,unit,netlist\nschmitt_vt_rise,typ_1p20V_3p30V_25C,high,%,layout\n", "no number"),
     ("row,where,value,unit,netlist\nschmitt_vt_rise,typ_1p20V_3p30V_25C,50\n", "3 fields"),
-    ("row,where,value,unit,netlist\nother_row,typ_1p20V_3p30V_25C,50,%,extracted\n", "no row of bp_schmitt"),
+    ("row,where,value,unit,netlist\nother_row,typ_1p20V_3p30V_25C,50,%,layout\n", "no row of bp_schmitt"),
 ])
 def test_garbled_values_fail(run, capsys, text, message):
     values = run / "signoff" / "bridgepads" / "spec" / "values.csv"

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from bridgepads import lef, template
+from bridgepads.ports import Port
 
 HERE = Path(__file__).resolve().parent
 COMMAND = "python -m bridgepads.lef bp_case"
@@ -19,6 +20,13 @@ def _load_cases():
 
 
 CASES = _load_cases()
+PORT_TABLE = (
+    Port("a", "input", "vddio", "pad"),
+    Port("y", "output", "vdd", "core", function="a"),
+    Port("vddio", "power"),
+    Port("vdd", "power"),
+    Port("vss", "ground"),
+)
 
 
 @pytest.fixture(scope="module")
@@ -30,7 +38,7 @@ def gds(tmp_path_factory):
 @pytest.fixture
 def fake_cell(monkeypatch):
     module = types.ModuleType("bridgepads.cells.bp_case")
-    module.PORTS = dict(CASES.PORTS)
+    module.PORTS = PORT_TABLE
     module.KIND = "leaf"
     monkeypatch.setitem(sys.modules, "bridgepads.cells.bp_case", module)
     return module

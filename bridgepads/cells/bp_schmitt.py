@@ -3,15 +3,17 @@ from c4m.pdk import ihpsg13g2 as kit
 
 from .. import layout as lay, template
 from ..layout import Device, Drawer, rect
+from ..ports import Port
 
 KIND = "leaf"
-PORTS = {
-    "a": ("INPUT", "SIGNAL"),
-    "y": ("OUTPUT", "SIGNAL"),
-    "vddio": ("INOUT", "POWER"),
-    "vdd": ("INOUT", "POWER"),
-    "vss": ("INOUT", "GROUND"),
-}
+PORTS = (
+    Port("a", "input", "vddio", "pad"),
+    Port("y", "output", "vdd", "core", function="a"),
+    Port("vddio", "power"),
+    Port("vdd", "power"),
+    Port("vss", "ground"),
+)
+PORT_NAMES = [port.name for port in PORTS]
 
 # HV devices per column: (name, kind, w, l, source, gate, drain, bulk)
 VDDIO_COLUMNS = (
@@ -48,7 +50,7 @@ def _circuit(cell):
     circuit = cell.new_circuit()
     nets = {}
     for name in ("a", "y", "vddio", "vdd", "vss", "n1", "n2", "n3"):
-        nets[name] = circuit.new_net(name=name, external=name in PORTS)
+        nets[name] = circuit.new_net(name=name, external=name in PORT_NAMES)
 
     devices = []
     for columns in (VDDIO_COLUMNS, VDD_COLUMNS):

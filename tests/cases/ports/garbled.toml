@@ -1,0 +1,3 @@
+[[cell]
+name = "bp_schmitt"
+ports = "a y vddio vdd vss

@@ -1,0 +1,3 @@
+# an entry without its ports
+[[cell]]
+name = "bp_schmitt"

@@ -28,8 +28,10 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 The first call makes a Python venv in `.venv` and installs the pinned packages of
 `pyproject.toml` from PyPI (PDKMaster, c4m-pdk-ihpsg13g2, c4m-flexcell, klayout, numpy,
-liberty-parser, pytest). `make views` copies the rebuilt LEF and Liberty files over the committed
-ones in `lef/` and `lib/`.
+liberty-parser, pytest). Every view is built under `build/`. `make views` copies the rebuilt LEF,
+Liberty, Verilog and datasheets over the committed ones in `lef/`, `lib/`, `cells/` and
+`doc/datasheets/`, and the sign-off's rebuilt check fails while a committed view differs from its
+rebuild.
 
 | Target | Output |
 |---|---|
@@ -37,8 +39,9 @@ ones in `lef/` and `lib/`.
 | `make lef` | `build/lef/CELL.lef` from the GDS and `bridgepads/template.py` |
 | `make extract` | `build/extracted/CELL.spice`, by `signoff extract` |
 | `make lib` | `build/lib/bridgepads_CORNER.lib`, by `bridgepads/characterise.py` on the extracted netlist |
-| `make verilog` | `cells/CELL/CELL.v`, with specify delays from Liberty |
-| `make datasheets` | `doc/datasheets/CELL.rst` |
+| `make verilog` | `build/verilog/CELL.v`, with specify delays from Liberty |
+| `make datasheets` | `build/datasheets/CELL.rst`, after `signoff sim` of the cell's bench |
+| `make views` | the committed copies of the four views above |
 | `make signoff` | `signoff run signoff/bridgepads.toml` |
 
 ## Tools
@@ -61,3 +64,8 @@ failed is listed in `signoff/pending` with its reason.
 `signoff/bridgepads.limits.toml` is the locked specification (corners and rows) and must not be
 edited. `signoff/bridgepads.toml` includes it and adds the cells, the Liberty paths, the benches
 in `benches/` and the rebuilt views.
+
+Each cell has one port table, `PORTS` in `bridgepads/cells/CELL.py` (name, direction, supply, pad
+or core side, function). The LEF writer, the characteriser, the Verilog writer and the datasheet
+read it from there. The port lists of the `[[cell]]` entries in `signoff/bridgepads.toml` are
+written by hand, and `tests/test_ports.py` compares them with the tables.
