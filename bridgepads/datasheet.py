@@ -20,8 +20,10 @@ COLUMNS = ["row", "where", "value", "unit", "netlist"]
 # the netlist column of spec/values.csv
 NETLISTS = {"layout": "on the extracted netlist", "schematic": "on the schematic"}
 
-# printed precision of each kind of figure
-FORMATS = {"spec": "{:.4g}", "delay": "{:.3f}", "capacitance": "{:.2f}", "leakage": "{:.3g}"}
+# Printed precision of each kind of figure. A reltol changed in its seventh digit moved the bench
+# thresholds by up to 0.011 % of vddio and the delays by up to 0.05 ps, a ninth and a twentieth of
+# these steps (doc/reports/rounding_spread.txt).
+FORMATS = {"spec": "{:.1f}", "delay": "{:.3f}", "capacitance": "{:.2f}", "leakage": "{:.3g}"}
 
 
 class DatasheetError(Exception):

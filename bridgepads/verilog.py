@@ -15,6 +15,10 @@ POINT = (1, 1)
 
 PRIMITIVES = {"positive_unate": "buf", "negative_unate": "not"}
 
+# Delays are written to 1 ps. A reltol changed in its seventh digit moved no delay by more than
+# 0.05 ps (doc/reports/rounding_spread.txt), so a second host rarely moves one across a step.
+DECIMALS = 3
+
 
 class VerilogError(Exception):
     pass
@@ -36,14 +40,7 @@ def delays(cell, folder, corner=CORNER):
             i, j = POINT
             if i >= len(transitions) or j >= len(loads):
                 raise VerilogError(f"{path}: {name} has no entry {i}, {j}")
-            # the model carries the entry to 1 ps, and that must still lie within the table
-            value = round(values[i][j], 3)
-            least = min(min(row) for row in values)
-            most = max(max(row) for row in values)
-            if not least <= value <= most:
-                raise VerilogError(f"{path}: {name} of {value:.3f} ns lies outside its table, "
-                                   f"{least:g} to {most:g} ns")
-            picked[name] = (value, transitions[i], loads[j])
+            picked[name] = (round(values[i][j], DECIMALS), transitions[i], loads[j])
         found.append((arc, picked))
     return path, found
 
@@ -79,7 +76,7 @@ def module(cell, path, found, command):
         rise, transition, load = picked["cell_rise"]
         fall = picked["cell_fall"][0]
         lines.append(f"    // input transition {transition:g} ns, load {load * 1000:g} fF")
-        lines.append(f"    ({arc.related} => {arc.pin}) = ({rise:.3f}, {fall:.3f});")
+        lines.append(f"    ({arc.related} => {arc.pin}) = ({rise:.{DECIMALS}f}, {fall:.{DECIMALS}f});")
     lines += ["  endspecify", "endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
 

@@ -219,9 +219,10 @@ These came up while the first cell went through the flow. The figures are from
        fs_1p32V_1p60V_m40C, close to the 30 % row before any input protection.
      - medium
      - The input PMOS was doubled to 8 um (two fingers), the input NMOS cut to 1.2 um and the
-       feedback PMOS widened to 1 um. After extraction the least falling threshold is 38.55 %
-       (ss_1p08V_1p60V_m40C), the highest rising one 64.11 % (sf_1p08V_1p60V_125C) and the
-       least hysteresis 6.91 % (ss_1p08V_3p60V_125C).
+       feedback PMOS widened to 1 um. After extraction the least falling threshold is 38.49 %
+       (ss_1p08V_1p60V_m40C), the highest rising one 64.19 % (sf_1p08V_1p60V_125C) and the
+       least hysteresis 7.02 % (ss_1p08V_3p60V_125C), from ``signoff sim
+       signoff/bridgepads.toml schmitt`` with the 20 us ramp of ``benches/schmitt.sp``.
      - Rows schmitt_vt_rise, schmitt_vt_fall and schmitt_hysteresis at all fourteen corners in
        ``signoff run``.
    * - A bench whose output never switches can still print thresholds. With vdd at 0 V the
@@ -236,3 +237,15 @@ These came up while the first cell went through the flow. The figures are from
      - The cell's entry in ``signoff/bridgepads.toml`` states vddio as a bias at the corner's
        vddio and a's input levels as 0 to vddio.
      - The logic check, 20 of 20 items at every corner.
+   * - A datasheet figure that moves in its last printed digit when ngspice takes other time
+       steps makes the rebuilt datasheet differ from the committed one on a host whose
+       arithmetic differs. With a reltol changed in its seventh digit the schmitt bench's
+       falling threshold moved by up to 0.05 % of vddio, one 50 ns step of its 100 us ramp,
+       and 15 of 72 printed figures changed.
+     - low
+     - The bench takes 2 ns steps on a 20 us ramp, which cut the largest move to 0.011 % of
+       vddio. Thresholds are printed to 0.1 %, delays to 1 ps. The same nudge now changes no
+       printed figure, but a value that lies closer than that to a rounding boundary can still
+       flip on another host.
+     - ``scripts/rounding_spread.py`` (``doc/reports/rounding_spread.txt``) and the rebuilt
+       check on the Verilog models and datasheets.

@@ -1,6 +1,5 @@
 """How far the printed figures of the Verilog models and datasheets move when ngspice takes other time steps."""
 import argparse
-import csv
 import re
 import subprocess
 import sys
@@ -8,13 +7,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bridgepads import CELLS, ROOT, characterise, corners  # noqa: E402
-from bridgepads.datasheet import FORMATS, corner_figures  # noqa: E402
+from bridgepads.datasheet import FORMATS, DatasheetError, corner_figures, read_values  # noqa: E402
 
 REPORT = ROOT / "doc/reports/rounding_spread.txt"
 RUNS = ROOT / "build/rounding_spread"
 CONFIG = ROOT / "signoff/bridgepads.toml"
 VALUES = "build/signoff/bridgepads.sim.{bench}/spec/values.csv"
 BENCHES = {"bp_schmitt": "schmitt"}
+UNITS = {"spec": "%", "delay": "ns", "capacitance": "fF", "leakage": "nW"}
 
 # A host with another libm or CPU rounds the last bit of some operations differently, which
 # moves the time steps that ngspice picks. A reltol changed in its seventh digit moves them too,
@@ -39,10 +39,9 @@ def liberty_figures(folder):
 
 
 def bench_figures(path, cell):
-    found = {}
-    with open(path, newline="") as handle:
-        for row in csv.DictReader(handle):
-            found[(cell, row["where"], row["row"])] = ("spec", float(row["value"]))
+    found = {(cell, entry["where"], entry["row"]): ("spec", entry["value"]) for entry in read_values(path)}
+    if not found:
+        raise DatasheetError(f"{path}: no values")
     return found
 
 
@@ -76,6 +75,7 @@ def compare(base, nudged):
     lines = []
     flips = 0
     worst = {}
+    largest = {}
     for key in sorted(base):
         kind, value = base[key]
         if key not in nudged:
@@ -83,11 +83,12 @@ def compare(base, nudged):
         other = nudged[key][1]
         change = abs(other - value) / abs(value) if value else abs(other)
         worst[kind] = max(worst.get(kind, 0.0), change)
+        largest[kind] = max(largest.get(kind, 0.0), abs(other - value))
         shown, shown_nudged = FORMATS[kind].format(value), FORMATS[kind].format(other)
         if shown != shown_nudged:
             flips += 1
             lines.append(f"  printed differently: {' '.join(key)}: {shown} against {shown_nudged}")
-    return worst, flips, lines
+    return worst, largest, flips, lines
 
 
 def main():
@@ -102,15 +103,15 @@ def main():
         base.update(bench_figures(ROOT / VALUES.format(bench=bench), cell))
         nudged.update(bench_figures(nudged_bench(cell, bench), cell))
 
-    worst, flips, lines = compare(base, nudged)
+    worst, largest, flips, lines = compare(base, nudged)
     text = ["# made by: python scripts/rounding_spread.py --write", "",
             f"Every printed figure of {', '.join(CELLS)}, from build/lib and the bench values, against a second",
             f"build with {NUDGED_RELTOL} in place of reltol=1e-3.", "",
             f"{len(base)} figures, {flips} printed differently.", "",
-            "Largest relative change by kind, and the printed format:"]
+            "Largest change by kind, relative and in the printed unit, and the printed format:"]
     for kind in FORMATS:
         if kind in worst:
-            text.append(f"  {kind:12s} {worst[kind]:.2e}   {FORMATS[kind]}")
+            text.append(f"  {kind:12s} {worst[kind]:.2e}  {largest[kind]:.2e} {UNITS[kind]:3s}  {FORMATS[kind]}")
     text += [""] + lines
     output = "\n".join(text).rstrip() + "\n"
     print(output, end="")

@@ -36,7 +36,7 @@ def test_page_has_ports_rows_and_delays(run):
         assert f"\n{heading}\n" in text
     assert "a      input      vddio, pad side" in text
     assert "y = a" in text
-    assert "50.85" in text and "43.71" in text and "7.14" in text
+    assert "  50.9  " in text and "  43.7  " in text and "  7.1  " in text
     assert "at most 70" in text
 
 

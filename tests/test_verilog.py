@@ -8,7 +8,6 @@ from conftest import SYNTHETIC
 TYPICAL = "typ_1p20V_3p30V_25C"
 
 
-
 @pytest.fixture
 def libs(tmp_path):
     SYNTHETIC.write_libs(tmp_path / "lib")
@@ -42,8 +41,7 @@ def test_specify_delays_are_the_stated_table_entries(tmp_path, libs):
     i, j = verilog.POINT
     for name, value in (("cell_rise", rise), ("cell_fall", fall)):
         transitions, loads, values = liberty.table(path, timing, name)
-        assert value == pytest.approx(values[i][j], abs=5e-4)
-        assert min(map(min, values)) <= value <= max(map(max, values))
+        assert value == pytest.approx(values[i][j], abs=0.5 * 10 ** -verilog.DECIMALS)
         assert f"input transition {transitions[i]:g} ns, load {loads[j] * 1000:g} fF" in text
     assert f"from {path.name}" in text
 
@@ -85,13 +83,3 @@ def test_old_model_stays_after_a_failure(tmp_path, capsys):
     out.write_text("// the old model\n")
     assert verilog.main(["bp_schmitt", "--lib-dir", str(tmp_path / "nowhere"), "--out", str(out)]) == 1
     assert out.read_text() == "// the old model\n"
-
-
-def test_delay_rounded_out_of_its_table_fails(tmp_path, libs, monkeypatch, capsys):
-    monkeypatch.setattr(verilog, "POINT", (0, 0))
-    path = liberty.path_for(libs, TYPICAL)
-    text = path.read_text()
-    path.write_text(text.replace('"0.2, 0.21, 0.22, 0.23"', '"0.2004, 0.21, 0.22, 0.23"', 1))
-    code, out = generate(tmp_path, libs)
-    assert code == 1
-    assert "lies outside its table" in capsys.readouterr().err

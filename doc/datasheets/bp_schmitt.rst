@@ -27,20 +27,20 @@ The rows of the specification that bp_schmitt must meet were measured by `signof
 Corner                 Schmitt leaf rising threshold (%)  Schmitt leaf falling threshold (%)  Schmitt leaf hysteresis (%)  Netlist  Source
 =====================  =================================  ==================================  ===========================  =======  ===================
 Limit                  at most 70                         at least 30                         at least 5
-typ_1p20V_3p30V_25C    60.65                              53.01                               7.635                        layout   signoff sim schmitt
-typ_1p20V_1p60V_25C    59.25                              45.05                               14.2                         layout   signoff sim schmitt
-slow_1p08V_1p60V_125C  62.45                              48.58                               13.87                        layout   signoff sim schmitt
-slow_1p08V_3p00V_125C  61.28                              53.85                               7.426                        layout   signoff sim schmitt
-fast_1p32V_3p60V_m40C  61.58                              53.55                               8.026                        layout   signoff sim schmitt
-ss_1p08V_3p60V_125C    62.31                              55.4                                6.914                        layout   signoff sim schmitt
-ss_1p08V_1p60V_m40C    60.93                              38.55                               22.38                        layout   signoff sim schmitt
-ff_1p32V_1p60V_m40C    56.26                              43.56                               12.7                         layout   signoff sim schmitt
-ff_1p32V_1p60V_125C    60.83                              50.97                               9.855                        layout   signoff sim schmitt
-fs_1p32V_1p60V_m40C    55.03                              38.83                               16.19                        layout   signoff sim schmitt
-fs_1p32V_1p60V_125C    58.65                              47.45                               11.2                         layout   signoff sim schmitt
-fs_1p32V_3p60V_m40C    59.13                              51.3                                7.825                        layout   signoff sim schmitt
-sf_1p08V_1p60V_125C    64.11                              52.3                                11.81                        layout   signoff sim schmitt
-sf_1p08V_3p60V_m40C    63.18                              54.68                               8.498                        layout   signoff sim schmitt
+typ_1p20V_3p30V_25C    60.7                               53.0                                7.7                          layout   signoff sim schmitt
+typ_1p20V_1p60V_25C    59.3                               45.0                                14.3                         layout   signoff sim schmitt
+slow_1p08V_1p60V_125C  62.5                               48.5                                14.0                         layout   signoff sim schmitt
+slow_1p08V_3p00V_125C  61.3                               53.8                                7.5                          layout   signoff sim schmitt
+fast_1p32V_3p60V_m40C  61.6                               53.5                                8.1                          layout   signoff sim schmitt
+ss_1p08V_3p60V_125C    62.4                               55.3                                7.0                          layout   signoff sim schmitt
+ss_1p08V_1p60V_m40C    61.0                               38.5                                22.5                         layout   signoff sim schmitt
+ff_1p32V_1p60V_m40C    56.3                               43.5                                12.8                         layout   signoff sim schmitt
+ff_1p32V_1p60V_125C    60.9                               50.9                                10.0                         layout   signoff sim schmitt
+fs_1p32V_1p60V_m40C    55.1                               38.8                                16.3                         layout   signoff sim schmitt
+fs_1p32V_1p60V_125C    58.7                               47.4                                11.3                         layout   signoff sim schmitt
+fs_1p32V_3p60V_m40C    59.1                               51.3                                7.9                          layout   signoff sim schmitt
+sf_1p08V_1p60V_125C    64.2                               52.3                                11.9                         layout   signoff sim schmitt
+sf_1p08V_3p60V_m40C    63.2                               54.7                                8.5                          layout   signoff sim schmitt
 =====================  =================================  ==================================  ===========================  =======  ===================
 
 Delays

@@ -31,7 +31,11 @@ The first call makes a Python venv in `.venv` and installs the pinned packages o
 liberty-parser, pytest). Every view is built under `build/`. `make views` copies the rebuilt LEF,
 Liberty, Verilog and datasheets over the committed ones in `lef/`, `lib/`, `cells/` and
 `doc/datasheets/`, and the sign-off's rebuilt check fails while a committed view differs from its
-rebuild.
+rebuild. Liberty figures may differ by 1 % there, while LEF, Verilog and datasheets must match byte
+for byte. Their figures are therefore rounded coarser than ngspice's own spread: bench thresholds
+to 0.1 % of vddio and delays to 1 ps. A reltol changed in its seventh digit moved no printed figure
+(`doc/reports/rounding_spread.txt`), but a figure that happens to lie within 0.011 % of vddio or
+0.05 ps of a rounding boundary could still change on a host whose arithmetic differs.
 
 | Target | Output |
 |---|---|
