@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export BRIDGEPADS_JOBS ?= $(shell nproc)
 
-CELLS := bp_schmitt
+CELLS := bp_schmitt bp_level_up
 CORNERS := typ_1p20V_3p30V_25C typ_1p20V_1p60V_25C slow_1p08V_1p60V_125C slow_1p08V_3p00V_125C fast_1p32V_3p60V_m40C
 CONFIG := signoff/bridgepads.toml
 
@@ -16,10 +16,10 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/bridgepads_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 DATASHEETS := $(CELLS:%=build/datasheets/%.rst)
-SOURCES := $(wildcard bridgepads/*.py bridgepads/cells/*.py)
+LAYOUT_SOURCES := $(wildcard bridgepads/cells/*.py) $(addprefix bridgepads/,layout.py gds.py ports.py template.py frame.py)
 
-.PHONY: all venv gds lef extract lib verilog datasheets views signoff test unit clean
-all: gds lef extract lib verilog datasheets
+.PHONY: all venv gds lef extract lib benches verilog datasheets views hardening signoff test unit clean
+all: gds lef extract lib benches verilog datasheets
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -29,7 +29,7 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 gds: $(GDS)
-build/gds/%.gds: $(SOURCES) | venv
+build/gds/%.gds: $(LAYOUT_SOURCES) | venv
 	$(PY) -m bridgepads.gds $*
 
 lef: $(LEF)
@@ -44,17 +44,30 @@ lib: $(LIBS)
 $(LIBS) &: $(EXTRACTED) bridgepads/characterise.py bridgepads/liberty.py bridgepads/spice.py | venv
 	$(PY) -m bridgepads.characterise $(CELLS)
 
+# the library's own benches, on the extracted netlists at every corner
+OWN_BENCHES := level_up level_up_powerup
+BENCH_CELL_level_up := bp_level_up
+BENCH_CELL_level_up_powerup := bp_level_up
+
+benches: $(OWN_BENCHES:%=build/benches/%.csv)
+.SECONDEXPANSION:
+build/benches/%.csv: benches/%.sp build/extracted/$$(BENCH_CELL_$$*).spice bridgepads/bench.py bridgepads/spice.py | venv
+	$(PY) -m bridgepads.bench $*
+
 verilog: $(VERILOG)
 build/verilog/%.v: $(LIBS) bridgepads/verilog.py | venv
 	$(PY) -m bridgepads.verilog $*
 
-# each cell's bench, run by signoff on the extracted netlist at every corner
+# the bench of each cell's specification rows, run by signoff on the extracted netlist at every corner
 BENCH_bp_schmitt := schmitt
+OWN_BENCHES_bp_level_up := level_up level_up_powerup
+bench_files = $(patsubst %,build/benches/%.csv,$(1))
 
 datasheets: $(DATASHEETS)
-build/datasheets/%.rst: $(LIBS) build/extracted/%.spice bridgepads/datasheet.py | venv
-	signoff sim $(CONFIG) $(BENCH_$*)
-	$(PY) -m bridgepads.datasheet $* --values build/signoff/bridgepads.sim.$(BENCH_$*)/spec/values.csv
+build/datasheets/%.rst: $(LIBS) build/extracted/%.spice bridgepads/datasheet.py \
+		$$(call bench_files,$$(OWN_BENCHES_$$*)) | venv
+	$(if $(BENCH_$*),signoff sim $(CONFIG) $(BENCH_$*))
+	$(PY) -m bridgepads.datasheet $* $(if $(BENCH_$*),--values build/signoff/bridgepads.sim.$(BENCH_$*)/spec/values.csv)
 
 # copy the rebuilt views over the committed ones
 views: lef lib verilog datasheets
@@ -62,6 +75,9 @@ views: lef lib verilog datasheets
 	cp build/lib/*.lib lib/
 	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/; done
 	cp build/datasheets/*.rst doc/datasheets/
+
+hardening: gds
+	$(PY) -m bridgepads.hardening $(CELLS)
 
 # CI sets STAGE to a timer that prints each stage's wall and CPU time
 TIMED = $(if $(STAGE),$(STAGE) $(1))
@@ -75,6 +91,7 @@ signoff: all
 test: | venv
 	$(call TIMED,unit) $(PY) -m pytest -q
 	$(call TIMED,views) $(MAKE) --no-print-directory all
+	$(call TIMED,hardening) $(MAKE) --no-print-directory hardening
 	mkdir -p build
 	$(call TIMED,signoff) signoff run $(CONFIG) | tee build/signoff.out; exit $${PIPESTATUS[0]}
 	@echo "pending items (signoff/pending):"

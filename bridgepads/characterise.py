@@ -40,6 +40,11 @@ class Arc:
     related: str
     pin: str
     sense: str = "positive_unate"
+    # levels of the other inputs while the related pin switches, as (pin, 0 or 1) pairs
+    when: tuple = ()
+
+    def level(self, name):
+        return dict(self.when).get(name, 0)
 
 
 @dataclass(frozen=True)
@@ -49,6 +54,10 @@ class Cell:
     arcs: tuple
     about: str = ""
     settle_ns: float = 4.0
+    # output loads in pF where the side's own grid does not fit the cell
+    loads: tuple = ()
+    # Liberty level_shifter_type of a level shifter
+    level_shifter: str = ""
 
     def pin(self, name):
         for pin in self.pins:
@@ -84,6 +93,22 @@ CELLS = {
         arcs=(Arc("a", "y"),),
         about="a latch-based Schmitt trigger on vddio whose output is shifted down to vdd",
     ),
+    "bp_level_up": Cell(
+        name="bp_level_up",
+        pins=port_table("bp_level_up"),
+        arcs=(
+            Arc("a", "y", when=(("rst", 0),)),
+            Arc("a", "y_n", "negative_unate", when=(("rst", 0),)),
+            Arc("rst", "y", "negative_unate", when=(("a", 1),)),
+            Arc("rst", "y_n", when=(("a", 1),)),
+        ),
+        about=("a level shifter from vdd up to vddio, whose reset input rst, on vddio, holds y low and "
+               "y_n high while vdd is absent"),
+        settle_ns=6.0,
+        # up to twice the gate of the P-gate driver stage assumed for the pads (about 66 fF)
+        loads=(0.005, 0.02, 0.06, 0.12),
+        level_shifter="LH",
+    ),
 }
 
 
@@ -106,7 +131,7 @@ class Grid:
 
 def grid(cell, arc):
     related, pin = cell.pin(arc.related), cell.pin(arc.pin)
-    return Grid(TRANSITIONS[related.side], LOADS[pin.side])
+    return Grid(TRANSITIONS[related.side], cell.loads or LOADS[pin.side])
 
 
 @dataclass
@@ -234,7 +259,7 @@ def windows(cell, transition):
 def deck(cell, corner, netlist):
     lines = [f"* {cell.name} characterisation at {corner.name}", spice.header(corner).rstrip()]
     levels = {pin.name: swing(cell, pin, corner) for pin in cell.inputs}
-    params = [f"{pin.name}_dc=0" for pin in cell.inputs]
+    params = [f"{pin.name}_dc=0 {pin.name}_low=0 {pin.name}_high={levels[pin.name]:g}" for pin in cell.inputs]
     params += ["slew=1n", "settle=1n", "t0=0.1n", "edge='slew/0.8'"]
     params += [f"load_{pin.name}=1f" for pin in cell.outputs]
     lines.append(".param " + " ".join(params))
@@ -243,11 +268,12 @@ def deck(cell, corner, netlist):
     for pin in cell.supplies:
         value = "0" if pin.direction == "ground" else f"{{{pin.name}}}"
         lines.append(f"Vsupply_{pin.name} {pin.name} 0 {value}")
+    # an input that does not switch in an arc gets low = high = its level
     for pin in cell.inputs:
-        high = levels[pin.name]
+        low, high = f"{{{pin.name}_low}}", f"{{{pin.name}_high}}"
         lines.append(
-            f"Vin_{pin.name} {pin.name} 0 dc {{{pin.name}_dc}} pwl(0 0 {{t0}} 0 {{t0+edge}} {high:g} "
-            f"{{t0+edge+settle}} {high:g} {{t0+2*edge+settle}} 0)")
+            f"Vin_{pin.name} {pin.name} 0 dc {{{pin.name}_dc}} pwl(0 {low} {{t0}} {low} {{t0+edge}} {high} "
+            f"{{t0+edge+settle}} {high} {{t0+2*edge+settle}} {low})")
     for pin in cell.outputs:
         lines.append(f"Cload_{pin.name} {pin.name} 0 {{load_{pin.name}}}")
     lines.append(f"Xdut {' '.join(cell.ports)} {cell.name}")
@@ -267,6 +293,10 @@ def arc_commands(cell, corner, n, arc):
     points = grid(cell, arc)
     first_edge = ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
     commands = []
+    for other in cell.inputs:
+        level = high_in if other is related else arc.level(other.name) * swing(cell, other, corner)
+        commands += [f"alterparam {other.name}_low={0 if other is related else level:g}",
+                     f"alterparam {other.name}_high={level:g}"]
     for i, j in points.points:
         transition, load = points.transitions[i], points.loads[j]
         edge, length, first, second = windows(cell, transition)
@@ -404,6 +434,9 @@ def arc_result(cell, corner, figures, n, arc, leakage, powers, capacitance):
               for output in ("rise", "fall") for supply in powers}
     charge = {"rise": [], "fall": []}
     first_output = "rise" if arc.sense == "positive_unate" else "fall"
+    # Outputs that switch on the same input edge draw from the supplies together; each arc
+    # carries its share, so that the internal power of all of them adds up to one edge.
+    sharing = sum(1 for other in cell.arcs if other.related == arc.related and other.when == arc.when)
 
     for i, j in points.points:
         name = label(n, i, j)
@@ -425,14 +458,14 @@ def arc_result(cell, corner, figures, n, arc, leakage, powers, capacitance):
 
             # the input rises on the first edge, so a negative arc's output falls there
             input_rises = output == first_output
-            state = tuple((p.name, int(input_rises) if p is related else 0) for p in cell.inputs)
+            state = tuple((p.name, int(input_rises) if p is related else arc.level(p.name)) for p in cell.inputs)
             for supply in powers:
                 volts = supply_voltage(supply.name, corner)
                 drawn = -get(supply.name) * volts
                 drawn -= leakage[state][supply.name] * 1e-9 * length * 1e-9
                 if output == "rise" and supply.name == pin.supply:
                     drawn -= load * 1e-12 * high_out ** 2
-                energy[(output, supply.name)][i][j] = drawn * 1e12
+                energy[(output, supply.name)][i][j] = drawn * 1e12 / sharing
             if j == 0:
                 charge["rise" if input_rises else "fall"].append(abs(get("charge")))
 

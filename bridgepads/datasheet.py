@@ -7,18 +7,55 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import ROOT, corners, liberty
+from . import ROOT, bench, corners, liberty
 from .characterise import CharacteriseError, find_cell, shown
 from .verilog import POINT
 
 CONFIG = "signoff/bridgepads.toml"
 VALUES = "build/signoff/bridgepads/spec/values.csv"
 LIBS = "build/lib"
+BENCHES = "build/benches"
 OUT = "build/datasheets/{cell}.rst"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 # the netlist column of spec/values.csv
 NETLISTS = {"layout": "on the extracted netlist", "schematic": "on the schematic"}
+
+# the tables of the own benches: figure, column title, format
+BENCH_TABLES = {
+    "level_up": {
+        "title": "Switching",
+        "about": ("Each output drives the gate of an sg13_hv inverter of 20/0.45 um PMOS and 10/0.45 um "
+                  "NMOS, the P-gate driver stage assumed for the pads. The Load column is the charge that "
+                  "this gate takes on the first rising edge of y, divided by vddio. Delays run from 50 % of "
+                  "the input's swing to 50 % of vddio, with 0.25 ns edges on a and 0.5 ns edges on rst."),
+        "columns": [
+            ("a_y_rise_ns", "a to y rise (ns)", "{:.3f}"),
+            ("a_y_fall_ns", "a to y fall (ns)", "{:.3f}"),
+            ("a_yn_rise_ns", "a to y_n rise (ns)", "{:.3f}"),
+            ("a_yn_fall_ns", "a to y_n fall (ns)", "{:.3f}"),
+            ("rst_y_fall_ns", "rst to y fall (ns)", "{:.3f}"),
+            ("rst_y_rise_ns", "rst to y rise (ns)", "{:.3f}"),
+            ("load_ff", "Load (fF)", "{:.0f}"),
+        ],
+    },
+    "level_up_powerup": {
+        "title": "Power-up",
+        "about": ("vddio ramps from 0 V to the corner's vddio in 10 us or 1 ms while vdd and a stay at 0 V and "
+                  "rst follows vddio. The outputs carry the switching bench's load, and 50 fF more on the "
+                  "output that the Case column names. End values are taken at 1.1 times the ramp time. "
+                  "The peak of y and the most that y_n lags behind vddio are taken over the whole ramp, "
+                  "in % of the final vddio."),
+        "columns": [
+            ("y_peak_pct", "y peak (%)", "{:.1f}"),
+            ("yn_lag_pct", "y_n lag (%)", "{:.1f}"),
+            ("y_end_pct", "y end (%)", "{:.1f}"),
+            ("yn_end_pct", "y_n end (%)", "{:.1f}"),
+            ("x_end_pct", "x end (%)", "{:.1f}"),
+            ("xn_end_pct", "x_n end (%)", "{:.1f}"),
+        ],
+    },
+}
 
 # Printed precision of each kind of figure. A reltol changed in its seventh digit moved the bench
 # thresholds by up to 0.011 % of vddio and the delays by up to 0.05 ps, a ninth and a twentieth of
@@ -28,6 +65,12 @@ FORMATS = {"spec": "{:.1f}", "delay": "{:.3f}", "capacitance": "{:.2f}", "leakag
 
 class DatasheetError(Exception):
     pass
+
+
+def printed(form, value):
+    """A figure in its printed form, without the sign of a value that rounds to zero."""
+    text = form.format(value)
+    return text[1:] if text.startswith("-") and float(text) == 0 else text
 
 
 def rst_table(header, rows):
@@ -140,22 +183,22 @@ def number(path, cell_group, pin_name, attribute):
 
 # the page
 
-def page(cell, command, rows, values, identity, figures):
-    title = cell.name
-    lines = [f".. {command}", "", title, "=" * len(title), ""]
-    lines += [f"{cell.name} is {cell.about}.", ""]
+def heading(text, rule="-"):
+    return [text, rule * len(text), ""]
 
-    lines += ["Ports", "-----", ""]
-    port_rows = []
+
+def ports_section(cell):
+    rows = []
     for pin in cell.pins:
-        if pin.direction in ("power", "ground"):
-            port_rows.append([pin.name, pin.direction, "", ""])
+        if pin.is_supply:
+            rows.append([pin.name, pin.direction, "", ""])
         else:
             function = f"{pin.name} = {pin.function}" if pin.function else ""
-            port_rows.append([pin.name, pin.direction, f"{pin.supply}, {pin.side} side", function])
-    lines += rst_table(["Port", "Direction", "Supply", "Function"], port_rows) + [""]
+            rows.append([pin.name, pin.direction, f"{pin.supply}, {pin.side} side", function])
+    return heading("Ports") + rst_table(["Port", "Direction", "Supply", "Function"], rows) + [""]
 
-    lines += ["Specification", "-------------", ""]
+
+def spec_section(cell, rows, values, identity):
     run_name, run_about = identity
     names = [row["name"] for row in rows]
     by_where = {}
@@ -166,6 +209,7 @@ def page(cell, command, rows, values, identity, figures):
         raise DatasheetError(f"spec/values.csv holds no row of {cell.name} ({', '.join(names)})")
     netlists = {entry["netlist"] for entries in by_where.values() for entry in entries.values()}
     netlist = NETLISTS.get(" ".join(sorted(netlists)), "on the netlists that the Netlist column names")
+    lines = heading("Specification")
     lines += [f"The rows of the specification that {cell.name} must meet were measured by {run_about} "
               f"{netlist}, and are read from its spec/values.csv.", ""]
     header = ["Corner"] + [f"{row.get('about', row['name'])} ({row.get('unit', '')})" for row in rows]
@@ -173,31 +217,72 @@ def page(cell, command, rows, values, identity, figures):
     table_rows = [["Limit"] + [limit(row) for row in rows] + ["", ""]]
     for where, entries in by_where.items():
         netlists = sorted({entry["netlist"] for entry in entries.values()})
-        table_rows.append([where] + [FORMATS["spec"].format(entries[name]['value']) if name in entries else "not run"
-                                     for name in names] + [", ".join(netlists), run_name])
-    lines += rst_table(header, table_rows) + [""]
+        table_rows.append([where] + [FORMATS["spec"].format(entries[name]["value"]) if name in entries
+                                     else "not run" for name in names] + [", ".join(netlists), run_name])
+    return lines + rst_table(header, table_rows) + [""]
 
-    lines += ["Delays", "------", ""]
+
+def bench_section(bench, rows):
+    """One table of an own bench, a row per corner and variant."""
+    layout = BENCH_TABLES[bench.name]
+    found = {}
+    for _, corner, variant, figure, value in rows:
+        found.setdefault((corner, variant), {})[figure] = value
+    lines = heading(layout["title"])
+    lines += [f"{layout['about']} The figures were measured by `python -m bridgepads.bench {bench.name}` "
+              f"({bench.deck}) on the extracted netlist and are read from build/benches/{bench.name}.csv.", ""]
+    header = ["Corner"] + (["Case"] if len(bench.variants) > 1 else [])
+    header += [title for _, title, _ in layout["columns"]]
+    table_rows = []
+    for (corner, variant), figures in found.items():
+        missing = [figure for figure, _, _ in layout["columns"] if figure not in figures]
+        if missing:
+            raise DatasheetError(f"build/benches/{bench.name}.csv: {corner} {variant} has no {', '.join(missing)}")
+        row = [corner] + ([variant.replace("_", " ")] if len(bench.variants) > 1 else [])
+        row += [printed(form, figures[figure]) for figure, _, form in layout["columns"]]
+        table_rows.append(row)
+    return lines + rst_table(header, table_rows) + [""]
+
+
+def delay_section(cell, figures):
     transition, load = figures[0]["point"]
     commands = sorted({entry["made_by"] for entry in figures})
+    lines = heading("Delays")
     lines += [f"Delays and transitions are read from the Liberty files in {shown(figures[0]['path'].parent)} "
               f"at an input transition of {transition:g} ns and a load of {load * 1000:g} fF. "
               f"The Liberty files hold the full tables, and were written by `{'`, `'.join(commands)}`.", ""]
-    header = ["Corner"]
-    for arc in cell.arcs:
-        header += [f"{arc.related} to {arc.pin} rise (ns)", f"{arc.related} to {arc.pin} fall (ns)",
-                   f"{arc.pin} rise transition (ns)", f"{arc.pin} fall transition (ns)"]
-    header += [f"{pin.name} capacitance (fF)" for pin in cell.inputs] + ["Leakage (nW)", "Source"]
+    single = len(cell.arcs) == 1
+    header = ["Corner"] + ([] if single else ["Arc"])
+    header += ["Rise (ns)", "Fall (ns)", "Rise transition (ns)", "Fall transition (ns)", "Source"]
+    if single:
+        arc = cell.arcs[0]
+        header[1:5] = [f"{arc.related} to {arc.pin} rise (ns)", f"{arc.related} to {arc.pin} fall (ns)",
+                       f"{arc.pin} rise transition (ns)", f"{arc.pin} fall transition (ns)"]
+    table_rows = []
+    for entry in figures:
+        for arc in cell.arcs:
+            row = [entry["corner"].name] + ([] if single else [f"{arc.related} to {arc.pin}"])
+            row += [FORMATS["delay"].format(entry[(arc, name)]) for name in
+                    ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
+            table_rows.append(row + [entry["path"].name])
+    lines += rst_table(header, table_rows) + [""]
+
+    header = ["Corner"] + [f"{pin.name} capacitance (fF)" for pin in cell.inputs] + ["Leakage (nW)", "Source"]
     table_rows = []
     for entry in figures:
         row = [entry["corner"].name]
-        for arc in cell.arcs:
-            row += [FORMATS["delay"].format(entry[(arc, name)]) for name in
-                    ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
         row += [FORMATS["capacitance"].format(entry[(pin.name, "capacitance")] * 1000) for pin in cell.inputs]
-        row += [FORMATS["leakage"].format(entry["leakage"]), entry["path"].name]
-        table_rows.append(row)
-    lines += rst_table(header, table_rows)
+        table_rows.append(row + [FORMATS["leakage"].format(entry["leakage"]), entry["path"].name])
+    return lines + rst_table(header, table_rows)
+
+
+def page(cell, command, sections, figures):
+    lines = [f".. {command}", ""] + heading(cell.name, "=")
+    lines += [f"{cell.name} is {cell.about}.", ""]
+    lines += ports_section(cell)
+    for section in sections:
+        lines += section
+    lines += delay_section(cell, figures)
     return "\n".join(lines) + "\n"
 
 
@@ -216,6 +301,7 @@ def main(argv=None):
     parser.add_argument("--values", default=VALUES,
                         help=f"spec/values.csv of a signoff run (default {VALUES})")
     parser.add_argument("--lib-dir", default=LIBS, help=f"folder of the Liberty files (default {LIBS})")
+    parser.add_argument("--bench-dir", default=BENCHES, help=f"folder of the bench figures (default {BENCHES})")
     parser.add_argument("--config", default=CONFIG, help=argparse.SUPPRESS)
     parser.add_argument("--out", help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
@@ -223,19 +309,23 @@ def main(argv=None):
     for name in args.cells:
         try:
             cell = find_cell(name)
+            sections = []
             rows = spec_rows(cell, ROOT / args.config)
-            if not rows:
-                raise DatasheetError(f"{args.config}: no specification row for {name}")
-            values_path = ROOT / args.values
-            values = read_values(values_path)
-            identity = run_identity(values_path)
+            if rows:
+                values_path = ROOT / args.values
+                sections.append(spec_section(cell, rows, read_values(values_path), run_identity(values_path)))
+            for own in [own for own in bench.BENCHES.values() if own.cell == name]:
+                sections.append(bench_section(own, bench.read_rows(ROOT / args.bench_dir / f"{own.name}.csv")))
+            if not sections:
+                raise DatasheetError(f"{name} has no specification row in {args.config} and no bench of its own")
             figures = corner_figures(cell, ROOT / args.lib_dir)
             command = f"python -m bridgepads.datasheet {name}"
-            for option, default in (("values", VALUES), ("lib_dir", LIBS)):
+            for option, default in (("values", VALUES), ("lib_dir", LIBS), ("bench_dir", BENCHES)):
                 if getattr(args, option) != default:
                     command += f" --{option.replace('_', '-')} {shown(ROOT / getattr(args, option))}"
-            text = page(cell, command, rows, values, identity, figures)
-        except (CharacteriseError, liberty.LibertyError, DatasheetError, corners.CornerError) as error:
+            text = page(cell, command, sections, figures)
+        except (CharacteriseError, liberty.LibertyError, DatasheetError, corners.CornerError,
+                bench.BenchError) as error:
             print(f"datasheet: {error}", file=sys.stderr)
             return 1
         out = Path(args.out) if args.out else ROOT / OUT.format(cell=name)

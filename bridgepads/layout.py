@@ -1,4 +1,4 @@
-"""Drawing helpers on PDKMaster for the HV leaves: MOS columns, double guard rings, wires and pins."""
+"""Drawing helpers on PDKMaster for the HV leaves: MOS columns and stacks, double guard rings, wires and pins."""
 import math
 from dataclasses import dataclass, field
 
@@ -86,6 +86,73 @@ class Device:
         return self.x + self.l / 2 + CONTACT_OFFSET
 
 
+@dataclass
+class Finger:
+    """One gate of a stack, with the nets of the diffusions left and right of it."""
+    name: str
+    gate: str
+    w: float
+    l: float
+    left: str
+    right: str
+    x: float = 0.0
+    columns: tuple = ()
+
+
+@dataclass
+class Column:
+    """A diffusion between or beside gates, contacted on one column."""
+    net: str
+    x: float
+    w: float
+    strip: tuple = ()
+
+
+def place_fingers(fingers, left):
+    """Set each finger's gate x from the left Activ edge and return the diffusion columns.
+
+    Neighbours of equal width whose facing nets agree share one diffusion, others sit DEVICE_GAP apart.
+    Each finger gets .columns, the indices of its left and right column.
+    """
+    columns = []
+    previous = None
+    for finger in fingers:
+        if previous is None:
+            finger.x = round(left + SD_WIDTH + finger.l / 2, 4)
+            columns.append(Column(finger.left, round(finger.x - finger.l / 2 - CONTACT_OFFSET, 4), finger.w))
+        elif previous.w == finger.w and previous.right == finger.left:
+            shared = round(previous.x + previous.l / 2 + CONTACT_OFFSET, 4)
+            columns.append(Column(finger.left, shared, finger.w))
+            finger.x = round(shared + CONTACT_OFFSET + finger.l / 2, 4)
+        else:
+            columns.append(Column(previous.right, round(previous.x + previous.l / 2 + CONTACT_OFFSET, 4), previous.w))
+            left = previous.x + previous.l / 2 + SD_WIDTH + DEVICE_GAP
+            finger.x = round(left + SD_WIDTH + finger.l / 2, 4)
+            columns.append(Column(finger.left, round(finger.x - finger.l / 2 - CONTACT_OFFSET, 4), finger.w))
+        finger.columns = (len(columns) - 1, len(columns))
+        previous = finger
+    columns.append(Column(previous.right, round(previous.x + previous.l / 2 + CONTACT_OFFSET, 4), previous.w))
+    return columns
+
+
+def fingers_right(fingers):
+    last = fingers[-1]
+    return round(last.x + last.l / 2 + SD_WIDTH, 4)
+
+
+def ring_boxes(region):
+    """Inner and outer ring centre lines around a device region, each side a whole number of pitches."""
+    left, bottom, right, top = region
+    offset = RING_CLEARANCE + RING_WIDTH / 2
+    inner_left, inner_bottom = left - offset, bottom - offset
+    inner_right = inner_left + ring_size(right + offset - inner_left)
+    inner_top = inner_bottom + ring_size(top + offset - inner_bottom)
+    inner = (inner_left, inner_bottom, inner_right, inner_top)
+    step = OUTER_STEP
+    outer = (inner_left - step, inner_bottom - step, inner_right + step, inner_top + step)
+    return inner, outer
+
+
 class Drawer:
     def __init__(self, cell, nets):
         self.cell = cell
@@ -162,6 +229,103 @@ class Drawer:
 
         device.placed = dict(bottom=bottom, top=top, pad_y=pad_y)
         return device.placed
+
+    def stack(self, fingers, columns, y_edge, facing_up, low):
+        """Draw placed fingers with their band-side Activ edge at y_edge; return the taps and the far edge.
+
+        Nets in low stay on the ring side: each gate takes its via over a free low neighbour, and
+        bulk straps and joins are drawn by the caller. Every other column gets a via at the gate pad row.
+        """
+        toward = 1 if facing_up else -1
+        pad_y = y_edge + toward * PAD_OFFSET
+        far = y_edge
+
+        # devices
+        for finger in fingers:
+            centre_y = y_edge - toward * finger.w / 2
+            self.layouter.place(self.circuit.instances[finger.name], x=finger.x, y=centre_y, sd_width=SD_WIDTH)
+            far = min(far, centre_y - finger.w / 2 - 0.18) if facing_up else max(far, centre_y + finger.w / 2 + 0.18)
+
+        # contact columns
+        for column in columns:
+            centre_y = y_edge - toward * column.w / 2
+            rows = max(1, int((column.w - 2 * 0.07 - RING_CONTACT) / 0.34 + 1e-6) + 1)
+            height = rows * 0.34 - 0.18
+            for index in range(rows):
+                cy = centre_y + (index - (rows - 1) / 2) * 0.34
+                self.shape(CONT, rect(column.x - 0.08, cy - 0.08, column.x + 0.08, cy + 0.08), column.net)
+            column.strip = (round(centre_y - height / 2 - 0.05, 4), round(centre_y + height / 2 + 0.05, 4))
+            self.wire(column.net, METAL[1], rect(column.x - STRIP / 2, column.strip[0], column.x + STRIP / 2, column.strip[1]))
+
+        taps = []
+        taken = set()
+        for finger in fingers:
+            # gate up to its pad
+            poly_far = y_edge - toward * (finger.w + 0.18)
+            poly_near = pad_y + toward * 0.15
+            self.wire(finger.gate, POLY, rect(finger.x - finger.l / 2, min(poly_far, poly_near), finger.x + finger.l / 2, max(poly_far, poly_near)))
+            self.wire(finger.gate, POLY, rect(finger.x - 0.15, pad_y - 0.15, finger.x + 0.15, pad_y + 0.15))
+            self.shape(CONT, rect(finger.x - 0.08, pad_y - 0.08, finger.x + 0.08, pad_y + 0.08), finger.gate)
+
+            # gate via over a low neighbour
+            free = [index for index in finger.columns if columns[index].net in low and index not in taken]
+            if not free:
+                raise ValueError(f"{finger.name}: no free low diffusion beside the gate for its via")
+            index = free[0]
+            taken.add(index)
+            x = columns[index].x
+            if x < finger.x:
+                self.wire(finger.gate, METAL[1], rect(x - PAD_HALF, pad_y - PAD_HALF, finger.x + 0.08, pad_y + PAD_HALF))
+            else:
+                self.wire(finger.gate, METAL[1], rect(finger.x - 0.08, pad_y - PAD_HALF, x + PAD_HALF, pad_y + PAD_HALF))
+            self.via(finger.gate, 1, x, pad_y)
+            taps.append((x, pad_y, finger.gate))
+
+        # other columns up to a via beside the gate pads
+        for column in columns:
+            if column.net in low:
+                continue
+            end = pad_y + toward * PAD_HALF
+            middle = sum(column.strip) / 2
+            self.wire(column.net, METAL[1], rect(column.x - STRIP / 2, min(middle, end), column.x + STRIP / 2, max(middle, end)))
+            self.via(column.net, 1, column.x, pad_y)
+            taps.append((column.x, pad_y, column.net))
+        return sorted(taps), far
+
+    def join(self, columns, net, facing_up, bulk):
+        """Tie the columns of net together with a Metal1 bar on the ring side; return the bar's far edge."""
+        toward = 1 if facing_up else -1
+        mine = [column for column in columns if column.net == net]
+        left, right = mine[0].x - STRIP / 2, mine[-1].x + STRIP / 2
+        inside = [column for column in columns if left <= column.x <= right]
+        if any(column.net == bulk for column in inside):
+            raise ValueError(f"a {bulk} strap would cross the {net} bar")
+        if facing_up:
+            near = min(column.strip[0] for column in inside) - METAL[1].min_space
+        else:
+            near = max(column.strip[1] for column in inside) + METAL[1].min_space
+        far = near - toward * 0.2
+        self.wire(net, METAL[1], rect(left, min(near, far), right, max(near, far)))
+        for column in mine:
+            self.wire(net, METAL[1], rect(column.x - STRIP / 2, min(far, column.strip[0]), column.x + STRIP / 2, max(far, column.strip[1])))
+        return round(far, 4)
+
+    def straps(self, columns, net, ring_y):
+        """Metal1 from every column of net to the ring's centre line."""
+        for column in columns:
+            if column.net == net:
+                self.wire(net, METAL[1], rect(column.x - STRIP / 2, min(ring_y, column.strip[0]), column.x + STRIP / 2, max(ring_y, column.strip[1])))
+
+    def finish(self):
+        """Move the origin to the lower left corner and draw the boundary around everything."""
+        bounds = self.layout.bounds()
+        shift = geo.Point(x=-snap(bounds.left, up=False), y=-snap(bounds.bottom, up=False))
+        self.layout.move(dxy=shift)
+        bounds = self.layout.bounds()
+        box = rect(0.0, 0.0, snap(bounds.right), snap(bounds.top))
+        self.shape(BOUNDARY, box)
+        self.layout.boundary = box
+        return box
 
     def ring(self, net, centre_box, tie, well_net=None):
         """A closed ring on the centre line of centre_box, contacted on the ring pitch and covered by Metal1."""

@@ -100,6 +100,8 @@ def library(corner, results, command):
     out.put(f"voltage_map (vdd, {number(corner.vdd)});")
     out.put(f"voltage_map (vddio, {number(corner.vddio)});")
     out.put("voltage_map (vss, 0);")
+    if any(result.cell.level_shifter for result in results):
+        signal_levels(out, corner)
 
     names = templates(results)
     for group, kind, variable in (("lu_table_template", "delay", "input_net_transition"),
@@ -118,6 +120,20 @@ def library(corner, results, command):
     return "\n".join(out.lines) + "\n"
 
 
+# input and output levels of each signal supply, in fractions of the supply
+INPUT_LEVELS = (("vil", 0.3), ("vih", 0.7), ("vimin", 0.0), ("vimax", 1.0))
+OUTPUT_LEVELS = (("vol", 0.1), ("voh", 0.9), ("vomin", 0.0), ("vomax", 1.0))
+
+
+def signal_levels(out, corner):
+    for supply, volts in (("vdd", corner.vdd), ("vddio", corner.vddio)):
+        for group, levels in (("input_voltage", INPUT_LEVELS), ("output_voltage", OUTPUT_LEVELS)):
+            out.open(f"{group} ({supply}_{group.split('_')[0]})")
+            for name, fraction in levels:
+                out.attribute(name, number(round(fraction * volts, 6)))
+            out.close()
+
+
 def when(state):
     return " & ".join(("" if level else "!") + pin for pin, level in state)
 
@@ -126,6 +142,9 @@ def cell(out, result, names):
     spec = result.cell
     out.open(f"cell ({spec.name})")
     out.attribute("area", number(result.area))
+    if spec.level_shifter:
+        out.attribute("is_level_shifter", "true")
+        out.attribute("level_shifter_type", spec.level_shifter)
     for pin in spec.supplies:
         out.open(f"pg_pin ({pin.name})")
         out.attribute("voltage_name", pin.name)
@@ -149,6 +168,8 @@ def cell(out, result, names):
         out.attribute("direction", pin.direction)
         out.attribute("related_power_pin", pin.supply)
         out.attribute("related_ground_pin", spec.ground)
+        if spec.level_shifter:
+            level_shifter_pin(out, spec, pin)
         if pin.direction == "input":
             capacitance = result.capacitance[pin.name]
             out.attribute("capacitance", number(max(capacitance.values())))
@@ -166,6 +187,17 @@ def cell(out, result, names):
             timing(out, arc, template_of(names, arc.grid))
         out.close()
     out.close()
+
+
+def level_shifter_pin(out, spec, pin):
+    """Data inputs come from another supply than the outputs, enable inputs from the same."""
+    if pin.direction == "input":
+        output_supplies = {output.supply for output in spec.outputs}
+        role = "level_shifter_enable_pin" if pin.supply in output_supplies else "level_shifter_data_pin"
+        out.attribute(role, "true")
+        out.attribute("input_voltage", f"{pin.supply}_input")
+    else:
+        out.attribute("output_voltage", f"{pin.supply}_output")
 
 
 def timing(out, arc, name):

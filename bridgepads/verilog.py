@@ -1,5 +1,6 @@
 """Verilog models of the bridgepads cells, with specify delays taken from Liberty."""
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -13,7 +14,8 @@ OUT = "build/verilog/{cell}.v"
 # the table entry taken for specify: the middle input transition and the second load
 POINT = (1, 1)
 
-PRIMITIVES = {"positive_unate": "buf", "negative_unate": "not"}
+# Liberty function operators and their Verilog spelling
+OPERATORS = {"!": "~", "&": "&", "|": "|", "^": "^", "(": "(", ")": ")"}
 
 # Delays are written to 1 ps. A reltol changed in its seventh digit moved no delay by more than
 # 0.05 ps (doc/reports/rounding_spread.txt), so a second host rarely moves one across a step.
@@ -45,6 +47,24 @@ def delays(cell, folder, corner=CORNER):
     return path, found
 
 
+def expression(cell, pin):
+    """The Verilog form of an output's Liberty function."""
+    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|\S", pin.function)
+    if not tokens:
+        raise VerilogError(f"{cell.name}: output {pin.name} has no function")
+    inputs = {port.name for port in cell.inputs}
+    words = []
+    for token in tokens:
+        if token in OPERATORS:
+            words.append(OPERATORS[token])
+        elif token in inputs:
+            words.append(token)
+        else:
+            raise VerilogError(f"{cell.name}: {pin.name} = {pin.function} uses {token}, which is no input")
+    text = " ".join(words)
+    return text.replace("~ ", "~").replace("( ", "(").replace(" )", ")")
+
+
 def module(cell, path, found, command):
     inputs = [pin.name for pin in cell.pins if pin.direction == "input"]
     outputs = [pin.name for pin in cell.pins if pin.direction == "output"]
@@ -63,12 +83,7 @@ def module(cell, path, found, command):
     lines.append("")
 
     for pin in cell.outputs:
-        arcs = [arc for arc in cell.arcs if arc.pin == pin.name]
-        if len(arcs) != 1 or pin.function != arcs[0].related:
-            raise VerilogError(f"{cell.name}: no gate for {pin.name} = {pin.function}")
-        if arcs[0].sense not in PRIMITIVES:
-            raise VerilogError(f"{cell.name}: no gate for a {arcs[0].sense} arc")
-        lines.append(f"  {PRIMITIVES[arcs[0].sense]} ({pin.name}, {arcs[0].related});")
+        lines.append(f"  assign {pin.name} = {expression(cell, pin)};")
     lines.append("")
 
     lines.append("  specify")

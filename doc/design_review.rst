@@ -7,8 +7,8 @@ of the architecture", and the second holds three cases from a second review of t
 the part that covers a row lands, we change its last column to the test or signoff row that now
 runs, and until then the part stays in ``signoff/pending`` under its own key.
 
-So far only bp_schmitt is being built, with the pad template, the characteriser and the sign-off
-configuration. A row that depends on a later part names that part.
+So far bp_schmitt and bp_level_up are built, with the pad template, the characteriser, the
+hardening deck and the sign-off configuration. A row that depends on a later part names that part.
 
 Findings of the architecture review
 -----------------------------------
@@ -87,8 +87,10 @@ Findings of the architecture review
      - The latch drives only a small HV inverter pair inside the leaf, and the leaf is
        characterised at its real load. A 1.0/0.45 um and 8/0.45 um latch rose in 1.3 ns into
        20 fF and still switched at sf_1p08V_3p60V_m40C.
-     - The Liberty arcs of bp_level_up, and row spi_tvd_improved_lh at every corner. Not yet
-       covered. Comes with bp_level_up and the SPI read bench.
+     - bp_level_up drives y and y_n from an HV inverter pair and is sized into the gate of a
+       20/0.45 um and 10/0.45 um HV inverter (66 fF at typ_1p20V_3p30V_25C). ``benches/level_up.sp``
+       switches it at all fourteen corners into that load, a to y in 0.31 to 1.26 ns, and its
+       Liberty arcs pass ``signoff run``. Row spi_tvd_improved_lh comes with the SPI read bench.
    * - 7
      - The plan's figure names did not match the lock. spi_read printed tvd_improved_ns where
        the lock reads tvd_improved_lh_ns and tvd_improved_hl_ns, and lv_stress_v and
@@ -150,11 +152,12 @@ Findings of the architecture review
 Cases of the second review
 --------------------------
 
-None of the three parts is built yet. Case 2 was shown on a plain RC model with ideal sources
+The level shifter of case 1 is built; the pads of cases 1 and 3 and the filter of case 2 are
+not. Case 2 was shown on a plain RC model with ideal sources
 (``doc/reports/issue6_cases.txt``). A single pulse needs 16.04 ns to cross the 60 % threshold,
 a single 10 ns spike peaks at 43.5 %, and two 10 ns spikes 2 ns apart reach 65.5 % and switch
 the output. With the capacitor reset to the rest level, the same burst peaks at 43.5 % and the
-single-pulse figures are unchanged. Cases 1 and 3 were not simulated.
+single-pulse figures are unchanged. Case 3 was not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -173,7 +176,11 @@ single-pulse figures are unchanged. Cases 1 and 3 were not simulated.
        drives the bus until vdd is much higher. Layout capacitance always picks one latch
        state, so powerup_glitch can pass while mismatched silicon fails.
      - high
-     - Not built yet. Comes with bp_level_up and the output pads.
+     - Half built. In bp_level_up, rst pulls the latch node x to vss (XN_RST) and cuts the a
+       pull-down off (XN_EN), so x_n is pulled up. ``benches/level_up_powerup.sp`` ends with x
+       at 0.0 % and x_n at 100.0 % of vddio at all fourteen corners, both ramps and both load
+       swaps, and the switching bench resets the a = 1 state at every corner. The pads'
+       powerup_glitch from both latch states comes with the output pads.
      - ``rst`` forces the level shifter's latch nodes themselves to the a = 0 state, not only
        y and y_n. powerup_glitch is run from both initial states of each latch.
      - ``todo:case:reset_latch``
@@ -249,3 +256,68 @@ These came up while the first cell went through the flow. The figures are from
        flip on another host.
      - ``scripts/rounding_spread.py`` (``doc/reports/rounding_spread.txt``) and the rebuilt
        check on the Verilog models and datasheets.
+
+Found while building bp_level_up
+--------------------------------
+
+These came up while the level shifter and the hardening deck went through the flow. The
+power-up and switching figures are from ``python -m bridgepads.bench`` on the extracted netlist
+(``doc/datasheets/bp_level_up.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - Without rst the latch is left half resolved. With rst held at 0 V, vdd at 0 V and
+       vddio ramped, the power-up bench ends with x between 0.2 and 51.2 % of vddio and y_n
+       between 2.8 and 100 %, depending on corner, ramp and load
+       (``doc/reports/level_up_sizing.txt``, schematic). This is finding 1 seen on the leaf.
+     - high
+     - rst on vddio resets the latch and the outputs follow it. The vdd detector that drives
+       rst comes with the first output pad.
+     - ``benches/level_up_powerup.sp`` (limits on y, y_n, x and x_n at the end of the ramp).
+   * - The three pull-downs must win against the latch PMOS at sf_1p08V_3p60V_m40C, where
+       their gates see 1.08 V. On the schematic, at 4 um they switched y in 19.8 ns, at 3 um
+       not at all (``doc/reports/level_up_sizing.txt``).
+     - high
+     - 8 um in two fingers each, which switches in 1.06 ns at that corner after extraction.
+       The design review below found the cliff about 100 mV of vdd under the lock's lowest vdd.
+     - ``benches/level_up.sp`` at every corner.
+   * - While vddio ramps, y rises to about two thirds of the momentary vddio before any
+       device conducts, through the gate capacitance of its load. The worst is 29.2 % of the
+       final vddio (0.47 V) at ss_1p08V_1p60V_m40C with a 10 us ramp. y_n lags vddio by as
+       much.
+     - low
+     - None in the leaf. The peak lies under every HV NMOS threshold, and the design review
+       below drove a 400 um output PMOS through a 40 um pull-up from it with under 1 nA of
+       pad current. The bench prints y_peak_pct and yn_lag_pct but sets no limit on them;
+       the pads' powerup_glitch and powerup_leak rows judge the effect.
+     - ``benches/level_up_powerup.sp`` (printed), later the pads' power-up rows.
+   * - The first Liberty files gave each of y and y_n the whole supply energy of an input
+       edge that switches both, so the arcs check found twice the energy that ngspice draws
+       (2728 against 1489 fJ at typ_1p20V_3p30V_25C).
+     - medium
+     - Outputs that switch on the same edge share that edge's energy in equal parts.
+     - The arcs check of ``signoff run`` (186 of 186) and
+       ``tests/test_characterise.py::test_outputs_switching_together_share_the_edge_energy``.
+   * - ngspice stopped with "timestep too small" at the rst edge of the switching bench at
+       80 ns when the maximum step was 20 ps, a breakpoint that met the step grid.
+     - low
+     - The bench runs with a 25 ps maximum step and gear integration. Its delays agree with a
+       5 ps trapezoidal run within 1.3 %.
+     - ``benches/level_up.sp`` at every corner in CI.
+
+Review of bp_level_up
+---------------------
+
+One fresh reviewer had the issue's requirements for the level shifter, the schematic, the
+benches and the datasheet, and worked cases on the extracted netlist. No fault could be shown.
+The cases that held were a reset against 20 fF on x_n, which favours the wrong latch state
+(x stayed at or under 0.20 V, at four corners and both ramps), the power-up figures of the
+datasheet, the contention corner with vdd lowered (1.06 ns at 1.08 V, 3.03 ns at 1.00 V, no
+switching at 0.85 V), 2.5 ns input edges, and loads of 40 and 80 um PMOS pull-ups (1.07 to
+2.69 ns). The reviewer pointed at the unbounded y_peak_pct, which is the low row above.

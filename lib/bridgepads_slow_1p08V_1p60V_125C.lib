@@ -1,4 +1,4 @@
-/* python -m bridgepads.characterise bp_schmitt */
+/* python -m bridgepads.characterise bp_schmitt bp_level_up */
 library (bridgepads_slow_1p08V_1p60V_125C) {
   technology (cmos);
   delay_model : table_lookup;
@@ -29,17 +29,53 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
   voltage_map (vdd, 1.08);
   voltage_map (vddio, 1.6);
   voltage_map (vss, 0);
+  input_voltage (vdd_input) {
+    vil : 0.324;
+    vih : 0.756;
+    vimin : 0;
+    vimax : 1.08;
+  }
+  output_voltage (vdd_output) {
+    vol : 0.108;
+    voh : 0.972;
+    vomin : 0;
+    vomax : 1.08;
+  }
+  input_voltage (vddio_input) {
+    vil : 0.48;
+    vih : 1.12;
+    vimin : 0;
+    vimax : 1.6;
+  }
+  output_voltage (vddio_output) {
+    vol : 0.16;
+    voh : 1.44;
+    vomin : 0;
+    vomax : 1.6;
+  }
   lu_table_template (delay_3x4_1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.1, 1, 5");
     index_2 ("0.002, 0.008, 0.025, 0.06");
   }
+  lu_table_template (delay_3x4_2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.25, 2.5");
+    index_2 ("0.005, 0.02, 0.06, 0.12");
+  }
   power_lut_template (energy_3x4_1) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.1, 1, 5");
     index_2 ("0.002, 0.008, 0.025, 0.06");
+  }
+  power_lut_template (energy_3x4_2) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.25, 2.5");
+    index_2 ("0.005, 0.02, 0.06, 0.12");
   }
   cell (bp_schmitt) {
     area : 682.24;
@@ -161,6 +197,418 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
             "0.014381, 0.013511, 0.012829, 0.012661", \
             "0.014338, 0.013468, 0.012786, 0.012616", \
             "0.014229, 0.01336, 0.01268, 0.012505" \
+          );
+        }
+      }
+    }
+  }
+  cell (bp_level_up) {
+    area : 674.67;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    pg_pin (vddio) {
+      voltage_name : vddio;
+      pg_type : primary_power;
+    }
+    pg_pin (vdd) {
+      voltage_name : vdd;
+      pg_type : primary_power;
+    }
+    pg_pin (vss) {
+      voltage_name : vss;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 0.80512;
+    leakage_power () {
+      when : "!a & !rst";
+      value : 0.5071;
+    }
+    leakage_power () {
+      when : "!a & rst";
+      value : 0.48283;
+    }
+    leakage_power () {
+      when : "a & !rst";
+      value : 0.80512;
+    }
+    leakage_power () {
+      when : "a & rst";
+      value : 0.78668;
+    }
+    pin (a) {
+      direction : input;
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      level_shifter_data_pin : true;
+      input_voltage : vdd_input;
+      capacitance : 0.024862;
+      rise_capacitance : 0.024851;
+      fall_capacitance : 0.024862;
+      max_transition : 2.5;
+    }
+    pin (rst) {
+      direction : input;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      level_shifter_enable_pin : true;
+      input_voltage : vddio_input;
+      capacitance : 0.011391;
+      rise_capacitance : 0.011388;
+      fall_capacitance : 0.011391;
+      max_transition : 2.5;
+    }
+    pin (y) {
+      direction : output;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      output_voltage : vddio_output;
+      function : "a & !rst";
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "a";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.39565, 0.53006, 0.85458, 1.3164", \
+            "0.4851, 0.61848, 0.94206, 1.4027", \
+            "1.4414, 1.5776, 1.8971, 2.356" \
+          );
+        }
+        rise_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.2149, 0.42677, 0.99695, 1.848", \
+            "0.21372, 0.42535, 0.99555, 1.845", \
+            "0.25975, 0.44963, 0.99851, 1.8412" \
+          );
+        }
+        cell_fall (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "2.0116, 2.1837, 2.4805, 2.8218", \
+            "1.9987, 2.1706, 2.4679, 2.8093", \
+            "2.3897, 2.5612, 2.858, 3.1989" \
+          );
+        }
+        fall_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.3741, 0.53976, 0.88917, 1.3954", \
+            "0.37418, 0.53977, 0.89251, 1.3999", \
+            "0.37414, 0.53998, 0.89288, 1.4" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "a";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.063894, 0.064635, 0.065583, 0.066244", \
+            "0.06186, 0.062573, 0.063595, 0.064126", \
+            "0.06682, 0.067128, 0.067927, 0.068496" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.06413, 0.064156, 0.064516, 0.064956", \
+            "0.059914, 0.059921, 0.060283, 0.060686", \
+            "0.05637, 0.05636, 0.056688, 0.057033" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "a";
+        related_pg_pin : vdd;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "-0.00021016, -0.00020994, -0.00020984, -0.00020979", \
+            "-0.00052018, -0.00051993, -0.00051995, -0.00051974", \
+            "0.0008484, 0.00084673, 0.00084694, 0.00084413" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.014605, 0.014606, 0.014606, 0.014607", \
+            "0.014206, 0.014206, 0.014206, 0.014206", \
+            "0.015793, 0.015793, 0.015794, 0.015793" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "rst";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "1.4363, 1.5749, 1.8993, 2.3588", \
+            "1.4858, 1.6237, 1.9468, 2.4051", \
+            "2.2109, 2.3478, 2.6695, 3.1265" \
+          );
+        }
+        rise_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.24362, 0.44543, 1.001, 1.8394", \
+            "0.24161, 0.44388, 0.99921, 1.8386", \
+            "0.23979, 0.44152, 0.99609, 1.8347" \
+          );
+        }
+        cell_fall (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "2.1156, 2.2895, 2.5891, 2.9327", \
+            "2.193, 2.367, 2.6673, 3.0112", \
+            "2.889, 3.0632, 3.3636, 3.7072" \
+          );
+        }
+        fall_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.38322, 0.55042, 0.90144, 1.4083", \
+            "0.38333, 0.55042, 0.90393, 1.4129", \
+            "0.38328, 0.55055, 0.90514, 1.4123" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "rst";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.086972, 0.087519, 0.088476, 0.089075", \
+            "0.084691, 0.085238, 0.086216, 0.08674", \
+            "0.082294, 0.082844, 0.083795, 0.08432" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.21774, 0.21768, 0.2179, 0.21819", \
+            "0.21768, 0.21764, 0.21787, 0.21815", \
+            "0.22505, 0.22503, 0.22526, 0.22554" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "rst";
+        related_pg_pin : vdd;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "6.8621e-08, 7.2428e-08, 7.1666e-08, 7.2649e-08", \
+            "-1.4998e-08, -1.3016e-08, -1.1537e-08, -1.2368e-08", \
+            "-1.0691e-08, -1.6393e-08, -1.5605e-08, -1.0324e-08" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "-9.6798e-08, -9.6733e-08, -9.6549e-08, -9.656e-08", \
+            "-1.8416e-08, -1.8081e-08, -1.8044e-08, -1.8103e-08", \
+            "-1.5065e-08, -1.4406e-08, -1.4163e-08, -1.4168e-08" \
+          );
+        }
+      }
+    }
+    pin (y_n) {
+      direction : output;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      output_voltage : vddio_output;
+      function : "!a | rst";
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "a";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.49838, 0.6282, 0.94596, 1.4029", \
+            "0.57009, 0.69884, 1.0147, 1.4696", \
+            "1.0388, 1.1666, 1.4807, 1.9343" \
+          );
+        }
+        rise_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.19557, 0.40543, 0.97521, 1.8245", \
+            "0.19332, 0.40269, 0.97156, 1.8204", \
+            "0.19824, 0.40351, 0.96797, 1.8168" \
+          );
+        }
+        cell_fall (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "2.0337, 2.224, 2.5425, 2.8983", \
+            "2.0828, 2.2723, 2.5913, 2.9473", \
+            "2.9761, 3.1652, 3.4834, 3.839" \
+          );
+        }
+        fall_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.38964, 0.56899, 0.92671, 1.4313", \
+            "0.38962, 0.5689, 0.9302, 1.4352", \
+            "0.3892, 0.56847, 0.92883, 1.4334" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "a";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.06385, 0.064307, 0.064799, 0.065061", \
+            "0.059585, 0.060065, 0.060611, 0.060801", \
+            "0.055893, 0.056297, 0.056833, 0.057113" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.21975, 0.21973, 0.22004, 0.2205", \
+            "0.21764, 0.21763, 0.21796, 0.21838", \
+            "0.22199, 0.22197, 0.22229, 0.2227" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "a";
+        related_pg_pin : vdd;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.014607, 0.014606, 0.014607, 0.014607", \
+            "0.014207, 0.014205, 0.014205, 0.014205", \
+            "0.015795, 0.015792, 0.01579, 0.01579" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "-0.00020958, -0.00020932, -0.00020919, -0.00020915", \
+            "-0.00051977, -0.00051985, -0.00051985, -0.00051985", \
+            "0.00084416, 0.00084408, 0.00084407, 0.00084405" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "rst";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.32584, 0.45858, 0.78269, 1.2527", \
+            "0.40596, 0.53824, 0.86257, 1.3328", \
+            "1.051, 1.1991, 1.5305, 2.0026" \
+          );
+        }
+        rise_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.19625, 0.41231, 0.99814, 1.8568", \
+            "0.19654, 0.41242, 0.99839, 1.8572", \
+            "0.26761, 0.46423, 1.0234, 1.8685" \
+          );
+        }
+        cell_fall (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "2.9332, 3.1223, 3.4397, 3.7946", \
+            "2.9415, 3.1306, 3.4483, 3.8035", \
+            "3.6224, 3.8112, 4.1284, 4.4833" \
+          );
+        }
+        fall_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.38893, 0.56757, 0.9254, 1.4295", \
+            "0.38888, 0.56793, 0.9277, 1.4343", \
+            "0.38871, 0.56751, 0.92819, 1.4335" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "rst";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.063442, 0.063945, 0.064359, 0.064586", \
+            "0.063447, 0.063903, 0.064324, 0.064551", \
+            "0.071165, 0.07131, 0.071611, 0.071939" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.24205, 0.24199, 0.24227, 0.24267", \
+            "0.23969, 0.23966, 0.23998, 0.24034", \
+            "0.23727, 0.23725, 0.23757, 0.23792" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "rst";
+        related_pg_pin : vdd;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "-9.7629e-08, -9.6987e-08, -9.6393e-08, -9.656e-08", \
+            "-1.5635e-08, -1.4944e-08, -1.7212e-08, -1.8103e-08", \
+            "-7.3914e-09, -8.6712e-09, -1.2786e-08, -1.4168e-08" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "7.779e-08, 8.0349e-08, 7.6316e-08, 7.2649e-08", \
+            "-1.374e-08, -1.0667e-08, -1.1007e-08, -1.2368e-08", \
+            "-8.9736e-09, -1.568e-08, -8.4228e-09, -1.0324e-08" \
           );
         }
       }

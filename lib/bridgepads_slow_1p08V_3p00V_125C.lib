@@ -1,4 +1,4 @@
-/* python -m bridgepads.characterise bp_schmitt */
+/* python -m bridgepads.characterise bp_schmitt bp_level_up */
 library (bridgepads_slow_1p08V_3p00V_125C) {
   technology (cmos);
   delay_model : table_lookup;
@@ -29,17 +29,53 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
   voltage_map (vdd, 1.08);
   voltage_map (vddio, 3);
   voltage_map (vss, 0);
+  input_voltage (vdd_input) {
+    vil : 0.324;
+    vih : 0.756;
+    vimin : 0;
+    vimax : 1.08;
+  }
+  output_voltage (vdd_output) {
+    vol : 0.108;
+    voh : 0.972;
+    vomin : 0;
+    vomax : 1.08;
+  }
+  input_voltage (vddio_input) {
+    vil : 0.9;
+    vih : 2.1;
+    vimin : 0;
+    vimax : 3;
+  }
+  output_voltage (vddio_output) {
+    vol : 0.3;
+    voh : 2.7;
+    vomin : 0;
+    vomax : 3;
+  }
   lu_table_template (delay_3x4_1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.1, 1, 5");
     index_2 ("0.002, 0.008, 0.025, 0.06");
   }
+  lu_table_template (delay_3x4_2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.25, 2.5");
+    index_2 ("0.005, 0.02, 0.06, 0.12");
+  }
   power_lut_template (energy_3x4_1) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.1, 1, 5");
     index_2 ("0.002, 0.008, 0.025, 0.06");
+  }
+  power_lut_template (energy_3x4_2) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.25, 2.5");
+    index_2 ("0.005, 0.02, 0.06, 0.12");
   }
   cell (bp_schmitt) {
     area : 682.24;
@@ -161,6 +197,418 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
             "0.018342, 0.017478, 0.01681, 0.016647", \
             "0.018201, 0.017335, 0.016663, 0.016501", \
             "0.017966, 0.017098, 0.016421, 0.016258" \
+          );
+        }
+      }
+    }
+  }
+  cell (bp_level_up) {
+    area : 674.67;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    pg_pin (vddio) {
+      voltage_name : vddio;
+      pg_type : primary_power;
+    }
+    pg_pin (vdd) {
+      voltage_name : vdd;
+      pg_type : primary_power;
+    }
+    pg_pin (vss) {
+      voltage_name : vss;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 1.1453;
+    leakage_power () {
+      when : "!a & !rst";
+      value : 0.81322;
+    }
+    leakage_power () {
+      when : "!a & rst";
+      value : 0.70784;
+    }
+    leakage_power () {
+      when : "a & !rst";
+      value : 1.1453;
+    }
+    leakage_power () {
+      when : "a & rst";
+      value : 1.0249;
+    }
+    pin (a) {
+      direction : input;
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      level_shifter_data_pin : true;
+      input_voltage : vdd_input;
+      capacitance : 0.027435;
+      rise_capacitance : 0.027422;
+      fall_capacitance : 0.027435;
+      max_transition : 2.5;
+    }
+    pin (rst) {
+      direction : input;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      level_shifter_enable_pin : true;
+      input_voltage : vddio_input;
+      capacitance : 0.012173;
+      rise_capacitance : 0.012169;
+      fall_capacitance : 0.012173;
+      max_transition : 2.5;
+    }
+    pin (y) {
+      direction : output;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      output_voltage : vddio_output;
+      function : "a & !rst";
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "a";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.59334, 0.69147, 0.8746, 1.0827", \
+            "0.67955, 0.77645, 0.95737, 1.1643", \
+            "1.7891, 1.8827, 2.058, 2.2613" \
+          );
+        }
+        rise_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.29711, 0.4076, 0.6455, 1.0025", \
+            "0.29159, 0.40123, 0.63989, 0.99764", \
+            "0.27734, 0.38685, 0.62802, 0.98937" \
+          );
+        }
+        cell_fall (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "1.3325, 1.404, 1.5405, 1.7015", \
+            "1.3732, 1.4445, 1.5809, 1.7418", \
+            "1.8416, 1.9128, 2.049, 2.2098" \
+          );
+        }
+        fall_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.19239, 0.27066, 0.43948, 0.67775", \
+            "0.19228, 0.2707, 0.4401, 0.67836", \
+            "0.19271, 0.27097, 0.44048, 0.67831" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "a";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.35098, 0.34076, 0.33014, 0.32477", \
+            "0.34515, 0.33509, 0.32463, 0.31926", \
+            "0.38675, 0.37717, 0.36658, 0.3604" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.3321, 0.32592, 0.32006, 0.31738", \
+            "0.32047, 0.3142, 0.30829, 0.30553", \
+            "0.31933, 0.313, 0.30695, 0.30408" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "a";
+        related_pg_pin : vdd;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "-0.00020942, -0.00020924, -0.00020914, -0.00020912", \
+            "-0.00051885, -0.00051876, -0.00051871, -0.00051868", \
+            "0.00084724, 0.00084744, 0.00085053, 0.00084867" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.016543, 0.016543, 0.016544, 0.016544", \
+            "0.016147, 0.016146, 0.016146, 0.016146", \
+            "0.017739, 0.017738, 0.017738, 0.017737" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "rst";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "1.0272, 1.1255, 1.307, 1.5128", \
+            "1.032, 1.1266, 1.3023, 1.5053", \
+            "1.5393, 1.6327, 1.8059, 2.007" \
+          );
+        }
+        rise_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.31257, 0.42117, 0.65448, 1.0084", \
+            "0.2931, 0.40036, 0.6333, 0.99167", \
+            "0.29099, 0.39677, 0.62834, 0.98755" \
+          );
+        }
+        cell_fall (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.81157, 0.88317, 1.0201, 1.1815", \
+            "0.86172, 0.93336, 1.0704, 1.2318", \
+            "1.1287, 1.2006, 1.3378, 1.4992" \
+          );
+        }
+        fall_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.1943, 0.27279, 0.44202, 0.6807", \
+            "0.19423, 0.27271, 0.44262, 0.68088", \
+            "0.19589, 0.27437, 0.44348, 0.68186" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "rst";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.44909, 0.4384, 0.42722, 0.42084", \
+            "0.42409, 0.41415, 0.40389, 0.39815", \
+            "0.43659, 0.42684, 0.4165, 0.41058" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.80225, 0.79595, 0.79003, 0.78699", \
+            "0.80591, 0.79963, 0.79377, 0.79077", \
+            "0.92204, 0.91564, 0.90955, 0.90656" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "rst";
+        related_pg_pin : vdd;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "1.0067e-07, 8.7002e-08, 9.5167e-08, 9.23e-08", \
+            "-2.2272e-08, -2.015e-08, -2.4761e-08, -2.3211e-08", \
+            "-1.9255e-08, -1.3672e-08, -9.9672e-09, -1.5616e-08" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "-8.0592e-08, -7.9647e-08, -7.9825e-08, -7.9302e-08", \
+            "1.2753e-08, 1.2634e-08, 1.2321e-08, 1.2585e-08", \
+            "-5.5608e-09, -3.5088e-09, -5.7282e-09, -4.5564e-09" \
+          );
+        }
+      }
+    }
+    pin (y_n) {
+      direction : output;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      output_voltage : vddio_output;
+      function : "!a | rst";
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "a";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.67527, 0.76907, 0.94557, 1.1513", \
+            "0.73998, 0.83202, 1.0055, 1.2097", \
+            "1.2302, 1.3216, 1.4934, 1.6961" \
+          );
+        }
+        rise_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.24973, 0.36188, 0.60534, 0.97245", \
+            "0.24258, 0.35381, 0.5963, 0.96518", \
+            "0.24378, 0.35435, 0.59455, 0.96353" \
+          );
+        }
+        cell_fall (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "1.2639, 1.3405, 1.4842, 1.6514", \
+            "1.3379, 1.4143, 1.5578, 1.7249", \
+            "2.4172, 2.4934, 2.6367, 2.8037" \
+          );
+        }
+        fall_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.20037, 0.28308, 0.45603, 0.69496", \
+            "0.20047, 0.28313, 0.45598, 0.69509", \
+            "0.20017, 0.28298, 0.45594, 0.69609" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "a";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.30869, 0.29932, 0.29044, 0.28592", \
+            "0.29694, 0.28801, 0.27962, 0.27537", \
+            "0.29553, 0.28672, 0.27813, 0.27351" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.86185, 0.85515, 0.84857, 0.84545", \
+            "0.85628, 0.84957, 0.84305, 0.83991", \
+            "0.89741, 0.89062, 0.88403, 0.88082" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "a";
+        related_pg_pin : vdd;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.016543, 0.016542, 0.016542, 0.016543", \
+            "0.016145, 0.016144, 0.016144, 0.016144", \
+            "0.017739, 0.017737, 0.017738, 0.017737" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "-0.00020895, -0.00020871, -0.00020858, -0.00020854", \
+            "-0.00051871, -0.00051888, -0.00051896, -0.00051897", \
+            "0.00084875, 0.00084895, 0.0008491, 0.00084913" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "rst";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.1416, 0.19967, 0.34071, 0.54676", \
+            "0.19457, 0.25147, 0.39181, 0.59797", \
+            "0.25185, 0.3269, 0.47813, 0.68687" \
+          );
+        }
+        rise_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.096842, 0.1984, 0.47929, 0.89737", \
+            "0.10016, 0.20028, 0.47985, 0.89749", \
+            "0.18821, 0.28795, 0.54497, 0.94486" \
+          );
+        }
+        cell_fall (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "1.6823, 1.7589, 1.9025, 2.0697", \
+            "1.6485, 1.7246, 1.8678, 2.0347", \
+            "2.1322, 2.2083, 2.3514, 2.5181" \
+          );
+        }
+        fall_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.2004, 0.2831, 0.45613, 0.69491", \
+            "0.20056, 0.28319, 0.45594, 0.69614", \
+            "0.20063, 0.28302, 0.45603, 0.69606" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "rst";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.24237, 0.24403, 0.24583, 0.24699", \
+            "0.24762, 0.24823, 0.24954, 0.25077", \
+            "0.37766, 0.37365, 0.36925, 0.36656" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.97731, 0.97063, 0.96401, 0.96084", \
+            "0.95486, 0.94806, 0.94142, 0.93815", \
+            "0.96747, 0.96066, 0.95395, 0.95058" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "rst";
+        related_pg_pin : vdd;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "-1.0072e-07, -8.7985e-08, -8.6543e-08, -7.9302e-08", \
+            "-1.2168e-08, 9.0266e-09, 9.5504e-09, 1.2585e-08", \
+            "-2.5908e-09, -2.823e-09, -5.0262e-09, -4.5564e-09" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "9.1171e-08, 9.4357e-08, 9.1781e-08, 9.23e-08", \
+            "-1.9993e-08, -2.0814e-08, -2.0463e-08, -2.3211e-08", \
+            "-1.5745e-08, -1.7344e-08, -1.6744e-08, -1.5616e-08" \
           );
         }
       }

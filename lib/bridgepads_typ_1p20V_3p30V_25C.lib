@@ -1,4 +1,4 @@
-/* python -m bridgepads.characterise bp_schmitt */
+/* python -m bridgepads.characterise bp_schmitt bp_level_up */
 library (bridgepads_typ_1p20V_3p30V_25C) {
   technology (cmos);
   delay_model : table_lookup;
@@ -29,17 +29,53 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
   voltage_map (vdd, 1.2);
   voltage_map (vddio, 3.3);
   voltage_map (vss, 0);
+  input_voltage (vdd_input) {
+    vil : 0.36;
+    vih : 0.84;
+    vimin : 0;
+    vimax : 1.2;
+  }
+  output_voltage (vdd_output) {
+    vol : 0.12;
+    voh : 1.08;
+    vomin : 0;
+    vomax : 1.2;
+  }
+  input_voltage (vddio_input) {
+    vil : 0.99;
+    vih : 2.31;
+    vimin : 0;
+    vimax : 3.3;
+  }
+  output_voltage (vddio_output) {
+    vol : 0.33;
+    voh : 2.97;
+    vomin : 0;
+    vomax : 3.3;
+  }
   lu_table_template (delay_3x4_1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.1, 1, 5");
     index_2 ("0.002, 0.008, 0.025, 0.06");
   }
+  lu_table_template (delay_3x4_2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.25, 2.5");
+    index_2 ("0.005, 0.02, 0.06, 0.12");
+  }
   power_lut_template (energy_3x4_1) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.1, 1, 5");
     index_2 ("0.002, 0.008, 0.025, 0.06");
+  }
+  power_lut_template (energy_3x4_2) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.25, 2.5");
+    index_2 ("0.005, 0.02, 0.06, 0.12");
   }
   cell (bp_schmitt) {
     area : 682.24;
@@ -161,6 +197,418 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
             "0.023552, 0.022164, 0.02094, 0.020632", \
             "0.023339, 0.02195, 0.020723, 0.020411", \
             "0.023062, 0.021671, 0.020439, 0.020126" \
+          );
+        }
+      }
+    }
+  }
+  cell (bp_level_up) {
+    area : 674.67;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    pg_pin (vddio) {
+      voltage_name : vddio;
+      pg_type : primary_power;
+    }
+    pg_pin (vdd) {
+      voltage_name : vdd;
+      pg_type : primary_power;
+    }
+    pg_pin (vss) {
+      voltage_name : vss;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 0.075463;
+    leakage_power () {
+      when : "!a & !rst";
+      value : 0.075463;
+    }
+    leakage_power () {
+      when : "!a & rst";
+      value : 0.073444;
+    }
+    leakage_power () {
+      when : "a & !rst";
+      value : 0.072483;
+    }
+    leakage_power () {
+      when : "a & rst";
+      value : 0.07002;
+    }
+    pin (a) {
+      direction : input;
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      level_shifter_data_pin : true;
+      input_voltage : vdd_input;
+      capacitance : 0.02866;
+      rise_capacitance : 0.028647;
+      fall_capacitance : 0.02866;
+      max_transition : 2.5;
+    }
+    pin (rst) {
+      direction : input;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      level_shifter_enable_pin : true;
+      input_voltage : vddio_input;
+      capacitance : 0.012525;
+      rise_capacitance : 0.012521;
+      fall_capacitance : 0.012525;
+      max_transition : 2.5;
+    }
+    pin (y) {
+      direction : output;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      output_voltage : vddio_output;
+      function : "a & !rst";
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "a";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.251, 0.29932, 0.39581, 0.52508", \
+            "0.34115, 0.38893, 0.48449, 0.61357", \
+            "1.3862, 1.4385, 1.5348, 1.6578" \
+          );
+        }
+        rise_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.1231, 0.18578, 0.34237, 0.58896", \
+            "0.12108, 0.18354, 0.3405, 0.58734", \
+            "0.16835, 0.22854, 0.37427, 0.60693" \
+          );
+        }
+        cell_fall (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.70228, 0.74946, 0.84111, 0.95122", \
+            "0.75202, 0.79898, 0.89049, 1.0005", \
+            "1.1121, 1.1592, 1.2509, 1.3611" \
+          );
+        }
+        fall_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.12688, 0.17802, 0.29114, 0.45284", \
+            "0.12687, 0.17806, 0.29115, 0.45294", \
+            "0.12773, 0.17902, 0.29253, 0.4542" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "a";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.37221, 0.36505, 0.35958, 0.35809", \
+            "0.3673, 0.36033, 0.35485, 0.35339", \
+            "0.52083, 0.50959, 0.49595, 0.48678" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.36509, 0.35665, 0.34869, 0.34491", \
+            "0.34952, 0.34094, 0.33282, 0.32888", \
+            "0.36189, 0.35319, 0.34481, 0.34068" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "a";
+        related_pg_pin : vdd;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "-0.00037762, -0.00037748, -0.00037741, -0.00037733", \
+            "-0.00073461, -0.00073471, -0.00073506, -0.00073443", \
+            "0.0034255, 0.0034245, 0.0034261, 0.0034279" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.021053, 0.021053, 0.021052, 0.021053", \
+            "0.020774, 0.020774, 0.020772, 0.020772", \
+            "0.025598, 0.025598, 0.025597, 0.025596" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "rst";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.49139, 0.54094, 0.63792, 0.76604", \
+            "0.52943, 0.57776, 0.67299, 0.80063", \
+            "1.0222, 1.0706, 1.1653, 1.2921" \
+          );
+        }
+        rise_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.13424, 0.19688, 0.34944, 0.59325", \
+            "0.12903, 0.19081, 0.34374, 0.58913", \
+            "0.1327, 0.19402, 0.34544, 0.59014" \
+          );
+        }
+        cell_fall (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.55678, 0.60401, 0.69588, 0.80614", \
+            "0.5992, 0.64646, 0.73835, 0.84862", \
+            "0.73418, 0.78157, 0.87357, 0.9839" \
+          );
+        }
+        fall_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.12945, 0.18105, 0.29421, 0.45598", \
+            "0.12946, 0.18105, 0.29412, 0.45593", \
+            "0.13085, 0.18239, 0.29502, 0.45663" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "rst";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.48916, 0.48081, 0.47376, 0.471", \
+            "0.46604, 0.45837, 0.45195, 0.44953", \
+            "0.50368, 0.49562, 0.48818, 0.48485" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.99824, 0.98945, 0.98088, 0.97635", \
+            "1.011, 1.0022, 0.99369, 0.98922", \
+            "1.2554, 1.2464, 1.2376, 1.233" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "rst";
+        related_pg_pin : vdd;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "7.1862e-08, 5.8877e-08, 6.2346e-08, 6.4687e-08", \
+            "-2.3543e-08, -2.4938e-08, -2.524e-08, -2.3548e-08", \
+            "-1.0433e-08, -1.1415e-08, -4.4158e-09, -1.0841e-08" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "-2.1681e-08, -2.1037e-08, -2.0354e-08, -1.971e-08", \
+            "-3.2166e-09, -3.3774e-09, -3.4542e-09, -2.157e-09", \
+            "-9.0874e-09, -9.1336e-09, -9.9784e-09, -9.6628e-09" \
+          );
+        }
+      }
+    }
+    pin (y_n) {
+      direction : output;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      output_voltage : vddio_output;
+      function : "!a | rst";
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "a";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.32879, 0.37673, 0.47234, 0.60104", \
+            "0.39685, 0.44408, 0.53854, 0.66683", \
+            "0.76955, 0.81795, 0.91287, 1.04" \
+          );
+        }
+        rise_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.11217, 0.17597, 0.33342, 0.5825", \
+            "0.10967, 0.17288, 0.33035, 0.57995", \
+            "0.11802, 0.18149, 0.33643, 0.58338" \
+          );
+        }
+        cell_fall (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.63386, 0.6841, 0.78003, 0.8938", \
+            "0.71409, 0.76416, 0.85998, 0.97369", \
+            "1.7355, 1.7854, 1.881, 1.9946" \
+          );
+        }
+        fall_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.13223, 0.18605, 0.30119, 0.4632", \
+            "0.13217, 0.18601, 0.30134, 0.46369", \
+            "0.13216, 0.18606, 0.30125, 0.4634" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "a";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.33572, 0.3288, 0.32357, 0.32163", \
+            "0.31982, 0.31335, 0.30852, 0.30674", \
+            "0.33137, 0.32396, 0.31735, 0.31414" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "1.0076, 0.99847, 0.98951, 0.98509", \
+            "1.0028, 0.99359, 0.98461, 0.98015", \
+            "1.1362, 1.1269, 1.1176, 1.113" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "a";
+        related_pg_pin : vdd;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.021051, 0.021054, 0.021054, 0.021053", \
+            "0.020771, 0.020773, 0.020772, 0.020771", \
+            "0.025596, 0.025596, 0.025595, 0.025593" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "-0.00037721, -0.00037693, -0.00037677, -0.00037677", \
+            "-0.00073467, -0.00073446, -0.00073446, -0.00073445", \
+            "0.0034279, 0.0034277, 0.0034274, 0.0034273" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "rst";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.09907, 0.13652, 0.2279, 0.36179", \
+            "0.1393, 0.17642, 0.26656, 0.40019", \
+            "0.049655, 0.10189, 0.20328, 0.33808" \
+          );
+        }
+        rise_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.063008, 0.12755, 0.30741, 0.57491", \
+            "0.069971, 0.13235, 0.30902, 0.57545", \
+            "0.14719, 0.21203, 0.3737, 0.62772" \
+          );
+        }
+        cell_fall (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.86717, 0.9174, 1.0133, 1.127", \
+            "0.88241, 0.9324, 1.028, 1.1416", \
+            "1.3542, 1.4042, 1.4999, 1.6135" \
+          );
+        }
+        fall_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.13223, 0.1861, 0.30121, 0.46369", \
+            "0.13215, 0.18615, 0.30128, 0.46323", \
+            "0.13277, 0.1867, 0.30215, 0.46432" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "rst";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.31706, 0.31891, 0.3213, 0.32295", \
+            "0.33416, 0.33387, 0.33448, 0.33582", \
+            "0.60262, 0.5945, 0.58607, 0.57963" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "1.147, 1.1379, 1.1289, 1.1244", \
+            "1.1259, 1.1167, 1.1075, 1.1029", \
+            "1.1617, 1.1524, 1.1431, 1.1383" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "rst";
+        related_pg_pin : vdd;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "-4.8271e-08, -2.4644e-08, -2.2852e-08, -1.971e-08", \
+            "-6.9036e-09, -7.4268e-09, -9.4842e-09, -2.157e-09", \
+            "-6.9082e-09, -9.6696e-10, -7.7632e-09, -9.6628e-09" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "6.0247e-08, 6.1368e-08, 6.4954e-08, 6.4687e-08", \
+            "-2.3225e-08, -2.4998e-08, -2.4509e-08, -2.3548e-08", \
+            "-1.25e-08, -9.8644e-09, -1.0444e-08, -1.0841e-08" \
           );
         }
       }

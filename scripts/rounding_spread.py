@@ -7,14 +7,25 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bridgepads import CELLS, ROOT, characterise, corners  # noqa: E402
-from bridgepads.datasheet import FORMATS, DatasheetError, corner_figures, read_values  # noqa: E402
+from bridgepads import bench as own_benches  # noqa: E402
+from bridgepads.datasheet import (BENCH_TABLES, FORMATS, DatasheetError, corner_figures, printed,  # noqa: E402
+                                  read_values)
 
 REPORT = ROOT / "doc/reports/rounding_spread.txt"
 RUNS = ROOT / "build/rounding_spread"
 CONFIG = ROOT / "signoff/bridgepads.toml"
 VALUES = "build/signoff/bridgepads.sim.{bench}/spec/values.csv"
 BENCHES = {"bp_schmitt": "schmitt"}
-UNITS = {"spec": "%", "delay": "ns", "capacitance": "fF", "leakage": "nW"}
+UNITS = {"spec": "%", "delay": "ns", "capacitance": "fF", "leakage": "nW",
+         "own_ns": "ns", "own_pct": "%", "own_ff": "fF"}
+# figures of the own benches, by the unit at the end of their names
+OWN_KINDS = {"_ns": "own_ns", "_pct": "own_pct", "_ff": "own_ff"}
+FORMS = dict(FORMATS)
+for table in BENCH_TABLES.values():
+    for figure, _, form in table["columns"]:
+        kind = next(kind for suffix, kind in OWN_KINDS.items() if figure.endswith(suffix))
+        if FORMS.setdefault(kind, form) != form:
+            sys.exit(f"rounding_spread: {figure} is printed as {form}, other {kind} figures as {FORMS[kind]}")
 
 # A host with another libm or CPU rounds the last bit of some operations differently, which
 # moves the time steps that ngspice picks. A reltol changed in its seventh digit moves them too,
@@ -71,6 +82,26 @@ def nudged_bench(cell, bench):
     return ROOT / "build/signoff/spread.sim.{bench}/spec/values.csv".format(bench=bench)
 
 
+def own_figures(rows):
+    printed_figures = {figure for table in BENCH_TABLES.values() for figure, _, _ in table["columns"]}
+    found = {}
+    for name, corner, variant, figure, value in rows:
+        if figure in printed_figures:
+            kind = next(kind for suffix, kind in OWN_KINDS.items() if figure.endswith(suffix))
+            found[(name, corner, variant, figure)] = (kind, value)
+    return found
+
+
+def nudged_own_bench(own):
+    source = (ROOT / own.deck).read_text()
+    nudged = RUNS / Path(own.deck).name
+    nudged.write_text(source.replace("\n.end", f"\n.options {NUDGED_RELTOL}\n.end"))
+    copy = own_benches.Bench(**{**own.__dict__, "deck": str(nudged.relative_to(ROOT))})
+    netlist = ROOT / own_benches.NETLIST.format(cell=own.cell)
+    rows, _ = own_benches.run_bench(copy, corners.load(), netlist, RUNS / "benches", 2)
+    return rows
+
+
 def compare(base, nudged):
     lines = []
     flips = 0
@@ -84,7 +115,7 @@ def compare(base, nudged):
         change = abs(other - value) / abs(value) if value else abs(other)
         worst[kind] = max(worst.get(kind, 0.0), change)
         largest[kind] = max(largest.get(kind, 0.0), abs(other - value))
-        shown, shown_nudged = FORMATS[kind].format(value), FORMATS[kind].format(other)
+        shown, shown_nudged = printed(FORMS[kind], value), printed(FORMS[kind], other)
         if shown != shown_nudged:
             flips += 1
             lines.append(f"  printed differently: {' '.join(key)}: {shown} against {shown_nudged}")
@@ -103,15 +134,20 @@ def main():
         base.update(bench_figures(ROOT / VALUES.format(bench=bench), cell))
         nudged.update(bench_figures(nudged_bench(cell, bench), cell))
 
+    for own in own_benches.BENCHES.values():
+        base.update(own_figures(own_benches.read_rows(ROOT / own_benches.OUT / f"{own.name}.csv")))
+        nudged.update(own_figures(nudged_own_bench(own)))
+
     worst, largest, flips, lines = compare(base, nudged)
     text = ["# made by: python scripts/rounding_spread.py --write", "",
-            f"Every printed figure of {', '.join(CELLS)}, from build/lib and the bench values, against a second",
+            f"Every printed figure of {', '.join(CELLS)}, from build/lib, signoff's bench values and the",
+            "own benches (build/benches), against a second",
             f"build with {NUDGED_RELTOL} in place of reltol=1e-3.", "",
             f"{len(base)} figures, {flips} printed differently.", "",
             "Largest change by kind, relative and in the printed unit, and the printed format:"]
-    for kind in FORMATS:
+    for kind in FORMS:
         if kind in worst:
-            text.append(f"  {kind:12s} {worst[kind]:.2e}  {largest[kind]:.2e} {UNITS[kind]:3s}  {FORMATS[kind]}")
+            text.append(f"  {kind:12s} {worst[kind]:.2e}  {largest[kind]:.2e} {UNITS[kind]:3s}  {FORMS[kind]}")
     text += [""] + lines
     output = "\n".join(text).rstrip() + "\n"
     print(output, end="")

@@ -80,6 +80,47 @@ def test_energy_is_supply_energy_less_leakage_and_load(tiny, corner):
     assert arc.fall_energy["vdd"][0][0] == pytest.approx(0.02)
 
 
+def test_outputs_switching_together_share_the_edge_energy(corner, monkeypatch):
+    monkeypatch.setattr(characterise, "TRANSITIONS", {"pad": (0.1,), "core": (0.1,)})
+    cell = dataclasses.replace(characterise.CELLS["bp_level_up"], settle_ns=1.0, loads=(0.01,))
+    drawn = 2e-12
+    energies = {f"x{n}_0_0_fall_vddio": -drawn / corner.vddio for n in range(len(cell.arcs))}
+    log = fake_log(cell, corner, CASES / "buffer.spice",
+                   value=lambda name: 0.0 if name.startswith("leak") else 5e-11, **energies)
+    result = characterise.results(cell, corner, log, 1.0)
+    # a switches y and y_n together, and so does rst
+    for arc in result.arcs:
+        assert arc.fall_energy["vddio"][0][0] == pytest.approx(drawn * 1e12 / 2)
+
+
+def level_up_result(corner, monkeypatch):
+    monkeypatch.setattr(characterise, "TRANSITIONS", {"pad": (0.1,), "core": (0.1,)})
+    cell = dataclasses.replace(characterise.CELLS["bp_level_up"], settle_ns=1.0, loads=(0.01,))
+    log = fake_log(cell, corner, CASES / "buffer.spice", value=lambda name: 0.0 if name.startswith("leak") else 5e-11)
+    return characterise.results(cell, corner, log, 1.0)
+
+
+def test_level_shifter_lib_states_its_levels(corner, monkeypatch):
+    text = liberty.library(corner, [level_up_result(corner, monkeypatch)], SYNTHETIC.COMMAND)
+    library = parse_liberty(text)
+    cell = library.get_groups("cell")[0]
+    assert str(cell["is_level_shifter"]) == "true" and str(cell["level_shifter_type"]) == "LH"
+    pins = {str(pin.args[0]).strip('"'): pin for pin in cell.get_groups("pin")}
+    assert str(pins["a"]["level_shifter_data_pin"]) == "true" and pins["a"]["level_shifter_enable_pin"] is None
+    assert str(pins["rst"]["level_shifter_enable_pin"]) == "true"
+    assert [str(pins[name]["input_voltage"]) for name in ("a", "rst")] == ["vdd_input", "vddio_input"]
+    assert [str(pins[name]["output_voltage"]) for name in ("y", "y_n")] == ["vddio_output"] * 2
+    assert [str(pins[name]["related_power_pin"]) for name in ("a", "rst", "y", "y_n")] == ["vdd", "vddio", "vddio", "vddio"]
+    groups = {str(group.args[0]): group for group in library.get_groups("input_voltage")}
+    assert float(groups["vdd_input"]["vih"]) == pytest.approx(0.7 * corner.vdd)
+    assert float(groups["vddio_input"]["vil"]) == pytest.approx(0.3 * corner.vddio)
+
+
+def test_lib_without_a_level_shifter_has_no_level_groups(tiny, corner):
+    text = liberty.library(corner, [SYNTHETIC.cell_result(corner)], SYNTHETIC.COMMAND)
+    assert "input_voltage" not in text and "is_level_shifter" not in text
+
+
 def test_a_measure_that_ngspice_did_not_print_fails(tiny, corner):
     log = fake_log(tiny, corner, CASES / "buffer.spice", x0_0_0_fall_slew=None)
     with pytest.raises(characterise.CharacteriseError, match="gave no x0_0_0_fall_slew"):
@@ -270,3 +311,13 @@ def test_garbled_limits_fail(tmp_path, capsys):
     assert main(tmp_path, "bp_schmitt", "--limits", str(limits), "--area", "1",
                 "--netlist", str(CASES / "buffer.spice")) == 1
     assert "garbled.limits.toml" in capsys.readouterr().err
+
+
+def test_side_inputs_hold_the_levels_of_each_arc(corner):
+    cell = characterise.CELLS["bp_level_up"]
+    by_arc = {(arc.related, arc.pin): characterise.arc_commands(cell, corner, n, arc)[:4]
+              for n, arc in enumerate(cell.arcs)}
+    assert by_arc[("a", "y")] == ["alterparam a_low=0", "alterparam a_high=1.2",
+                                  "alterparam rst_low=0", "alterparam rst_high=0"]
+    assert by_arc[("rst", "y")] == ["alterparam a_low=1.2", "alterparam a_high=1.2",
+                                    "alterparam rst_low=0", "alterparam rst_high=3.3"]

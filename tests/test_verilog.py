@@ -2,7 +2,8 @@ import re
 
 import pytest
 
-from bridgepads import liberty, verilog
+from bridgepads import characterise, liberty, verilog
+from bridgepads.ports import Port
 
 from conftest import SYNTHETIC
 TYPICAL = "typ_1p20V_3p30V_25C"
@@ -26,7 +27,7 @@ def test_module_has_ports_function_and_specify(tmp_path, libs):
     text = out.read_text()
     assert text.startswith("// python -m bridgepads.verilog bp_schmitt --lib-dir ")
     assert "module bp_schmitt (a, y, vddio, vdd, vss);" in text
-    assert "  buf (y, a);" in text
+    assert "  assign y = a;" in text
     for supply in ("vddio", "vdd", "vss"):
         assert f"  inout {supply};" in text
 
@@ -83,3 +84,41 @@ def test_old_model_stays_after_a_failure(tmp_path, capsys):
     out.write_text("// the old model\n")
     assert verilog.main(["bp_schmitt", "--lib-dir", str(tmp_path / "nowhere"), "--out", str(out)]) == 1
     assert out.read_text() == "// the old model\n"
+
+
+# functions
+
+@pytest.mark.parametrize("function, expected", [
+    ("a", "a"),
+    ("!a", "~a"),
+    ("a & !rst", "a & ~rst"),
+    ("!a | rst", "~a | rst"),
+    ("!(a & !rst)", "~(a & ~rst)"),
+])
+def test_function_becomes_an_expression(function, expected):
+    cell = level_shifter()
+    pin = Port("y", "output", "vddio", "core", function=function)
+    assert verilog.expression(cell, pin) == expected
+
+
+@pytest.mark.parametrize("function, message", [
+    ("a & !b", "uses b, which is no input"),
+    ("a + rst", "uses \\+"),
+    ("", "has no function"),
+])
+def test_bad_function_fails(function, message):
+    pin = Port("y", "output", "vddio", "core", function=function)
+    with pytest.raises(verilog.VerilogError, match=message):
+        verilog.expression(level_shifter(), pin)
+
+
+def level_shifter():
+    pins = (
+        Port("a", "input", "vdd", "core"),
+        Port("rst", "input", "vddio", "core"),
+        Port("y", "output", "vddio", "core", function="a & !rst"),
+        Port("vddio", "power"),
+        Port("vdd", "power"),
+        Port("vss", "ground"),
+    )
+    return characterise.Cell(name="bp_case", pins=pins, arcs=())

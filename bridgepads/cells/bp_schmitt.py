@@ -98,19 +98,6 @@ def _columns(group, left):
     return x - lay.DEVICE_GAP
 
 
-def _ring_boxes(region):
-    """Inner and outer ring centre lines around a device region, each side a whole number of pitches."""
-    left, bottom, right, top = region
-    offset = lay.RING_CLEARANCE + lay.RING_WIDTH / 2
-    inner_left, inner_bottom = left - offset, bottom - offset
-    inner_right = inner_left + lay.ring_size(right + offset - inner_left)
-    inner_top = inner_bottom + lay.ring_size(top + offset - inner_bottom)
-    inner = (inner_left, inner_bottom, inner_right, inner_top)
-    step = lay.OUTER_STEP
-    outer = (inner_left - step, inner_bottom - step, inner_right + step, inner_top + step)
-    return inner, outer
-
-
 def build():
     cell = lay.new_cell("bp_schmitt")
     nets, groups, (inverter, lv_cell), (tie, tie_cell) = _circuit(cell)
@@ -128,7 +115,7 @@ def build():
     for group in groups:
         region_left = outer_left + lay.OUTER_STEP + ring_half + lay.RING_CLEARANCE
         region_right = _columns(group, region_left)
-        n_inner, n_outer = _ring_boxes((region_left, n_region_y[0], region_right, n_region_y[1]))
+        n_inner, n_outer = lay.ring_boxes((region_left, n_region_y[0], region_right, n_region_y[1]))
         plans.append(dict(group=group, n_inner=n_inner, n_outer=n_outer))
         outer_left = n_outer[2] + lay.RING_WIDTH + GROUP_GAP
 
@@ -141,7 +128,7 @@ def build():
         left_x, _, right_x, _ = plan["n_inner"]
         region = (left_x + ring_half + lay.RING_CLEARANCE, p_edge - lay.PAD_OFFSET - lay.PAD_HALF,
                   right_x - ring_half - lay.RING_CLEARANCE, p_edge + max_p + 0.18)
-        p_inner, p_outer = _ring_boxes(region)
+        p_inner, p_outer = lay.ring_boxes(region)
         plan["p_inner"], plan["p_outer"] = p_inner, p_outer
 
     # devices
@@ -275,12 +262,5 @@ def build():
     for net, x, y in supply_pins:
         draw.pin(net, 2, rect(x - rail, y - rail, x + 1.0, y + rail))
 
-    # origin at the lower left corner, boundary around everything
-    bounds = draw.layout.bounds()
-    shift = lay.geo.Point(x=-lay.snap(bounds.left, up=False), y=-lay.snap(bounds.bottom, up=False))
-    draw.layout.move(dxy=shift)
-    bounds = draw.layout.bounds()
-    box = rect(0.0, 0.0, lay.snap(bounds.right), lay.snap(bounds.top))
-    draw.shape(lay.BOUNDARY, box)
-    draw.layout.boundary = box
+    draw.finish()
     return cell

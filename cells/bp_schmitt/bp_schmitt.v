@@ -9,7 +9,7 @@ module bp_schmitt (a, y, vddio, vdd, vss);
   inout vdd;
   inout vss;
 
-  buf (y, a);
+  assign y = a;
 
   specify
     // input transition 1 ns, load 8 fF

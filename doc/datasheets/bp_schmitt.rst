@@ -46,14 +46,24 @@ sf_1p08V_3p60V_m40C    63.2                               54.7                  
 Delays
 ------
 
-Delays and transitions are read from the Liberty files in build/lib at an input transition of 1 ns and a load of 8 fF. The Liberty files hold the full tables, and were written by `python -m bridgepads.characterise bp_schmitt`.
+Delays and transitions are read from the Liberty files in build/lib at an input transition of 1 ns and a load of 8 fF. The Liberty files hold the full tables, and were written by `python -m bridgepads.characterise bp_schmitt bp_level_up`.
 
-=====================  ================  ================  ======================  ======================  ==================  ============  ====================================
-Corner                 a to y rise (ns)  a to y fall (ns)  y rise transition (ns)  y fall transition (ns)  a capacitance (fF)  Leakage (nW)  Source
-=====================  ================  ================  ======================  ======================  ==================  ============  ====================================
-typ_1p20V_3p30V_25C    0.555             0.824             0.072                   0.185                   20.85               0.122         bridgepads_typ_1p20V_3p30V_25C.lib
-typ_1p20V_1p60V_25C    1.195             1.136             0.102                   0.186                   18.81               0.121         bridgepads_typ_1p20V_1p60V_25C.lib
-slow_1p08V_1p60V_125C  1.586             1.622             0.154                   0.307                   18.54               0.653         bridgepads_slow_1p08V_1p60V_125C.lib
-slow_1p08V_3p00V_125C  0.765             1.302             0.113                   0.306                   20.19               0.799         bridgepads_slow_1p08V_3p00V_125C.lib
-fast_1p32V_3p60V_m40C  0.456             0.510             0.048                   0.112                   21.64               0.315         bridgepads_fast_1p32V_3p60V_m40C.lib
-=====================  ================  ================  ======================  ======================  ==================  ============  ====================================
+=====================  ================  ================  ======================  ======================  ====================================
+Corner                 a to y rise (ns)  a to y fall (ns)  y rise transition (ns)  y fall transition (ns)  Source
+=====================  ================  ================  ======================  ======================  ====================================
+typ_1p20V_3p30V_25C    0.555             0.824             0.072                   0.185                   bridgepads_typ_1p20V_3p30V_25C.lib
+typ_1p20V_1p60V_25C    1.195             1.136             0.102                   0.186                   bridgepads_typ_1p20V_1p60V_25C.lib
+slow_1p08V_1p60V_125C  1.586             1.622             0.154                   0.307                   bridgepads_slow_1p08V_1p60V_125C.lib
+slow_1p08V_3p00V_125C  0.765             1.302             0.113                   0.306                   bridgepads_slow_1p08V_3p00V_125C.lib
+fast_1p32V_3p60V_m40C  0.456             0.510             0.048                   0.112                   bridgepads_fast_1p32V_3p60V_m40C.lib
+=====================  ================  ================  ======================  ======================  ====================================
+
+=====================  ==================  ============  ====================================
+Corner                 a capacitance (fF)  Leakage (nW)  Source
+=====================  ==================  ============  ====================================
+typ_1p20V_3p30V_25C    20.85               0.122         bridgepads_typ_1p20V_3p30V_25C.lib
+typ_1p20V_1p60V_25C    18.81               0.121         bridgepads_typ_1p20V_1p60V_25C.lib
+slow_1p08V_1p60V_125C  18.54               0.653         bridgepads_slow_1p08V_1p60V_125C.lib
+slow_1p08V_3p00V_125C  20.19               0.799         bridgepads_slow_1p08V_3p00V_125C.lib
+fast_1p32V_3p60V_m40C  21.64               0.315         bridgepads_fast_1p32V_3p60V_m40C.lib
+=====================  ==================  ============  ====================================

@@ -1,0 +1,368 @@
+"""bp_level_up: vdd to vddio level shifter with a reset on vddio, flexcell inverter for the complement input."""
+from collections import namedtuple
+
+from c4m.pdk import ihpsg13g2 as kit
+
+from .. import layout as lay, template
+from ..layout import Drawer, Finger, rect
+from ..ports import Port
+
+KIND = "leaf"
+PORTS = (
+    Port("a", "input", "vdd", "core"),
+    Port("rst", "input", "vddio", "core"),
+    Port("y", "output", "vddio", "core", function="a & !rst"),
+    Port("y_n", "output", "vddio", "core", function="!a | rst"),
+    Port("vddio", "power"),
+    Port("vdd", "power"),
+    Port("vss", "ground"),
+)
+PORT_NAMES = [port.name for port in PORTS]
+
+# HV devices as in the schematic; w is the total over all fingers
+Mos = namedtuple("Mos", "kind w l fingers drain gate source")
+DEVICES = {
+    "XP_RSTN": Mos("p", 0.6, 0.45, 1, "rst_n", "rst", "vddio"),
+    "XN_RSTN": Mos("n", 0.6, 0.45, 1, "rst_n", "rst", "vss"),
+    "XN_A": Mos("n", 8.0, 0.45, 2, "x_n", "a", "s_a"),
+    "XN_EN": Mos("n", 8.0, 0.45, 2, "s_a", "rst_n", "vss"),
+    "XN_AN": Mos("n", 8.0, 0.45, 2, "x", "a_n", "vss"),
+    "XN_RST": Mos("n", 2.0, 0.45, 1, "x", "rst", "vss"),
+    "XP_X": Mos("p", 1.0, 0.6, 1, "x", "x_n", "vddio"),
+    "XP_XN": Mos("p", 1.0, 0.6, 1, "x_n", "x", "vddio"),
+    "XP_Y": Mos("p", 4.0, 0.45, 1, "y", "x_n", "vddio"),
+    "XN_Y": Mos("n", 2.0, 0.45, 1, "y", "x_n", "vss"),
+    "XP_YN": Mos("p", 4.0, 0.45, 1, "y_n", "x", "vddio"),
+    "XN_YN": Mos("n", 2.0, 0.45, 1, "y_n", "x", "vss"),
+}
+BULK = {"n": "vss", "p": "vddio"}
+INTERNAL = ("a_n", "rst_n", "s_a", "x", "x_n")
+
+# floor plan: NMOS groups left to right, fingers in order; each PMOS sits with its drain over
+# the drain column of the named NMOS
+N_GROUPS = (
+    ("XN_RSTN",),
+    ("XN_EN", "XN_A", "XN_A", "XN_EN"),
+    ("XN_AN", "XN_AN"),
+    ("XN_RST",),
+    ("XN_Y",),
+    ("XN_YN",),
+)
+P_GROUPS = (
+    (("XP_RSTN",), "XN_RSTN"),
+    (("XP_XN",), "XN_A"),
+    (("XP_X",), "XN_AN"),
+    (("XP_Y",), "XN_Y"),
+    (("XP_YN",), "XN_YN"),
+)
+
+# Metal3 tracks between the NMOS and PMOS gate pads, bottom to top where the taps allow
+TRACK_ORDER = ("rst", "rst_n", "a", "a_n", "x", "x_n", "y", "y_n")
+TRACK_PITCH = 0.70
+TRACK_MARGIN = 0.60
+TAP_CLEARANCE = round(lay.VIA_PAD + lay.METAL[2].min_space, 3)
+
+# flexcell inv_x1 and tie: pin strips and rails, from the canvas
+LV_INVERTER = "inv_x1"
+TIE_WIDTH = 0.8
+LV_HEIGHT = 5.31
+LV_RAIL_Y = 0.56
+LV_INPUT_X = 0.255
+LV_OUTPUT_X = 0.765
+LV_PIN_Y = (1.50, 3.80)
+LV_MARGIN = 0.5
+WELL_GAP = round(template.WELL_SPACING + 0.1, 3)
+
+
+def _owner(finger):
+    return finger.name if finger.name in DEVICES else finger.name.rsplit("_", 1)[0]
+
+
+def _fingers(group):
+    """Fingers of a group with each one's source and drain sides chosen so that neighbours share a net."""
+    used = {}
+    plain = []
+    for name in group:
+        device = DEVICES[name]
+        index = used.get(name, 0)
+        used[name] = index + 1
+        label = f"{name}_{index}" if device.fingers > 1 else name
+        plain.append((label, device))
+
+    def arrange(position, left):
+        if position == len(plain):
+            return []
+        label, device = plain[position]
+        for sides in ((device.source, device.drain), (device.drain, device.source)):
+            if left is not None and sides[0] != left:
+                continue
+            rest = arrange(position + 1, sides[1])
+            if rest is not None:
+                finger = Finger(label, device.gate, round(device.w / device.fingers, 4), device.l, *sides)
+                return [finger] + rest
+        return None
+
+    fingers = arrange(0, None)
+    if fingers is None:
+        raise ValueError(f"group {' '.join(group)}: neighbours share no diffusion net")
+    return fingers
+
+
+def _circuit(cell):
+    circuit = cell.new_circuit()
+    nets = {}
+    for name in PORT_NAMES + list(INTERNAL):
+        nets[name] = circuit.new_net(name=name, external=name in PORT_NAMES)
+
+    n_groups = [_fingers(group) for group in N_GROUPS]
+    p_groups = [(_fingers(group), anchor) for group, anchor in P_GROUPS]
+    counted = {}
+    for fingers in n_groups + [fingers for fingers, _ in p_groups]:
+        for finger in fingers:
+            name = _owner(finger)
+            counted[name] = counted.get(name, 0) + 1
+            device = DEVICES[name]
+            prim = lay.HV_NMOS if device.kind == "n" else lay.HV_PMOS
+            instance = circuit.instantiate(prim, name=finger.name, w=finger.w, l=finger.l)
+            nets[finger.left].childports += instance.ports["sourcedrain1"]
+            nets[finger.right].childports += instance.ports["sourcedrain2"]
+            nets[finger.gate].childports += instance.ports["gate"]
+            nets[BULK[device.kind]].childports += instance.ports["bulk"]
+    wrong = sorted(name for name, device in DEVICES.items() if counted.get(name) != device.fingers)
+    if wrong:
+        raise ValueError(f"floor plan places the wrong number of fingers of {', '.join(wrong)}")
+
+    lv_cell = kit.stdcelllib.cells[LV_INVERTER]
+    tie_cell = kit.stdcelllib.cells["tie"]
+    inverter = circuit.instantiate(lv_cell, name="XLV")
+    tie = circuit.instantiate(tie_cell, name="XTIE")
+    for port, net in (("i", "a"), ("nq", "a_n"), ("vdd", "vdd"), ("vss", "vss")):
+        nets[net].childports += inverter.ports[port]
+    for port in ("vdd", "vss"):
+        nets[port].childports += tie.ports[port]
+    return nets, n_groups, p_groups, (inverter, lv_cell), (tie, tie_cell)
+
+
+def _joined(groups):
+    """Diffusion nets that never reach a gate or a pin: they are tied under their group."""
+    gates = {finger.gate for fingers in groups for finger in fingers}
+    joined = set()
+    for fingers in groups:
+        for finger in fingers:
+            for net in (finger.left, finger.right):
+                if net in INTERNAL and net not in gates:
+                    joined.add(net)
+    return joined
+
+
+def _track_order(taps):
+    """Order the tracks so that an NMOS tap always ends below a PMOS tap of another net beside it."""
+    nets = {net for _, _, net, _ in taps}
+    unknown = nets - set(TRACK_ORDER)
+    if unknown:
+        raise ValueError(f"no track for {', '.join(sorted(unknown))}")
+    below = {net: set() for net in nets}
+    for x, _, net, side in taps:
+        if side != "n":
+            continue
+        for other_x, _, other, other_side in taps:
+            if other_side == "p" and other != net and abs(other_x - x) < TAP_CLEARANCE - 1e-6:
+                below[other].add(net)
+
+    order = []
+    waiting = [net for net in TRACK_ORDER if net in nets]
+    while waiting:
+        ready = [net for net in waiting if below[net] <= set(order)]
+        if not ready:
+            raise ValueError(f"taps of {', '.join(waiting)} cross each other whatever the track order")
+        order.append(ready[0])
+        waiting.remove(ready[0])
+    return order
+
+
+def _check_taps(taps, tracks):
+    """Metal2 from each tap to its track must keep its spacing to every other such line.
+
+    Returns the pairs of taps of one net that come too close, to be bridged at their track.
+    """
+    half = lay.VIA_PAD / 2
+    space = lay.METAL[2].min_space
+    spans = [(x, min(y, tracks[net]) - half, max(y, tracks[net]) + half, net) for x, y, net, _ in taps]
+    bridges = []
+    for index, (x, low, high, net) in enumerate(spans):
+        for other_x, other_low, other_high, other in spans[index + 1:]:
+            if abs(other_x - x) >= TAP_CLEARANCE - 1e-6 or other_x == x:
+                continue
+            if net == other:
+                bridges.append((net, min(x, other_x), max(x, other_x)))
+            elif low < other_high + space - 1e-6 and other_low < high + space - 1e-6:
+                raise ValueError(f"{net} and {other} taps collide at x = {x:.3f}")
+    return bridges
+
+
+def build():
+    cell = lay.new_cell("bp_level_up")
+    nets, n_groups, p_groups, (inverter, lv_cell), (tie, tie_cell) = _circuit(cell)
+    draw = Drawer(cell, nets)
+    ring_half = lay.RING_WIDTH / 2
+    rail = lay.RAIL / 2
+    half = lay.M2_WIDTH / 2
+
+    # NMOS groups from x = 0, band-side Activ edge at y = 0
+    joined = _joined(n_groups)
+    n_low = {"vss"} | joined
+    taps = []
+    n_columns = []
+    anchors = {}
+    x = 0.0
+    n_far = 0.0
+    for fingers in n_groups:
+        columns = lay.place_fingers(fingers, x)
+        x = lay.fingers_right(fingers) + lay.DEVICE_GAP
+        group_taps, far = draw.stack(fingers, columns, 0.0, facing_up=True, low=n_low)
+        taps += [(tap_x, tap_y, net, "n") for tap_x, tap_y, net in group_taps]
+        for net in sorted(joined):
+            if any(column.net == net for column in columns):
+                far = min(far, draw.join(columns, net, facing_up=True, bulk="vss"))
+        n_far = min(n_far, far)
+        n_columns.append(columns)
+        for finger in fingers:
+            for index in finger.columns:
+                anchors.setdefault((_owner(finger), columns[index].net), columns[index].x)
+    n_right = x - lay.DEVICE_GAP
+
+    # PMOS groups with their drain over the anchor's drain column
+    p_low = {"vddio"}
+    p_columns = []
+    p_right = None
+    for fingers, anchor in p_groups:
+        drain = DEVICES[anchor].drain
+        columns = lay.place_fingers(fingers, 0.0)
+        shift = anchors[(anchor, drain)] - next(column.x for column in columns if column.net == drain)
+        columns = lay.place_fingers(fingers, round(shift, 4))
+        left = fingers[0].x - fingers[0].l / 2 - lay.SD_WIDTH
+        if p_right is not None and left < p_right + lay.DEVICE_GAP - 1e-6:
+            raise ValueError(f"{fingers[0].name} overlaps the PMOS left of it")
+        p_right = lay.fingers_right(fingers)
+        p_columns.append((fingers, columns))
+    first = p_columns[0][0][0]
+    region_left = min(0.0, first.x - first.l / 2 - lay.SD_WIDTH)
+    region_right = max(n_right, p_right)
+
+    # rings of the NMOS block, then the PMOS edge from the rings or the tracks, whichever is higher
+    n_inner, n_outer = lay.ring_boxes((region_left, n_far, region_right, lay.PAD_OFFSET + lay.PAD_HALF))
+    band_nets = {net for _, _, net, _ in taps} | {finger.gate for fingers, _ in p_columns for finger in fingers}
+    band_nets |= {column.net for _, columns in p_columns for column in columns if column.net not in p_low}
+    p_inner_bottom = n_outer[3] + lay.RING_WIDTH + 2 * lay.WELL_MARGIN + lay.OUTER_STEP
+    p_edge = p_inner_bottom + ring_half + lay.RING_CLEARANCE + lay.PAD_OFFSET + lay.PAD_HALF
+    p_edge = lay.snap(max(p_edge, 2 * lay.PAD_OFFSET + 2 * TRACK_MARGIN + (len(band_nets) - 1) * TRACK_PITCH))
+
+    p_far = p_edge
+    for fingers, columns in p_columns:
+        group_taps, far = draw.stack(fingers, columns, p_edge, facing_up=False, low=p_low)
+        taps += [(tap_x, tap_y, net, "p") for tap_x, tap_y, net in group_taps]
+        p_far = max(p_far, far)
+    p_inner, p_outer = lay.ring_boxes((region_left, p_edge - lay.PAD_OFFSET - lay.PAD_HALF, region_right, p_far))
+
+    # one pSD over the whole PMOS row
+    p_fingers = [finger for fingers, _ in p_columns for finger in fingers]
+    psd_left = p_fingers[0].x - p_fingers[0].l / 2 - lay.SD_WIDTH - lay.PSD_MARGIN
+    psd_right = p_fingers[-1].x + p_fingers[-1].l / 2 + lay.SD_WIDTH + lay.PSD_MARGIN
+    draw.shape(lay.PSD, rect(psd_left, p_edge - 0.4, psd_right, p_edge + max(finger.w for finger in p_fingers) + 0.4))
+
+    # rings and wells
+    draw.ring("vss", n_inner, "p")
+    draw.ring("vddio", n_outer, "n", well_net="vddio")
+    draw.ring("vddio", p_inner, "n", well_net="vddio")
+    draw.ring("vss", p_outer, "p")
+    margin = ring_half + lay.WELL_MARGIN
+    draw.wire("vddio", lay.NWELL, rect(p_inner[0] - margin, p_inner[1] - margin, p_inner[2] + margin, p_inner[3] + margin))
+
+    # sources to the inner rings
+    for columns in n_columns:
+        draw.straps(columns, "vss", n_inner[1])
+    for _, columns in p_columns:
+        draw.straps(columns, "vddio", p_inner[3])
+
+    # oxide over the HV block
+    hv_box = (n_outer[0] - ring_half, n_outer[1] - ring_half, n_outer[2] + ring_half, p_outer[3] + ring_half)
+    oxide = lay.OXIDE_MARGIN
+    draw.shape(lay.OXIDE, rect(hv_box[0] - oxide, hv_box[1] - oxide, hv_box[2] + oxide, hv_box[3] + oxide))
+
+    # tracks
+    order = _track_order(taps)
+    low_pad, high_pad = lay.PAD_OFFSET, p_edge - lay.PAD_OFFSET
+    middle = (low_pad + high_pad) / 2
+    tracks = {net: lay.snap(middle + (index - (len(order) - 1) / 2) * TRACK_PITCH) for index, net in enumerate(order)}
+    assert min(tracks.values()) >= low_pad + TRACK_MARGIN - 1e-6 and max(tracks.values()) <= high_pad - TRACK_MARGIN + 1e-6
+    bridges = _check_taps(taps, tracks)
+
+    # LV inverter and tie left of the HV block, a well spacing from its NWell
+    hv_well_left = n_outer[0] - ring_half - lay.WELL_MARGIN
+    lv_well = tie_cell.layout.bounds(mask=lay.NWELL.mask)
+    lv_well_right = TIE_WIDTH + lv_cell.layout.bounds(mask=lay.NWELL.mask).right
+    lv_x = lay.snap(hv_well_left - WELL_GAP - lv_well_right, up=False)
+    lv_y = lay.snap((tracks["a"] + tracks["a_n"]) / 2 - sum(LV_PIN_Y) / 2)
+    lv_input = (lv_x + TIE_WIDTH + LV_INPUT_X, tracks["a"])
+    lv_output = (lv_x + TIE_WIDTH + LV_OUTPUT_X, tracks["a_n"])
+    for _, y in (lv_input, lv_output):
+        assert LV_PIN_Y[0] - 1e-6 <= y - lv_y <= LV_PIN_Y[1] + 1e-6
+    draw.layouter.place(tie, x=lv_x, y=lv_y)
+    draw.layouter.place(inverter, x=lv_x + TIE_WIDTH, y=lv_y)
+    for net, (pin_x, pin_y) in (("a", lv_input), ("a_n", lv_output)):
+        draw.via(net, 1, pin_x, pin_y)
+        draw.via(net, 2, pin_x, pin_y)
+        draw.wire(net, lay.METAL[2], rect(pin_x - lay.VIA_PAD / 2, pin_y - 0.3, pin_x + lay.VIA_PAD / 2, pin_y + 0.3))
+
+    # taps up or down to their tracks on Metal2, tracks on Metal3
+    left_edge = lv_x + lv_well.left - LV_MARGIN
+    right_edge = hv_box[2] + oxide
+    ends = {net: [] for net in order}
+    cuts = {net: [] for net in order}
+    for tap_x, tap_y, net, _ in taps:
+        draw.wire(net, lay.METAL[2], rect(tap_x - half, min(tap_y, tracks[net]), tap_x + half, max(tap_y, tracks[net])))
+        if all(abs(tap_x - x) >= TAP_CLEARANCE - 1e-6 for x in cuts[net]):
+            draw.via(net, 2, tap_x, tracks[net])
+            cuts[net].append(tap_x)
+        ends[net].append(tap_x)
+    for net, start, end in bridges:
+        draw.wire(net, lay.METAL[2], rect(start - lay.VIA_PAD / 2, tracks[net] - lay.VIA_PAD / 2, end + lay.VIA_PAD / 2, tracks[net] + lay.VIA_PAD / 2))
+    ends["a"] += [left_edge, lv_input[0]]
+    ends["rst"].append(left_edge)
+    ends["a_n"].append(lv_output[0])
+    ends["y"].append(right_edge)
+    ends["y_n"].append(right_edge)
+    for net, points in ends.items():
+        draw.wire(net, lay.METAL[3], rect(min(points) - half, tracks[net] - half, max(points) + half, tracks[net] + half))
+    for net in ("a", "rst"):
+        draw.pin(net, 3, rect(left_edge - half, tracks[net] - half, left_edge + 1.0, tracks[net] + half))
+    for net in ("y", "y_n"):
+        draw.pin(net, 3, rect(right_edge - 1.0, tracks[net] - half, right_edge + half, tracks[net] + half))
+
+    # supply rails on Metal2: vss below and above, vddio and vdd on one line between
+    n_bottom, p_top_inner, p_top_outer = n_inner[1], p_inner[3], p_outer[3]
+    draw.wire("vss", lay.METAL[2], rect(left_edge, n_bottom - rail, right_edge, n_bottom + rail))
+    draw.wire("vss", lay.METAL[2], rect(left_edge, p_top_outer - rail, right_edge, p_top_outer + rail))
+    draw.via_row("vss", 1, n_inner[0] + rail, n_inner[2] - rail, n_bottom)
+    draw.via_row("vss", 1, p_outer[0] + rail, p_outer[2] - rail, p_top_outer)
+    draw.wire("vddio", lay.METAL[2], rect(p_inner[0] - rail, p_top_inner - rail, p_inner[2] + rail, p_top_inner + rail))
+    draw.via_row("vddio", 1, p_inner[0] + rail, p_inner[2] - rail, p_top_inner)
+    draw.wire("vddio", lay.METAL[2], rect(p_inner[0] - rail, n_outer[3], p_inner[0] + rail, p_top_inner))
+    draw.via("vddio", 1, p_inner[0], n_outer[3])
+
+    # LV supplies, and vss tied across the well gap
+    strap_x = lv_x + TIE_WIDTH / 2
+    draw.wire("vss", lay.METAL[2], rect(strap_x - rail, n_bottom, strap_x + rail, lv_y + LV_RAIL_Y))
+    draw.via("vss", 1, strap_x, lv_y + LV_RAIL_Y)
+    draw.wire("vdd", lay.METAL[2], rect(strap_x - rail, lv_y + LV_HEIGHT - LV_RAIL_Y, strap_x + rail, p_top_inner))
+    draw.via("vdd", 1, strap_x, lv_y + LV_HEIGHT - LV_RAIL_Y)
+    draw.wire("vdd", lay.METAL[2], rect(left_edge, p_top_inner - rail, strap_x + rail, p_top_inner + rail))
+    gap_x = lay.snap((lv_x + lv_well_right + hv_well_left) / 2)
+    draw.wire("vss", lay.METAL[2], rect(gap_x - rail, n_bottom, gap_x + rail, p_top_outer))
+
+    # supply pins on the rails
+    for net, pin_x, pin_y in (("vss", left_edge, n_bottom), ("vddio", p_inner[0], p_top_inner), ("vdd", left_edge, p_top_inner)):
+        draw.pin(net, 2, rect(pin_x - rail if net == "vddio" else pin_x, pin_y - rail, pin_x + 1.0, pin_y + rail))
+
+    draw.finish()
+    return cell

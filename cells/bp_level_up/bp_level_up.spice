@@ -1,0 +1,28 @@
+* bp_level_up: vdd to vddio level shifter with a reset on vddio
+.subckt bp_level_up a rst y y_n vddio vdd vss
+
+* input and its complement on vdd
+XP_INV a_n a vdd vdd sg13_lv_pmos w=1.45u l=0.13u ng=1 m=1
+XN_INV a_n a vss vss sg13_lv_nmos w=1.46u l=0.13u ng=1 m=1
+
+* rst_n on vddio
+XP_RSTN rst_n rst vddio vddio sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
+XN_RSTN rst_n rst vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
+
+* pull-downs, the a side cut off by rst
+XN_A x_n a s_a vss sg13_hv_nmos w=8u l=0.45u ng=2 m=1
+XN_EN s_a rst_n vss vss sg13_hv_nmos w=8u l=0.45u ng=2 m=1
+XN_AN x a_n vss vss sg13_hv_nmos w=8u l=0.45u ng=2 m=1
+XN_RST x rst vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+
+* cross-coupled pair
+XP_X x x_n vddio vddio sg13_hv_pmos w=1u l=0.6u ng=1 m=1
+XP_XN x_n x vddio vddio sg13_hv_pmos w=1u l=0.6u ng=1 m=1
+
+* outputs, y = !x_n and y_n = !x
+XP_Y y x_n vddio vddio sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+XN_Y y x_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XP_YN y_n x vddio vddio sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+XN_YN y_n x vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+
+.ends bp_level_up

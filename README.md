@@ -6,12 +6,24 @@ circuits follow "An Improved I/O Pin for Serial Communication Interfaces" (input
 3.1, output buffers in Sections 3.2 and 3.3), re-implemented in SG13G2 with our own sizing. Every
 HV transistor sits inside a double guard ring, and every cell is generated from Python.
 
+Our own hardening rules run in `rules/hardening.drc`, a KLayout deck beside the kit's:
+
+| Rule | Requirement |
+|---|---|
+| GR.a | Every sg13_hv MOS lies inside two closed rings, its own body tie inside a ring of the opposite tie. Devices of one kind and one well may share a ring pair. |
+| GR.b | A ring's Activ is at least 0.5 um wide and closed. |
+| GR.c | Cont runs along every ring at most 0.40 um apart, and Metal1 covers the whole ring. |
+| TP.a | Every point of MOS Activ lies within 10.0 um of a tie of its own well or of the substrate. |
+| WS.a | NWells on vddio and on vdd are at least 5.0 um apart. A well's potential is the net of its tie, traced to a labelled pin, and a well of unknown potential is reported. |
+| WS.b | No NWell holds both a vddio tie and a vdd tie. |
+
 ## Cells
 
 | Cell | What it is | State |
 |---|---|---|
 | bp_schmitt | latch Schmitt trigger on vddio, shifted to vdd | layout, LEF, Liberty at five corners, Verilog, datasheet |
-| bp_level_up, bp_nonoverlap, bp_spike_filter, bp_esd_clamp | leaves and blocks | not built yet |
+| bp_level_up | level shifter from vdd to vddio with a reset on vddio | layout, LEF, Liberty at five corners, Verilog, datasheet |
+| bp_nonoverlap, bp_spike_filter, bp_esd_clamp | leaves and blocks | not built yet |
 | bp_pad_in, bp_pad_out_standard, bp_pad_out_improved, bp_pad_inout | signal pads, 80 x 180 um | not built yet |
 | bp_pad_vddio, bp_pad_vdd, bp_pad_vss, bp_corner, bp_filler_* | supply and ring cells | not built yet |
 
@@ -43,9 +55,11 @@ to 0.1 % of vddio and delays to 1 ps. A reltol changed in its seventh digit move
 | `make lef` | `build/lef/CELL.lef` from the GDS and `bridgepads/template.py` |
 | `make extract` | `build/extracted/CELL.spice`, by `signoff extract` |
 | `make lib` | `build/lib/bridgepads_CORNER.lib`, by `bridgepads/characterise.py` on the extracted netlist |
+| `make benches` | `build/benches/BENCH.csv`, the library's own benches on the extracted netlists at every corner |
 | `make verilog` | `build/verilog/CELL.v`, with specify delays from Liberty |
 | `make datasheets` | `build/datasheets/CELL.rst`, after `signoff sim` of the cell's bench |
 | `make views` | the committed copies of the four views above |
+| `make hardening` | the hardening rules of `rules/hardening.drc` on every GDS, reports in `build/hardening/` |
 | `make signoff` | `signoff run signoff/bridgepads.toml` |
 
 ## Tools
@@ -54,7 +68,7 @@ to 0.1 % of vddio and delays to 1 ps. A reltol changed in its seventh digit move
 |---|---|---|
 | Python 3.11 or newer, GNU make | generators, characteriser, tests | the system |
 | ngspice 45 | characterisation, benches | Debian or the machine image |
-| KLayout 0.30 | the kit's DRC and LVS decks | Debian or the machine image |
+| KLayout 0.30 | the kit's DRC and LVS decks, and `rules/hardening.drc` | Debian or the machine image |
 | Magic and Netgen | extraction and LVS inside `signoff` | Debian or the machine image |
 | IHP SG13G2 kit (`ihp-sg13g2` under `$PDK_ROOT`) | models, decks, reference cells | the machine image |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, Liberty and model checks, benches | installed on the machine, on `PATH` |
