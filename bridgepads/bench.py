@@ -184,15 +184,7 @@ def main(argv=None):
     try:
         if args.jobs < 1:
             raise BenchError(f"--jobs {args.jobs}: at least one worker is needed")
-        every = corners.load()
-        if args.corner:
-            names = {corner.name: corner for corner in every}
-            unknown = [name for name in args.corner if name not in names]
-            if unknown:
-                raise BenchError(f"unknown corner {', '.join(unknown)}")
-            chosen = [names[name] for name in args.corner]
-        else:
-            chosen = every
+        chosen = corners.choose(corners.load(), args.corner)
         failed = False
         for name in args.benches:
             bench = find_bench(name)

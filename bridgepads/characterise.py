@@ -583,14 +583,7 @@ def characterise_library(args):
     cells = [find_cell(name) for name in args.cells]
     check_kit(args.limits)
     available = [corner for corner in corners.load(args.limits) if corner.liberty]
-    if args.corner:
-        names = {corner.name: corner for corner in available}
-        unknown = [name for name in args.corner if name not in names]
-        if unknown:
-            raise CharacteriseError(f"unknown Liberty corner {', '.join(unknown)}")
-        chosen = [names[name] for name in args.corner]
-    else:
-        chosen = available
+    chosen = corners.choose(available, args.corner, "Liberty corner")
     if args.netlist and len(cells) > 1 and "{cell}" not in args.netlist:
         raise CharacteriseError("--netlist for several cells must hold {cell}")
 

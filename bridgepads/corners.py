@@ -62,3 +62,14 @@ def find(name, path=LIMITS):
 
 def liberty_corners(path=LIMITS):
     return [corner for corner in load(path) if corner.liberty]
+
+
+def choose(available, names, kind="corner"):
+    """The named corners among those available, or all of them where no name is given."""
+    if not names:
+        return list(available)
+    by_name = {corner.name: corner for corner in available}
+    unknown = [name for name in names if name not in by_name]
+    if unknown:
+        raise CornerError(f"unknown {kind} {', '.join(unknown)}")
+    return [by_name[name] for name in names]

@@ -143,3 +143,15 @@ def test_missing_or_garbled_rows_fail(tmp_path, text, message):
 def test_unknown_bench_fails(capsys):
     assert bench.main(["nothing"]) == 1
     assert "unknown bench nothing" in capsys.readouterr().err
+
+
+def test_unknown_corner_fails(capsys):
+    assert bench.main(["level_up", "--corner", "nokit_1p20V_3p30V_25C"]) == 1
+    assert "unknown corner nokit_1p20V_3p30V_25C" in capsys.readouterr().err
+
+
+def test_named_corners_keep_their_order():
+    every = corners.load()
+    names = [every[3].name, every[0].name]
+    assert [corner.name for corner in corners.choose(every, names)] == names
+    assert corners.choose(every, None) == every

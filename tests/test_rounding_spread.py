@@ -1,18 +1,10 @@
-import importlib.util
-
 import pytest
 
 from bridgepads import ROOT
 
+from conftest import load_case
 
-def load_script():
-    spec = importlib.util.spec_from_file_location("rounding_spread", ROOT / "scripts/rounding_spread.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-spread = load_script()
+spread = load_case(ROOT / "scripts/rounding_spread.py")
 
 
 def test_largest_change_in_both_orders():

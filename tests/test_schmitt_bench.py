@@ -1,10 +1,11 @@
 """The schmitt bench against a DC sweep, and the sizing sweep's choices."""
-import importlib.util
 from dataclasses import replace
 
 import pytest
 
 from bridgepads import ROOT, corners, spice
+
+from conftest import load_case
 
 SCHEMATIC = ROOT / "cells/bp_schmitt/bp_schmitt.spice"
 BENCH = ROOT / "benches/schmitt.sp"
@@ -13,14 +14,7 @@ TOLERANCE_PCT = 1.0
 FIGURES = ("vt_rise_pct", "vt_fall_pct", "hysteresis_pct")
 
 
-def load_sizing():
-    spec = importlib.util.spec_from_file_location("size_schmitt", ROOT / "scripts/size_schmitt.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-sizing = load_sizing()
+sizing = load_case(ROOT / "scripts/size_schmitt.py")
 
 
 def deck(corner, body):

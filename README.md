@@ -85,5 +85,5 @@ in `benches/` and the rebuilt views.
 
 Each cell has one port table, `PORTS` in `bridgepads/cells/CELL.py` (name, direction, supply, pad
 or core side, function). The LEF writer, the characteriser, the Verilog writer and the datasheet
-read it from there. The port lists of the `[[cell]]` entries in `signoff/bridgepads.toml` are
-written by hand, and `tests/test_ports.py` compares them with the tables.
+read it from there. The port lists of the `[[cell]]` entries in `signoff/bridgepads.toml` are not
+generated, and `tests/test_ports.py` compares them with the tables.
