@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export BRIDGEPADS_JOBS ?= $(shell nproc)
 
-CELLS := bp_schmitt bp_level_up
+CELLS := bp_schmitt bp_level_up bp_nonoverlap
 CORNERS := typ_1p20V_3p30V_25C typ_1p20V_1p60V_25C slow_1p08V_1p60V_125C slow_1p08V_3p00V_125C fast_1p32V_3p60V_m40C
 CONFIG := signoff/bridgepads.toml
 
@@ -45,9 +45,10 @@ $(LIBS) &: $(EXTRACTED) bridgepads/characterise.py bridgepads/liberty.py bridgep
 	$(PY) -m bridgepads.characterise $(CELLS)
 
 # the library's own benches, on the extracted netlists at every corner
-OWN_BENCHES := level_up level_up_powerup
+OWN_BENCHES := level_up level_up_powerup nonoverlap
 BENCH_CELL_level_up := bp_level_up
 BENCH_CELL_level_up_powerup := bp_level_up
+BENCH_CELL_nonoverlap := bp_nonoverlap
 
 benches: $(OWN_BENCHES:%=build/benches/%.csv)
 .SECONDEXPANSION:
@@ -61,6 +62,7 @@ build/verilog/%.v: $(LIBS) bridgepads/verilog.py | venv
 # the bench of each cell's specification rows, run by signoff on the extracted netlist at every corner
 BENCH_bp_schmitt := schmitt
 OWN_BENCHES_bp_level_up := level_up level_up_powerup
+OWN_BENCHES_bp_nonoverlap := nonoverlap
 bench_files = $(patsubst %,build/benches/%.csv,$(1))
 
 datasheets: $(DATASHEETS)

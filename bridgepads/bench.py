@@ -42,6 +42,12 @@ BENCHES = {
         limits={"y_high_pct": (90, None), "y_low_pct": (None, 10),
                 "y_reset_pct": (None, 10), "yn_reset_pct": (90, None)},
     ),
+    "nonoverlap": Bench(
+        name="nonoverlap", cell="bp_nonoverlap", deck="benches/nonoverlap.sp",
+        figures=("gap_fall_ns", "gap_rise_ns", "p_pg_ns", "n_ng_ns"),
+        # the pads' own dead-time rows ask for 0.2 ns at the output gates
+        limits={"gap_fall_ns": (0.2, None), "gap_rise_ns": (0.2, None)},
+    ),
     "level_up_powerup": Bench(
         name="level_up_powerup", cell="bp_level_up", deck="benches/level_up_powerup.sp",
         figures=("y_peak_pct", "yn_lag_pct", "y_end_pct", "yn_end_pct", "x_end_pct", "xn_end_pct"),

@@ -58,6 +58,8 @@ class Cell:
     loads: tuple = ()
     # Liberty level_shifter_type of a level shifter
     level_shifter: str = ""
+    # input states that never occur, each as (pin, level) pairs; they get no leakage state
+    illegal: tuple = ()
 
     def pin(self, name):
         for pin in self.pins:
@@ -108,6 +110,19 @@ CELLS = {
         # up to twice the gate of the P-gate driver stage assumed for the pads (about 66 fF)
         loads=(0.005, 0.02, 0.06, 0.12),
         level_shifter="LH",
+    ),
+    "bp_nonoverlap": Cell(
+        name="bp_nonoverlap",
+        pins=port_table("bp_nonoverlap"),
+        arcs=(
+            Arc("p", "pg", when=(("n", 0),)),
+            Arc("n", "ng", when=(("p", 1),)),
+        ),
+        about=("the break-before-make stage of the standard pad on vddio: pg follows p and ng follows n, "
+               "but the PMOS gate pg falls only after ng has fallen and ng rises only after pg has risen"),
+        settle_ns=6.0,
+        loads=(0.005, 0.02, 0.06, 0.12),
+        illegal=((("p", 0), ("n", 1)),),
     ),
 }
 
@@ -333,19 +348,28 @@ def arc_commands(cell, corner, n, arc):
 
 def states(cell):
     for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
-        yield dict(zip((pin.name for pin in cell.inputs), levels))
+        state = dict(zip((pin.name for pin in cell.inputs), levels))
+        if not any(all(state[pin] == level for pin, level in never) for never in cell.illegal):
+            yield state
 
 
 def state_name(state):
     return "_".join(f"{pin}{level}" for pin, level in state.items())
 
 
+# ngspice's default gmin of 1 pS per junction outweighs real leakage at -40 C
+LEAKAGE_GMIN = 1e-15
+
+
 def leakage_commands(cell, corner):
     commands = []
     for state in states(cell):
+        # op takes an input's value at time 0 of its pwl, so the whole pwl sits at the state's level
         for pin, level in state.items():
-            commands.append(f"alterparam {pin}_dc={level * swing(cell, cell.pin(pin), corner):g}")
-        commands += ["reset", "op"]
+            volts = f"{level * swing(cell, cell.pin(pin), corner):g}"
+            commands += [f"alterparam {pin}_{part}={volts}" for part in ("dc", "low", "high")]
+        # reset takes the deck's options back, so gmin follows it
+        commands += ["reset", f"option gmin={LEAKAGE_GMIN:g}", "op"]
         for supply in cell.supplies:
             if supply.direction == "power":
                 commands += [f"let leak_{state_name(state)}_{supply.name} = i(vsupply_{supply.name})",

@@ -39,6 +39,21 @@ BENCH_TABLES = {
             ("load_ff", "Load (fF)", "{:.0f}"),
         ],
     },
+    "nonoverlap": {
+        "title": "Break before make",
+        "about": ("Each output drives the gate of an sg13_hv inverter of 20/0.45 um PMOS and 10/0.45 um "
+                  "NMOS, the first driver stage assumed for the standard pad. p and n switch together with "
+                  "0.5 ns edges, as two level shifters would drive them. On a falling output pg must rise "
+                  "before ng rises, and on a rising output ng must fall before pg falls. Each gap runs "
+                  "between the 50 % crossings of the two gates and must be at least 0.2 ns, the pads' "
+                  "own dead-time limit."),
+        "columns": [
+            ("gap_fall_ns", "Gap, output falling (ns)", "{:.3f}"),
+            ("gap_rise_ns", "Gap, output rising (ns)", "{:.3f}"),
+            ("p_pg_ns", "p to pg rise (ns)", "{:.3f}"),
+            ("n_ng_ns", "n to ng fall (ns)", "{:.3f}"),
+        ],
+    },
     "level_up_powerup": {
         "title": "Power-up",
         "about": ("vddio ramps from 0 V to the corner's vddio in 10 us or 1 ms while vdd and a stay at 0 V and "

@@ -10,9 +10,12 @@ from c4m.pdk import ihpsg13g2 as kit
 from pdkmaster.io.klayout import export2db
 
 from . import CELLS, ROOT
+from .ports import table as port_table
 
+DRAWN_PURPOSE = 0
 PIN_PURPOSE = 2
 TEXT_PURPOSE = 25
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 
 class GdsError(Exception):
@@ -25,17 +28,42 @@ def generator(name):
     return importlib.import_module(f"bridgepads.cells.{name}")
 
 
-def to_klayout(cell):
-    layout = export2db(cell, gds_layers=kit.gds_layers, textgds_layers=kit.textgds_layers, add_pin_label=True)
+def drop_texts(shapes):
+    for shape in list(shapes.each(db.Shapes.STexts)):
+        shapes.erase(shape)
+
+
+def to_klayout(cell, ports=()):
+    layout = export2db(cell, gds_layers=kit.gds_layers, textgds_layers=kit.textgds_layers,
+                       add_pin_label=True, add_metalwire_label=True)
     top = layout.cell(cell.name)
 
     # subcells keep their shapes but lose their pins and labels, so only the top cell's ports are labelled
     for index in layout.layer_indexes():
         info = layout.get_info(index)
-        if info.datatype in (PIN_PURPOSE, TEXT_PURPOSE):
+        if info.datatype in (PIN_PURPOSE, TEXT_PURPOSE, DRAWN_PURPOSE):
             for child in layout.each_cell():
                 if child.cell_index() != top.cell_index():
-                    child.shapes(index).clear()
+                    if info.datatype == DRAWN_PURPOSE:
+                        drop_texts(child.shapes(index))
+                    else:
+                        child.shapes(index).clear()
+
+    # Internal nets get one text label per metal on the metal's text purpose, for net tracing and
+    # LVS. Port nets keep only their pin labels, so that a label off a pin shape names no port.
+    for metal in METALS:
+        drawn = layout.find_layer(*kit.gds_layers[metal])
+        if drawn is None:
+            continue
+        texts = [shape.text for shape in top.shapes(drawn).each(db.Shapes.STexts)]
+        drop_texts(top.shapes(drawn))
+        text_layer = layout.layer(*kit.textgds_layers[f"{metal}.pin"])
+        placed = set()
+        for text in texts:
+            if text.string in ports or text.string in placed:
+                continue
+            placed.add(text.string)
+            top.shapes(text_layer).insert(text)
     top.flatten(True)
     layout.cleanup()
     return layout, top
@@ -44,7 +72,7 @@ def to_klayout(cell):
 def write(name, out=None):
     module = generator(name)
     cell = module.build()
-    layout, top = to_klayout(cell)
+    layout, top = to_klayout(cell, {port.name for port in port_table(name)})
     if top.name != name:
         raise GdsError(f"generator for {name} made a top cell named {top.name}")
 

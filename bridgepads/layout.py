@@ -1,5 +1,6 @@
 """Drawing helpers on PDKMaster for the HV leaves: MOS columns and stacks, double guard rings, wires and pins."""
 import math
+from collections import namedtuple
 from dataclasses import dataclass, field
 
 from pdkmaster.design import factory as pdk_factory, library as pdk_library
@@ -45,6 +46,10 @@ STRIP = 0.20
 M2_WIDTH = 0.20
 VIA_PAD = 0.29
 RAIL = 0.52
+TAP_CLEARANCE = round(VIA_PAD + METAL[2].min_space, 3)
+
+# one row of a leaf's device table; w is the total over all fingers
+Mos = namedtuple("Mos", "kind w l fingers drain gate source")
 
 
 def snap(value, up=True):
@@ -138,6 +143,96 @@ def place_fingers(fingers, left):
 def fingers_right(fingers):
     last = fingers[-1]
     return round(last.x + last.l / 2 + SD_WIDTH, 4)
+
+
+def owner(finger, devices):
+    """Device of a finger; the fingers of a multi-finger device are numbered name_0, name_1 and on."""
+    return finger.name if finger.name in devices else finger.name.rsplit("_", 1)[0]
+
+
+def chain(group, devices):
+    """Fingers of a group with each one's source and drain sides chosen so that neighbours share a net."""
+    used = {}
+    plain = []
+    for name in group:
+        device = devices[name]
+        index = used.get(name, 0)
+        used[name] = index + 1
+        label = f"{name}_{index}" if device.fingers > 1 else name
+        plain.append((label, device))
+
+    def arrange(position, left):
+        if position == len(plain):
+            return []
+        label, device = plain[position]
+        for sides in ((device.source, device.drain), (device.drain, device.source)):
+            if left is not None and sides[0] != left:
+                continue
+            rest = arrange(position + 1, sides[1])
+            if rest is not None:
+                return [Finger(label, device.gate, round(device.w / device.fingers, 4), device.l, *sides)] + rest
+        return None
+
+    fingers = arrange(0, None)
+    if fingers is None:
+        raise ValueError(f"group {' '.join(group)}: neighbours share no diffusion net")
+    return fingers
+
+
+def tied_nets(groups, internal):
+    """Internal diffusion nets that reach no gate: they stay under their group."""
+    gates = {finger.gate for fingers in groups for finger in fingers}
+    return {net for fingers in groups for finger in fingers for net in (finger.left, finger.right)
+            if net in internal and net not in gates}
+
+
+def track_order(taps, preferred):
+    """Track order, bottom to top, in which an NMOS tap always ends below a PMOS tap of another net beside it.
+
+    taps are (x, y, net, side) with side "n" or "p"; ties go to the order of preferred.
+    """
+    nets = {net for _, _, net, _ in taps}
+    unknown = nets - set(preferred)
+    if unknown:
+        raise ValueError(f"no track for {', '.join(sorted(unknown))}")
+    below = {net: set() for net in nets}
+    for x, _, net, side in taps:
+        if side != "n":
+            continue
+        for other_x, _, other, other_side in taps:
+            if other_side == "p" and other != net and abs(other_x - x) < TAP_CLEARANCE - 1e-6:
+                below[other].add(net)
+
+    order = []
+    waiting = [net for net in preferred if net in nets]
+    while waiting:
+        ready = [net for net in waiting if below[net] <= set(order)]
+        if not ready:
+            raise ValueError(f"taps of {', '.join(waiting)} cross each other whatever the track order")
+        order.append(ready[0])
+        waiting.remove(ready[0])
+    return order
+
+
+def tap_bridges(taps, tracks):
+    """Check that the Metal2 lines from taps to their tracks keep their spacing.
+
+    Returns the pairs of taps of one net that come too close, as (net, left x, right x), to be
+    bridged at their track.
+    """
+    half = VIA_PAD / 2
+    space = METAL[2].min_space
+    spans = [(x, min(y, tracks[net]) - half, max(y, tracks[net]) + half, net) for x, y, net, _ in taps]
+    bridges = []
+    for index, (x, low, high, net) in enumerate(spans):
+        for other_x, other_low, other_high, other in spans[index + 1:]:
+            if abs(other_x - x) >= TAP_CLEARANCE - 1e-6 or other_x == x:
+                continue
+            if net == other:
+                bridges.append((net, min(x, other_x), max(x, other_x)))
+            elif low < other_high + space - 1e-6 and other_low < high + space - 1e-6:
+                raise ValueError(f"{net} and {other} taps collide at x = {x:.3f}")
+    return bridges
 
 
 def ring_boxes(region):

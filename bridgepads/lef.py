@@ -151,9 +151,12 @@ def abstract(cell, gds, ports, kind, command):
         carried = [set() for _ in range(shapes.count())]
         polygons = list(shapes.each())
         for text, point in labels:
+            hits = [i for i, polygon in enumerate(polygons) if polygon.inside(point)]
+            # labels of inner nets lie off the pin shapes and name no port
+            if text not in ports and not hits:
+                continue
             if text not in ports:
                 raise LefError(f"the label {text} on {metal} at {_where(db.Box(point, point), dbu)} names no port")
-            hits = [i for i, polygon in enumerate(polygons) if polygon.inside(point)]
             if not hits:
                 raise LefError(f"the label {text} on {metal} at {_where(db.Box(point, point), dbu)} has no pin shape under it")
             for i in hits:

@@ -1,4 +1,4 @@
-/* python -m bridgepads.characterise bp_schmitt bp_level_up */
+/* python -m bridgepads.characterise bp_schmitt bp_level_up bp_nonoverlap */
 library (bridgepads_fast_1p32V_3p60V_m40C) {
   technology (cmos);
   delay_model : table_lookup;
@@ -609,6 +609,188 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
             "4.2736e-08, 3.7793e-08, 4.1418e-08, 3.837e-08", \
             "-3.088e-08, -3.2138e-08, -3.3866e-08, -3.3051e-08", \
             "-5.2997e-09, -9.7105e-09, -2.4804e-10, -3.2988e-10" \
+          );
+        }
+      }
+    }
+  }
+  cell (bp_nonoverlap) {
+    area : 514.85;
+    pg_pin (vddio) {
+      voltage_name : vddio;
+      pg_type : primary_power;
+    }
+    pg_pin (vss) {
+      voltage_name : vss;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 0.018149;
+    leakage_power () {
+      when : "!p & !n";
+      value : 0.018149;
+    }
+    leakage_power () {
+      when : "p & !n";
+      value : 0.010699;
+    }
+    leakage_power () {
+      when : "p & n";
+      value : 0.011059;
+    }
+    pin (p) {
+      direction : input;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      capacitance : 0.0079701;
+      rise_capacitance : 0.0079701;
+      fall_capacitance : 0.0079701;
+      max_transition : 2.5;
+    }
+    pin (n) {
+      direction : input;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      capacitance : 0.0097434;
+      rise_capacitance : 0.0097414;
+      fall_capacitance : 0.0097434;
+      max_transition : 2.5;
+    }
+    pin (pg) {
+      direction : output;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      function : "p";
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "p";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.11319, 0.13694, 0.19617, 0.28343", \
+            "0.14905, 0.17244, 0.23061, 0.31732", \
+            "0.15646, 0.18666, 0.25028, 0.33761" \
+          );
+        }
+        rise_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.069379, 0.11089, 0.22745, 0.40671", \
+            "0.073413, 0.11394, 0.22884, 0.40716", \
+            "0.13371, 0.17273, 0.27865, 0.44689" \
+          );
+        }
+        cell_fall (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.17404, 0.20107, 0.26025, 0.33846", \
+            "0.20683, 0.23354, 0.29231, 0.37032", \
+            "0.56128, 0.59469, 0.66409, 0.75113" \
+          );
+        }
+        fall_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.084542, 0.11742, 0.20116, 0.32907", \
+            "0.086089, 0.11861, 0.20193, 0.3295", \
+            "0.15583, 0.19178, 0.27496, 0.39578" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "p";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.35139, 0.3494, 0.35058, 0.35447", \
+            "0.38237, 0.37695, 0.37317, 0.37467", \
+            "0.95339, 0.92971, 0.90013, 0.87878" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.447, 0.43654, 0.4276, 0.42461", \
+            "0.46422, 0.45259, 0.442, 0.43829", \
+            "1.0305, 1.0037, 0.96589, 0.941" \
+          );
+        }
+      }
+    }
+    pin (ng) {
+      direction : output;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      function : "n";
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "n";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.087851, 0.11213, 0.17195, 0.25935", \
+            "0.10127, 0.12535, 0.18531, 0.27247", \
+            "-0.17349, -0.14396, -0.081134, 0.0067024" \
+          );
+        }
+        rise_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.064587, 0.10762, 0.22596, 0.40599", \
+            "0.070446, 0.11306, 0.22946, 0.4081", \
+            "0.12587, 0.16492, 0.27202, 0.44308" \
+          );
+        }
+        cell_fall (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.17096, 0.1976, 0.25534, 0.33193", \
+            "0.23113, 0.25746, 0.31481, 0.39124", \
+            "0.8601, 0.89132, 0.95553, 1.0354" \
+          );
+        }
+        fall_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.08238, 0.11436, 0.19645, 0.32374", \
+            "0.082883, 0.11507, 0.19702, 0.32418", \
+            "0.14079, 0.17349, 0.25031, 0.36575" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "n";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.30619, 0.30777, 0.31202, 0.31675", \
+            "0.33531, 0.33172, 0.33071, 0.33389", \
+            "0.80653, 0.78495, 0.75898, 0.74169" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.43002, 0.42046, 0.41284, 0.41064", \
+            "0.4414, 0.43071, 0.42164, 0.41898", \
+            "0.90172, 0.87641, 0.84411, 0.82404" \
           );
         }
       }

@@ -1,4 +1,4 @@
-/* python -m bridgepads.characterise bp_schmitt bp_level_up */
+/* python -m bridgepads.characterise bp_schmitt bp_level_up bp_nonoverlap */
 library (bridgepads_slow_1p08V_1p60V_125C) {
   technology (cmos);
   delay_model : table_lookup;
@@ -609,6 +609,188 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
             "7.779e-08, 8.0349e-08, 7.6316e-08, 7.2649e-08", \
             "-1.374e-08, -1.0667e-08, -1.1007e-08, -1.2368e-08", \
             "-8.9736e-09, -1.568e-08, -8.4228e-09, -1.0324e-08" \
+          );
+        }
+      }
+    }
+  }
+  cell (bp_nonoverlap) {
+    area : 514.85;
+    pg_pin (vddio) {
+      voltage_name : vddio;
+      pg_type : primary_power;
+    }
+    pg_pin (vss) {
+      voltage_name : vss;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 0.21852;
+    leakage_power () {
+      when : "!p & !n";
+      value : 0.21852;
+    }
+    leakage_power () {
+      when : "p & !n";
+      value : 0.2023;
+    }
+    leakage_power () {
+      when : "p & n";
+      value : 0.13153;
+    }
+    pin (p) {
+      direction : input;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      capacitance : 0.0068221;
+      rise_capacitance : 0.0068221;
+      fall_capacitance : 0.0068221;
+      max_transition : 2.5;
+    }
+    pin (n) {
+      direction : input;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      capacitance : 0.0083883;
+      rise_capacitance : 0.0083856;
+      fall_capacitance : 0.0083883;
+      max_transition : 2.5;
+    }
+    pin (pg) {
+      direction : output;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      function : "p";
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "p";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.46885, 0.59101, 0.89448, 1.3405", \
+            "0.54243, 0.66455, 0.96824, 1.4145", \
+            "1.1732, 1.2997, 1.6045, 2.0511" \
+          );
+        }
+        rise_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.29038, 0.49463, 1.0532, 1.9027", \
+            "0.29065, 0.49467, 1.0534, 1.903", \
+            "0.33772, 0.52727, 1.0676, 1.9084" \
+          );
+        }
+        cell_fall (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.899, 1.0194, 1.2632, 1.5752", \
+            "0.96286, 1.0833, 1.3273, 1.6395", \
+            "1.4286, 1.5529, 1.8, 2.1131" \
+          );
+        }
+        fall_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.33611, 0.47539, 0.82315, 1.3481", \
+            "0.33665, 0.47568, 0.82395, 1.3491", \
+            "0.36173, 0.49818, 0.83928, 1.358" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "p";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.061187, 0.06168, 0.062004, 0.061892", \
+            "0.060439, 0.060927, 0.061291, 0.061271", \
+            "0.060094, 0.060237, 0.06047, 0.060674" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.069022, 0.069437, 0.070182, 0.070687", \
+            "0.06843, 0.068834, 0.069573, 0.070032", \
+            "0.06816, 0.068309, 0.06879, 0.069193" \
+          );
+        }
+      }
+    }
+    pin (ng) {
+      direction : output;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      function : "n";
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "n";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.42247, 0.54512, 0.84772, 1.293", \
+            "0.49011, 0.61269, 0.91581, 1.3614", \
+            "0.94027, 1.069, 1.3781, 1.8286" \
+          );
+        }
+        rise_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.28474, 0.49059, 1.0503, 1.9001", \
+            "0.28519, 0.49073, 1.0505, 1.9004", \
+            "0.33671, 0.5293, 1.0741, 1.9141" \
+          );
+        }
+        cell_fall (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.88896, 1.0056, 1.241, 1.5457", \
+            "0.92963, 1.0461, 1.2817, 1.5866", \
+            "1.6623, 1.7791, 2.0145, 2.3197" \
+          );
+        }
+        fall_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.32387, 0.45821, 0.79984, 1.3247", \
+            "0.32406, 0.45825, 0.80059, 1.3256", \
+            "0.34304, 0.47314, 0.8089, 1.3299" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "n";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.054681, 0.055235, 0.055487, 0.055378", \
+            "0.054109, 0.05464, 0.054964, 0.054911", \
+            "0.05312, 0.05337, 0.053718, 0.05393" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.070232, 0.070754, 0.071602, 0.072036", \
+            "0.068462, 0.06897, 0.069819, 0.070255", \
+            "0.06764, 0.0678, 0.068282, 0.068699" \
           );
         }
       }

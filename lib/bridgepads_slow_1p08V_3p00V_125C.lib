@@ -1,4 +1,4 @@
-/* python -m bridgepads.characterise bp_schmitt bp_level_up */
+/* python -m bridgepads.characterise bp_schmitt bp_level_up bp_nonoverlap */
 library (bridgepads_slow_1p08V_3p00V_125C) {
   technology (cmos);
   delay_model : table_lookup;
@@ -609,6 +609,188 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
             "9.1171e-08, 9.4357e-08, 9.1781e-08, 9.23e-08", \
             "-1.9993e-08, -2.0814e-08, -2.0463e-08, -2.3211e-08", \
             "-1.5745e-08, -1.7344e-08, -1.6744e-08, -1.5616e-08" \
+          );
+        }
+      }
+    }
+  }
+  cell (bp_nonoverlap) {
+    area : 514.85;
+    pg_pin (vddio) {
+      voltage_name : vddio;
+      pg_type : primary_power;
+    }
+    pg_pin (vss) {
+      voltage_name : vss;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 0.52594;
+    leakage_power () {
+      when : "!p & !n";
+      value : 0.52594;
+    }
+    leakage_power () {
+      when : "p & !n";
+      value : 0.51154;
+    }
+    leakage_power () {
+      when : "p & n";
+      value : 0.28661;
+    }
+    pin (p) {
+      direction : input;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      capacitance : 0.0074297;
+      rise_capacitance : 0.0074297;
+      fall_capacitance : 0.0074296;
+      max_transition : 2.5;
+    }
+    pin (n) {
+      direction : input;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      capacitance : 0.0090844;
+      rise_capacitance : 0.0090808;
+      fall_capacitance : 0.0090844;
+      max_transition : 2.5;
+    }
+    pin (pg) {
+      direction : output;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      function : "p";
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "p";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.21221, 0.26616, 0.40014, 0.59681", \
+            "0.2624, 0.31587, 0.44955, 0.64627", \
+            "0.45922, 0.51991, 0.65588, 0.85137" \
+          );
+        }
+        rise_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.149, 0.24646, 0.51712, 0.92969", \
+            "0.14933, 0.24682, 0.51729, 0.92975", \
+            "0.2158, 0.30639, 0.55745, 0.95355" \
+          );
+        }
+        cell_fall (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.37963, 0.43469, 0.55043, 0.69814", \
+            "0.40273, 0.45763, 0.57327, 0.72097", \
+            "0.70539, 0.76544, 0.88889, 1.0414" \
+          );
+        }
+        fall_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.17168, 0.23839, 0.40335, 0.64894", \
+            "0.17171, 0.23836, 0.40332, 0.64888", \
+            "0.22192, 0.2893, 0.4488, 0.68548" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "p";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.23042, 0.23104, 0.23298, 0.23521", \
+            "0.23044, 0.23039, 0.23186, 0.2341", \
+            "0.34283, 0.336, 0.32819, 0.32478" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.28623, 0.28144, 0.27776, 0.27649", \
+            "0.28323, 0.27831, 0.27452, 0.27328", \
+            "0.38876, 0.37915, 0.3688, 0.36354" \
+          );
+        }
+      }
+    }
+    pin (ng) {
+      direction : output;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      function : "n";
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "n";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.17878, 0.23337, 0.36759, 0.56402", \
+            "0.21988, 0.27384, 0.40785, 0.60457", \
+            "0.17463, 0.23515, 0.37196, 0.56926" \
+          );
+        }
+        rise_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.14295, 0.24249, 0.51509, 0.92866", \
+            "0.14608, 0.24443, 0.51586, 0.92888", \
+            "0.21022, 0.3015, 0.5556, 0.95488" \
+          );
+        }
+        cell_fall (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.37876, 0.43317, 0.5461, 0.69023", \
+            "0.41474, 0.46875, 0.58143, 0.72552", \
+            "1.0035, 1.0626, 1.1822, 1.3298" \
+          );
+        }
+        fall_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.16796, 0.23288, 0.39413, 0.6378", \
+            "0.16796, 0.23317, 0.39431, 0.6379", \
+            "0.22052, 0.28519, 0.4388, 0.67171" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "n";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.20369, 0.20553, 0.20792, 0.21002", \
+            "0.20452, 0.20509, 0.20707, 0.2094", \
+            "0.29628, 0.29013, 0.28367, 0.28156" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.28231, 0.27802, 0.27506, 0.27416", \
+            "0.27469, 0.27013, 0.26694, 0.26606", \
+            "0.36667, 0.35696, 0.34699, 0.34213" \
           );
         }
       }

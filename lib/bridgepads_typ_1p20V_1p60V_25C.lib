@@ -1,4 +1,4 @@
-/* python -m bridgepads.characterise bp_schmitt bp_level_up */
+/* python -m bridgepads.characterise bp_schmitt bp_level_up bp_nonoverlap */
 library (bridgepads_typ_1p20V_1p60V_25C) {
   technology (cmos);
   delay_model : table_lookup;
@@ -609,6 +609,188 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
             "5.5768e-08, 5.6859e-08, 5.7997e-08, 5.7177e-08", \
             "-6.1212e-09, -7.1664e-09, -5.493e-09, -5.4e-09", \
             "-1.221e-08, -1.5301e-08, -1.3681e-08, -1.3281e-08" \
+          );
+        }
+      }
+    }
+  }
+  cell (bp_nonoverlap) {
+    area : 514.85;
+    pg_pin (vddio) {
+      voltage_name : vddio;
+      pg_type : primary_power;
+    }
+    pg_pin (vss) {
+      voltage_name : vss;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 0.00077637;
+    leakage_power () {
+      when : "!p & !n";
+      value : 0.00077637;
+    }
+    leakage_power () {
+      when : "p & !n";
+      value : 0.00076497;
+    }
+    leakage_power () {
+      when : "p & n";
+      value : 0.00060638;
+    }
+    pin (p) {
+      direction : input;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      capacitance : 0.0069382;
+      rise_capacitance : 0.0069376;
+      fall_capacitance : 0.0069382;
+      max_transition : 2.5;
+    }
+    pin (n) {
+      direction : input;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      capacitance : 0.0085695;
+      rise_capacitance : 0.0085667;
+      fall_capacitance : 0.0085695;
+      max_transition : 2.5;
+    }
+    pin (pg) {
+      direction : output;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      function : "p";
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "p";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.33229, 0.42621, 0.66297, 1.0115", \
+            "0.40491, 0.49859, 0.73539, 1.0842", \
+            "0.9156, 1.0135, 1.2508, 1.6006" \
+          );
+        }
+        rise_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.2131, 0.37272, 0.80751, 1.4651", \
+            "0.21326, 0.37307, 0.80755, 1.4653", \
+            "0.25897, 0.40432, 0.82192, 1.4713" \
+          );
+        }
+        cell_fall (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.67195, 0.75561, 0.92135, 1.1289", \
+            "0.73681, 0.82045, 0.98627, 1.1939", \
+            "1.2378, 1.3273, 1.4999, 1.7111" \
+          );
+        }
+        fall_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.23193, 0.32253, 0.54556, 0.87916", \
+            "0.23212, 0.3228, 0.54589, 0.88028", \
+            "0.26307, 0.35276, 0.56971, 0.89764" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "p";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.0611, 0.061656, 0.062058, 0.062074", \
+            "0.060287, 0.060781, 0.061203, 0.061275", \
+            "0.059739, 0.059892, 0.060125, 0.06033" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.069334, 0.069831, 0.070643, 0.071047", \
+            "0.06856, 0.069044, 0.069848, 0.070263", \
+            "0.068259, 0.068446, 0.068974, 0.069412" \
+          );
+        }
+      }
+    }
+    pin (ng) {
+      direction : output;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      function : "n";
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "n";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.29606, 0.39016, 0.62596, 0.97377", \
+            "0.36296, 0.45672, 0.69306, 1.0414", \
+            "0.6992, 0.79742, 1.0367, 1.3892" \
+          );
+        }
+        rise_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.20904, 0.36974, 0.80496, 1.463", \
+            "0.20949, 0.37009, 0.80511, 1.4632", \
+            "0.25389, 0.40138, 0.82394, 1.4758" \
+          );
+        }
+        cell_fall (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.65542, 0.73643, 0.89593, 1.0977", \
+            "0.69916, 0.77986, 0.93925, 1.1411", \
+            "1.4582, 1.5443, 1.7074, 1.9103" \
+          );
+        }
+        fall_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.22195, 0.30924, 0.52715, 0.86057", \
+            "0.22189, 0.30938, 0.52771, 0.8612", \
+            "0.25772, 0.34042, 0.54797, 0.87279" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "n";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.054911, 0.055527, 0.055813, 0.055707", \
+            "0.054127, 0.054655, 0.055051, 0.055046", \
+            "0.052861, 0.053109, 0.053523, 0.053784" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.07032, 0.07095, 0.071893, 0.072318", \
+            "0.06795, 0.068549, 0.069462, 0.0699", \
+            "0.06735, 0.067537, 0.068056, 0.068503" \
           );
         }
       }

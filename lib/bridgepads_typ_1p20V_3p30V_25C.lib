@@ -1,4 +1,4 @@
-/* python -m bridgepads.characterise bp_schmitt bp_level_up */
+/* python -m bridgepads.characterise bp_schmitt bp_level_up bp_nonoverlap */
 library (bridgepads_typ_1p20V_3p30V_25C) {
   technology (cmos);
   delay_model : table_lookup;
@@ -609,6 +609,188 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
             "6.0247e-08, 6.1368e-08, 6.4954e-08, 6.4687e-08", \
             "-2.3225e-08, -2.4998e-08, -2.4509e-08, -2.3548e-08", \
             "-1.25e-08, -9.8644e-09, -1.0444e-08, -1.0841e-08" \
+          );
+        }
+      }
+    }
+  }
+  cell (bp_nonoverlap) {
+    area : 514.85;
+    pg_pin (vddio) {
+      voltage_name : vddio;
+      pg_type : primary_power;
+    }
+    pg_pin (vss) {
+      voltage_name : vss;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 0.0039516;
+    leakage_power () {
+      when : "!p & !n";
+      value : 0.0039516;
+    }
+    leakage_power () {
+      when : "p & !n";
+      value : 0.0036575;
+    }
+    leakage_power () {
+      when : "p & n";
+      value : 0.0032659;
+    }
+    pin (p) {
+      direction : input;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      capacitance : 0.0076767;
+      rise_capacitance : 0.0076767;
+      fall_capacitance : 0.0076766;
+      max_transition : 2.5;
+    }
+    pin (n) {
+      direction : input;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      capacitance : 0.0093934;
+      rise_capacitance : 0.0093906;
+      fall_capacitance : 0.0093934;
+      max_transition : 2.5;
+    }
+    pin (pg) {
+      direction : output;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      function : "p";
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "p";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.14771, 0.18237, 0.26884, 0.39589", \
+            "0.19097, 0.225, 0.31066, 0.43747", \
+            "0.26746, 0.30861, 0.39841, 0.5251" \
+          );
+        }
+        rise_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.097183, 0.15888, 0.33098, 0.59397", \
+            "0.099215, 0.16023, 0.33146, 0.59407", \
+            "0.15969, 0.21791, 0.37604, 0.62558" \
+          );
+        }
+        cell_fall (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.24592, 0.28278, 0.36159, 0.46355", \
+            "0.27319, 0.3098, 0.38836, 0.49026", \
+            "0.61214, 0.65488, 0.74313, 0.85216" \
+          );
+        }
+        fall_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.11417, 0.15836, 0.2692, 0.43618", \
+            "0.11414, 0.15848, 0.26936, 0.43622", \
+            "0.17431, 0.22027, 0.3281, 0.48573" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "p";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.28364, 0.28356, 0.2857, 0.28869", \
+            "0.29232, 0.29035, 0.29043, 0.29294", \
+            "0.55314, 0.54051, 0.5248, 0.51505" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.35858, 0.35147, 0.3457, 0.3436", \
+            "0.35917, 0.35164, 0.34543, 0.34328", \
+            "0.61538, 0.59869, 0.57836, 0.56648" \
+          );
+        }
+      }
+    }
+    pin (ng) {
+      direction : output;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      function : "n";
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "n";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.11935, 0.15463, 0.24147, 0.36846", \
+            "0.14615, 0.18156, 0.26807, 0.39506", \
+            "-0.030955, 0.0097318, 0.0993, 0.22712" \
+          );
+        }
+        rise_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.092147, 0.15551, 0.32927, 0.59319", \
+            "0.097769, 0.15999, 0.33184, 0.59409", \
+            "0.15364, 0.21177, 0.37191, 0.62468" \
+          );
+        }
+        cell_fall (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.24221, 0.27859, 0.35543, 0.45506", \
+            "0.29208, 0.32812, 0.4047, 0.50426", \
+            "0.89518, 0.9361, 1.0197, 1.1225" \
+          );
+        }
+        fall_transition (delay_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.11109, 0.15421, 0.26263, 0.42865", \
+            "0.11118, 0.15452, 0.26297, 0.42878", \
+            "0.16513, 0.20849, 0.31029, 0.46486" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "n";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.25025, 0.25233, 0.25572, 0.2588", \
+            "0.25867, 0.25788, 0.25937, 0.26246", \
+            "0.47253, 0.46102, 0.44739, 0.43999" \
+          );
+        }
+        fall_power (energy_3x4_2) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.005, 0.02, 0.06, 0.12");
+          values ( \
+            "0.34917, 0.34283, 0.33812, 0.33661", \
+            "0.34508, 0.33821, 0.33296, 0.33143", \
+            "0.55745, 0.54139, 0.52313, 0.51307" \
           );
         }
       }

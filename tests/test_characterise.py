@@ -178,6 +178,13 @@ def test_buffer_is_characterised(tiny, corner, tmp_path):
     assert leakage[0] == pytest.approx(1.2 ** 2 / 1e9 * 1e9 + 3.3 ** 2 / 2e9 * 1e9, rel=1e-3)
 
 
+def test_leakage_is_taken_at_each_input_state(tiny, corner, tmp_path):
+    result = run_case(tiny, corner, "state_leak", tmp_path)
+    vdd = {state[0][1]: by_supply["vdd"] for state, by_supply in result.leakage.items()}
+    assert vdd[0] == pytest.approx(0.0, abs=1e-3)
+    assert vdd[1] == pytest.approx(1e-9 * 1.2 * 1e9, rel=1e-3)
+
+
 @pytest.mark.parametrize("case, message", [
     ("half", "y never crossed 50 % on its rise"),
     ("ninety", "never passed both 10 % and 90 % on its rise"),
@@ -321,3 +328,22 @@ def test_side_inputs_hold_the_levels_of_each_arc(corner):
                                   "alterparam rst_low=0", "alterparam rst_high=0"]
     assert by_arc[("rst", "y")] == ["alterparam a_low=1.2", "alterparam a_high=1.2",
                                     "alterparam rst_low=0", "alterparam rst_high=3.3"]
+
+
+def test_illegal_inputs_get_no_leakage_state():
+    cell = dataclasses.replace(characterise.CELLS["bp_level_up"], illegal=((("a", 0), ("rst", 1)),))
+    states = list(characterise.states(cell))
+    assert len(states) == 3 and {"a": 0, "rst": 1} not in states
+
+
+def test_leakage_op_sees_each_state_in_dc_and_at_time_zero(corner):
+    # ngspice's op can fall back to the pwl's value at time 0, so both must hold the state
+    cell = characterise.CELLS["bp_level_up"]
+    commands = characterise.leakage_commands(cell, corner)
+    blocks = "\n".join(commands).split("\nop\n")[:-1]
+    assert len(blocks) == 4
+    for block in blocks:
+        values = dict(line.split()[1].split("=") for line in block.splitlines() if line.startswith("alterparam"))
+        for pin in ("a", "rst"):
+            assert values[f"{pin}_dc"] == values[f"{pin}_low"] == values[f"{pin}_high"]
+        assert block.splitlines()[-2:] == ["reset", "option gmin=1e-15"]

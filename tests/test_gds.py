@@ -47,13 +47,17 @@ def test_boundary_at_origin_and_inside_the_hv_zone(schmitt):
     assert (boundary.bbox() + everything.bbox()) == boundary.bbox()
 
 
-def test_only_ports_are_labelled(schmitt):
+def test_ports_are_labelled_on_pins_and_inner_nets_on_text_only(schmitt):
     top = schmitt.top_cell()
-    labels = set()
+    labels = {}
     for index in schmitt.layer_indexes():
+        info = schmitt.get_info(index)
         for shape in top.shapes(index).each(db.Shapes.STexts):
-            labels.add(shape.text_string)
-    assert labels == {"a", "y", "vddio", "vdd", "vss"}
+            labels.setdefault(shape.text_string, set()).add((info.layer, info.datatype))
+    assert set(labels) == {"a", "y", "vddio", "vdd", "vss", "n1", "n2", "n3"}
+    # every label on a text purpose, none on a drawn one
+    assert all(datatype == 25 for places in labels.values() for _, datatype in places)
+    assert labels["n1"] == {(8, 25), (10, 25), (30, 25)}
 
 
 def test_vddio_and_vdd_wells_keep_their_spacing(schmitt):

@@ -129,7 +129,7 @@ def test_empty_frame_as_a_pad(tmp_path):
 
 @pytest.mark.parametrize("case, words", [
     ("missing_pin", "port a has no pin shape"),
-    ("stray_label", "the label b on Metal1 at (2.200, 2.000) names no port"),
+    ("stray_label", "the label b on Metal1 at (1.100, 1.500) names no port"),
     ("lonely_label", "the label a on Metal1 at (2.200, 2.000) has no pin shape under it"),
     ("two_labels", "pin shape at (1.000, 1.000) carries a and y"),
     ("unlabelled_pin", "pin shape at (0.500, 2.000) carries no label"),
@@ -142,6 +142,10 @@ def test_empty_frame_as_a_pad(tmp_path):
 def test_broken_gds_fails(gds, case, words):
     with pytest.raises(lef.LefError, match=words.replace("(", r"\(").replace(")", r"\)")):
         leaf(gds[case])
+
+
+def test_label_of_an_inner_net_off_the_pins_is_left_out(gds):
+    assert leaf(gds["net_label"]) == leaf(gds["normal"])
 
 
 def test_leaf_drawn_as_a_pad_fails(gds):

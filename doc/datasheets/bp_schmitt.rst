@@ -46,7 +46,7 @@ sf_1p08V_3p60V_m40C    63.2                               54.7                  
 Delays
 ------
 
-Delays and transitions are read from the Liberty files in build/lib at an input transition of 1 ns and a load of 8 fF. The Liberty files hold the full tables, and were written by `python -m bridgepads.characterise bp_schmitt bp_level_up`.
+Delays and transitions are read from the Liberty files in build/lib at an input transition of 1 ns and a load of 8 fF. The Liberty files hold the full tables, and were written by `python -m bridgepads.characterise bp_schmitt bp_level_up bp_nonoverlap`.
 
 =====================  ================  ================  ======================  ======================  ====================================
 Corner                 a to y rise (ns)  a to y fall (ns)  y rise transition (ns)  y fall transition (ns)  Source

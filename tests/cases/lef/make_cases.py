@@ -19,7 +19,7 @@ METAL = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50}
 DRAWN, PIN, TEXT = 0, 2, 25
 
 CASES = (
-    "normal", "two_layers", "missing_pin", "stray_label", "lonely_label", "two_labels", "unlabelled_pin",
+    "normal", "two_layers", "missing_pin", "stray_label", "net_label", "lonely_label", "two_labels", "unlabelled_pin",
     "bare_pin", "no_boundary", "garbled", "no_top", "two_tops",
 )
 
@@ -96,6 +96,9 @@ def make(name, folder):
     elif name == "missing_pin":
         case = drawing(skip=("a",))
     elif name == "stray_label":
+        case = drawing()
+        case.label("Metal1", "b", db.DPoint(1.1, 1.5))
+    elif name == "net_label":
         case = drawing()
         case.label("Metal1", "b", db.DPoint(2.2, 2.0))
     elif name == "lonely_label":

@@ -1,0 +1,237 @@
+"""bp_nonoverlap: break-before-make gate drive for the output pair, all on vddio."""
+from .. import layout as lay
+from ..layout import Drawer, Mos, rect
+from ..ports import Port
+
+KIND = "leaf"
+PORTS = (
+    Port("p", "input", "vddio", "core"),
+    Port("n", "input", "vddio", "core"),
+    Port("pg", "output", "vddio", "core", function="p"),
+    Port("ng", "output", "vddio", "core", function="n"),
+    Port("vddio", "power"),
+    Port("vss", "ground"),
+)
+PORT_NAMES = [port.name for port in PORTS]
+
+# devices as in the schematic
+DEVICES = {
+    "XP_NOR_P": Mos("p", 2.0, 0.45, 1, "nor_s", "p", "vddio"),
+    "XP_NOR_D": Mos("p", 2.0, 0.45, 1, "x_p", "ng_d", "nor_s"),
+    "XN_NOR_P": Mos("n", 1.0, 0.45, 1, "x_p", "p", "vss"),
+    "XN_NOR_D": Mos("n", 1.0, 0.45, 1, "x_p", "ng_d", "vss"),
+    "XP_PG": Mos("p", 4.0, 0.45, 1, "pg", "x_p", "vddio"),
+    "XN_PG": Mos("n", 2.0, 0.45, 1, "pg", "x_p", "vss"),
+    "XP_NAND_N": Mos("p", 1.0, 0.45, 1, "x_n", "n", "vddio"),
+    "XP_NAND_D": Mos("p", 1.0, 0.45, 1, "x_n", "pg_d", "vddio"),
+    "XN_NAND_N": Mos("n", 2.0, 0.45, 1, "x_n", "n", "nand_s"),
+    "XN_NAND_D": Mos("n", 2.0, 0.45, 1, "nand_s", "pg_d", "vss"),
+    "XP_NG": Mos("p", 4.0, 0.45, 1, "ng", "x_n", "vddio"),
+    "XN_NG": Mos("n", 2.0, 0.45, 1, "ng", "x_n", "vss"),
+    "XP_DP1": Mos("p", 0.6, 0.8, 1, "pg_m", "pg", "vddio"),
+    "XN_DP1": Mos("n", 0.3, 0.8, 1, "pg_m", "pg", "vss"),
+    "XP_DP2": Mos("p", 0.6, 0.8, 1, "pg_d", "pg_m", "vddio"),
+    "XN_DP2": Mos("n", 0.3, 0.8, 1, "pg_d", "pg_m", "vss"),
+    "XP_DN1": Mos("p", 0.6, 0.8, 1, "ng_m", "ng", "vddio"),
+    "XN_DN1": Mos("n", 0.3, 0.8, 1, "ng_m", "ng", "vss"),
+    "XP_DN2": Mos("p", 0.6, 0.8, 1, "ng_d", "ng_m", "vddio"),
+    "XN_DN2": Mos("n", 0.3, 0.8, 1, "ng_d", "ng_m", "vss"),
+}
+BULK = {"n": "vss", "p": "vddio"}
+INTERNAL = ("x_p", "x_n", "nor_s", "nand_s", "pg_m", "pg_d", "ng_m", "ng_d")
+
+# floor plan: NMOS groups left to right, fingers in order; each PMOS group sits with the gate of
+# its first named finger over the gate of the second
+N_GROUPS = (
+    ("XN_NOR_P", "XN_NOR_D"),
+    ("XN_NAND_D", "XN_NAND_N"),
+    ("XN_PG",),
+    ("XN_NG",),
+    ("XN_DP1",),
+    ("XN_DP2",),
+    ("XN_DN1",),
+    ("XN_DN2",),
+)
+P_GROUPS = (
+    (("XP_NOR_P", "XP_NOR_D"), ("XP_NOR_D", "XN_NOR_P")),
+    (("XP_NAND_N", "XP_NAND_D"), ("XP_NAND_D", "XN_NAND_D")),
+    (("XP_PG",), ("XP_PG", "XN_PG")),
+    (("XP_NG",), ("XP_NG", "XN_NG")),
+    (("XP_DP1",), ("XP_DP1", "XN_DP1")),
+    (("XP_DP2",), ("XP_DP2", "XN_DP2")),
+    (("XP_DN1",), ("XP_DN1", "XN_DN1")),
+    (("XP_DN2",), ("XP_DN2", "XN_DN2")),
+)
+
+# Metal3 tracks between the NMOS and PMOS gate pads, bottom to top where the taps allow
+TRACK_ORDER = ("p", "n", "pg_d", "ng_d", "x_p", "x_n", "pg", "ng", "pg_m", "ng_m")
+TRACK_PITCH = 0.70
+TRACK_MARGIN = 0.60
+
+
+def _circuit(cell):
+    circuit = cell.new_circuit()
+    nets = {}
+    for name in PORT_NAMES + list(INTERNAL):
+        nets[name] = circuit.new_net(name=name, external=name in PORT_NAMES)
+
+    n_groups = [lay.chain(group, DEVICES) for group in N_GROUPS]
+    p_groups = [(lay.chain(group, DEVICES), anchor) for group, anchor in P_GROUPS]
+    counted = {}
+    for fingers in n_groups + [fingers for fingers, _ in p_groups]:
+        for finger in fingers:
+            name = lay.owner(finger, DEVICES)
+            counted[name] = counted.get(name, 0) + 1
+            device = DEVICES[name]
+            prim = lay.HV_NMOS if device.kind == "n" else lay.HV_PMOS
+            instance = circuit.instantiate(prim, name=finger.name, w=finger.w, l=finger.l)
+            nets[finger.left].childports += instance.ports["sourcedrain1"]
+            nets[finger.right].childports += instance.ports["sourcedrain2"]
+            nets[finger.gate].childports += instance.ports["gate"]
+            nets[BULK[device.kind]].childports += instance.ports["bulk"]
+    wrong = sorted(name for name, device in DEVICES.items() if counted.get(name) != device.fingers)
+    if wrong:
+        raise ValueError(f"floor plan places the wrong number of fingers of {', '.join(wrong)}")
+    return nets, n_groups, p_groups
+
+
+def _stack_row(draw, placed, y_edge, facing_up, supply):
+    """Draw a row of placed groups; return its taps and its far edge."""
+    tied = lay.tied_nets([fingers for fingers, _ in placed], INTERNAL)
+    low = {supply} | tied
+    side = "n" if facing_up else "p"
+    pick = min if facing_up else max
+    taps = []
+    far = y_edge
+    for fingers, columns in placed:
+        group_taps, group_far = draw.stack(fingers, columns, y_edge, facing_up=facing_up, low=low)
+        taps += [(x, y, net, side) for x, y, net in group_taps]
+        far = pick(far, group_far)
+        for net in sorted(tied):
+            if sum(column.net == net for column in columns) > 1:
+                far = pick(far, draw.join(columns, net, facing_up=facing_up, bulk=supply))
+    return taps, far
+
+
+def build():
+    cell = lay.new_cell("bp_nonoverlap")
+    nets, n_groups, p_groups = _circuit(cell)
+    draw = Drawer(cell, nets)
+    ring_half = lay.RING_WIDTH / 2
+    rail = lay.RAIL / 2
+    half = lay.M2_WIDTH / 2
+
+    # NMOS groups from x = 0, then each PMOS group over its anchor gate
+    n_placed = []
+    x = 0.0
+    for fingers in n_groups:
+        n_placed.append((fingers, lay.place_fingers(fingers, x)))
+        x = lay.fingers_right(fingers) + lay.DEVICE_GAP
+    gate_x = {finger.name: finger.x for fingers in n_groups for finger in fingers}
+    p_placed = []
+    p_right = None
+    for fingers, (own, anchor) in p_groups:
+        lay.place_fingers(fingers, 0.0)
+        shift = gate_x[anchor] - next(finger.x for finger in fingers if finger.name == own)
+        columns = lay.place_fingers(fingers, round(shift, 4))
+        left = fingers[0].x - fingers[0].l / 2 - lay.SD_WIDTH
+        if p_right is not None and left < p_right + lay.DEVICE_GAP - 1e-6:
+            raise ValueError(f"{fingers[0].name} overlaps the PMOS left of it")
+        p_right = lay.fingers_right(fingers)
+        p_placed.append((fingers, columns))
+    p_rows = [fingers for fingers, _ in p_placed]
+    first = p_rows[0][0]
+    region_left = min(0.0, first.x - first.l / 2 - lay.SD_WIDTH)
+    region_right = max(lay.fingers_right(n_groups[-1]), p_right)
+
+    # NMOS with the band-side Activ edge at y = 0
+    taps, n_far = _stack_row(draw, n_placed, 0.0, True, "vss")
+
+    # PMOS edge from the rings or the tracks, whichever needs more
+    n_inner, n_outer = lay.ring_boxes((region_left, n_far, region_right, lay.PAD_OFFSET + lay.PAD_HALF))
+    band_nets = {net for _, _, net, _ in taps} | {finger.gate for fingers in p_rows for finger in fingers}
+    band_nets |= {finger.left for fingers in p_rows for finger in fingers} | {finger.right for fingers in p_rows for finger in fingers}
+    band_nets -= {"vddio"} | lay.tied_nets(p_rows, INTERNAL)
+    p_inner_bottom = n_outer[3] + lay.RING_WIDTH + 2 * lay.WELL_MARGIN + lay.OUTER_STEP
+    p_edge = p_inner_bottom + ring_half + lay.RING_CLEARANCE + lay.PAD_OFFSET + lay.PAD_HALF
+    p_edge = lay.snap(max(p_edge, 2 * lay.PAD_OFFSET + 2 * TRACK_MARGIN + (len(band_nets) - 1) * TRACK_PITCH))
+
+    p_taps, p_far = _stack_row(draw, p_placed, p_edge, False, "vddio")
+    taps += p_taps
+    p_inner, p_outer = lay.ring_boxes((region_left, p_edge - lay.PAD_OFFSET - lay.PAD_HALF, region_right, p_far))
+
+    # one pSD over the whole PMOS row
+    p_fingers = [finger for fingers in p_rows for finger in fingers]
+    psd_left = min(finger.x - finger.l / 2 for finger in p_fingers) - lay.SD_WIDTH - lay.PSD_MARGIN
+    psd_right = max(finger.x + finger.l / 2 for finger in p_fingers) + lay.SD_WIDTH + lay.PSD_MARGIN
+    draw.shape(lay.PSD, rect(psd_left, p_edge - 0.4, psd_right, p_edge + max(finger.w for finger in p_fingers) + 0.4))
+
+    # rings and wells
+    draw.ring("vss", n_inner, "p")
+    draw.ring("vddio", n_outer, "n", well_net="vddio")
+    draw.ring("vddio", p_inner, "n", well_net="vddio")
+    draw.ring("vss", p_outer, "p")
+    margin = ring_half + lay.WELL_MARGIN
+    draw.wire("vddio", lay.NWELL, rect(p_inner[0] - margin, p_inner[1] - margin, p_inner[2] + margin, p_inner[3] + margin))
+
+    # sources to the inner rings
+    for _, columns in n_placed:
+        draw.straps(columns, "vss", n_inner[1])
+    for _, columns in p_placed:
+        draw.straps(columns, "vddio", p_inner[3])
+
+    # oxide over the whole block
+    hv_box = (n_outer[0] - ring_half, n_outer[1] - ring_half, n_outer[2] + ring_half, p_outer[3] + ring_half)
+    oxide = lay.OXIDE_MARGIN
+    draw.shape(lay.OXIDE, rect(hv_box[0] - oxide, hv_box[1] - oxide, hv_box[2] + oxide, hv_box[3] + oxide))
+
+    # tracks
+    order = lay.track_order(taps, TRACK_ORDER)
+    low_pad, high_pad = lay.PAD_OFFSET, p_edge - lay.PAD_OFFSET
+    middle = (low_pad + high_pad) / 2
+    tracks = {net: lay.snap(middle + (index - (len(order) - 1) / 2) * TRACK_PITCH) for index, net in enumerate(order)}
+    assert min(tracks.values()) >= low_pad + TRACK_MARGIN - 1e-6 and max(tracks.values()) <= high_pad - TRACK_MARGIN + 1e-6
+    bridges = lay.tap_bridges(taps, tracks)
+
+    # taps up or down to their tracks on Metal2, tracks on Metal3, pins at the block's edges
+    left_edge = hv_box[0] - oxide
+    right_edge = hv_box[2] + oxide
+    ends = {net: [] for net in order}
+    cuts = {net: [] for net in order}
+    for tap_x, tap_y, net, _ in taps:
+        draw.wire(net, lay.METAL[2], rect(tap_x - half, min(tap_y, tracks[net]), tap_x + half, max(tap_y, tracks[net])))
+        if all(abs(tap_x - x) >= lay.TAP_CLEARANCE - 1e-6 for x in cuts[net]):
+            draw.via(net, 2, tap_x, tracks[net])
+            cuts[net].append(tap_x)
+        ends[net].append(tap_x)
+    for net, start, end in bridges:
+        draw.wire(net, lay.METAL[2], rect(start - lay.VIA_PAD / 2, tracks[net] - lay.VIA_PAD / 2, end + lay.VIA_PAD / 2, tracks[net] + lay.VIA_PAD / 2))
+    for net in ("p", "n"):
+        ends[net].append(left_edge)
+    for net in ("pg", "ng"):
+        ends[net].append(right_edge)
+    for net, points in ends.items():
+        draw.wire(net, lay.METAL[3], rect(min(points) - half, tracks[net] - half, max(points) + half, tracks[net] + half))
+    for net in ("p", "n"):
+        draw.pin(net, 3, rect(left_edge - half, tracks[net] - half, left_edge + 1.0, tracks[net] + half))
+    for net in ("pg", "ng"):
+        draw.pin(net, 3, rect(right_edge - 1.0, tracks[net] - half, right_edge + half, tracks[net] + half))
+
+    # supply rails on Metal2: vss below and above, vddio on the PMOS inner ring
+    n_bottom, p_top_inner, p_top_outer = n_inner[1], p_inner[3], p_outer[3]
+    draw.wire("vss", lay.METAL[2], rect(left_edge, n_bottom - rail, right_edge, n_bottom + rail))
+    draw.wire("vss", lay.METAL[2], rect(left_edge, p_top_outer - rail, right_edge, p_top_outer + rail))
+    draw.via_row("vss", 1, n_inner[0] + rail, n_inner[2] - rail, n_bottom)
+    draw.via_row("vss", 1, p_outer[0] + rail, p_outer[2] - rail, p_top_outer)
+    draw.wire("vss", lay.METAL[2], rect(n_outer[2] - rail, n_bottom, n_outer[2] + rail, p_top_outer))
+    draw.wire("vddio", lay.METAL[2], rect(p_inner[0] - rail, p_top_inner - rail, p_inner[2] + rail, p_top_inner + rail))
+    draw.via_row("vddio", 1, p_inner[0] + rail, p_inner[2] - rail, p_top_inner)
+    draw.wire("vddio", lay.METAL[2], rect(p_inner[0] - rail, n_outer[3], p_inner[0] + rail, p_top_inner))
+    draw.via("vddio", 1, p_inner[0], n_outer[3])
+
+    # supply pins on the rails
+    draw.pin("vss", 2, rect(left_edge, n_bottom - rail, left_edge + 1.0, n_bottom + rail))
+    draw.pin("vddio", 2, rect(p_inner[0] - rail, p_top_inner - rail, p_inner[0] + 1.0, p_top_inner + rail))
+
+    draw.finish()
+    return cell

@@ -23,7 +23,8 @@ Our own hardening rules run in `rules/hardening.drc`, a KLayout deck beside the 
 |---|---|---|
 | bp_schmitt | latch Schmitt trigger on vddio, shifted to vdd | layout, LEF, Liberty at five corners, Verilog, datasheet |
 | bp_level_up | level shifter from vdd to vddio with a reset on vddio | layout, LEF, Liberty at five corners, Verilog, datasheet |
-| bp_nonoverlap, bp_spike_filter, bp_esd_clamp | leaves and blocks | not built yet |
+| bp_nonoverlap | break-before-make drive of the standard pad's output pair, on vddio | layout, LEF, Liberty at five corners, Verilog, datasheet |
+| bp_spike_filter, bp_esd_clamp | blocks | not built yet |
 | bp_pad_in, bp_pad_out_standard, bp_pad_out_improved, bp_pad_inout | signal pads, 80 x 180 um | not built yet |
 | bp_pad_vddio, bp_pad_vdd, bp_pad_vss, bp_corner, bp_filler_* | supply and ring cells | not built yet |
 
