@@ -1,10 +1,8 @@
 """bp_level_up: vdd to vddio level shifter with a reset on vddio, flexcell inverter for the complement input."""
-from collections import namedtuple
-
 from c4m.pdk import ihpsg13g2 as kit
 
 from .. import layout as lay, template
-from ..layout import Drawer, Finger, rect
+from ..layout import Drawer, Mos, rect
 from ..ports import Port
 
 KIND = "leaf"
@@ -20,7 +18,6 @@ PORTS = (
 PORT_NAMES = [port.name for port in PORTS]
 
 # HV devices as in the schematic; w is the total over all fingers
-Mos = namedtuple("Mos", "kind w l fingers drain gate source")
 DEVICES = {
     "XP_RSTN": Mos("p", 0.6, 0.45, 1, "rst_n", "rst", "vddio"),
     "XN_RSTN": Mos("n", 0.6, 0.45, 1, "rst_n", "rst", "vss"),
@@ -60,7 +57,6 @@ P_GROUPS = (
 TRACK_ORDER = ("rst", "rst_n", "a", "a_n", "x", "x_n", "y", "y_n")
 TRACK_PITCH = 0.70
 TRACK_MARGIN = 0.60
-TAP_CLEARANCE = round(lay.VIA_PAD + lay.METAL[2].min_space, 3)
 
 # flexcell inv_x1 and tie: pin strips and rails, from the canvas
 LV_INVERTER = "inv_x1"
@@ -74,52 +70,18 @@ LV_MARGIN = 0.5
 WELL_GAP = round(template.WELL_SPACING + 0.1, 3)
 
 
-def _owner(finger):
-    return finger.name if finger.name in DEVICES else finger.name.rsplit("_", 1)[0]
-
-
-def _fingers(group):
-    """Fingers of a group with each one's source and drain sides chosen so that neighbours share a net."""
-    used = {}
-    plain = []
-    for name in group:
-        device = DEVICES[name]
-        index = used.get(name, 0)
-        used[name] = index + 1
-        label = f"{name}_{index}" if device.fingers > 1 else name
-        plain.append((label, device))
-
-    def arrange(position, left):
-        if position == len(plain):
-            return []
-        label, device = plain[position]
-        for sides in ((device.source, device.drain), (device.drain, device.source)):
-            if left is not None and sides[0] != left:
-                continue
-            rest = arrange(position + 1, sides[1])
-            if rest is not None:
-                finger = Finger(label, device.gate, round(device.w / device.fingers, 4), device.l, *sides)
-                return [finger] + rest
-        return None
-
-    fingers = arrange(0, None)
-    if fingers is None:
-        raise ValueError(f"group {' '.join(group)}: neighbours share no diffusion net")
-    return fingers
-
-
 def _circuit(cell):
     circuit = cell.new_circuit()
     nets = {}
     for name in PORT_NAMES + list(INTERNAL):
         nets[name] = circuit.new_net(name=name, external=name in PORT_NAMES)
 
-    n_groups = [_fingers(group) for group in N_GROUPS]
-    p_groups = [(_fingers(group), anchor) for group, anchor in P_GROUPS]
+    n_groups = [lay.chain(group, DEVICES) for group in N_GROUPS]
+    p_groups = [(lay.chain(group, DEVICES), anchor) for group, anchor in P_GROUPS]
     counted = {}
     for fingers in n_groups + [fingers for fingers, _ in p_groups]:
         for finger in fingers:
-            name = _owner(finger)
+            name = lay.owner(finger, DEVICES)
             counted[name] = counted.get(name, 0) + 1
             device = DEVICES[name]
             prim = lay.HV_NMOS if device.kind == "n" else lay.HV_PMOS
@@ -143,63 +105,6 @@ def _circuit(cell):
     return nets, n_groups, p_groups, (inverter, lv_cell), (tie, tie_cell)
 
 
-def _joined(groups):
-    """Diffusion nets that never reach a gate or a pin: they are tied under their group."""
-    gates = {finger.gate for fingers in groups for finger in fingers}
-    joined = set()
-    for fingers in groups:
-        for finger in fingers:
-            for net in (finger.left, finger.right):
-                if net in INTERNAL and net not in gates:
-                    joined.add(net)
-    return joined
-
-
-def _track_order(taps):
-    """Order the tracks so that an NMOS tap always ends below a PMOS tap of another net beside it."""
-    nets = {net for _, _, net, _ in taps}
-    unknown = nets - set(TRACK_ORDER)
-    if unknown:
-        raise ValueError(f"no track for {', '.join(sorted(unknown))}")
-    below = {net: set() for net in nets}
-    for x, _, net, side in taps:
-        if side != "n":
-            continue
-        for other_x, _, other, other_side in taps:
-            if other_side == "p" and other != net and abs(other_x - x) < TAP_CLEARANCE - 1e-6:
-                below[other].add(net)
-
-    order = []
-    waiting = [net for net in TRACK_ORDER if net in nets]
-    while waiting:
-        ready = [net for net in waiting if below[net] <= set(order)]
-        if not ready:
-            raise ValueError(f"taps of {', '.join(waiting)} cross each other whatever the track order")
-        order.append(ready[0])
-        waiting.remove(ready[0])
-    return order
-
-
-def _check_taps(taps, tracks):
-    """Metal2 from each tap to its track must keep its spacing to every other such line.
-
-    Returns the pairs of taps of one net that come too close, to be bridged at their track.
-    """
-    half = lay.VIA_PAD / 2
-    space = lay.METAL[2].min_space
-    spans = [(x, min(y, tracks[net]) - half, max(y, tracks[net]) + half, net) for x, y, net, _ in taps]
-    bridges = []
-    for index, (x, low, high, net) in enumerate(spans):
-        for other_x, other_low, other_high, other in spans[index + 1:]:
-            if abs(other_x - x) >= TAP_CLEARANCE - 1e-6 or other_x == x:
-                continue
-            if net == other:
-                bridges.append((net, min(x, other_x), max(x, other_x)))
-            elif low < other_high + space - 1e-6 and other_low < high + space - 1e-6:
-                raise ValueError(f"{net} and {other} taps collide at x = {x:.3f}")
-    return bridges
-
-
 def build():
     cell = lay.new_cell("bp_level_up")
     nets, n_groups, p_groups, (inverter, lv_cell), (tie, tie_cell) = _circuit(cell)
@@ -209,7 +114,7 @@ def build():
     half = lay.M2_WIDTH / 2
 
     # NMOS groups from x = 0, band-side Activ edge at y = 0
-    joined = _joined(n_groups)
+    joined = lay.tied_nets(n_groups, INTERNAL)
     n_low = {"vss"} | joined
     taps = []
     n_columns = []
@@ -228,7 +133,7 @@ def build():
         n_columns.append(columns)
         for finger in fingers:
             for index in finger.columns:
-                anchors.setdefault((_owner(finger), columns[index].net), columns[index].x)
+                anchors.setdefault((lay.owner(finger, DEVICES), columns[index].net), columns[index].x)
     n_right = x - lay.DEVICE_GAP
 
     # PMOS groups with their drain over the anchor's drain column
@@ -290,12 +195,12 @@ def build():
     draw.shape(lay.OXIDE, rect(hv_box[0] - oxide, hv_box[1] - oxide, hv_box[2] + oxide, hv_box[3] + oxide))
 
     # tracks
-    order = _track_order(taps)
+    order = lay.track_order(taps, TRACK_ORDER)
     low_pad, high_pad = lay.PAD_OFFSET, p_edge - lay.PAD_OFFSET
     middle = (low_pad + high_pad) / 2
     tracks = {net: lay.snap(middle + (index - (len(order) - 1) / 2) * TRACK_PITCH) for index, net in enumerate(order)}
     assert min(tracks.values()) >= low_pad + TRACK_MARGIN - 1e-6 and max(tracks.values()) <= high_pad - TRACK_MARGIN + 1e-6
-    bridges = _check_taps(taps, tracks)
+    bridges = lay.tap_bridges(taps, tracks)
 
     # LV inverter and tie left of the HV block, a well spacing from its NWell
     hv_well_left = n_outer[0] - ring_half - lay.WELL_MARGIN
@@ -321,7 +226,7 @@ def build():
     cuts = {net: [] for net in order}
     for tap_x, tap_y, net, _ in taps:
         draw.wire(net, lay.METAL[2], rect(tap_x - half, min(tap_y, tracks[net]), tap_x + half, max(tap_y, tracks[net])))
-        if all(abs(tap_x - x) >= TAP_CLEARANCE - 1e-6 for x in cuts[net]):
+        if all(abs(tap_x - x) >= lay.TAP_CLEARANCE - 1e-6 for x in cuts[net]):
             draw.via(net, 2, tap_x, tracks[net])
             cuts[net].append(tap_x)
         ends[net].append(tap_x)
