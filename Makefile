@@ -18,8 +18,8 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 DATASHEETS := $(CELLS:%=build/datasheets/%.rst)
 LAYOUT_SOURCES := $(wildcard bridgepads/cells/*.py) $(addprefix bridgepads/,layout.py gds.py ports.py template.py frame.py)
 
-.PHONY: all venv gds lef extract lib benches verilog datasheets views hardening signoff test unit clean
-all: gds lef extract lib benches verilog datasheets
+.PHONY: all venv gds lef extract lib benches upset corners verilog datasheets views hardening signoff test unit clean
+all: gds lef extract lib benches upset verilog datasheets
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -55,6 +55,25 @@ benches: $(OWN_BENCHES:%=build/benches/%.csv)
 build/benches/%.csv: benches/%.sp build/extracted/$$(BENCH_CELL_$$*).spice bridgepads/bench.py bridgepads/spice.py | venv
 	$(PY) -m bridgepads.bench $*
 
+# the upset study on each leaf at the corners of its locked row, and its report
+UPSET_CELLS := bp_schmitt bp_level_up bp_nonoverlap
+UPSET_CORNERS := typ_1p20V_1p60V_25C slow_1p08V_1p60V_125C
+UPSET_TABLES := $(foreach cell,$(UPSET_CELLS),$(foreach corner,$(UPSET_CORNERS),build/upset/$(cell)/$(corner)/upset_$(cell).csv))
+define upset_run
+build/upset/$(1)/$(2)/upset_$(1).csv: build/extracted/$(1).spice bridgepads/upset.py | venv
+	$$(PY) -m bridgepads.upset $(1) --netlist build/extracted/$(1).spice --corner $(2) --work build/upset/$(1)/$(2) --jobs $$(BRIDGEPADS_JOBS)
+endef
+$(foreach cell,$(UPSET_CELLS),$(foreach corner,$(UPSET_CORNERS),$(eval $(call upset_run,$(cell),$(corner)))))
+
+upset: build/doc/upset.rst
+build/doc/upset.rst: $(UPSET_TABLES) $(GDS) bridgepads/upset_report.py bridgepads/spacing.py | venv
+	$(PY) -m bridgepads.upset_report
+
+# the upset benches of signoff at every -40 C and 125 C corner of the lock, outside CI
+HOT_AND_COLD = $(shell $(PY) -c "from bridgepads import corners; print(','.join(c.name for c in corners.load() if c.temp in (-40, 125)))")
+corners: extract | venv
+	signoff sim $(CONFIG) upset_schmitt upset_level_up upset_nonoverlap --corner $(HOT_AND_COLD) --out build/signoff/corners
+
 verilog: $(VERILOG)
 build/verilog/%.v: $(LIBS) bridgepads/verilog.py | venv
 	$(PY) -m bridgepads.verilog $*
@@ -72,11 +91,12 @@ build/datasheets/%.rst: $(LIBS) build/extracted/%.spice bridgepads/datasheet.py 
 	$(PY) -m bridgepads.datasheet $* $(if $(BENCH_$*),--values build/signoff/bridgepads.sim.$(BENCH_$*)/spec/values.csv)
 
 # copy the rebuilt views over the committed ones
-views: lef lib verilog datasheets
+views: lef lib verilog datasheets upset
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/; done
 	cp build/datasheets/*.rst doc/datasheets/
+	cp build/doc/upset.rst doc/upset.rst
 
 hardening: gds
 	$(PY) -m bridgepads.hardening $(CELLS)

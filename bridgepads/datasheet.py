@@ -108,8 +108,18 @@ def spec_rows(cell, config):
         limits = tomllib.loads((ROOT / project["include"]).read_text())
     except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
         raise DatasheetError(f"{config}: can't read the configuration or its limits: {error}") from None
-    benches = [bench["name"] for bench in project.get("bench", []) if bench.get("cell") == cell.name]
+    # rows of command benches (the upset study) have their own page, doc/upset.rst
+    benches = [bench["name"] for bench in project.get("bench", [])
+               if bench.get("cell") == cell.name and "deck" in bench]
     return [row for row in limits.get("spec", []) if row.get("figure", "").split(".")[0] in benches]
+
+
+def upset_note(cell, config):
+    project = tomllib.loads(Path(config).read_text())
+    if any(bench.get("cell") == cell.name and "command" in bench and bench["name"].startswith("upset_")
+           for bench in project.get("bench", [])):
+        return [f"The critical charge of every internal node of {cell.name} is tabulated in doc/upset.rst.", ""]
+    return []
 
 
 # values.csv and the run that wrote it
@@ -291,9 +301,9 @@ def delay_section(cell, figures):
     return lines + rst_table(header, table_rows)
 
 
-def page(cell, command, sections, figures):
+def page(cell, command, sections, figures, notes=()):
     lines = [f".. {command}", ""] + heading(cell.name, "=")
-    lines += [f"{cell.name} is {cell.about}.", ""]
+    lines += [f"{cell.name} is {cell.about}.", ""] + list(notes)
     lines += ports_section(cell)
     for section in sections:
         lines += section
@@ -338,7 +348,7 @@ def main(argv=None):
             for option, default in (("values", VALUES), ("lib_dir", LIBS), ("bench_dir", BENCHES)):
                 if getattr(args, option) != default:
                     command += f" --{option.replace('_', '-')} {shown(ROOT / getattr(args, option))}"
-            text = page(cell, command, sections, figures)
+            text = page(cell, command, sections, figures, upset_note(cell, ROOT / args.config))
         except (CharacteriseError, liberty.LibertyError, DatasheetError, corners.CornerError,
                 bench.BenchError) as error:
             print(f"datasheet: {error}", file=sys.stderr)

@@ -7,8 +7,8 @@ of the architecture", and the second holds three cases from a second review of t
 the part that covers a row lands, we change its last column to the test or signoff row that now
 runs, and until then the part stays in ``signoff/pending`` under its own key.
 
-So far bp_schmitt and bp_level_up are built, with the pad template, the characteriser, the
-hardening deck and the sign-off configuration. A row that depends on a later part names that part.
+So far bp_schmitt, bp_level_up and bp_nonoverlap are built, with the pad template, the
+characteriser, the hardening deck and the sign-off configuration. A row that depends on a later part names that part.
 
 Findings of the architecture review
 -----------------------------------
@@ -310,6 +310,76 @@ power-up and switching figures are from ``python -m bridgepads.bench`` on the ex
      - The bench runs with a 25 ps maximum step and gear integration. Its delays agree with a
        5 ps trapezoidal run within 1.3 %.
      - ``benches/level_up.sp`` at every corner in CI.
+
+Found while building bp_nonoverlap
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - The Liberty leakage of bp_nonoverlap at p = n = 1 (fast_1p32V_3p60V_m40C) was 693.6 pW
+       where ngspice gives 10.37 pW. ngspice's default gmin of 1 pS on every junction carried
+       more current than the devices leak at -40 C, and a floating node between two off PMOS
+       sat at 3.26 V. In the same deck one operating point fell back to a transient start
+       after gmin and source stepping had failed, and the next state read an input at its
+       pwl value of time 0 instead of its dc value.
+     - medium
+     - The characteriser sets gmin to 1e-15 S for every leakage operating point (after each
+       reset, which brings the deck's options back) and holds each input's pwl at the state's
+       level, so that any fallback sees the same state.
+     - The arcs check of ``signoff run`` (leakage items of all three cells) and
+       ``tests/test_characterise.py`` (the leakage deck, and a stand-in whose leakage follows
+       its input).
+   * - Delay stages of minimum length gave a gap of 0.34 ns between the output gates at
+       fast_1p32V_3p60V_m40C on the schematic, close to the pads' 0.2 ns dead-time limit
+       before any predriver skew.
+     - medium
+     - The four delay inverters use L = 0.8 um. After extraction the least gap is 0.586 ns
+       (fast_1p32V_3p60V_m40C, output falling) and the largest 3.51 ns
+       (slow_1p08V_1p60V_125C, output rising).
+     - ``benches/nonoverlap.sp`` at every corner, with a limit of 0.2 ns on both gaps.
+   * - The GDS carried labels for ports only, so no net could be traced to an internal node
+       of the schematic and node spacing could not be measured.
+     - medium
+     - The GDS writer labels every internal net once per metal on the metal's text purpose.
+       The LEF writer leaves out labels that lie off the pin shapes and name no port, and
+       still fails on a label that sits on a pin shape and names no port.
+     - ``tests/test_gds.py``, ``tests/test_lef.py`` (stray and inner-net labels), and lvs,
+       lef and rebuilt in ``signoff run``.
+
+Found in the upset study
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - Choosing the polarity of the injected charge from the rest voltage alone put positive
+       charge into nand_s of bp_nonoverlap, a node with NMOS diffusion only, and negative
+       charge into nor_s, with PMOS diffusion only. No strike can do either, and in the first
+       version of the study (``signoff sim`` of upset_nonoverlap at both CI corners) those
+       searches drove the node past a rail at 9.6 to 15.9 fC, below the leaf's least.
+     - medium
+     - A node takes only the charge that its diffusions collect (n+ negative, p+ positive),
+       and only where it moves the node away from its rail. A node without MOS diffusion
+       keeps both polarities.
+     - ``tests/test_upset.py`` (polarity by diffusion) and ``doc/upset.rst``.
+   * - In the first version of the study, 10 pC pushed some nodes 45 to 89 V below vss, where
+       the kit's junction models no longer clamp, and ngspice stopped with "timestep too small".
+     - low
+     - A trial ends once the struck node is 10 V past vss or the highest supply, and the search
+       reports the charge it reached without an upset ("none to" in ``doc/upset.rst``).
+       Charges in the pC range rest on models far outside their range and only rank nodes.
+     - ``tests/test_upset.py`` (window below the least is noted).
 
 Review of bp_level_up
 ---------------------

@@ -129,3 +129,10 @@ def test_unknown_cell_fails(run, capsys):
 @pytest.mark.parametrize("value, text", [(-1e-9, "0.0"), (-0.04, "0.0"), (-0.06, "-0.1"), (0.04, "0.0"), (12.34, "12.3")])
 def test_a_figure_that_rounds_to_zero_has_no_sign(value, text):
     assert datasheet.printed("{:.1f}", value) == text
+
+
+def test_upset_rows_point_to_their_own_page(run):
+    code, out = generate(run)
+    text = out.read_text()
+    assert "least critical charge" not in text
+    assert "The critical charge of every internal node of bp_schmitt is tabulated in doc/upset.rst." in text

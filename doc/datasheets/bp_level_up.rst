@@ -5,6 +5,8 @@ bp_level_up
 
 bp_level_up is a level shifter from vdd up to vddio, whose reset input rst, on vddio, holds y low and y_n high while vdd is absent.
 
+The critical charge of every internal node of bp_level_up is tabulated in doc/upset.rst.
+
 Ports
 -----
 

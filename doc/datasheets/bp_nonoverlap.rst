@@ -5,6 +5,8 @@ bp_nonoverlap
 
 bp_nonoverlap is the break-before-make stage of the standard pad on vddio: pg follows p and ng follows n, but the PMOS gate pg falls only after ng has fallen and ng rises only after pg has risen.
 
+The critical charge of every internal node of bp_nonoverlap is tabulated in doc/upset.rst.
+
 Ports
 -----
 

@@ -5,6 +5,8 @@ bp_schmitt
 
 bp_schmitt is a latch-based Schmitt trigger on vddio whose output is shifted down to vdd.
 
+The critical charge of every internal node of bp_schmitt is tabulated in doc/upset.rst.
+
 Ports
 -----
 

@@ -59,7 +59,9 @@ to 0.1 % of vddio and delays to 1 ps. A reltol changed in its seventh digit move
 | `make benches` | `build/benches/BENCH.csv`, the library's own benches on the extracted netlists at every corner |
 | `make verilog` | `build/verilog/CELL.v`, with specify delays from Liberty |
 | `make datasheets` | `build/datasheets/CELL.rst`, after `signoff sim` of the cell's bench |
-| `make views` | the committed copies of the four views above |
+| `make views` | the committed copies of the views above and of `doc/upset.rst` |
+| `make upset` | the upset study of the three leaves at the corners of their locked rows, and `doc/upset.rst` |
+| `make corners` | signoff's upset benches at every -40 C and 125 C corner of the lock, outside CI |
 | `make hardening` | the hardening rules of `rules/hardening.drc` on every GDS, reports in `build/hardening/` |
 | `make signoff` | `signoff run signoff/bridgepads.toml` |
 
