@@ -11,6 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ROOT, corners, spice
+from .files import replacing
 
 NETLIST = "build/extracted/{cell}.spice"
 OUT = "build/benches"
@@ -146,15 +147,11 @@ def run_bench(bench, chosen, netlist, work, jobs):
 
 
 def write_rows(path, rows):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    with partial.open("w", newline="") as handle:
+    with replacing(path, newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(COLUMNS)
         for row in rows:
             writer.writerow([*row[:4], f"{row[4]:.6g}"])
-    os.replace(partial, path)
 
 
 def read_rows(path):

@@ -12,6 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ROOT, corners, liberty, spice
+from .files import write_beside
 from .ports import ground as ground_port, table as port_table
 
 KIT = "ihp-sg13g2"
@@ -553,14 +554,6 @@ def run_all(tasks, jobs, work):
     if errors:
         raise CharacteriseError("\n".join(errors))
     return done
-
-
-def write_beside(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, path)
 
 
 def command_line(args):

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from . import ROOT, bench, corners, liberty
 from .characterise import CharacteriseError, find_cell, shown
+from .files import write_beside
 from .verilog import POINT
 
 CONFIG = "signoff/bridgepads.toml"
@@ -354,10 +355,7 @@ def main(argv=None):
             print(f"datasheet: {error}", file=sys.stderr)
             return 1
         out = Path(args.out) if args.out else ROOT / OUT.format(cell=name)
-        out.parent.mkdir(parents=True, exist_ok=True)
-        partial = out.with_name(out.name + ".partial")
-        partial.write_text(text)
-        partial.replace(out)
+        write_beside(out, text)
         print(f"wrote {shown(out)}")
     return 0
 

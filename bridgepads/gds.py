@@ -22,6 +22,22 @@ class GdsError(Exception):
     pass
 
 
+def read(path, error):
+    """Load a GDS file, raising error when it is missing, empty or not readable as a layout."""
+    if not Path(path).is_file():
+        raise error(f"no GDS at {path}")
+    if Path(path).stat().st_size == 0:
+        raise error(f"{path} is empty")
+    layout = db.Layout()
+    options = db.LoadLayoutOptions()
+    options.warn_level = 0
+    try:
+        layout.read(str(path), options)
+    except RuntimeError as failure:
+        raise error(f"cannot read {path}: {str(failure).splitlines()[0]}") from None
+    return layout
+
+
 def generator(name):
     if name not in CELLS:
         raise GdsError(f"unknown cell {name!r} (known: {', '.join(CELLS)})")

@@ -179,6 +179,35 @@ def chain(group, devices):
     return fingers
 
 
+def instantiate(circuit, nets, groups, devices, bulk):
+    """Put every finger of the groups in the circuit, on its nets and on the bulk of its kind."""
+    counted = {}
+    for fingers in groups:
+        for finger in fingers:
+            name = owner(finger, devices)
+            counted[name] = counted.get(name, 0) + 1
+            device = devices[name]
+            prim = HV_NMOS if device.kind == "n" else HV_PMOS
+            instance = circuit.instantiate(prim, name=finger.name, w=finger.w, l=finger.l)
+            nets[finger.left].childports += instance.ports["sourcedrain1"]
+            nets[finger.right].childports += instance.ports["sourcedrain2"]
+            nets[finger.gate].childports += instance.ports["gate"]
+            nets[bulk[device.kind]].childports += instance.ports["bulk"]
+    wrong = sorted(name for name, device in devices.items() if counted.get(name) != device.fingers)
+    if wrong:
+        raise ValueError(f"floor plan places the wrong number of fingers of {', '.join(wrong)}")
+
+
+def place_row(groups):
+    """Place the groups left to right from x = 0, DEVICE_GAP apart; return each one's fingers and columns."""
+    placed = []
+    left = 0.0
+    for fingers in groups:
+        placed.append((fingers, place_fingers(fingers, left)))
+        left = fingers_right(fingers) + DEVICE_GAP
+    return placed
+
+
 def tied_nets(groups, internal):
     """Internal diffusion nets that reach no gate: they stay under their group."""
     gates = {finger.gate for fingers in groups for finger in fingers}
@@ -410,6 +439,86 @@ class Drawer:
         for column in columns:
             if column.net == net:
                 self.wire(net, METAL[1], rect(column.x - STRIP / 2, min(ring_y, column.strip[0]), column.x + STRIP / 2, max(ring_y, column.strip[1])))
+
+    def row(self, placed, y_edge, facing_up, supply, tied=()):
+        """Stack each placed group and join the columns of a tied net that it has more than once.
+
+        Returns the taps, marked "n" on a row facing up and "p" on one facing down, and the row's far edge.
+        """
+        low = {supply} | set(tied)
+        side = "n" if facing_up else "p"
+        pick = min if facing_up else max
+        taps = []
+        far = y_edge
+        for fingers, columns in placed:
+            group_taps, group_far = self.stack(fingers, columns, y_edge, facing_up=facing_up, low=low)
+            taps += [(x, y, net, side) for x, y, net in group_taps]
+            far = pick(far, group_far)
+            for net in sorted(tied):
+                if sum(column.net == net for column in columns) > 1:
+                    far = pick(far, self.join(columns, net, facing_up=facing_up, bulk=supply))
+        return taps, far
+
+    def tap_lines(self, taps, tracks):
+        """Metal2 from every tap up or down to its track; return the tap x of each net.
+
+        A tap closer than TAP_CLEARANCE to a Via2 of its own net already on the track gets none of its own.
+        """
+        half = M2_WIDTH / 2
+        ends = {net: [] for net in tracks}
+        cuts = {net: [] for net in tracks}
+        for tap_x, tap_y, net, _ in taps:
+            self.wire(net, METAL[2], rect(tap_x - half, min(tap_y, tracks[net]), tap_x + half, max(tap_y, tracks[net])))
+            if all(abs(tap_x - x) >= TAP_CLEARANCE - 1e-6 for x in cuts[net]):
+                self.via(net, 2, tap_x, tracks[net])
+                cuts[net].append(tap_x)
+            ends[net].append(tap_x)
+        return ends
+
+    def track_lines(self, tracks, ends, bridges, edges, pinned):
+        """Draw the bridges on Metal2 and each track on Metal3 across its ends.
+
+        pinned holds the nets that get a pin at the left edge and those that get one at the right edge.
+        """
+        half = M2_WIDTH / 2
+        left_edge, right_edge = edges
+        left_nets, right_nets = pinned
+        for net, start, end in bridges:
+            self.wire(net, METAL[2], rect(start - VIA_PAD / 2, tracks[net] - VIA_PAD / 2, end + VIA_PAD / 2, tracks[net] + VIA_PAD / 2))
+        for net in left_nets:
+            ends[net].append(left_edge)
+        for net in right_nets:
+            ends[net].append(right_edge)
+        for net, points in ends.items():
+            self.wire(net, METAL[3], rect(min(points) - half, tracks[net] - half, max(points) + half, tracks[net] + half))
+        for net in left_nets:
+            self.pin(net, 3, rect(left_edge - half, tracks[net] - half, left_edge + 1.0, tracks[net] + half))
+        for net in right_nets:
+            self.pin(net, 3, rect(right_edge - 1.0, tracks[net] - half, right_edge + half, tracks[net] + half))
+
+    def supply_rails(self, rings, edges, tie_x):
+        """Metal2 rails with their pins on the rings of an NMOS block under a PMOS block.
+
+        vss runs on the NMOS inner and PMOS outer rings from edge to edge, tied at tie_x. vddio runs on
+        the PMOS inner ring and down its left side to the NMOS outer ring.
+        """
+        n_inner, n_outer, p_inner, p_outer = rings
+        left_edge, right_edge = edges
+        rail = RAIL / 2
+        n_bottom, p_top_inner, p_top_outer = n_inner[1], p_inner[3], p_outer[3]
+        self.wire("vss", METAL[2], rect(left_edge, n_bottom - rail, right_edge, n_bottom + rail))
+        self.wire("vss", METAL[2], rect(left_edge, p_top_outer - rail, right_edge, p_top_outer + rail))
+        self.via_row("vss", 1, n_inner[0] + rail, n_inner[2] - rail, n_bottom)
+        self.via_row("vss", 1, p_outer[0] + rail, p_outer[2] - rail, p_top_outer)
+        self.wire("vss", METAL[2], rect(tie_x - rail, n_bottom, tie_x + rail, p_top_outer))
+        self.wire("vddio", METAL[2], rect(p_inner[0] - rail, p_top_inner - rail, p_inner[2] + rail, p_top_inner + rail))
+        self.via_row("vddio", 1, p_inner[0] + rail, p_inner[2] - rail, p_top_inner)
+        self.wire("vddio", METAL[2], rect(p_inner[0] - rail, n_outer[3], p_inner[0] + rail, p_top_inner))
+        self.via("vddio", 1, p_inner[0], n_outer[3])
+
+        # pins at the left ends
+        self.pin("vss", 2, rect(left_edge, n_bottom - rail, left_edge + 1.0, n_bottom + rail))
+        self.pin("vddio", 2, rect(p_inner[0] - rail, p_top_inner - rail, p_inner[0] + 1.0, p_top_inner + rail))
 
     def finish(self):
         """Move the origin to the lower left corner and draw the boundary around everything."""

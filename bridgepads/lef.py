@@ -8,6 +8,7 @@ import klayout.db as db
 from c4m.pdk.ihpsg13g2.pdkmaster import gds_layers, textgds_layers
 
 from . import ROOT, template
+from .gds import read as read_gds
 from .ports import PortError, lef_table, table as port_table
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
@@ -52,15 +53,7 @@ def _check_table(ports, kind):
 
 
 def _read(gds, cell):
-    if not Path(gds).is_file():
-        raise LefError(f"no GDS at {gds}")
-    layout = db.Layout()
-    options = db.LoadLayoutOptions()
-    options.warn_level = 0
-    try:
-        layout.read(str(gds), options)
-    except RuntimeError as error:
-        raise LefError(f"cannot read {gds}: {str(error).splitlines()[0]}") from None
+    layout = read_gds(gds, LefError)
     tops = layout.top_cells()
     if len(tops) != 1:
         names = ", ".join(sorted(top.name for top in tops)) or "none"

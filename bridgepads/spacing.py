@@ -10,6 +10,7 @@ import klayout.db as db
 from c4m.pdk.ihpsg13g2.pdkmaster import gds_layers, textgds_layers
 
 from . import ROOT
+from .gds import read as read_gds
 
 # conductors from the contacts up, each followed by the cut that joins it to the next
 STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
@@ -50,17 +51,7 @@ def _spec(name, table=gds_layers):
 
 def _read(gds, cell):
     gds = Path(gds)
-    if not gds.is_file():
-        raise SpacingError(f"no GDS at {gds}")
-    if gds.stat().st_size == 0:
-        raise SpacingError(f"{gds} is empty")
-    layout = db.Layout()
-    options = db.LoadLayoutOptions()
-    options.warn_level = 0
-    try:
-        layout.read(str(gds), options)
-    except RuntimeError as error:
-        raise SpacingError(f"cannot read {gds}: {str(error).splitlines()[0]}") from None
+    layout = read_gds(gds, SpacingError)
     if not layout.has_cell(cell):
         names = ", ".join(sorted(top.name for top in layout.top_cells())) or "none"
         raise SpacingError(f"{gds} has no cell {cell} (top cells: {names})")

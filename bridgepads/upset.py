@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import characterise, corners, ports as port_tables, spice
+from .files import replacing
 
 RISE_S = 50e-12
 FALL_S = 200e-12
@@ -407,17 +408,13 @@ def below_least(searches):
 
 
 def write_table(path, searches):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    with partial.open("w", newline="") as handle:
+    with replacing(path, newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(COLUMNS)
         for search in searches:
             resolution = "-" if search.resolution is None else f"{search.resolution:.4f}"
             writer.writerow([search.node, search.state, search.polarity, f"{search.rest_v:.4g}",
                              search.charge_text, search.steps, resolution])
-    os.replace(partial, path)
 
 
 # the study

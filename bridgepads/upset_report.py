@@ -8,6 +8,7 @@ from pathlib import Path
 
 from . import ROOT, spacing
 from .datasheet import rst_table
+from .files import write_beside
 from .upset import ABOVE, COLUMNS, Q_GREATEST, Q_LEAST, RISE_S, FALL_S
 
 LEAVES = {"bp_schmitt": "upset_schmitt", "bp_level_up": "upset_level_up", "bp_nonoverlap": "upset_nonoverlap"}
@@ -167,10 +168,7 @@ def main(argv=None):
         print(f"upset_report: {error}", file=sys.stderr)
         return 1
     out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    partial = out.with_name(out.name + ".partial")
-    partial.write_text(text)
-    partial.replace(out)
+    write_beside(out, text)
     print(f"wrote {out}")
     return 0
 

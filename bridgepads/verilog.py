@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import ROOT, liberty
 from .characterise import CharacteriseError, find_cell
+from .files import write_beside
 
 LIBS = "build/lib"
 CORNER = "typ_1p20V_3p30V_25C"
@@ -115,10 +116,7 @@ def main(argv=None):
             print(f"verilog: {error}", file=sys.stderr)
             return 1
         out = Path(args.out) if args.out else ROOT / OUT.format(cell=name)
-        out.parent.mkdir(parents=True, exist_ok=True)
-        partial = out.with_name(out.name + ".partial")
-        partial.write_text(text)
-        partial.replace(out)
+        write_beside(out, text)
         print(f"wrote {out.relative_to(ROOT) if out.is_relative_to(ROOT) else out}")
     return 0
 

@@ -78,21 +78,7 @@ def _circuit(cell):
 
     n_groups = [lay.chain(group, DEVICES) for group in N_GROUPS]
     p_groups = [(lay.chain(group, DEVICES), anchor) for group, anchor in P_GROUPS]
-    counted = {}
-    for fingers in n_groups + [fingers for fingers, _ in p_groups]:
-        for finger in fingers:
-            name = lay.owner(finger, DEVICES)
-            counted[name] = counted.get(name, 0) + 1
-            device = DEVICES[name]
-            prim = lay.HV_NMOS if device.kind == "n" else lay.HV_PMOS
-            instance = circuit.instantiate(prim, name=finger.name, w=finger.w, l=finger.l)
-            nets[finger.left].childports += instance.ports["sourcedrain1"]
-            nets[finger.right].childports += instance.ports["sourcedrain2"]
-            nets[finger.gate].childports += instance.ports["gate"]
-            nets[BULK[device.kind]].childports += instance.ports["bulk"]
-    wrong = sorted(name for name, device in DEVICES.items() if counted.get(name) != device.fingers)
-    if wrong:
-        raise ValueError(f"floor plan places the wrong number of fingers of {', '.join(wrong)}")
+    lay.instantiate(circuit, nets, n_groups + [fingers for fingers, _ in p_groups], DEVICES, BULK)
 
     lv_cell = kit.stdcelllib.cells[LV_INVERTER]
     tie_cell = kit.stdcelllib.cells["tie"]
@@ -114,27 +100,13 @@ def build():
     half = lay.M2_WIDTH / 2
 
     # NMOS groups from x = 0, band-side Activ edge at y = 0
-    joined = lay.tied_nets(n_groups, INTERNAL)
-    n_low = {"vss"} | joined
-    taps = []
-    n_columns = []
+    n_placed = lay.place_row(n_groups)
+    taps, n_far = draw.row(n_placed, 0.0, True, "vss", lay.tied_nets(n_groups, INTERNAL))
     anchors = {}
-    x = 0.0
-    n_far = 0.0
-    for fingers in n_groups:
-        columns = lay.place_fingers(fingers, x)
-        x = lay.fingers_right(fingers) + lay.DEVICE_GAP
-        group_taps, far = draw.stack(fingers, columns, 0.0, facing_up=True, low=n_low)
-        taps += [(tap_x, tap_y, net, "n") for tap_x, tap_y, net in group_taps]
-        for net in sorted(joined):
-            if any(column.net == net for column in columns):
-                far = min(far, draw.join(columns, net, facing_up=True, bulk="vss"))
-        n_far = min(n_far, far)
-        n_columns.append(columns)
+    for fingers, columns in n_placed:
         for finger in fingers:
             for index in finger.columns:
                 anchors.setdefault((lay.owner(finger, DEVICES), columns[index].net), columns[index].x)
-    n_right = x - lay.DEVICE_GAP
 
     # PMOS groups with their drain over the anchor's drain column
     p_low = {"vddio"}
@@ -152,7 +124,7 @@ def build():
         p_columns.append((fingers, columns))
     first = p_columns[0][0][0]
     region_left = min(0.0, first.x - first.l / 2 - lay.SD_WIDTH)
-    region_right = max(n_right, p_right)
+    region_right = max(lay.fingers_right(n_groups[-1]), p_right)
 
     # rings of the NMOS block, then the PMOS edge from the rings or the tracks, whichever is higher
     n_inner, n_outer = lay.ring_boxes((region_left, n_far, region_right, lay.PAD_OFFSET + lay.PAD_HALF))
@@ -162,11 +134,8 @@ def build():
     p_edge = p_inner_bottom + ring_half + lay.RING_CLEARANCE + lay.PAD_OFFSET + lay.PAD_HALF
     p_edge = lay.snap(max(p_edge, 2 * lay.PAD_OFFSET + 2 * TRACK_MARGIN + (len(band_nets) - 1) * TRACK_PITCH))
 
-    p_far = p_edge
-    for fingers, columns in p_columns:
-        group_taps, far = draw.stack(fingers, columns, p_edge, facing_up=False, low=p_low)
-        taps += [(tap_x, tap_y, net, "p") for tap_x, tap_y, net in group_taps]
-        p_far = max(p_far, far)
+    p_taps, p_far = draw.row(p_columns, p_edge, False, "vddio")
+    taps += p_taps
     p_inner, p_outer = lay.ring_boxes((region_left, p_edge - lay.PAD_OFFSET - lay.PAD_HALF, region_right, p_far))
 
     # one pSD over the whole PMOS row
@@ -184,7 +153,7 @@ def build():
     draw.wire("vddio", lay.NWELL, rect(p_inner[0] - margin, p_inner[1] - margin, p_inner[2] + margin, p_inner[3] + margin))
 
     # sources to the inner rings
-    for columns in n_columns:
+    for _, columns in n_placed:
         draw.straps(columns, "vss", n_inner[1])
     for _, columns in p_columns:
         draw.straps(columns, "vddio", p_inner[3])
@@ -230,44 +199,23 @@ def build():
             draw.via(net, 2, tap_x, tracks[net])
             cuts[net].append(tap_x)
         ends[net].append(tap_x)
-    for net, start, end in bridges:
-        draw.wire(net, lay.METAL[2], rect(start - lay.VIA_PAD / 2, tracks[net] - lay.VIA_PAD / 2, end + lay.VIA_PAD / 2, tracks[net] + lay.VIA_PAD / 2))
-    ends["a"] += [left_edge, lv_input[0]]
-    ends["rst"].append(left_edge)
+    ends["a"].append(lv_input[0])
     ends["a_n"].append(lv_output[0])
-    ends["y"].append(right_edge)
-    ends["y_n"].append(right_edge)
-    for net, points in ends.items():
-        draw.wire(net, lay.METAL[3], rect(min(points) - half, tracks[net] - half, max(points) + half, tracks[net] + half))
-    for net in ("a", "rst"):
-        draw.pin(net, 3, rect(left_edge - half, tracks[net] - half, left_edge + 1.0, tracks[net] + half))
-    for net in ("y", "y_n"):
-        draw.pin(net, 3, rect(right_edge - 1.0, tracks[net] - half, right_edge + half, tracks[net] + half))
+    draw.track_lines(tracks, ends, bridges, (left_edge, right_edge), (("a", "rst"), ("y", "y_n")))
 
-    # supply rails on Metal2: vss below and above, vddio and vdd on one line between
-    n_bottom, p_top_inner, p_top_outer = n_inner[1], p_inner[3], p_outer[3]
-    draw.wire("vss", lay.METAL[2], rect(left_edge, n_bottom - rail, right_edge, n_bottom + rail))
-    draw.wire("vss", lay.METAL[2], rect(left_edge, p_top_outer - rail, right_edge, p_top_outer + rail))
-    draw.via_row("vss", 1, n_inner[0] + rail, n_inner[2] - rail, n_bottom)
-    draw.via_row("vss", 1, p_outer[0] + rail, p_outer[2] - rail, p_top_outer)
-    draw.wire("vddio", lay.METAL[2], rect(p_inner[0] - rail, p_top_inner - rail, p_inner[2] + rail, p_top_inner + rail))
-    draw.via_row("vddio", 1, p_inner[0] + rail, p_inner[2] - rail, p_top_inner)
-    draw.wire("vddio", lay.METAL[2], rect(p_inner[0] - rail, n_outer[3], p_inner[0] + rail, p_top_inner))
-    draw.via("vddio", 1, p_inner[0], n_outer[3])
+    # supply rails on Metal2, vss tied across the well gap
+    gap_x = lay.snap((lv_x + lv_well_right + hv_well_left) / 2)
+    draw.supply_rails((n_inner, n_outer, p_inner, p_outer), (left_edge, right_edge), gap_x)
 
-    # LV supplies, and vss tied across the well gap
+    # LV supplies, vdd on the vddio line left of the HV block
+    n_bottom, p_top_inner = n_inner[1], p_inner[3]
     strap_x = lv_x + TIE_WIDTH / 2
     draw.wire("vss", lay.METAL[2], rect(strap_x - rail, n_bottom, strap_x + rail, lv_y + LV_RAIL_Y))
     draw.via("vss", 1, strap_x, lv_y + LV_RAIL_Y)
     draw.wire("vdd", lay.METAL[2], rect(strap_x - rail, lv_y + LV_HEIGHT - LV_RAIL_Y, strap_x + rail, p_top_inner))
     draw.via("vdd", 1, strap_x, lv_y + LV_HEIGHT - LV_RAIL_Y)
     draw.wire("vdd", lay.METAL[2], rect(left_edge, p_top_inner - rail, strap_x + rail, p_top_inner + rail))
-    gap_x = lay.snap((lv_x + lv_well_right + hv_well_left) / 2)
-    draw.wire("vss", lay.METAL[2], rect(gap_x - rail, n_bottom, gap_x + rail, p_top_outer))
-
-    # supply pins on the rails
-    for net, pin_x, pin_y in (("vss", left_edge, n_bottom), ("vddio", p_inner[0], p_top_inner), ("vdd", left_edge, p_top_inner)):
-        draw.pin(net, 2, rect(pin_x - rail if net == "vddio" else pin_x, pin_y - rail, pin_x + 1.0, pin_y + rail))
+    draw.pin("vdd", 2, rect(left_edge, p_top_inner - rail, left_edge + 1.0, p_top_inner + rail))
 
     draw.finish()
     return cell

@@ -77,40 +77,8 @@ def _circuit(cell):
 
     n_groups = [lay.chain(group, DEVICES) for group in N_GROUPS]
     p_groups = [(lay.chain(group, DEVICES), anchor) for group, anchor in P_GROUPS]
-    counted = {}
-    for fingers in n_groups + [fingers for fingers, _ in p_groups]:
-        for finger in fingers:
-            name = lay.owner(finger, DEVICES)
-            counted[name] = counted.get(name, 0) + 1
-            device = DEVICES[name]
-            prim = lay.HV_NMOS if device.kind == "n" else lay.HV_PMOS
-            instance = circuit.instantiate(prim, name=finger.name, w=finger.w, l=finger.l)
-            nets[finger.left].childports += instance.ports["sourcedrain1"]
-            nets[finger.right].childports += instance.ports["sourcedrain2"]
-            nets[finger.gate].childports += instance.ports["gate"]
-            nets[BULK[device.kind]].childports += instance.ports["bulk"]
-    wrong = sorted(name for name, device in DEVICES.items() if counted.get(name) != device.fingers)
-    if wrong:
-        raise ValueError(f"floor plan places the wrong number of fingers of {', '.join(wrong)}")
+    lay.instantiate(circuit, nets, n_groups + [fingers for fingers, _ in p_groups], DEVICES, BULK)
     return nets, n_groups, p_groups
-
-
-def _stack_row(draw, placed, y_edge, facing_up, supply):
-    """Draw a row of placed groups; return its taps and its far edge."""
-    tied = lay.tied_nets([fingers for fingers, _ in placed], INTERNAL)
-    low = {supply} | tied
-    side = "n" if facing_up else "p"
-    pick = min if facing_up else max
-    taps = []
-    far = y_edge
-    for fingers, columns in placed:
-        group_taps, group_far = draw.stack(fingers, columns, y_edge, facing_up=facing_up, low=low)
-        taps += [(x, y, net, side) for x, y, net in group_taps]
-        far = pick(far, group_far)
-        for net in sorted(tied):
-            if sum(column.net == net for column in columns) > 1:
-                far = pick(far, draw.join(columns, net, facing_up=facing_up, bulk=supply))
-    return taps, far
 
 
 def build():
@@ -118,15 +86,9 @@ def build():
     nets, n_groups, p_groups = _circuit(cell)
     draw = Drawer(cell, nets)
     ring_half = lay.RING_WIDTH / 2
-    rail = lay.RAIL / 2
-    half = lay.M2_WIDTH / 2
 
     # NMOS groups from x = 0, then each PMOS group over its anchor gate
-    n_placed = []
-    x = 0.0
-    for fingers in n_groups:
-        n_placed.append((fingers, lay.place_fingers(fingers, x)))
-        x = lay.fingers_right(fingers) + lay.DEVICE_GAP
+    n_placed = lay.place_row(n_groups)
     gate_x = {finger.name: finger.x for fingers in n_groups for finger in fingers}
     p_placed = []
     p_right = None
@@ -145,7 +107,7 @@ def build():
     region_right = max(lay.fingers_right(n_groups[-1]), p_right)
 
     # NMOS with the band-side Activ edge at y = 0
-    taps, n_far = _stack_row(draw, n_placed, 0.0, True, "vss")
+    taps, n_far = draw.row(n_placed, 0.0, True, "vss", lay.tied_nets(n_groups, INTERNAL))
 
     # PMOS edge from the rings or the tracks, whichever needs more
     n_inner, n_outer = lay.ring_boxes((region_left, n_far, region_right, lay.PAD_OFFSET + lay.PAD_HALF))
@@ -156,7 +118,7 @@ def build():
     p_edge = p_inner_bottom + ring_half + lay.RING_CLEARANCE + lay.PAD_OFFSET + lay.PAD_HALF
     p_edge = lay.snap(max(p_edge, 2 * lay.PAD_OFFSET + 2 * TRACK_MARGIN + (len(band_nets) - 1) * TRACK_PITCH))
 
-    p_taps, p_far = _stack_row(draw, p_placed, p_edge, False, "vddio")
+    p_taps, p_far = draw.row(p_placed, p_edge, False, "vddio", lay.tied_nets(p_rows, INTERNAL))
     taps += p_taps
     p_inner, p_outer = lay.ring_boxes((region_left, p_edge - lay.PAD_OFFSET - lay.PAD_HALF, region_right, p_far))
 
@@ -194,44 +156,12 @@ def build():
     bridges = lay.tap_bridges(taps, tracks)
 
     # taps up or down to their tracks on Metal2, tracks on Metal3, pins at the block's edges
-    left_edge = hv_box[0] - oxide
-    right_edge = hv_box[2] + oxide
-    ends = {net: [] for net in order}
-    cuts = {net: [] for net in order}
-    for tap_x, tap_y, net, _ in taps:
-        draw.wire(net, lay.METAL[2], rect(tap_x - half, min(tap_y, tracks[net]), tap_x + half, max(tap_y, tracks[net])))
-        if all(abs(tap_x - x) >= lay.TAP_CLEARANCE - 1e-6 for x in cuts[net]):
-            draw.via(net, 2, tap_x, tracks[net])
-            cuts[net].append(tap_x)
-        ends[net].append(tap_x)
-    for net, start, end in bridges:
-        draw.wire(net, lay.METAL[2], rect(start - lay.VIA_PAD / 2, tracks[net] - lay.VIA_PAD / 2, end + lay.VIA_PAD / 2, tracks[net] + lay.VIA_PAD / 2))
-    for net in ("p", "n"):
-        ends[net].append(left_edge)
-    for net in ("pg", "ng"):
-        ends[net].append(right_edge)
-    for net, points in ends.items():
-        draw.wire(net, lay.METAL[3], rect(min(points) - half, tracks[net] - half, max(points) + half, tracks[net] + half))
-    for net in ("p", "n"):
-        draw.pin(net, 3, rect(left_edge - half, tracks[net] - half, left_edge + 1.0, tracks[net] + half))
-    for net in ("pg", "ng"):
-        draw.pin(net, 3, rect(right_edge - 1.0, tracks[net] - half, right_edge + half, tracks[net] + half))
+    edges = (hv_box[0] - oxide, hv_box[2] + oxide)
+    ends = draw.tap_lines(taps, tracks)
+    draw.track_lines(tracks, ends, bridges, edges, (("p", "n"), ("pg", "ng")))
 
-    # supply rails on Metal2: vss below and above, vddio on the PMOS inner ring
-    n_bottom, p_top_inner, p_top_outer = n_inner[1], p_inner[3], p_outer[3]
-    draw.wire("vss", lay.METAL[2], rect(left_edge, n_bottom - rail, right_edge, n_bottom + rail))
-    draw.wire("vss", lay.METAL[2], rect(left_edge, p_top_outer - rail, right_edge, p_top_outer + rail))
-    draw.via_row("vss", 1, n_inner[0] + rail, n_inner[2] - rail, n_bottom)
-    draw.via_row("vss", 1, p_outer[0] + rail, p_outer[2] - rail, p_top_outer)
-    draw.wire("vss", lay.METAL[2], rect(n_outer[2] - rail, n_bottom, n_outer[2] + rail, p_top_outer))
-    draw.wire("vddio", lay.METAL[2], rect(p_inner[0] - rail, p_top_inner - rail, p_inner[2] + rail, p_top_inner + rail))
-    draw.via_row("vddio", 1, p_inner[0] + rail, p_inner[2] - rail, p_top_inner)
-    draw.wire("vddio", lay.METAL[2], rect(p_inner[0] - rail, n_outer[3], p_inner[0] + rail, p_top_inner))
-    draw.via("vddio", 1, p_inner[0], n_outer[3])
-
-    # supply pins on the rails
-    draw.pin("vss", 2, rect(left_edge, n_bottom - rail, left_edge + 1.0, n_bottom + rail))
-    draw.pin("vddio", 2, rect(p_inner[0] - rail, p_top_inner - rail, p_inner[0] + 1.0, p_top_inner + rail))
+    # supply rails on Metal2, vss tied on the right of the NMOS outer ring
+    draw.supply_rails((n_inner, n_outer, p_inner, p_outer), edges, n_outer[2])
 
     draw.finish()
     return cell
