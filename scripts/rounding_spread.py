@@ -141,8 +141,9 @@ def main():
     worst, largest, flips, lines = compare(base, nudged)
     text = ["# made by: python scripts/rounding_spread.py --write", "",
             f"Every printed figure of {', '.join(CELLS)}, from build/lib, signoff's bench values and the",
-            "own benches (build/benches), against a second",
-            f"build with {NUDGED_RELTOL} in place of reltol=1e-3.", "",
+            f"own benches (build/benches), against a second build with {NUDGED_RELTOL} in place of",
+            "reltol=1e-3. The own benches run at a fixed maximum step, so their time points do not",
+            "follow reltol.", "",
             f"{len(base)} figures, {flips} printed differently.", "",
             "Largest change by kind, relative and in the printed unit, and the printed format:"]
     for kind in FORMS:

@@ -3,7 +3,7 @@ from dataclasses import replace
 
 import pytest
 
-from bridgepads import ROOT, bench, corners
+from bridgepads import ROOT, bench, corners, spice
 
 from conftest import CASES
 
@@ -11,6 +11,7 @@ TYPICAL = "typ_1p20V_3p30V_25C"
 SCHEMATIC = ROOT / "cells/bp_level_up/bp_level_up.spice"
 POWERUP = bench.BENCHES["level_up_powerup"]
 SWITCHING = bench.BENCHES["level_up"]
+NONOVERLAP = bench.BENCHES["nonoverlap"]
 
 # HV gate oxide of the kit's models (toxo, sg13g2_moshv_parm.lib) and the bench's load devices
 EPSILON_OX = 3.9 * 8.854e-12
@@ -90,6 +91,35 @@ def test_switching_bench_on_the_schematic(typical, tmp_path):
     # the load is the gate of the assumed driver stage: C = eps_ox * area / tox
     hand = EPSILON_OX * (LOAD_PMOS_UM2 / TOX_PMOS + LOAD_NMOS_UM2 / TOX_NMOS) * 1e-12 * 1e15
     assert found["load_ff"] == pytest.approx(hand, rel=0.25)
+
+
+def crossings(path, column, level):
+    """Times at which one column of a wrdata file crosses level, rising or falling, by linear interpolation."""
+    rows = [[float(field) for field in line.split()] for line in path.read_text().splitlines() if line.strip()]
+    found = []
+    for before, after in zip(rows, rows[1:]):
+        low, high = before[column], after[column]
+        if (low - level) * (high - level) < 0:
+            share = (level - low) / (high - low)
+            found.append((before[0] + share * (after[0] - before[0]), "rise" if high > low else "fall"))
+    return found
+
+
+def test_nonoverlap_gaps_against_the_waveforms(typical, tmp_path):
+    # the gaps of the deck's .meas lines, against crossings read from the same run's waveforms
+    body = (ROOT / NONOVERLAP.deck).read_text().replace(
+        "\n.end", "\n.control\nrun\nwrdata gates.txt v(pg) v(ng)\n.endc\n.end")
+    netlist = ROOT / "cells/bp_nonoverlap/bp_nonoverlap.spice"
+    corner = typical[0]
+    log = spice.run(bench.deck(NONOVERLAP, corner, NONOVERLAP.variants[0], netlist, body), tmp_path, "gaps")
+    found = spice.figures(log)
+    half = corner.vddio / 2
+    # wrdata writes the scale before each vector: time, v(pg), time, v(ng)
+    pg = dict((edge, time) for time, edge in reversed(crossings(tmp_path / "gates.txt", 1, half)))
+    ng = dict((edge, time) for time, edge in reversed(crossings(tmp_path / "gates.txt", 3, half)))
+    assert found["gap_fall_ns"] == pytest.approx((ng["rise"] - pg["rise"]) * 1e9, rel=0.02)
+    assert found["gap_rise_ns"] == pytest.approx((pg["fall"] - ng["fall"]) * 1e9, rel=0.02)
+    assert found["gap_fall_ns"] > 0.2 and found["gap_rise_ns"] > 0.2
 
 
 def test_powerup_bench_catches_a_shifter_that_comes_up_wrong(typical, tmp_path):
