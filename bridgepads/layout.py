@@ -243,6 +243,17 @@ def track_order(taps, preferred):
     return order
 
 
+def track_plan(taps, preferred, p_edge, pitch, margin):
+    """Metal3 track of each tapped net, spread evenly between the NMOS and PMOS gate pads, and the tap bridges."""
+    order = track_order(taps, preferred)
+    low_pad, high_pad = PAD_OFFSET, p_edge - PAD_OFFSET
+    middle = (low_pad + high_pad) / 2
+    tracks = {net: snap(middle + (index - (len(order) - 1) / 2) * pitch) for index, net in enumerate(order)}
+    if min(tracks.values()) < low_pad + margin - 1e-6 or max(tracks.values()) > high_pad - margin + 1e-6:
+        raise ValueError(f"{len(order)} tracks do not fit between the gate pads")
+    return order, tracks, tap_bridges(taps, tracks)
+
+
 def tap_bridges(taps, tracks):
     """Check that the Metal2 lines from taps to their tracks keep their spacing.
 
@@ -433,6 +444,39 @@ class Drawer:
         for column in mine:
             self.wire(net, METAL[1], rect(column.x - STRIP / 2, min(far, column.strip[0]), column.x + STRIP / 2, max(far, column.strip[1])))
         return round(far, 4)
+
+    def hv_block(self, n_placed, p_placed, boxes, p_edge):
+        """pSD over the PMOS row, both ring pairs and the PMOS well, source straps and the oxide.
+
+        Returns the block's outer box, ring Activ included, without the oxide margin.
+        """
+        n_inner, n_outer, p_inner, p_outer = boxes
+        ring_half = RING_WIDTH / 2
+
+        # one pSD over the whole PMOS row
+        p_fingers = [finger for fingers, _ in p_placed for finger in fingers]
+        psd_left = min(finger.x - finger.l / 2 for finger in p_fingers) - SD_WIDTH - PSD_MARGIN
+        psd_right = max(finger.x + finger.l / 2 for finger in p_fingers) + SD_WIDTH + PSD_MARGIN
+        self.shape(PSD, rect(psd_left, p_edge - 0.4, psd_right, p_edge + max(finger.w for finger in p_fingers) + 0.4))
+
+        # rings and wells
+        self.ring("vss", n_inner, "p")
+        self.ring("vddio", n_outer, "n", well_net="vddio")
+        self.ring("vddio", p_inner, "n", well_net="vddio")
+        self.ring("vss", p_outer, "p")
+        margin = ring_half + WELL_MARGIN
+        self.wire("vddio", NWELL, rect(p_inner[0] - margin, p_inner[1] - margin, p_inner[2] + margin, p_inner[3] + margin))
+
+        # sources to the inner rings
+        for _, columns in n_placed:
+            self.straps(columns, "vss", n_inner[1])
+        for _, columns in p_placed:
+            self.straps(columns, "vddio", p_inner[3])
+
+        # oxide over the block
+        hv_box = (n_outer[0] - ring_half, n_outer[1] - ring_half, n_outer[2] + ring_half, p_outer[3] + ring_half)
+        self.shape(OXIDE, rect(hv_box[0] - OXIDE_MARGIN, hv_box[1] - OXIDE_MARGIN, hv_box[2] + OXIDE_MARGIN, hv_box[3] + OXIDE_MARGIN))
+        return hv_box
 
     def straps(self, columns, net, ring_y):
         """Metal1 from every column of net to the ring's centre line."""

@@ -138,38 +138,9 @@ def build():
     taps += p_taps
     p_inner, p_outer = lay.ring_boxes((region_left, p_edge - lay.PAD_OFFSET - lay.PAD_HALF, region_right, p_far))
 
-    # one pSD over the whole PMOS row
-    p_fingers = [finger for fingers, _ in p_columns for finger in fingers]
-    psd_left = p_fingers[0].x - p_fingers[0].l / 2 - lay.SD_WIDTH - lay.PSD_MARGIN
-    psd_right = p_fingers[-1].x + p_fingers[-1].l / 2 + lay.SD_WIDTH + lay.PSD_MARGIN
-    draw.shape(lay.PSD, rect(psd_left, p_edge - 0.4, psd_right, p_edge + max(finger.w for finger in p_fingers) + 0.4))
-
-    # rings and wells
-    draw.ring("vss", n_inner, "p")
-    draw.ring("vddio", n_outer, "n", well_net="vddio")
-    draw.ring("vddio", p_inner, "n", well_net="vddio")
-    draw.ring("vss", p_outer, "p")
-    margin = ring_half + lay.WELL_MARGIN
-    draw.wire("vddio", lay.NWELL, rect(p_inner[0] - margin, p_inner[1] - margin, p_inner[2] + margin, p_inner[3] + margin))
-
-    # sources to the inner rings
-    for _, columns in n_placed:
-        draw.straps(columns, "vss", n_inner[1])
-    for _, columns in p_columns:
-        draw.straps(columns, "vddio", p_inner[3])
-
-    # oxide over the HV block
-    hv_box = (n_outer[0] - ring_half, n_outer[1] - ring_half, n_outer[2] + ring_half, p_outer[3] + ring_half)
+    hv_box = draw.hv_block(n_placed, p_columns, (n_inner, n_outer, p_inner, p_outer), p_edge)
     oxide = lay.OXIDE_MARGIN
-    draw.shape(lay.OXIDE, rect(hv_box[0] - oxide, hv_box[1] - oxide, hv_box[2] + oxide, hv_box[3] + oxide))
-
-    # tracks
-    order = lay.track_order(taps, TRACK_ORDER)
-    low_pad, high_pad = lay.PAD_OFFSET, p_edge - lay.PAD_OFFSET
-    middle = (low_pad + high_pad) / 2
-    tracks = {net: lay.snap(middle + (index - (len(order) - 1) / 2) * TRACK_PITCH) for index, net in enumerate(order)}
-    assert min(tracks.values()) >= low_pad + TRACK_MARGIN - 1e-6 and max(tracks.values()) <= high_pad - TRACK_MARGIN + 1e-6
-    bridges = lay.tap_bridges(taps, tracks)
+    order, tracks, bridges = lay.track_plan(taps, TRACK_ORDER, p_edge, TRACK_PITCH, TRACK_MARGIN)
 
     # LV inverter and tie left of the HV block, a well spacing from its NWell
     hv_well_left = n_outer[0] - ring_half - lay.WELL_MARGIN
