@@ -54,9 +54,16 @@ def to_klayout(cell, ports=()):
                        add_pin_label=True, add_metalwire_label=True)
     top = layout.cell(cell.name)
 
-    # subcells keep their shapes but lose their pins and labels, so only the top cell's ports are labelled
+    # subcells keep their shapes but lose their pins, labels and outlines, so only the top cell's ports
+    # are labelled and the top cell's outline is the only one
+    boundary = kit.gds_layers["prBoundary"]
     for index in layout.layer_indexes():
         info = layout.get_info(index)
+        if (info.layer, info.datatype) == tuple(boundary):
+            for child in layout.each_cell():
+                if child.cell_index() != top.cell_index():
+                    child.shapes(index).clear()
+            continue
         if info.datatype in (PIN_PURPOSE, TEXT_PURPOSE, DRAWN_PURPOSE):
             for child in layout.each_cell():
                 if child.cell_index() != top.cell_index():

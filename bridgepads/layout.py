@@ -17,7 +17,7 @@ PSD = PRIMS["pSD"]
 OXIDE = PRIMS["ThickGateOx"]
 METAL = {n: PRIMS[f"Metal{n}"] for n in range(1, 6)}
 PIN = {n: PRIMS[f"Metal{n}.pin"] for n in range(1, 6)}
-VIA = {1: PRIMS["Via1"], 2: PRIMS["Via2"], 3: PRIMS["Via3"]}
+VIA = {1: PRIMS["Via1"], 2: PRIMS["Via2"], 3: PRIMS["Via3"], 4: PRIMS["Via4"]}
 BOUNDARY = PRIMS["prBoundary"]
 HV_NMOS = PRIMS["sg13g2_hv_nmos"]
 HV_PMOS = PRIMS["sg13g2_hv_pmos"]
@@ -41,6 +41,8 @@ PAD_OFFSET = 0.40
 PAD_HALF = 0.145
 DEVICE_GAP = 0.40
 STRIP = 0.20
+MIN_STRIP = 0.35
+SUPPLY_NETS = ("vss", "vddio")
 
 # metal
 M2_WIDTH = 0.20
@@ -150,9 +152,12 @@ def owner(finger, devices):
     return finger.name if finger.name in devices else finger.name.rsplit("_", 1)[0]
 
 
-def chain(group, devices):
-    """Fingers of a group with each one's source and drain sides chosen so that neighbours share a net."""
-    used = {}
+def chain(group, devices, used=None):
+    """Fingers of a group with each one's source and drain sides chosen so that neighbours share a net.
+
+    used counts the fingers already named per device, for a device that spans several groups.
+    """
+    used = {} if used is None else used
     plain = []
     for name in group:
         device = devices[name]
@@ -385,7 +390,10 @@ class Drawer:
         for column in columns:
             centre_y = y_edge - toward * column.w / 2
             rows = max(1, int((column.w - 2 * 0.07 - RING_CONTACT) / 0.34 + 1e-6) + 1)
+            # a tied net's strip that no strap or tap lengthens is drawn to Metal1's least area
             height = rows * 0.34 - 0.18
+            if column.net in low and column.net not in SUPPLY_NETS:
+                height = max(height, MIN_STRIP)
             for index in range(rows):
                 cy = centre_y + (index - (rows - 1) / 2) * 0.34
                 self.shape(CONT, rect(column.x - 0.08, cy - 0.08, column.x + 0.08, cy + 0.08), column.net)
@@ -605,3 +613,95 @@ class Drawer:
 def ring_size(length):
     """Round a centre-line length up to a whole number of ring pitches."""
     return round(math.ceil(length / RING_PITCH - 1e-6) * RING_PITCH, 3)
+
+
+@dataclass(frozen=True)
+class Block:
+    """An HV block: an NMOS row under a PMOS row, Metal3 tracks between, pins at the edges.
+
+    Each PMOS group sits with the gate of its first named finger over the gate of the second, or
+    right of the one before where it names none.
+    Internal nets in tracked take a track even where they reach no gate.
+    """
+    name: str
+    ports: tuple
+    internal: tuple
+    devices: dict
+    n_groups: tuple
+    p_groups: tuple
+    track_order: tuple
+    pinned: tuple
+    track_pitch: float = 0.70
+    track_margin: float = 0.60
+    tracked: tuple = ()
+    bulk: dict = field(default_factory=lambda: {"n": "vss", "p": "vddio"})
+
+
+def build_block(block, cell=None):
+    """Draw a Block into a new cell (or the given one) and return the cell."""
+    cell = cell or new_cell(block.name)
+    circuit = cell.new_circuit()
+    nets = {}
+    for name in list(block.ports) + list(block.internal):
+        nets[name] = circuit.new_net(name=name, external=name in block.ports)
+    used = {}
+    n_groups = [chain(group, block.devices, used) for group in block.n_groups]
+    p_groups = [(chain(group, block.devices, used), anchor) for group, anchor in block.p_groups]
+    instantiate(circuit, nets, n_groups + [fingers for fingers, _ in p_groups], block.devices, block.bulk)
+    tied_internal = tuple(net for net in block.internal if net not in block.tracked)
+
+    draw = Drawer(cell, nets)
+    ring_half = RING_WIDTH / 2
+
+    # NMOS groups from x = 0, then each PMOS group over its anchor gate
+    n_placed = place_row(n_groups)
+    gate_x = {finger.name: finger.x for fingers in n_groups for finger in fingers}
+    p_placed = []
+    p_right = None
+    for fingers, anchor in p_groups:
+        if anchor is None:
+            columns = place_fingers(fingers, 0.0 if p_right is None else round(p_right + DEVICE_GAP, 4))
+        else:
+            own, other = anchor
+            place_fingers(fingers, 0.0)
+            shift = gate_x[other] - next(finger.x for finger in fingers if finger.name == own)
+            columns = place_fingers(fingers, round(shift, 4))
+        left = fingers[0].x - fingers[0].l / 2 - SD_WIDTH
+        if p_right is not None and left < p_right + DEVICE_GAP - 1e-6:
+            raise ValueError(f"{fingers[0].name} overlaps the PMOS left of it")
+        p_right = fingers_right(fingers)
+        p_placed.append((fingers, columns))
+    p_rows = [fingers for fingers, _ in p_placed]
+    first = p_rows[0][0]
+    region_left = min(0.0, first.x - first.l / 2 - SD_WIDTH)
+    region_right = max(max(fingers_right(fingers) for fingers in n_groups), p_right)
+
+    # NMOS with the band-side Activ edge at y = 0
+    taps, n_far = draw.row(n_placed, 0.0, True, "vss", tied_nets(n_groups, tied_internal))
+
+    # PMOS edge from the rings or the tracks, whichever needs more
+    n_inner, n_outer = ring_boxes((region_left, n_far, region_right, PAD_OFFSET + PAD_HALF))
+    band_nets = {net for _, _, net, _ in taps} | {finger.gate for fingers in p_rows for finger in fingers}
+    band_nets |= {finger.left for fingers in p_rows for finger in fingers} | {finger.right for fingers in p_rows for finger in fingers}
+    band_nets -= {"vddio"} | tied_nets(p_rows, tied_internal)
+    p_inner_bottom = n_outer[3] + RING_WIDTH + 2 * WELL_MARGIN + OUTER_STEP
+    p_edge = p_inner_bottom + ring_half + RING_CLEARANCE + PAD_OFFSET + PAD_HALF
+    p_edge = snap(max(p_edge, 2 * PAD_OFFSET + 2 * block.track_margin + (len(band_nets) - 1) * block.track_pitch))
+
+    p_taps, p_far = draw.row(p_placed, p_edge, False, "vddio", tied_nets(p_rows, tied_internal))
+    taps += p_taps
+    p_inner, p_outer = ring_boxes((region_left, p_edge - PAD_OFFSET - PAD_HALF, region_right, p_far))
+
+    hv_box = draw.hv_block(n_placed, p_placed, (n_inner, n_outer, p_inner, p_outer), p_edge)
+    _, tracks, bridges = track_plan(taps, block.track_order, p_edge, block.track_pitch, block.track_margin)
+
+    # taps up or down to their tracks on Metal2, tracks on Metal3, pins at the block's edges
+    edges = (hv_box[0] - OXIDE_MARGIN, hv_box[2] + OXIDE_MARGIN)
+    ends = draw.tap_lines(taps, tracks)
+    draw.track_lines(tracks, ends, bridges, edges, block.pinned)
+
+    # supply rails on Metal2, vss tied on the right of the NMOS outer ring
+    draw.supply_rails((n_inner, n_outer, p_inner, p_outer), edges, n_outer[2])
+
+    draw.finish()
+    return cell

@@ -29,6 +29,7 @@ class Port:
     supply: str = ""
     side: str = ""
     function: str = ""
+    three_state: str = ""
 
     @property
     def is_supply(self):
@@ -52,7 +53,7 @@ def check(ports, cell="the cell"):
             raise PortError(f"{cell}: port {port.name} has direction {port.direction!r}, "
                             f"not one of {', '.join(DIRECTIONS)}")
         if port.is_supply:
-            if port.supply or port.side or port.function:
+            if port.supply or port.side or port.function or port.three_state:
                 raise PortError(f"{cell}: supply port {port.name} takes no supply, side or function")
             continue
         if port.supply not in powers:
@@ -62,6 +63,8 @@ def check(ports, cell="the cell"):
             raise PortError(f"{cell}: port {port.name} is on side {port.side!r}, not pad or core")
         if port.function and port.direction == "input":
             raise PortError(f"{cell}: input {port.name} has a function")
+        if port.three_state and not port.function:
+            raise PortError(f"{cell}: port {port.name} has a three-state condition but no function")
     return ports
 
 

@@ -1,6 +1,6 @@
 """bp_nonoverlap: break-before-make gate drive for the output pair, all on vddio."""
 from .. import layout as lay
-from ..layout import Drawer, Mos
+from ..layout import Mos
 from ..ports import Port
 
 KIND = "leaf"
@@ -37,7 +37,6 @@ DEVICES = {
     "XP_DN2": Mos("p", 0.6, 0.8, 1, "ng_d", "ng_m", "vddio"),
     "XN_DN2": Mos("n", 0.3, 0.8, 1, "ng_d", "ng_m", "vss"),
 }
-BULK = {"n": "vss", "p": "vddio"}
 INTERNAL = ("x_p", "x_n", "nor_s", "nand_s", "pg_m", "pg_d", "ng_m", "ng_d")
 
 # floor plan: NMOS groups left to right, fingers in order; each PMOS group sits with the gate of
@@ -63,76 +62,14 @@ P_GROUPS = (
     (("XP_DN2",), ("XP_DN2", "XN_DN2")),
 )
 
-# Metal3 tracks between the NMOS and PMOS gate pads, bottom to top where the taps allow
-TRACK_ORDER = ("p", "n", "pg_d", "ng_d", "x_p", "x_n", "pg", "ng", "pg_m", "ng_m")
-TRACK_PITCH = 0.70
-TRACK_MARGIN = 0.60
-
-
-def _circuit(cell):
-    circuit = cell.new_circuit()
-    nets = {}
-    for name in PORT_NAMES + list(INTERNAL):
-        nets[name] = circuit.new_net(name=name, external=name in PORT_NAMES)
-
-    n_groups = [lay.chain(group, DEVICES) for group in N_GROUPS]
-    p_groups = [(lay.chain(group, DEVICES), anchor) for group, anchor in P_GROUPS]
-    lay.instantiate(circuit, nets, n_groups + [fingers for fingers, _ in p_groups], DEVICES, BULK)
-    return nets, n_groups, p_groups
+BLOCK = lay.Block(
+    name="bp_nonoverlap", ports=tuple(PORT_NAMES), internal=INTERNAL, devices=DEVICES,
+    n_groups=N_GROUPS, p_groups=P_GROUPS,
+    # Metal3 tracks between the NMOS and PMOS gate pads, bottom to top where the taps allow
+    track_order=("p", "n", "pg_d", "ng_d", "x_p", "x_n", "pg", "ng", "pg_m", "ng_m"),
+    pinned=(("p", "n"), ("pg", "ng")),
+)
 
 
 def build():
-    cell = lay.new_cell("bp_nonoverlap")
-    nets, n_groups, p_groups = _circuit(cell)
-    draw = Drawer(cell, nets)
-    ring_half = lay.RING_WIDTH / 2
-
-    # NMOS groups from x = 0, then each PMOS group over its anchor gate
-    n_placed = lay.place_row(n_groups)
-    gate_x = {finger.name: finger.x for fingers in n_groups for finger in fingers}
-    p_placed = []
-    p_right = None
-    for fingers, (own, anchor) in p_groups:
-        lay.place_fingers(fingers, 0.0)
-        shift = gate_x[anchor] - next(finger.x for finger in fingers if finger.name == own)
-        columns = lay.place_fingers(fingers, round(shift, 4))
-        left = fingers[0].x - fingers[0].l / 2 - lay.SD_WIDTH
-        if p_right is not None and left < p_right + lay.DEVICE_GAP - 1e-6:
-            raise ValueError(f"{fingers[0].name} overlaps the PMOS left of it")
-        p_right = lay.fingers_right(fingers)
-        p_placed.append((fingers, columns))
-    p_rows = [fingers for fingers, _ in p_placed]
-    first = p_rows[0][0]
-    region_left = min(0.0, first.x - first.l / 2 - lay.SD_WIDTH)
-    region_right = max(lay.fingers_right(n_groups[-1]), p_right)
-
-    # NMOS with the band-side Activ edge at y = 0
-    taps, n_far = draw.row(n_placed, 0.0, True, "vss", lay.tied_nets(n_groups, INTERNAL))
-
-    # PMOS edge from the rings or the tracks, whichever needs more
-    n_inner, n_outer = lay.ring_boxes((region_left, n_far, region_right, lay.PAD_OFFSET + lay.PAD_HALF))
-    band_nets = {net for _, _, net, _ in taps} | {finger.gate for fingers in p_rows for finger in fingers}
-    band_nets |= {finger.left for fingers in p_rows for finger in fingers} | {finger.right for fingers in p_rows for finger in fingers}
-    band_nets -= {"vddio"} | lay.tied_nets(p_rows, INTERNAL)
-    p_inner_bottom = n_outer[3] + lay.RING_WIDTH + 2 * lay.WELL_MARGIN + lay.OUTER_STEP
-    p_edge = p_inner_bottom + ring_half + lay.RING_CLEARANCE + lay.PAD_OFFSET + lay.PAD_HALF
-    p_edge = lay.snap(max(p_edge, 2 * lay.PAD_OFFSET + 2 * TRACK_MARGIN + (len(band_nets) - 1) * TRACK_PITCH))
-
-    p_taps, p_far = draw.row(p_placed, p_edge, False, "vddio", lay.tied_nets(p_rows, INTERNAL))
-    taps += p_taps
-    p_inner, p_outer = lay.ring_boxes((region_left, p_edge - lay.PAD_OFFSET - lay.PAD_HALF, region_right, p_far))
-
-    hv_box = draw.hv_block(n_placed, p_placed, (n_inner, n_outer, p_inner, p_outer), p_edge)
-    oxide = lay.OXIDE_MARGIN
-    _, tracks, bridges = lay.track_plan(taps, TRACK_ORDER, p_edge, TRACK_PITCH, TRACK_MARGIN)
-
-    # taps up or down to their tracks on Metal2, tracks on Metal3, pins at the block's edges
-    edges = (hv_box[0] - oxide, hv_box[2] + oxide)
-    ends = draw.tap_lines(taps, tracks)
-    draw.track_lines(tracks, ends, bridges, edges, (("p", "n"), ("pg", "ng")))
-
-    # supply rails on Metal2, vss tied on the right of the NMOS outer ring
-    draw.supply_rails((n_inner, n_outer, p_inner, p_outer), edges, n_outer[2])
-
-    draw.finish()
-    return cell
+    return lay.build_block(BLOCK)

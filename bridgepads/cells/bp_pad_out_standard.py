@@ -1,0 +1,544 @@
+"""bp_pad_out_standard: standard tri-state output pad in the 80 x 180 um frame."""
+from c4m.pdk import ihpsg13g2 as kit
+from pdkmaster.technology import geometry as geo
+
+from .. import frame, layout as lay, template
+from ..layout import Drawer, Mos, rect
+from ..ports import Port
+
+KIND = "pad"
+PORTS = (
+    Port("c2p", "input", "vdd", "core"),
+    Port("c2p_en", "input", "vdd", "core"),
+    Port("pad", "inout", "vddio", "pad", function="c2p", three_state="!c2p_en"),
+    Port("vddio", "power"),
+    Port("vdd", "power"),
+    Port("vss", "ground"),
+)
+PORT_NAMES = [port.name for port in PORTS]
+
+# gate drivers of the output pair and the NMOS gate hold, in one HV block
+DRIVE_DEVICES = {
+    "XP_PG1": Mos("p", 20.0, 0.45, 4, "pg_b", "pg_pre", "vddio"),
+    "XN_PG1": Mos("n", 10.0, 0.45, 2, "pg_b", "pg_pre", "vss"),
+    "XP_PG2": Mos("p", 60.0, 0.45, 12, "pg", "pg_b", "vddio"),
+    "XN_PG2": Mos("n", 30.0, 0.45, 6, "pg", "pg_b", "vss"),
+    "XP_NG1": Mos("p", 20.0, 0.45, 4, "ng_b", "ng_pre", "vddio"),
+    "XN_NG1": Mos("n", 10.0, 0.45, 2, "ng_b", "ng_pre", "vss"),
+    "XP_NG2": Mos("p", 24.0, 0.45, 4, "ng", "ng_b", "vddio"),
+    "XN_NG2": Mos("n", 12.0, 0.45, 2, "ng", "ng_b", "vss"),
+    "XN_HOLD": Mos("n", 2.0, 0.45, 1, "ng", "det", "vss"),
+}
+DRIVE = lay.Block(
+    name="bp_pad_out_standard_drive",
+    ports=("pg_pre", "ng_pre", "det", "pg", "ng", "vddio", "vss"),
+    internal=("pg_b", "ng_b"),
+    devices=DRIVE_DEVICES,
+    # two fingers a group, so that every gate finds a source beside it for its via
+    n_groups=(("XN_PG1", "XN_PG1"), ("XN_PG2", "XN_PG2"), ("XN_PG2", "XN_PG2"), ("XN_PG2", "XN_PG2"),
+              ("XN_NG1", "XN_NG1"), ("XN_NG2", "XN_NG2"), ("XN_HOLD",)),
+    p_groups=tuple(((device, device), None) for device in ("XP_PG1",) * 2 + ("XP_PG2",) * 6
+                   + ("XP_NG1",) * 2 + ("XP_NG2",) * 2),
+    track_order=("det", "pg_pre", "ng_pre", "pg_b", "ng_b", "pg", "ng"),
+    pinned=(("pg_pre", "ng_pre", "det"), ("pg", "ng")),
+)
+
+# vdd detector, one HV block; the weak pull-up's gates sit on vss
+DETECT_DEVICES = {
+    "XP_WEAK1": Mos("p", 0.3, 10.0, 1, "w1", "vss", "vddio"),
+    "XP_WEAK2": Mos("p", 0.3, 10.0, 1, "w2", "vss", "w1"),
+    "XP_WEAK3": Mos("p", 0.3, 10.0, 1, "w3", "vss", "w2"),
+    "XP_WEAK4": Mos("p", 0.3, 10.0, 1, "sense", "vss", "w3"),
+    "XP_HOLD": Mos("p", 0.3, 5.0, 1, "sense", "ready", "w1"),
+    "XP_CAP": Mos("p", 4.0, 2.0, 1, "vddio", "sense", "vddio"),
+    "XP_READY": Mos("p", 0.3, 0.45, 1, "ready", "sense", "vddio"),
+    "XP_DET": Mos("p", 2.0, 0.45, 1, "det", "ready", "vddio"),
+    "XN_SENSE": Mos("n", 2.0, 0.45, 1, "sense", "vdd", "vss"),
+    "XN_READY": Mos("n", 1.0, 0.45, 1, "ready", "sense", "vss"),
+    "XN_DET": Mos("n", 0.6, 0.45, 1, "det", "ready", "vss"),
+}
+DETECT = lay.Block(
+    name="bp_pad_out_standard_detect",
+    ports=("vdd", "det", "vddio", "vss"),
+    internal=("w1", "w2", "w3", "sense", "ready"),
+    devices=DETECT_DEVICES,
+    n_groups=(("XN_SENSE",), ("XN_READY",), ("XN_DET",)),
+    p_groups=((("XP_HOLD", "XP_WEAK4", "XP_WEAK3", "XP_WEAK2", "XP_WEAK1"), None),
+              (("XP_CAP",), None), (("XP_READY",), None), (("XP_DET",), None)),
+    track_order=("vdd", "vss", "sense", "ready", "det"),
+    pinned=(("vdd", "vss"), ("det",)),
+)
+
+# output pair and primary diodes
+OUT_DEVICES = {
+    "XP_OUT": Mos("p", 315.0, 0.6, 36, "pad", "pg", "vddio"),
+    "XN_OUT": Mos("n", 105.0, 0.6, 12, "pad", "ng", "vss"),
+}
+DIODE_L, DIODE_W = 24.0, 1.2
+
+INTERNAL = ("c2p_n", "a_p", "a_n", "p", "n", "y_p", "y_n", "pg_pre", "ng_pre", "pg", "ng", "det")
+
+# floor plan in the frame (um)
+VSS_SPINE = (1.2, 3.0)
+VDDIO_SPINE = (77.0, 78.8)
+N_OUT_AT = (7.0, 5.0)
+N_DIODE_AT = (26.0, 7.0)
+DETECT_AT = (6.0, 24.0)
+P_OUT_AT = (8.0, 62.0)
+P_DIODE_AT = (50.0, 66.0)
+NONOVERLAP_AT = (8.0, 90.5)
+DRIVE_AT = (34.0, 90.5)
+SHIFT_P_AT = (8.0, 124.1)
+SHIFT_N_AT = (40.7, 124.1)
+LV_Y = 151.5
+LV_CELLS = (("XTIE_L", "tie", 13.0), ("XINV", "inv_x1", 13.8), ("XAND_P", "and2_x1", 15.4),
+            ("XAND_N", "and2_x1", 17.8), ("XTIE_R", "tie", 20.2))
+PAD_BUS = (30.0, 36.0)
+
+# vertical Metal4 tracks beside the blocks
+LEFT = {"vdd": 3.8, "det": 4.6, "a_p": 5.4, "p": 6.2, "n": 7.0}
+RIGHT = {"det": 70.8, "n": 71.6, "pg": 72.4, "ng": 73.2}
+GAP = {"pg": 32.0, "ng": 32.6, "det_drive": 33.4, "p": 37.6, "det_shift": 38.6, "a_n": 39.4}
+# Metal5 lines between the logic rows and above the shifters
+ROW_LINES = {"p": 120.2, "n": 120.8, "det": 121.4, "a_n": 148.8, "a_p": 149.4}
+VDDIO_BUS_Y = 146.6
+STRAP = 0.3
+TOP_PAD = 1.64
+
+PRIMS = kit.tech.primitives
+RECOG = PRIMS["Recog.dio"]
+TOP1 = PRIMS["TopMetal1"]
+VIA_UP = {1: "Via1", 2: "Via2", 3: "Via3", 4: "Via4", 5: "TopVia1"}
+METAL_UP = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5", 6: "TopMetal1"}
+
+
+class Pad:
+    """Drawing state of the pad: the drawer, the instances and the pin boxes of each placed block."""
+
+    def __init__(self, cell, nets):
+        self.draw = Drawer(cell, nets)
+        self.nets = nets
+        self.pins = {}
+
+    # wires, vias and stacks
+
+    def line(self, net, level, x0, y0, x1, y1, width=STRAP):
+        half = width / 2
+        if x0 == x1:
+            box = rect(x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
+        else:
+            box = rect(min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
+        self.draw.wire(net, PRIMS[METAL_UP[level]], box)
+
+    def vias(self, net, low, high, x, y):
+        """Single cuts from Metal<low> up to Metal<high>; pads between them are long enough for the least area."""
+        for level in range(low, high):
+            self.draw.via(net, level, x, y)
+            if low < level < high:
+                self.draw.wire(net, lay.METAL[level], rect(x - lay.VIA_PAD / 2, y - 0.26, x + lay.VIA_PAD / 2, y + 0.26))
+
+    def pin_via(self, net, x, y):
+        """Via1 on a flexcell pin strip, its Metal1 pad no wider than the strip."""
+        cut = lay.VIA[1].width / 2
+        self.draw.shape(lay.VIA[1], rect(x - cut, y - cut, x + cut, y + cut), net)
+        self.draw.wire(net, lay.METAL[1], rect(x - 0.105, y - 0.145, x + 0.105, y + 0.145))
+        self.draw.wire(net, lay.METAL[2], rect(x - 0.145, y - 0.145, x + 0.145, y + 0.145))
+
+    def stack(self, net, low, high, box, top=None):
+        """Via arrays from Metal<low> to level <high> (6 is TopMetal1) over box; top sizes the pads from Metal4 up."""
+        left, bottom, right, top_edge = box
+        for level in range(low, high):
+            wide = top if top and level >= 4 else None
+            lower = (right - left, top_edge - bottom) if not (top and level > 4) else (top, top)
+            upper = (right - left, top_edge - bottom) if not wide else (top, top)
+            spacing = {"space": template.VIA_ARRAY_SPACE} if level <= 4 else {}
+            self.draw.layout.add_primitive(
+                PRIMS[VIA_UP[level]], portnets={"conn": self.nets[net]},
+                origin=geo.Point(x=round((left + right) / 2, 4), y=round((bottom + top_edge) / 2, 4)),
+                bottom_width=lower[0], bottom_height=lower[1], top_width=upper[0], top_height=upper[1], **spacing)
+
+    def to_band(self, net, low, x, y, width, height):
+        """A stack from a Metal<low> piece at (x, y) up to the TopMetal1 band above it."""
+        self.stack(net, low, 6, (x - width / 2, y - height / 2, x + width / 2, y + height / 2), top=TOP_PAD)
+
+    def to_spine(self, net, y, spine, low=2, height=0.52):
+        """A Metal2 line at y into a Metal5 spine, and the stack that lands it there."""
+        left, right = spine
+        self.stack(net, low, 5, (left, y - height / 2, right, y + height / 2))
+
+    # blocks
+
+    def place(self, name, cell, at, ports):
+        inst = self.draw.circuit.instantiate(cell, name=name)
+        for port in ports:
+            net = ports[port] if isinstance(ports, dict) else port
+            self.nets[net].childports += inst.ports[port]
+        self.draw.layouter.place(inst, x=at[0], y=at[1])
+        found = {}
+        for net in cell.circuit.nets:
+            for level in (2, 3):
+                for shape in cell.layout.filter_polygons(net=net, mask=lay.PIN[level].mask, split=True):
+                    bounds = shape.shape.bounds
+                    found.setdefault(net.name, []).append(
+                        (level, bounds.left + at[0], bounds.bottom + at[1], bounds.right + at[0], bounds.top + at[1]))
+        self.pins[name] = found
+        bounds = cell.layout.boundary
+        return (at[0], at[1], at[0] + bounds.right, at[1] + bounds.top)
+
+    def pin(self, block, net, level=3):
+        boxes = [box for box in self.pins[block][net] if box[0] == level]
+        if len(boxes) != 1:
+            raise ValueError(f"{block} has {len(boxes)} pins of {net} on Metal{level}")
+        return boxes[0][1:]
+
+    def rail(self, block, net, y_of_pin=True):
+        """Centre y and x extent of a block's Metal2 supply pin."""
+        left, bottom, right, top = self.pin(block, net, level=2)
+        return (bottom + top) / 2, left, right
+
+    def into_pin(self, block, port, net, x):
+        """Metal3 from a Metal4 track at x into a block's edge pin, with the via onto the track."""
+        left, bottom, right, top = self.pin(block, port)
+        y = round((bottom + top) / 2, 4)
+        edge = left if x < left else right
+        self.draw.wire(net, lay.METAL[3], rect(min(x, edge), bottom, max(x, edge), top))
+        self.draw.via(net, 3, x, y)
+        return y
+
+    # output devices
+
+    def output(self, name, at, facing):
+        """One output transistor: fingers in a row, sources to the inner ring, drains out on Metal2
+        below the rings, gates on a poly bar above, both ring pairs, oxide and (PMOS) well."""
+        device = OUT_DEVICES[name]
+        fingers = lay.chain((name,) * device.fingers, OUT_DEVICES)
+        lay.instantiate(self.draw.circuit, self.nets, [fingers], {name: device}, {"n": "vss", "p": "vddio"})
+        columns = lay.place_fingers(fingers, at[0])
+        w = fingers[0].w
+        bottom, top = at[1], at[1] + w
+        for finger in fingers:
+            self.draw.layouter.place(self.draw.circuit.instances[finger.name], x=finger.x, y=bottom + w / 2, sd_width=lay.SD_WIDTH)
+
+        # poly bar with its contacts above the fingers
+        bar = (top + 0.30, top + 0.66)
+        first, last = fingers[0], fingers[-1]
+        bar_left, bar_right = first.x - first.l / 2, last.x + last.l / 2
+        for finger in fingers:
+            self.draw.wire(device.gate, lay.POLY, rect(finger.x - finger.l / 2, bottom - 0.18, finger.x + finger.l / 2, bar[1]))
+            self.draw.shape(lay.CONT, rect(finger.x - 0.08, sum(bar) / 2 - 0.08, finger.x + 0.08, sum(bar) / 2 + 0.08), device.gate)
+        self.draw.wire(device.gate, lay.POLY, rect(bar_left, bar[0], bar_right, bar[1]))
+        self.draw.wire(device.gate, lay.METAL[1], rect(bar_left, bar[0], bar_right, bar[1]))
+
+        # contact columns, sources down to the inner ring, drains up Via1 onto Metal2
+        region = (round(first.x - first.l / 2 - lay.SD_WIDTH, 4), bottom, lay.fingers_right(fingers), bar[1])
+        inner, outer = lay.ring_boxes(region)
+        rows = int((w - 2 * 0.07 - lay.RING_CONTACT) / 0.34 + 1e-6) + 1
+        drains = []
+        for column in columns:
+            for index in range(rows):
+                cy = bottom + w / 2 + (index - (rows - 1) / 2) * 0.34
+                self.draw.shape(lay.CONT, rect(column.x - 0.08, cy - 0.08, column.x + 0.08, cy + 0.08), column.net)
+            strip_top = bottom + w / 2 + (rows * 0.34 - 0.18) / 2 + 0.05
+            if column.net == device.source:
+                self.draw.wire(column.net, lay.METAL[1], rect(column.x - 0.13, inner[1], column.x + 0.13, strip_top))
+            else:
+                self.draw.wire(column.net, lay.METAL[1], rect(column.x - 0.13, bottom + 0.02, column.x + 0.13, strip_top))
+                count = int((w - 0.6) / 0.5) + 1
+                for index in range(count):
+                    self.draw.via(column.net, 1, column.x, round(bottom + w / 2 + (index - (count - 1) / 2) * 0.5, 3))
+                drains.append(column.x)
+
+        # rings, well, implant and oxide
+        half = lay.RING_WIDTH / 2
+        if device.kind == "n":
+            self.draw.ring("vss", inner, "p")
+            self.draw.ring("vddio", outer, "n", well_net="vddio")
+        else:
+            self.draw.ring("vddio", inner, "n", well_net="vddio")
+            self.draw.ring("vss", outer, "p")
+            margin = half + lay.WELL_MARGIN
+            self.draw.wire("vddio", lay.NWELL, rect(inner[0] - margin, inner[1] - margin, inner[2] + margin, inner[3] + margin))
+            self.draw.shape(lay.PSD, rect(region[0] - lay.PSD_MARGIN, bottom - 0.4, region[2] + lay.PSD_MARGIN, top + 0.18))
+        box = (outer[0] - half, outer[1] - half, outer[2] + half, outer[3] + half)
+        margin = lay.OXIDE_MARGIN
+        self.draw.shape(lay.OXIDE, rect(box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin))
+        return dict(drains=drains, inner=inner, outer=outer, bar=(bar_left, bar[0], bar_right, bar[1]), bottom=bottom)
+
+    def diode(self, net, at, kind):
+        """A dantenna (kind n, in the substrate) or dpantenna (kind p, in a vddio well) with its tie ring."""
+        left, bottom = at
+        box = rect(left, bottom, left + DIODE_L, bottom + DIODE_W)
+        self.draw.wire(net, lay.ACTIV, box)
+        self.draw.wire(net, lay.METAL[1], box)
+        self.draw.shape(RECOG, rect(box.left - 0.02, box.bottom - 0.02, box.right + 0.02, box.top + 0.02))
+        columns = int((DIODE_L - 0.14 - 0.16) / 0.34) + 1
+        rows = int((DIODE_W - 0.14 - 0.16) / 0.34) + 1
+        for i in range(columns):
+            for j in range(rows):
+                cx = left + DIODE_L / 2 + (i - (columns - 1) / 2) * 0.34
+                cy = bottom + DIODE_W / 2 + (j - (rows - 1) / 2) * 0.34
+                self.draw.shape(lay.CONT, rect(cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08), net)
+        inner, _ = lay.ring_boxes((left, bottom, left + DIODE_L, bottom + DIODE_W))
+        if kind == "n":
+            self.draw.ring("vss", inner, "p")
+        else:
+            self.draw.shape(lay.PSD, rect(box.left - 0.18, box.bottom - 0.18, box.right + 0.18, box.top + 0.18))
+            self.draw.ring("vddio", inner, "n", well_net="vddio")
+            margin = lay.RING_WIDTH / 2 + lay.WELL_MARGIN
+            self.draw.wire("vddio", lay.NWELL, rect(inner[0] - margin, inner[1] - margin, inner[2] + margin, inner[3] + margin))
+        return inner
+
+
+def build():
+    from . import bp_level_up, bp_nonoverlap
+
+    cell = lay.new_cell("bp_pad_out_standard")
+    circuit = cell.new_circuit()
+    nets = {name: circuit.new_net(name=name, external=name in PORT_NAMES) for name in PORT_NAMES + list(INTERNAL)}
+    pad = Pad(cell, nets)
+    draw = pad.draw
+    frame.draw(draw.layout, nets, pins=("c2p", "c2p_en"))
+
+    # blocks
+    shifter = bp_level_up.build()
+    pad.place("XLS_P", shifter, SHIFT_P_AT, {"a": "a_p", "rst": "det", "y": "y_p", "y_n": "p",
+                                              "vddio": "vddio", "vdd": "vdd", "vss": "vss"})
+    pad.place("XLS_N", shifter, SHIFT_N_AT, {"a": "a_n", "rst": "det", "y": "n", "y_n": "y_n",
+                                              "vddio": "vddio", "vdd": "vdd", "vss": "vss"})
+    pad.place("XNOV", bp_nonoverlap.build(), NONOVERLAP_AT, {"p": "p", "n": "n", "pg": "pg_pre", "ng": "ng_pre",
+                                                             "vddio": "vddio", "vss": "vss"})
+    drive_box = pad.place("XDRIVE", lay.build_block(DRIVE), DRIVE_AT, DRIVE.ports)
+    detect_box = pad.place("XDETECT", lay.build_block(DETECT), DETECT_AT, DETECT.ports)
+
+    # LV gating row
+    lv = {}
+    for name, kind, x in LV_CELLS:
+        lv_cell = kit.stdcelllib.cells[kind]
+        inst = circuit.instantiate(lv_cell, name=name)
+        lv[name] = (x, lv_cell)
+        draw.layouter.place(inst, x=x, y=LV_Y)
+        wiring = {"XINV": {"i": "c2p", "nq": "c2p_n"},
+                  "XAND_P": {"i0": "c2p", "i1": "c2p_en", "q": "a_p"},
+                  "XAND_N": {"i0": "c2p_n", "i1": "c2p_en", "q": "a_n"}}.get(name, {})
+        for port, net in list(wiring.items()) + [("vdd", "vdd"), ("vss", "vss")]:
+            nets[net].childports += inst.ports[port]
+
+    # output pair and diodes
+    n_out = pad.output("XN_OUT", N_OUT_AT, "up")
+    p_out = pad.output("XP_OUT", P_OUT_AT, "up")
+    n_ring = pad.diode("pad", N_DIODE_AT, "n")
+    p_ring = pad.diode("pad", P_DIODE_AT, "p")
+
+    _supplies(pad, n_out, p_out, n_ring, p_ring, drive_box, detect_box)
+    _pad_net(pad, n_out, p_out)
+    _signals(pad, n_out, p_out, drive_box, detect_box, lv)
+
+    boundary = rect(0.0, 0.0, template.PAD_WIDTH, template.PAD_HEIGHT)
+    draw.layout.boundary = boundary
+    return cell
+
+
+def _supplies(pad, n_out, p_out, n_ring, p_ring, drive_box, detect_box):
+    draw = pad.draw
+    half = lay.RING_WIDTH / 2
+
+    # Metal5 spines, landed on every band of their net
+    spines = (("vss", VSS_SPINE, 4.0, 178.0), ("vddio", VDDIO_SPINE, 10.0, 147.2))
+    for net, (left, right), low, high in spines:
+        draw.wire(net, lay.METAL[5] if 5 in lay.METAL else PRIMS["Metal5"], rect(left, low, right, high))
+        for band in template.bands("TopMetal1"):
+            if band.net == net:
+                bottom, top = max(band.bottom + 0.5, low), min(band.top - 0.5, high)
+                if top - bottom > 2:
+                    pad.stack(net, 5, 6, (left, bottom, right, top))
+
+    # shifters: vss rails into their band, vdd pieces into theirs, vddio rails onto a Metal5 bus
+    for name in ("XLS_P", "XLS_N"):
+        y, left, right = pad.rail(name, "vss")
+        x0 = pad.pins[name]["a"][0][1]
+        pad.to_band("vss", 2, x0 + 14.0, y, 2.0, 0.52)
+        y, left, right = pad.rail(name, "vdd")
+        pad.stack("vdd", 2, 3, (left, y - 0.26, right, y + 0.26))
+        pad.to_band("vdd", 3, left + TOP_PAD / 2 - 0.1, y, 1.0, 0.52)
+        y, left, right = pad.rail(name, "vddio")
+        x = right + 4.0
+        pad.stack("vddio", 2, 4, (x - 0.5, y - 0.26, x + 0.5, y + 0.26))
+        pad.line("vddio", 4, x, y, x, VDDIO_BUS_Y, width=0.6)
+        pad.vias("vddio", 4, 5, x, VDDIO_BUS_Y)
+    x_start = pad.rail("XLS_P", "vddio")[2] + 4.0
+    draw.wire("vddio", PRIMS["Metal5"], rect(x_start - 0.3, VDDIO_BUS_Y - 0.3, VDDIO_SPINE[1], VDDIO_BUS_Y + 0.3))
+
+    # logic row: vddio rails into their band, vss rails along Metal2 to the spine
+    for name in ("XNOV", "XDRIVE"):
+        y, left, right = pad.rail(name, "vddio")
+        pad.to_band("vddio", 2, left + 10.0, y, 2.0, 0.52)
+    y, left, _ = pad.rail("XNOV", "vss")
+    right = drive_box[0] + 1.0
+    draw.wire("vss", lay.METAL[2], rect(VSS_SPINE[0], y - 0.26, right, y + 0.26))
+    pad.to_spine("vss", y, VSS_SPINE)
+
+    # detector: vss to the left spine, its weak pull-up's gate track onto vss, vddio on Metal3 to the right spine
+    y, left, _ = pad.rail("XDETECT", "vss")
+    draw.wire("vss", lay.METAL[2], rect(VSS_SPINE[0], y - 0.26, left + 0.5, y + 0.26))
+    pad.to_spine("vss", y, VSS_SPINE)
+    track = pad.pin("XDETECT", "vss")
+    x = track[0] - 0.6
+    track_y = (track[1] + track[3]) / 2
+    draw.wire("vss", lay.METAL[3], rect(x - 0.1, track[1], track[0] + 0.2, track[3]))
+    draw.via("vss", 2, x, track_y)
+    draw.wire("vss", lay.METAL[2], rect(x - 0.1, y, x + 0.1, track_y))
+    y, left, right = pad.rail("XDETECT", "vddio")
+    x = detect_box[2] - 4.0
+    draw.via("vddio", 2, x, y)
+    draw.wire("vddio", lay.METAL[3], rect(x - 0.15, y - 0.26, VDDIO_SPINE[1], y + 0.26))
+    pad.stack("vddio", 3, 5, (VDDIO_SPINE[0], y - 0.26, VDDIO_SPINE[1], y + 0.26))
+
+    # output NMOS: inner ring into the vss band, outer ring along Metal2 to the vddio spine
+    inner, outer = n_out["inner"], n_out["outer"]
+    pad.stack("vss", 1, 2, (inner[0] - half, 8.0, inner[0] + half, 14.0))
+    pad.stack("vss", 2, 6, (inner[0] - half, 8.0, inner[0] + half, 14.0), top=TOP_PAD)
+    y = outer[3]
+    pad.stack("vddio", 1, 2, (outer[2] - half, y - half, outer[2] + half, y + half))
+    draw.wire("vddio", lay.METAL[2], rect(outer[2] - half, y - half, VDDIO_SPINE[1], y + half))
+    pad.to_spine("vddio", y, VDDIO_SPINE)
+
+    # output PMOS: inner ring into the vddio band, outer ring to the vss spine
+    inner, outer = p_out["inner"], p_out["outer"]
+    pad.stack("vddio", 1, 2, (inner[0] - half, 67.0, inner[0] + half, 71.0))
+    pad.stack("vddio", 2, 6, (inner[0] - half, 67.0, inner[0] + half, 71.0), top=TOP_PAD)
+    y = (outer[1] + outer[3]) / 2
+    pad.stack("vss", 1, 2, (outer[0] - half, y - 1.0, outer[0] + half, y + 1.0))
+    draw.wire("vss", lay.METAL[2], rect(VSS_SPINE[0], y - 0.26, outer[0] + half, y + 0.26))
+    pad.to_spine("vss", y, VSS_SPINE)
+
+    # diode rings into their bands
+    for net, ring, x in (("vss", n_ring, n_ring[2] - 5.0), ("vddio", p_ring, p_ring[0] + 5.0)):
+        pad.stack(net, 1, 2, (x - 3.0, ring[3] - half, x + 3.0, ring[3] + half))
+        pad.to_band(net, 2, x, ring[3], 6.0, lay.RING_WIDTH)
+
+    # LV row: vdd rail into its band, vss rail to the spine, both on Metal1 left of the row
+    x_left = LV_CELLS[0][2]
+    rail = 0.56
+    draw.wire("vss", lay.METAL[1], rect(9.0, LV_Y, x_left + 0.4, LV_Y + 2 * rail))
+    draw.wire("vdd", lay.METAL[1], rect(9.0, LV_Y + 5.31 - 2 * rail, x_left + 0.4, LV_Y + 5.31))
+    pad.stack("vss", 1, 2, (9.0, LV_Y + 0.2, 10.5, LV_Y + 2 * rail - 0.2))
+    draw.wire("vss", lay.METAL[2], rect(VSS_SPINE[0], LV_Y + rail - 0.26, 10.5, LV_Y + rail + 0.26))
+    pad.to_spine("vss", LV_Y + rail, VSS_SPINE)
+    pad.stack("vdd", 1, 2, (9.0, LV_Y + 5.31 - 2 * rail + 0.2, 10.6, LV_Y + 5.31 - 0.2))
+    pad.to_band("vdd", 2, 9.8, LV_Y + 5.31 - rail, 1.6, 0.72)
+
+
+def _pad_net(pad, n_out, p_out):
+    draw = pad.draw
+    stub_top = template.KIT_STUB[3]
+
+    # NMOS drains and the N diode straight down into the stub on Metal2
+    for x in n_out["drains"]:
+        draw.wire("pad", lay.METAL[2], rect(x - 0.145, stub_top - 0.5, x + 0.145, n_out["bottom"] + 8.5))
+    left = N_DIODE_AT[0]
+    for index in range(8):
+        x = left + 1.5 + index * 3.0
+        pad.stack("pad", 1, 2, (x - 0.6, N_DIODE_AT[1] + 0.1, x + 0.6, N_DIODE_AT[1] + DIODE_W - 0.1))
+        draw.wire("pad", lay.METAL[2], rect(x - 0.6, stub_top - 0.5, x + 0.6, N_DIODE_AT[1] + DIODE_W - 0.1))
+
+    # PMOS drains and the P diode onto a Metal2 bar under the PMOS, then a Metal4 and Metal5 bus to the stub
+    bar = (55.8, 56.8)
+    for x in p_out["drains"]:
+        draw.wire("pad", lay.METAL[2], rect(x - 0.145, bar[0], x + 0.145, p_out["bottom"] + 8.5))
+    diode_x = P_DIODE_AT[0] + DIODE_L / 2
+    pad.stack("pad", 1, 2, (diode_x - 2.0, P_DIODE_AT[1] + 0.1, diode_x + 2.0, P_DIODE_AT[1] + DIODE_W - 0.1))
+    draw.wire("pad", lay.METAL[2], rect(diode_x - 0.6, bar[0], diode_x + 0.6, P_DIODE_AT[1] + DIODE_W - 0.1))
+    draw.wire("pad", lay.METAL[2], rect(p_out["drains"][0] - 0.145, bar[0], diode_x + 0.6, bar[1]))
+    left, right = PAD_BUS
+    pad.stack("pad", 2, 5, (left, bar[0], right, bar[1]))
+    draw.wire("pad", lay.METAL[4], rect(left, 1.0, right, bar[1]))
+    draw.wire("pad", PRIMS["Metal5"], rect(left, 1.0, right, bar[1]))
+    pad.stack("pad", 4, 5, (left, 20.0, right, 22.0))
+
+
+def _signals(pad, n_out, p_out, drive_box, detect_box, lv):
+    draw = pad.draw
+
+    # core pins down to the LV row, Metal3 lines across it
+    lines = {"c2p": 159.0, "c2p_en": 158.2, "c2p_n": 157.4}
+    for name in ("c2p", "c2p_en"):
+        x = template.KIT_PIN_LEFT[name] + template.KIT_PIN_WIDTH / 2
+        draw.wire(name, lay.METAL[2], rect(x - 0.145, lines[name] - 0.145, x + 0.145, template.PAD_HEIGHT - 1.0))
+        draw.via(name, 2, x, lines[name])
+    pins = {  # x of each LV pin strip's centre, and the line it takes
+        ("XINV", 0.255): "c2p", ("XINV", 0.765): "c2p_n",
+        ("XAND_P", 0.255): "c2p", ("XAND_P", 0.905): "c2p_en",
+        ("XAND_N", 0.255): "c2p_n", ("XAND_N", 0.905): "c2p_en",
+    }
+    ends = {name: [template.KIT_PIN_LEFT.get(name, 0) + template.KIT_PIN_WIDTH / 2] if name in template.KIT_PIN_LEFT else []
+            for name in lines}
+    pin_y = LV_Y + 3.2
+    for (name, offset), net in pins.items():
+        x = lv[name][0] + offset
+        pad.pin_via(net, x, pin_y)
+        draw.wire(net, lay.METAL[2], rect(x - 0.1, pin_y, x + 0.1, lines[net]))
+        draw.via(net, 2, x, lines[net])
+        ends[net].append(x)
+    for net, y in lines.items():
+        draw.wire(net, lay.METAL[3], rect(min(ends[net]) - 0.1, y - 0.1, max(ends[net]) + 0.1, y + 0.1))
+
+    # a_p and a_n out of the AND gates, over the shifters on Metal5, into the shifters' a pins
+    for gate, net, track in (("XAND_P", "a_p", LEFT["a_p"]), ("XAND_N", "a_n", GAP["a_n"])):
+        x = lv[gate][0] + 1.815
+        y = ROW_LINES[net]
+        pad.pin_via(net, x, LV_Y + 2.0)
+        draw.wire(net, lay.METAL[2], rect(x - 0.1, y, x + 0.1, LV_Y + 2.0))
+        pad.vias(net, 2, 5, x, y)
+        pad.line(net, 5, x, y, track, y)
+        pad.vias(net, 4, 5, track, y)
+        block = "XLS_P" if net == "a_p" else "XLS_N"
+        pin_y = pad.into_pin(block, "a", net, track)
+        pad.line(net, 4, track, pin_y, track, y)
+
+    # det: detector up the right side, across between the rows, into both rst pins and the drive block
+    y = ROW_LINES["det"]
+    det_y = pad.into_pin("XDETECT", "det", "det", RIGHT["det"])
+    pad.line("det", 4, RIGHT["det"], det_y, RIGHT["det"], y)
+    pad.vias("det", 4, 5, RIGHT["det"], y)
+    pad.line("det", 5, LEFT["det"], y, RIGHT["det"], y)
+    for block, port, x in (("XLS_P", "rst", LEFT["det"]), ("XLS_N", "rst", GAP["det_shift"]), ("XDRIVE", "det", GAP["det_drive"])):
+        pin_y = pad.into_pin(block, port, "det", x)
+        pad.vias("det", 4, 5, x, y)
+        pad.line("det", 4, x, pin_y, x, y)
+
+    # shifter outputs down into the non-overlap leaf
+    for block, port, net, out_x, in_x in (("XLS_P", "y_n", "p", GAP["p"], LEFT["p"]), ("XLS_N", "y", "n", RIGHT["n"], LEFT["n"])):
+        y = ROW_LINES[net]
+        top = pad.into_pin(block, port, net, out_x)
+        pad.line(net, 4, out_x, top, out_x, y)
+        pad.vias(net, 4, 5, out_x, y)
+        pad.line(net, 5, in_x, y, out_x, y)
+        pad.vias(net, 4, 5, in_x, y)
+        bottom = pad.into_pin("XNOV", net, net, in_x)
+        pad.line(net, 4, in_x, bottom, in_x, y)
+
+    # non-overlap outputs into the drive block, across the gap between them
+    for port, net, x in (("pg", "pg_pre", GAP["pg"]), ("ng", "ng_pre", GAP["ng"])):
+        low = pad.into_pin("XNOV", port, net, x)
+        high = pad.into_pin("XDRIVE", net, net, x)
+        pad.line(net, 4, x, low, x, high)
+
+    # output gates down the right side into the gate bars of the output pair
+    for net, out in (("pg", p_out), ("ng", n_out)):
+        x = RIGHT[net]
+        top = pad.into_pin("XDRIVE", net, net, x)
+        left, bottom, right, bar_top = out["bar"]
+        y = round((bottom + bar_top) / 2, 3)
+        exit_x = out["outer"][2] + 1.2
+        draw.via(net, 1, right - 0.3, y)
+        draw.wire(net, lay.METAL[2], rect(right - 0.45, y - 0.145, exit_x + 0.145, y + 0.145))
+        draw.via(net, 2, exit_x, y)
+        draw.wire(net, lay.METAL[3], rect(exit_x - 0.145, y - 0.15, x, y + 0.15))
+        draw.via(net, 3, x, y)
+        pad.line(net, 4, x, y, x, top)
+
+    # vdd from its band down the left side into the detector
+    x = LEFT["vdd"]
+    pad.to_band("vdd", 4, x + 0.8, 155.0, TOP_PAD, TOP_PAD)
+    bottom = pad.into_pin("XDETECT", "vdd", "vdd", x)
+    pad.line("vdd", 4, x, bottom, x, 155.0)

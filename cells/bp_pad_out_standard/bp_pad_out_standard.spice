@@ -1,0 +1,85 @@
+* bp_pad_out_standard: standard tri-state output pad with a vdd detector
+* The leaves bp_level_up and bp_nonoverlap come from their own cells' schematics.
+
+* vdd_detect: det on vddio stays high while vdd is missing
+.subckt vdd_detect vdd det vddio vss
+
+* weak pull-up, four 0.3/10 um devices in series for 40 um of channel
+XP_WEAK1 w1 vss vddio vddio sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+XP_WEAK2 w2 vss w1 vddio sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+XP_WEAK3 w3 vss w2 vddio sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+XP_WEAK4 sense vss w3 vddio sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+
+* vdd sense
+XN_SENSE sense vdd vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+
+* hysteresis, bypasses three of the four while ready is low
+XP_HOLD sense ready w1 vddio sg13_hv_pmos w=0.3u l=5u ng=1 m=1
+
+* The weak pull-up cannot keep up with a fast vddio ramp, so a PMOS gate couples sense to vddio.
+* Without it ready follows vddio and det stays low up to about 1 V of a 10 us ramp.
+XP_CAP vddio sense vddio vddio sg13_hv_pmos w=4u l=2u ng=1 m=1
+
+* ready = !sense, skewed low
+XP_READY ready sense vddio vddio sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
+XN_READY ready sense vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+
+* det = !ready, skewed high
+XP_DET det ready vddio vddio sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+XN_DET det ready vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
+
+.ends vdd_detect
+
+.subckt bp_pad_out_standard c2p c2p_en pad vddio vdd vss
+
+* LV gating on vdd: a_p = c2p & c2p_en asks for the PMOS, a_n = !c2p & c2p_en for the NMOS
+* (transistors as in c4m-flexcell's and2_x1 and inv_x1)
+XP_AP1 a_p_n c2p vdd vdd sg13_lv_pmos w=0.78u l=0.13u ng=1 m=1
+XP_AP2 a_p_n c2p_en vdd vdd sg13_lv_pmos w=0.78u l=0.13u ng=1 m=1
+XN_AP1 a_p_n c2p s_ap vss sg13_lv_nmos w=0.78u l=0.13u ng=1 m=1
+XN_AP2 s_ap c2p_en vss vss sg13_lv_nmos w=0.78u l=0.13u ng=1 m=1
+XP_AP a_p a_p_n vdd vdd sg13_lv_pmos w=1.45u l=0.13u ng=1 m=1
+XN_AP a_p a_p_n vss vss sg13_lv_nmos w=1.46u l=0.13u ng=1 m=1
+XP_C2PN c2p_n c2p vdd vdd sg13_lv_pmos w=1.45u l=0.13u ng=1 m=1
+XN_C2PN c2p_n c2p vss vss sg13_lv_nmos w=1.46u l=0.13u ng=1 m=1
+XP_AN1 a_n_n c2p_n vdd vdd sg13_lv_pmos w=0.78u l=0.13u ng=1 m=1
+XP_AN2 a_n_n c2p_en vdd vdd sg13_lv_pmos w=0.78u l=0.13u ng=1 m=1
+XN_AN1 a_n_n c2p_n s_an vss sg13_lv_nmos w=0.78u l=0.13u ng=1 m=1
+XN_AN2 s_an c2p_en vss vss sg13_lv_nmos w=0.78u l=0.13u ng=1 m=1
+XP_AN a_n a_n_n vdd vdd sg13_lv_pmos w=1.45u l=0.13u ng=1 m=1
+XN_AN a_n a_n_n vss vss sg13_lv_nmos w=1.46u l=0.13u ng=1 m=1
+
+* vdd detector: det is high while vdd is missing
+XDET vdd det vddio vss vdd_detect
+
+* level shifters; det forces p high and n low, so both output transistors are off
+XLS_P a_p det y_p p vddio vdd vss bp_level_up
+XLS_N a_n det n y_n vddio vdd vss bp_level_up
+
+* break-before-make
+XNOV p n pg_pre ng_pre vddio vss bp_nonoverlap
+
+* P-gate driver, two inverters: pg follows pg_pre
+XP_PG1 pg_b pg_pre vddio vddio sg13_hv_pmos w=20u l=0.45u ng=4 m=1
+XN_PG1 pg_b pg_pre vss vss sg13_hv_nmos w=10u l=0.45u ng=2 m=1
+XP_PG2 pg pg_b vddio vddio sg13_hv_pmos w=60u l=0.45u ng=12 m=1
+XN_PG2 pg pg_b vss vss sg13_hv_nmos w=30u l=0.45u ng=6 m=1
+
+* N-gate driver, two inverters: ng follows ng_pre
+XP_NG1 ng_b ng_pre vddio vddio sg13_hv_pmos w=20u l=0.45u ng=4 m=1
+XN_NG1 ng_b ng_pre vss vss sg13_hv_nmos w=10u l=0.45u ng=2 m=1
+XP_NG2 ng ng_b vddio vddio sg13_hv_pmos w=24u l=0.45u ng=4 m=1
+XN_NG2 ng ng_b vss vss sg13_hv_nmos w=12u l=0.45u ng=2 m=1
+
+* holds the NMOS gate low while vdd is missing
+XN_HOLD ng det vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+
+* output pair
+XP_OUT pad pg vddio vddio sg13_hv_pmos w=315u l=0.6u ng=36 m=1
+XN_OUT pad ng vss vss sg13_hv_nmos w=105u l=0.6u ng=12 m=1
+
+* primary ESD diodes at the pad
+XD_N vss pad dantenna l=24u w=1.2u
+XD_P pad vddio dpantenna l=24u w=1.2u
+
+.ends bp_pad_out_standard
