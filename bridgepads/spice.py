@@ -33,7 +33,8 @@ def model_lines(corner):
 
 def header(corner):
     lines = model_lines(corner)
-    lines += [".option seed=1", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", f".param vddio={corner.vddio:g}"]
+    # the pads' operating point needs more than ngspice's default 100 Newton iterations
+    lines += [".option seed=1 itl1=500", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", f".param vddio={corner.vddio:g}"]
     return "\n".join(lines) + "\n"
 
 
