@@ -93,6 +93,12 @@ SHIFT_N_AT = (40.7, 124.1)
 LV_Y = 151.5
 LV_CELLS = (("XTIE_L", "tie", 13.0), ("XINV", "inv_x1", 13.8), ("XAND_P", "and2_x1", 15.4),
             ("XAND_N", "and2_x1", 17.8), ("XTIE_R", "tie", 20.2))
+# each LV cell pin: the x of its strip's centre in the cell, and its net
+LV_PINS = {
+    "XINV": {"i": (0.255, "c2p"), "nq": (0.765, "c2p_n")},
+    "XAND_P": {"i0": (0.255, "c2p"), "i1": (0.905, "c2p_en"), "q": (1.815, "a_p")},
+    "XAND_N": {"i0": (0.255, "c2p_n"), "i1": (0.905, "c2p_en"), "q": (1.815, "a_n")},
+}
 PAD_BUS = (30.0, 36.0)
 
 # vertical Metal4 tracks beside the blocks
@@ -317,9 +323,7 @@ def build():
         inst = circuit.instantiate(lv_cell, name=name)
         lv[name] = (x, lv_cell)
         draw.layouter.place(inst, x=x, y=LV_Y)
-        wiring = {"XINV": {"i": "c2p", "nq": "c2p_n"},
-                  "XAND_P": {"i0": "c2p", "i1": "c2p_en", "q": "a_p"},
-                  "XAND_N": {"i0": "c2p_n", "i1": "c2p_en", "q": "a_n"}}.get(name, {})
+        wiring = {port: net for port, (_, net) in LV_PINS.get(name, {}).items()}
         for port, net in list(wiring.items()) + [("vdd", "vdd"), ("vss", "vss")]:
             nets[net].childports += inst.ports[port]
 
@@ -465,11 +469,7 @@ def _signals(pad, n_out, p_out, drive_box, detect_box, lv):
         x = template.KIT_PIN_LEFT[name] + template.KIT_PIN_WIDTH / 2
         draw.wire(name, lay.METAL[2], rect(x - 0.145, lines[name] - 0.145, x + 0.145, template.PAD_HEIGHT - 1.0))
         draw.via(name, 2, x, lines[name])
-    pins = {  # x of each LV pin strip's centre, and the line it takes
-        ("XINV", 0.255): "c2p", ("XINV", 0.765): "c2p_n",
-        ("XAND_P", 0.255): "c2p", ("XAND_P", 0.905): "c2p_en",
-        ("XAND_N", 0.255): "c2p_n", ("XAND_N", 0.905): "c2p_en",
-    }
+    pins = {(name, offset): net for name, ports in LV_PINS.items() for offset, net in ports.values() if net in lines}
     ends = {name: [template.KIT_PIN_LEFT.get(name, 0) + template.KIT_PIN_WIDTH / 2] if name in template.KIT_PIN_LEFT else []
             for name in lines}
     pin_y = LV_Y + 3.2
@@ -484,7 +484,7 @@ def _signals(pad, n_out, p_out, drive_box, detect_box, lv):
 
     # a_p and a_n out of the AND gates, over the shifters on Metal5, into the shifters' a pins
     for gate, net, track in (("XAND_P", "a_p", LEFT["a_p"]), ("XAND_N", "a_n", GAP["a_n"])):
-        x = lv[gate][0] + 1.815
+        x = lv[gate][0] + LV_PINS[gate]["q"][0]
         y = ROW_LINES[net]
         pad.pin_via(net, x, LV_Y + 2.0)
         draw.wire(net, lay.METAL[2], rect(x - 0.1, y, x + 0.1, LV_Y + 2.0))
