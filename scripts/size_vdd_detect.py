@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bridgepads import ROOT, corners, spice  # noqa: E402
 from bridgepads.files import write_beside  # noqa: E402
 
-SCHEMATIC = ROOT / "cells/bp_pad_out_standard/vdd_detect.spice"
+SCHEMATIC = ROOT / "cells/bp_pad_out_standard/bp_pad_out_standard.spice"
 LEVEL_UP = ROOT / "cells/bp_level_up/bp_level_up.spice"
 REPORT = ROOT / "doc/reports/vdd_detect_sizing.txt"
 RUNS = ROOT / "build/size_vdd_detect"
@@ -248,6 +248,14 @@ def step_figures(found, trip_rise, trip_fall, vdd):
             "held_ns": 1e9 * (found["det_high_s"] - down(VDD_LOWEST))}
 
 
+def subcircuit(text, name):
+    """The lines of one .subckt of a netlist, from its .subckt line to its .ends."""
+    match = re.search(rf"^\.subckt {name}\b.*?^\.ends {name}\b[^\n]*\n?", text, re.M | re.S)
+    if not match:
+        raise SizingError(f"{SCHEMATIC.name} has no .subckt {name}")
+    return match.group(0)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--write", action="store_true", help=f"also write {REPORT.relative_to(ROOT)}")
@@ -256,7 +264,7 @@ def main(argv=None):
     for path in (SCHEMATIC, LEVEL_UP):
         if not path.is_file():
             raise SizingError(f"no {path}")
-    schematic = SCHEMATIC.read_text()
+    schematic = subcircuit(SCHEMATIC.read_text(), "vdd_detect")
     committed = committed_sizing(schematic)
     held = next((name for name, sizing in CANDIDATES.items() if sizing == committed), None)
     if held is None:

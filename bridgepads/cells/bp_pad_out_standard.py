@@ -71,7 +71,7 @@ DETECT = lay.Block(
 
 # output pair and primary diodes
 OUT_DEVICES = {
-    "XP_OUT": Mos("p", 315.0, 0.6, 36, "pad", "pg", "vddio"),
+    "XP_OUT": Mos("p", 396.0, 0.6, 36, "pad", "pg", "vddio"),
     "XN_OUT": Mos("n", 105.0, 0.6, 12, "pad", "ng", "vss"),
 }
 DIODE_L, DIODE_W = 24.0, 1.2
@@ -268,7 +268,8 @@ class Pad:
         box = (outer[0] - half, outer[1] - half, outer[2] + half, outer[3] + half)
         margin = lay.OXIDE_MARGIN
         self.draw.shape(lay.OXIDE, rect(box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin))
-        return dict(drains=drains, inner=inner, outer=outer, bar=(bar_left, bar[0], bar_right, bar[1]), bottom=bottom)
+        return dict(drains=drains, inner=inner, outer=outer, bar=(bar_left, bar[0], bar_right, bar[1]),
+                    bottom=bottom, drain_top=top - 0.25)
 
     def diode(self, net, at, kind):
         """A dantenna (kind n, in the substrate) or dpantenna (kind p, in a vddio well) with its tie ring."""
@@ -438,7 +439,7 @@ def _pad_net(pad, n_out, p_out):
 
     # NMOS drains and the N diode straight down into the stub on Metal2
     for x in n_out["drains"]:
-        draw.wire("pad", lay.METAL[2], rect(x - 0.145, stub_top - 0.5, x + 0.145, n_out["bottom"] + 8.5))
+        draw.wire("pad", lay.METAL[2], rect(x - 0.145, stub_top - 0.5, x + 0.145, n_out["drain_top"]))
     left = N_DIODE_AT[0]
     for index in range(8):
         x = left + 1.5 + index * 3.0
@@ -448,7 +449,7 @@ def _pad_net(pad, n_out, p_out):
     # PMOS drains and the P diode onto a Metal2 bar under the PMOS, then a Metal4 and Metal5 bus to the stub
     bar = (55.8, 56.8)
     for x in p_out["drains"]:
-        draw.wire("pad", lay.METAL[2], rect(x - 0.145, bar[0], x + 0.145, p_out["bottom"] + 8.5))
+        draw.wire("pad", lay.METAL[2], rect(x - 0.145, bar[0], x + 0.145, p_out["drain_top"]))
     diode_x = P_DIODE_AT[0] + DIODE_L / 2
     pad.stack("pad", 1, 2, (diode_x - 2.0, P_DIODE_AT[1] + 0.1, diode_x + 2.0, P_DIODE_AT[1] + DIODE_W - 0.1))
     draw.wire("pad", lay.METAL[2], rect(diode_x - 0.6, bar[0], diode_x + 0.6, P_DIODE_AT[1] + DIODE_W - 0.1))

@@ -75,7 +75,7 @@ XN_NG2 ng ng_b vss vss sg13_hv_nmos w=12u l=0.45u ng=2 m=1
 XN_HOLD ng det vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 
 * output pair
-XP_OUT pad pg vddio vddio sg13_hv_pmos w=315u l=0.6u ng=36 m=1
+XP_OUT pad pg vddio vddio sg13_hv_pmos w=396u l=0.6u ng=36 m=1
 XN_OUT pad ng vss vss sg13_hv_nmos w=105u l=0.6u ng=12 m=1
 
 * primary ESD diodes at the pad
