@@ -1,4 +1,5 @@
 """Pad frame shapes drawn from the template, alone or into a pad's own layout."""
+import klayout.db as db
 from c4m.pdk.ihpsg13g2 import pdkmaster as kit
 from pdkmaster.io.klayout import export2db
 from pdkmaster.technology import geometry as geo
@@ -66,3 +67,43 @@ def empty(frame=template.FRAME):
         layout, gds_layers=kit.gds_layers, textgds_layers=kit.textgds_layers,
         cell_name=NAME, add_pin_label=True, merge=True,
     )
+
+
+def keepout_problems(layout, top, frame=template.FRAME):
+    """Shapes of a drawn pad that break the frame's keep-outs, one line each.
+
+    Device layers and lower metals keep their distance from the side edges, and within the top and
+    bottom keep-out only the core-side pins and the pad stub may lie.
+    """
+    found = []
+    dbu = layout.dbu
+    width, height = round(frame.width / dbu), round(frame.height / dbu)
+
+    def region(name):
+        index = layout.find_layer(*kit.gds_layers[name])
+        return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+
+    for keepout in frame.side_keepouts:
+        gap = round(keepout.distance / dbu)
+        sides = db.Region(db.Box(-gap, -gap, gap, height + gap)) + db.Region(db.Box(width - gap, -gap, width + gap, height + gap))
+        for name in keepout.layers:
+            inside = region(name) & sides
+            for box in (polygon.bbox() for polygon in inside.each()):
+                found.append(f"{name} at x {box.left * dbu:.3f} to {box.right * dbu:.3f}, y {box.bottom * dbu:.3f}: "
+                             f"within {keepout.distance:g} um of a side edge")
+
+    edge = round(frame.edge_keepout / dbu)
+    bands = db.Region(db.Box(-edge, -edge, width + edge, edge)) + db.Region(db.Box(-edge, height - edge, width + edge, height + edge))
+    allowed = db.Region()
+    stub = frame.stub
+    allowed.insert(db.Box(round(stub.left / dbu), round(stub.bottom / dbu), round(stub.right / dbu), round(stub.top / dbu)))
+    for pin in frame.pins:
+        allowed.insert(db.Box(round(pin.left / dbu), round(pin.bottom / dbu), round(pin.right / dbu), round(pin.top / dbu)))
+    for name in sorted(kit.gds_layers):
+        if name == "prBoundary" or not isinstance(kit.gds_layers[name], tuple):
+            continue
+        stray = (region(name) & bands) - allowed
+        for box in (polygon.bbox() for polygon in stray.each()):
+            found.append(f"{name} at x {box.left * dbu:.3f}, y {box.bottom * dbu:.3f} to {box.top * dbu:.3f}: "
+                         f"within {frame.edge_keepout:g} um of the top or bottom edge")
+    return found

@@ -1,0 +1,59 @@
+import klayout.db as db
+import pytest
+
+from bridgepads import frame, gds, template
+
+
+@pytest.fixture(scope="module")
+def empty():
+    layout = frame.empty()
+    return layout
+
+
+def with_box(layout, layer, box):
+    copy = db.Layout()
+    copy.assign(layout)
+    top = copy.top_cell()
+    top.shapes(copy.layer(*layer)).insert(db.DBox(*box))
+    return copy, top
+
+
+def test_empty_frame_keeps_its_keepouts(empty):
+    assert frame.keepout_problems(empty, empty.top_cell()) == []
+
+
+@pytest.mark.parametrize("layer, inside, outside", [
+    # device layers 2.5 um from either side, lower metals 1.0 um
+    ((1, 0), (2.49, 40.0, 3.0, 41.0), (2.5, 40.0, 3.0, 41.0)),
+    ((31, 0), (77.0, 40.0, 77.51, 41.0), (77.0, 40.0, 77.5, 41.0)),
+    ((8, 0), (0.99, 40.0, 2.0, 41.0), (1.0, 40.0, 2.0, 41.0)),
+    ((67, 0), (78.0, 40.0, 79.01, 41.0), (78.0, 40.0, 79.0, 41.0)),
+    # only the stub and the core pins within 1.0 um of the bottom and top edges
+    ((30, 0), (76.0, 0.99, 76.5, 2.0), (76.0, 1.0, 76.5, 2.0)),
+    ((10, 0), (30.0, 178.0, 30.5, 179.01), (30.0, 178.0, 30.5, 179.0)),
+])
+def test_keepouts_just_inside_and_outside(empty, layer, inside, outside):
+    layout, top = with_box(empty, layer, inside)
+    assert len(frame.keepout_problems(layout, top)) == 1
+    layout, top = with_box(empty, layer, outside)
+    assert frame.keepout_problems(layout, top) == []
+
+
+def test_stub_and_pins_may_reach_the_edges(empty):
+    layout, top = with_box(empty, (30, 0), (10.0, 0.0, 20.0, 2.0))
+    assert frame.keepout_problems(layout, top) == []
+    left = template.KIT_PIN_LEFT["c2p"]
+    layout, top = with_box(empty, (10, 0), (left, 179.5, left + template.KIT_PIN_WIDTH, 180.0))
+    assert frame.keepout_problems(layout, top) == []
+
+
+def test_standard_pad_keeps_the_frame(tmp_path):
+    out = gds.write("bp_pad_out_standard", tmp_path / "bp_pad_out_standard.gds")
+    layout = db.Layout()
+    layout.read(str(out))
+    top = layout.top_cell()
+    assert top.name == "bp_pad_out_standard"
+    assert frame.keepout_problems(layout, top) == []
+    boundary = db.Region(top.begin_shapes_rec(layout.layer(189, 0)))
+    assert boundary.count() == 1
+    assert boundary.bbox().to_dtype(layout.dbu) == db.DBox(0, 0, template.PAD_WIDTH, template.PAD_HEIGHT)
