@@ -73,6 +73,8 @@ DETECT = lay.Block(
 OUT_DEVICES = {
     "XP_OUT": Mos("p", 396.0, 0.6, 36, "pad", "pg", "vddio"),
     "XN_OUT": Mos("n", 105.0, 0.6, 12, "pad", "ng", "vss"),
+    # gate on vss: its drain junction is the primary diode from the pad to vss
+    "XN_ESD": Mos("n", 35.0, 0.6, 4, "pad", "vss", "vss"),
 }
 DIODE_L, DIODE_W = 24.0, 1.2
 
@@ -82,7 +84,6 @@ INTERNAL = ("c2p_n", "a_p", "a_n", "p", "n", "y_p", "y_n", "pg_pre", "ng_pre", "
 VSS_SPINE = (1.2, 3.0)
 VDDIO_SPINE = (77.0, 78.8)
 N_OUT_AT = (7.0, 5.0)
-N_DIODE_AT = (26.0, 7.0)
 DETECT_AT = (6.0, 24.0)
 P_OUT_AT = (8.0, 62.0)
 P_DIODE_AT = (50.0, 66.0)
@@ -213,27 +214,34 @@ class Pad:
 
     # output devices
 
-    def output(self, name, at, facing):
-        """One output transistor: fingers in a row, sources to the inner ring, drains out on Metal2
-        below the rings, gates on a poly bar above, both ring pairs, oxide and (PMOS) well."""
-        device = OUT_DEVICES[name]
-        fingers = lay.chain((name,) * device.fingers, OUT_DEVICES)
-        lay.instantiate(self.draw.circuit, self.nets, [fingers], {name: device}, {"n": "vss", "p": "vddio"})
+    def output(self, names, at):
+        """Output transistors in one row inside one ring pair: sources down to the inner ring, drains out
+        on Metal2 below the rings, and each device's gates on a poly bar of its own above the fingers.
+        A device whose gate is on the inner ring's net has its bar tied to the ring."""
+        devices = {name: OUT_DEVICES[name] for name in names}
+        device = devices[names[0]]
+        fingers = lay.chain(sum(((name,) * devices[name].fingers for name in names), ()), devices)
+        lay.instantiate(self.draw.circuit, self.nets, [fingers], devices, {"n": "vss", "p": "vddio"})
         columns = lay.place_fingers(fingers, at[0])
         w = fingers[0].w
         bottom, top = at[1], at[1] + w
         for finger in fingers:
             self.draw.layouter.place(self.draw.circuit.instances[finger.name], x=finger.x, y=bottom + w / 2, sd_width=lay.SD_WIDTH)
 
-        # poly bar with its contacts above the fingers
+        # a poly bar with its contacts above each device's fingers
         bar = (top + 0.30, top + 0.66)
-        first, last = fingers[0], fingers[-1]
-        bar_left, bar_right = first.x - first.l / 2, last.x + last.l / 2
-        for finger in fingers:
-            self.draw.wire(device.gate, lay.POLY, rect(finger.x - finger.l / 2, bottom - 0.18, finger.x + finger.l / 2, bar[1]))
-            self.draw.shape(lay.CONT, rect(finger.x - 0.08, sum(bar) / 2 - 0.08, finger.x + 0.08, sum(bar) / 2 + 0.08), device.gate)
-        self.draw.wire(device.gate, lay.POLY, rect(bar_left, bar[0], bar_right, bar[1]))
-        self.draw.wire(device.gate, lay.METAL[1], rect(bar_left, bar[0], bar_right, bar[1]))
+        bars = {}
+        for name in names:
+            own = [finger for finger in fingers if lay.owner(finger, devices) == name]
+            gate = devices[name].gate
+            left, right = own[0].x - own[0].l / 2, own[-1].x + own[-1].l / 2
+            for finger in own:
+                self.draw.wire(gate, lay.POLY, rect(finger.x - finger.l / 2, bottom - 0.18, finger.x + finger.l / 2, bar[1]))
+                self.draw.shape(lay.CONT, rect(finger.x - 0.08, sum(bar) / 2 - 0.08, finger.x + 0.08, sum(bar) / 2 + 0.08), gate)
+            self.draw.wire(gate, lay.POLY, rect(left, bar[0], right, bar[1]))
+            self.draw.wire(gate, lay.METAL[1], rect(left, bar[0], right, bar[1]))
+            bars[name] = (left, bar[0], right, bar[1])
+        first = fingers[0]
 
         # contact columns, sources down to the inner ring, drains up Via1 onto Metal2
         region = (round(first.x - first.l / 2 - lay.SD_WIDTH, 4), bottom, lay.fingers_right(fingers), bar[1])
@@ -268,8 +276,11 @@ class Pad:
         box = (outer[0] - half, outer[1] - half, outer[2] + half, outer[3] + half)
         margin = lay.OXIDE_MARGIN
         self.draw.shape(lay.OXIDE, rect(box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin))
-        return dict(drains=drains, inner=inner, outer=outer, bar=(bar_left, bar[0], bar_right, bar[1]),
-                    bottom=bottom, drain_top=top - 0.25)
+        ring_net = "vss" if device.kind == "n" else "vddio"
+        for name, (left, _, right, bar_top) in bars.items():
+            if devices[name].gate == ring_net:
+                self.draw.wire(ring_net, lay.METAL[1], rect(left, bar_top - 0.1, right, inner[3]))
+        return dict(drains=drains, inner=inner, outer=outer, bar=bars[names[0]], bottom=bottom, drain_top=top - 0.25)
 
     def diode(self, net, at, kind):
         """A dantenna (kind n, in the substrate) or dpantenna (kind p, in a vddio well) with its tie ring."""
@@ -329,12 +340,11 @@ def build():
             nets[net].childports += inst.ports[port]
 
     # output pair and diodes
-    n_out = pad.output("XN_OUT", N_OUT_AT, "up")
-    p_out = pad.output("XP_OUT", P_OUT_AT, "up")
-    n_ring = pad.diode("pad", N_DIODE_AT, "n")
+    n_out = pad.output(("XN_OUT", "XN_ESD"), N_OUT_AT)
+    p_out = pad.output(("XP_OUT",), P_OUT_AT)
     p_ring = pad.diode("pad", P_DIODE_AT, "p")
 
-    _supplies(pad, n_out, p_out, n_ring, p_ring, drive_box, detect_box)
+    _supplies(pad, n_out, p_out, p_ring, drive_box, detect_box)
     _pad_net(pad, n_out, p_out)
     _signals(pad, n_out, p_out, drive_box, detect_box, lv)
 
@@ -343,7 +353,7 @@ def build():
     return cell
 
 
-def _supplies(pad, n_out, p_out, n_ring, p_ring, drive_box, detect_box):
+def _supplies(pad, n_out, p_out, p_ring, drive_box, detect_box):
     draw = pad.draw
     half = lay.RING_WIDTH / 2
 
@@ -416,10 +426,10 @@ def _supplies(pad, n_out, p_out, n_ring, p_ring, drive_box, detect_box):
     draw.wire("vss", lay.METAL[2], rect(VSS_SPINE[0], y - 0.26, outer[0] + half, y + 0.26))
     pad.to_spine("vss", y, VSS_SPINE)
 
-    # diode rings into their bands
-    for net, ring, x in (("vss", n_ring, n_ring[2] - 5.0), ("vddio", p_ring, p_ring[0] + 5.0)):
-        pad.stack(net, 1, 2, (x - 3.0, ring[3] - half, x + 3.0, ring[3] + half))
-        pad.to_band(net, 2, x, ring[3], 6.0, lay.RING_WIDTH)
+    # P diode ring into the vddio band
+    x = p_ring[0] + 5.0
+    pad.stack("vddio", 1, 2, (x - 3.0, p_ring[3] - half, x + 3.0, p_ring[3] + half))
+    pad.to_band("vddio", 2, x, p_ring[3], 6.0, lay.RING_WIDTH)
 
     # LV row: vdd rail into its band, vss rail to the spine, both on Metal1 left of the row
     x_left = LV_CELLS[0][2]
@@ -437,14 +447,9 @@ def _pad_net(pad, n_out, p_out):
     draw = pad.draw
     stub_top = template.KIT_STUB[3]
 
-    # NMOS drains and the N diode straight down into the stub on Metal2
+    # NMOS drains straight down into the stub on Metal2
     for x in n_out["drains"]:
         draw.wire("pad", lay.METAL[2], rect(x - 0.145, stub_top - 0.5, x + 0.145, n_out["drain_top"]))
-    left = N_DIODE_AT[0]
-    for index in range(8):
-        x = left + 1.5 + index * 3.0
-        pad.stack("pad", 1, 2, (x - 0.6, N_DIODE_AT[1] + 0.1, x + 0.6, N_DIODE_AT[1] + DIODE_W - 0.1))
-        draw.wire("pad", lay.METAL[2], rect(x - 0.6, stub_top - 0.5, x + 0.6, N_DIODE_AT[1] + DIODE_W - 0.1))
 
     # PMOS drains and the P diode onto a Metal2 bar under the PMOS, then a Metal4 and Metal5 bus to the stub
     bar = (55.8, 56.8)

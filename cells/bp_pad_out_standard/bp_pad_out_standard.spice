@@ -78,8 +78,10 @@ XN_HOLD ng det vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 XP_OUT pad pg vddio vddio sg13_hv_pmos w=396u l=0.6u ng=36 m=1
 XN_OUT pad ng vss vss sg13_hv_nmos w=105u l=0.6u ng=12 m=1
 
-* primary ESD diodes at the pad
-XD_N vss pad dantenna l=24u w=1.2u
+* primary ESD protection at the pad: the drain junction of a gate-grounded NMOS to vss, and a
+* dpantenna to vddio. The kit's dantenna model jumps by two decades at about 0.1 V of reverse
+* bias, where a low pad sits, and stops ngspice at 125 C.
+XN_ESD pad vss vss vss sg13_hv_nmos w=35u l=0.6u ng=4 m=1
 XD_P pad vddio dpantenna l=24u w=1.2u
 
 .ends bp_pad_out_standard
