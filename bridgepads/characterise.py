@@ -31,6 +31,22 @@ SETTLED = 0.02
 STEPS = 200
 OPTIONS = "method=gear trtol=0.15 reltol=1e-3 chgtol=1e-16"
 
+COMBINATIONAL = "combinational"
+ENABLE = "three_state_enable"
+DISABLE = "three_state_disable"
+
+# pull that parks a disabled pad on a rail, and its release before an enable edge
+PULL_SIEMENS = 0.1
+RELEASE_NS = 0.1
+# time for the data input to change while the pad is disabled
+GAP_NS = 1.0
+# share of its swing within which a released output gate counts as off
+OFF = 0.1
+# pad drive for the pin capacitance, open in every other run
+OPEN_OHMS = 1e15
+DRIVE_OHMS = 1.0
+HOLD_NS = 2.0
+
 
 class CharacteriseError(Exception):
     pass
@@ -43,9 +59,18 @@ class Arc:
     sense: str = "positive_unate"
     # levels of the other inputs while the related pin switches, as (pin, 0 or 1) pairs
     when: tuple = ()
+    kind: str = COMBINATIONAL
 
     def level(self, name):
         return dict(self.when).get(name, 0)
+
+
+@dataclass(frozen=True)
+class Stage:
+    """Gate nets of the PMOS pull-up and the NMOS pull-down that drive a three-state pin."""
+    pull_up: str
+    pull_down: str
+    supply: str = "vddio"
 
 
 @dataclass(frozen=True)
@@ -55,12 +80,21 @@ class Cell:
     arcs: tuple
     about: str = ""
     settle_ns: float = 4.0
+    # more settling time for each pF of load, where the load sets the output's time constant
+    settle_ns_per_pf: float = 0.0
     # output loads in pF where the side's own grid does not fit the cell
     loads: tuple = ()
     # Liberty level_shifter_type of a level shifter
     level_shifter: str = ""
     # input states that never occur, each as (pin, level) pairs; they get no leakage state
     illegal: tuple = ()
+    # output stage of the three-state pin, whose gates time the disable arcs
+    stage: Stage = None
+    # pins that are bond pads
+    pad_pins: tuple = ()
+    # simulator options and largest time step where the defaults do not serve the cell
+    options: str = OPTIONS
+    max_step_ns: float = 0.0
 
     def pin(self, name):
         for pin in self.pins:
@@ -86,7 +120,11 @@ class Cell:
 
     @property
     def outputs(self):
-        return [pin for pin in self.pins if pin.direction == "output"]
+        return [pin for pin in self.pins if pin.direction == "output" or (pin.direction == "inout" and pin.function)]
+
+    @property
+    def three_state(self):
+        return [pin for pin in self.outputs if pin.three_state]
 
 
 CELLS = {
@@ -124,6 +162,30 @@ CELLS = {
         settle_ns=6.0,
         loads=(0.005, 0.02, 0.06, 0.12),
         illegal=((("p", 0), ("n", 1)),),
+    ),
+    "bp_pad_out_standard": Cell(
+        name="bp_pad_out_standard",
+        pins=port_table("bp_pad_out_standard"),
+        arcs=(
+            Arc("c2p", "pad", when=(("c2p_en", 1),)),
+            Arc("c2p_en", "pad", kind=ENABLE),
+            Arc("c2p_en", "pad", "negative_unate", kind=DISABLE),
+        ),
+        about=("the standard three-state output pad: c2p and c2p_en are gated on vdd, shifted up to vddio, "
+               "passed through bp_nonoverlap and drive the output pair, and a vdd detector keeps the pad "
+               "in high impedance while vdd is absent"),
+        # at slow_1p08V_1p60V_125C the pad settles within 2 % about 8 ns after the edge at 1 pF
+        # and 27 ns after it at 60 pF
+        settle_ns=10.0,
+        settle_ns_per_pf=0.42,
+        stage=Stage("pg", "ng"),
+        pad_pins=("pad",),
+        # Without the first plain Newton pass an operating point takes 0.3 s in place of 1.6 s.
+        # trtol=0.5 and a 2 ns step limit, in place of the edge, save 40 % of the run time and move
+        # no delay or slew by more than 0.7 % from signoff's options with a 0.02 ns limit (at the
+        # grid's two extreme points, slow_1p08V_1p60V_125C).
+        options="method=gear trtol=0.5 reltol=1e-3 chgtol=1e-16 noopiter",
+        max_step_ns=2.0,
     ),
 }
 
@@ -264,9 +326,9 @@ def label(n, i, j):
     return f"x{n}_{i}_{j}"
 
 
-def windows(cell, transition):
+def windows(cell, transition, load=0.0):
     edge = transition / 0.8
-    length = edge + cell.settle_ns + transition
+    length = edge + cell.settle_ns + cell.settle_ns_per_pf * load + transition
     first = START_NS
     second = first + length
     return edge, length, first, second
@@ -292,18 +354,29 @@ def deck(cell, corner, netlist):
             f"{{t0+edge+settle}} {high} {{t0+2*edge+settle}} {low})")
     for pin in cell.outputs:
         lines.append(f"Cload_{pin.name} {pin.name} 0 {{load_{pin.name}}}")
+    for pin in cell.three_state:
+        lines += three_state_fixture(cell, pin)
     lines.append(f"Xdut {' '.join(cell.ports)} {cell.name}")
-    lines.append(f".option {OPTIONS}")
+    lines.append(f".option {cell.options}")
 
     lines.append(".control")
     for n, arc in enumerate(cell.arcs):
         lines += arc_commands(cell, corner, n, arc)
+    lines += capacitance_commands(cell, corner)
     lines += leakage_commands(cell, corner)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def arc_commands(cell, corner, n, arc):
+    if arc.kind == ENABLE:
+        return three_state_commands(cell, corner, n, arc)
+    if arc.kind == DISABLE:
+        # timed in the runs of its enable arc
+        disable_partner(cell, arc)
+        return []
+    if arc.kind != COMBINATIONAL:
+        raise CharacteriseError(f"{cell.name}: arc {arc.related} to {arc.pin} is of unknown kind {arc.kind}")
     related, pin = cell.pin(arc.related), cell.pin(arc.pin)
     high_in, high_out = swing(cell, related, corner), swing(cell, pin, corner)
     points = grid(cell, arc)
@@ -315,7 +388,7 @@ def arc_commands(cell, corner, n, arc):
                      f"alterparam {other.name}_high={level:g}"]
     for i, j in points.points:
         transition, load = points.transitions[i], points.loads[j]
-        edge, length, first, second = windows(cell, transition)
+        edge, length, first, second = windows(cell, transition, load)
         finish = second + length + START_NS
         name = label(n, i, j)
         commands += [
@@ -324,7 +397,7 @@ def arc_commands(cell, corner, n, arc):
             f"alterparam t0={first:g}n",
             f"alterparam load_{pin.name}={load:g}p",
             "reset",
-            f"tran {finish / STEPS:g}n {finish:g}n 0 {min(edge, finish / STEPS * 10):g}n",
+            tran(cell, finish, edge),
         ]
         for k, (start, output) in enumerate(((first, first_edge[0]), (second, first_edge[1])), 1):
             stop = start + length
@@ -344,6 +417,160 @@ def arc_commands(cell, corner, n, arc):
                     commands.append(
                         f"meas tran {name}_{output}_{supply.name} integ i(vsupply_{supply.name}) "
                         f"from={start:g}n to={stop:g}n")
+    return commands
+
+
+def tran(cell, finish, edge):
+    step = cell.max_step_ns or min(edge, finish / STEPS * 10)
+    return f"tran {finish / STEPS:g}n {finish:g}n 0 {step:g}n"
+
+
+# three-state pins
+
+def three_state_fixture(cell, pin):
+    """Pulls that park the disabled pin on either rail, and a source that drives it for its capacitance."""
+    name, supply = pin.name, pin.supply
+    return [
+        f"Vpull_low_{name} pull_low_{name} 0 pwl(0 0 1 0)",
+        f"Vpull_high_{name} pull_high_{name} 0 pwl(0 0 1 0)",
+        f"Bpull_{name} {name} 0 i=v(pull_low_{name})*v({name})+v(pull_high_{name})*(v({name})-v({supply}))",
+        f"Vdrive_{name} drive_{name} 0 pwl(0 0 1 0)",
+        f"Rdrive_{name} {name} drive_{name} {OPEN_OHMS:g}",
+    ]
+
+
+def data_input(cell, pin):
+    if pin.function not in [other.name for other in cell.inputs]:
+        raise CharacteriseError(f"{cell.name}: three-state pin {pin.name} needs one input as its function, "
+                                f"not {pin.function!r}")
+    return cell.pin(pin.function)
+
+
+def disable_partner(cell, arc):
+    """The disable arc of an enable arc, or the reverse; the two share their runs."""
+    wanted = DISABLE if arc.kind == ENABLE else ENABLE
+    partners = [other for other in cell.arcs
+                if other.kind == wanted and (other.related, other.pin) == (arc.related, arc.pin)]
+    if len(partners) != 1:
+        raise CharacteriseError(f"{cell.name}: {arc.kind} arc {arc.related} to {arc.pin} needs exactly one "
+                                f"{wanted} arc beside it, not {len(partners)}")
+    pin = cell.pin(arc.pin)
+    if not pin.three_state:
+        raise CharacteriseError(f"{cell.name}: {arc.kind} arc to {pin.name}, which has no three-state condition")
+    if cell.stage is None:
+        raise CharacteriseError(f"{cell.name}: {arc.kind} arc to {pin.name}, but the cell names no output stage")
+    return cell.arcs.index(partners[0])
+
+
+def three_state_windows(cell, transition, load):
+    """Edge, window length, the time the data input changes, and the starts of the four windows."""
+    edge, length, _, _ = windows(cell, transition, load)
+    first = START_NS + 2 * RELEASE_NS
+    change = first + 2 * length
+    third = change + edge + GAP_NS
+    return edge, length, change, (first, first + length, third, third + length)
+
+
+def vector(points):
+    return "[ " + " ".join(f"{time * 1e-9:g} {value:g}" for time, value in points) + " ]"
+
+
+def three_state_commands(cell, corner, n, arc):
+    """One run per grid point: enable with data high, disable, data low, enable, disable.
+
+    An enabled pad starts at the other rail, where a pull has parked it until just before the
+    edge. A disabled pad floats, so no pad voltage marks the moment it is let go. We time each
+    disable arc to the gate of the transistor that drove the pad, when it comes within OFF of
+    the rail that turns it off, and take that gate's 10 to 90 % time as the arc's transition,
+    because OpenSTA warns about a disable arc without one.
+    """
+    m = disable_partner(cell, arc)
+    related, pin = cell.pin(arc.related), cell.pin(arc.pin)
+    data = data_input(cell, pin)
+    high_in, high_data, high_out = swing(cell, related, corner), swing(cell, data, corner), swing(cell, pin, corner)
+    gate_swing = supply_voltage(cell.stage.supply, corner)
+    points = grid(cell, arc)
+    commands = []
+    for other in cell.inputs:
+        if other not in (related, data):
+            level = arc.level(other.name) * swing(cell, other, corner)
+            commands += [f"alterparam {other.name}_low={level:g}", f"alterparam {other.name}_high={level:g}"]
+
+    for i, j in points.points:
+        transition, load = points.transitions[i], points.loads[j]
+        edge, length, change, starts = three_state_windows(cell, transition, load)
+        finish = starts[3] + length + START_NS
+        enable = []
+        for k, start in enumerate(starts):
+            level = high_in if k % 2 == 0 else 0.0
+            enable += [(start, high_in - level), (start + edge, level)]
+        release = [(starts[0] - 2 * RELEASE_NS, PULL_SIEMENS), (starts[0] - RELEASE_NS, 0.0)]
+        park = [(starts[1], 0.0), (starts[1] + RELEASE_NS, PULL_SIEMENS),
+                (starts[2] - 2 * RELEASE_NS, PULL_SIEMENS), (starts[2] - RELEASE_NS, 0.0)]
+        commands += [
+            f"alterparam load_{pin.name}={load:g}p",
+            "reset",
+            f"alter @vin_{related.name}[pwl] = {vector([(0, 0.0)] + enable)}",
+            f"alter @vin_{data.name}[pwl] = {vector([(0, high_data), (change, high_data), (change + edge, 0.0)])}",
+            f"alter @vpull_low_{pin.name}[pwl] = {vector([(0, PULL_SIEMENS)] + release)}",
+            f"alter @vpull_high_{pin.name}[pwl] = {vector([(0, 0.0)] + park)}",
+            tran(cell, finish, edge),
+        ]
+
+        # name, table, start, edge of the enable input, net timed, its edge, level and swing
+        output = f"v({pin.name})"
+        pull_up, pull_down = f"v(xdut.{cell.stage.pull_up})", f"v(xdut.{cell.stage.pull_down})"
+        windows_of_run = (
+            (label(n, i, j), "rise", starts[0], "rise", output, "rise", 0.5, high_out),
+            (label(m, i, j), "fall", starts[1], "fall", pull_up, "rise", 1 - OFF, gate_swing),
+            (label(n, i, j), "fall", starts[2], "rise", output, "fall", 0.5, high_out),
+            (label(m, i, j), "rise", starts[3], "fall", pull_down, "fall", OFF, gate_swing),
+        )
+        for name, table, start, input_edge, probe, probe_edge, level, full in windows_of_run:
+            stop = start + length
+            at = f"td={start:g}n"
+            prefix = f"meas tran {name}_{table}"
+            low, high = (0.1, 0.9) if probe_edge == "rise" else (0.9, 0.1)
+            commands += [
+                f"{prefix}_delay trig v({related.name}) val={high_in / 2:g} {at} {input_edge}=1 "
+                f"targ {probe} val={level * full:g} {at} {probe_edge}=1",
+                f"{prefix}_slew trig {probe} val={low * full:g} {at} {probe_edge}=1 "
+                f"targ {probe} val={high * full:g} {at} {probe_edge}=1",
+                f"{prefix}_end find {probe} at={stop:g}n",
+                f"{prefix}_charge integ i(vin_{related.name}) from={start:g}n to={stop:g}n",
+            ]
+            for supply in cell.supplies:
+                if supply.direction == "power":
+                    commands.append(f"{prefix}_{supply.name} integ i(vsupply_{supply.name}) "
+                                    f"from={start:g}n to={stop:g}n")
+    return commands
+
+
+def capacitance_windows(cell, pin):
+    """Start, edge and the time the drive falls back, for the pin capacitance run."""
+    edge = TRANSITIONS[pin.side][len(TRANSITIONS[pin.side]) // 2] / 0.8
+    fall = START_NS + edge + HOLD_NS
+    return START_NS, edge, fall, fall + edge + HOLD_NS
+
+
+def capacitance_commands(cell, corner):
+    """A three-state pin's capacitance with the driver off, as charge over swing through a 1 ohm drive."""
+    commands = []
+    for pin in cell.three_state:
+        high = swing(cell, pin, corner)
+        start, edge, fall, finish = capacitance_windows(cell, pin)
+        for other in cell.inputs:
+            commands += [f"alterparam {other.name}_{part}=0" for part in ("dc", "low", "high")]
+        commands += [
+            f"alterparam load_{pin.name}=0",
+            "reset",
+            f"alter rdrive_{pin.name} = {DRIVE_OHMS:g}",
+            f"alter @vdrive_{pin.name}[pwl] = "
+            f"{vector([(0, 0.0), (start, 0.0), (start + edge, high), (fall, high), (fall + edge, 0.0)])}",
+            tran(cell, finish, edge),
+            f"meas tran cap_{pin.name}_rise integ i(vdrive_{pin.name}) from={start:g}n to={fall:g}n",
+            f"meas tran cap_{pin.name}_fall integ i(vdrive_{pin.name}) from={fall:g}n to={finish:g}n",
+        ]
     return commands
 
 
@@ -370,11 +597,26 @@ def leakage_commands(cell, corner):
             volts = f"{level * swing(cell, cell.pin(pin), corner):g}"
             commands += [f"alterparam {pin}_{part}={volts}" for part in ("dc", "low", "high")]
         # reset takes the deck's options back, so gmin follows it
-        commands += ["reset", f"option gmin={LEAKAGE_GMIN:g}", "op"]
+        commands += ["reset"] + hold_commands(cell, corner, state) + [f"option gmin={LEAKAGE_GMIN:g}", "op"]
         for supply in cell.supplies:
             if supply.direction == "power":
                 commands += [f"let leak_{state_name(state)}_{supply.name} = i(vsupply_{supply.name})",
                              f"print leak_{state_name(state)}_{supply.name}"]
+    return commands
+
+
+def hold_commands(cell, corner, state):
+    """Hold each three-state pin at its data level through the 1 ohm drive.
+
+    The operating point of a floating pad fails on the kit's ESD diode model even with the
+    driver on, and the pad's voltage moves the leakage by under 1 %.
+    """
+    commands = []
+    for pin in cell.three_state:
+        volts = state[data_input(cell, pin).name] * swing(cell, pin, corner)
+        commands += [f"alter rdrive_{pin.name} = {DRIVE_OHMS:g}",
+                     f"alter vdrive_{pin.name} dc = {volts:g}",
+                     f"alter @vdrive_{pin.name}[pwl] = {vector([(0, volts), (1, volts)])}"]
     return commands
 
 
@@ -391,14 +633,35 @@ def describe(cell, measure):
     points = grid(cell, arc)
     if i >= len(points.transitions) or j >= len(points.loads):
         return measure
-    meaning = {
-        "delay": f"{arc.pin} never crossed 50 % on its {output}",
-        "slew": f"{arc.pin} never passed both 10 % and 90 % on its {output}",
-        "end": f"{arc.pin} at the end of its {output}",
-        "charge": f"charge into {arc.related} on the {output} of {arc.pin}",
-    }.get(what, f"{what} current on the {output} of {arc.pin}")
-    return (f"{measure} ({arc.related} to {arc.pin}, {meaning}, transition {points.transitions[i]:g} ns, "
-            f"load {points.loads[j] * 1000:g} fF)")
+    if arc.kind == DISABLE:
+        gate = released_gate(cell, output)
+        change = f"{0 if output == 'rise' else 1} to Z"
+        meaning = {
+            "delay": f"{gate} never came within {OFF * 100:g} % of its off rail as {arc.pin} went {change}",
+            "slew": f"{gate} never passed both 10 % and 90 % as {arc.pin} went {change}",
+            "end": f"{gate} at the end of the {change} of {arc.pin}",
+            "charge": f"charge into {arc.related} on the {change} of {arc.pin}",
+        }.get(what, f"{what} current on the {change} of {arc.pin}")
+    else:
+        meaning = {
+            "delay": f"{arc.pin} never crossed 50 % on its {output}",
+            "slew": f"{arc.pin} never passed both 10 % and 90 % on its {output}",
+            "end": f"{arc.pin} at the end of its {output}",
+            "charge": f"charge into {arc.related} on the {output} of {arc.pin}",
+        }.get(what, f"{what} current on the {output} of {arc.pin}")
+    kind = "" if arc.kind == COMBINATIONAL else f" {arc.kind.split('_')[-1]}"
+    return (f"{measure} ({arc.related} to {arc.pin}{kind}, {meaning}, transition {points.transitions[i]:g} ns, "
+            f"load {load_text(points.loads[j])})")
+
+
+def load_text(load):
+    """A load in pF as printed: fF below 1 pF, as for the leaves, pF from there on."""
+    return f"{load * 1000:g} fF" if load < 1 else f"{load:g} pF"
+
+
+def released_gate(cell, table):
+    """The gate that lets a pin go: the pull-up's on a 1 to Z (the fall table), the pull-down's on a 0 to Z."""
+    return cell.stage.pull_up if table == "fall" else cell.stage.pull_down
 
 
 def failed_measures(log):
@@ -443,8 +706,17 @@ def results(cell, corner, log, area):
             for supply in powers}
 
     result = CellResult(cell=cell, corner=corner, area=area, leakage=leakage, capacitance={})
+    pairs = {}
     for n, arc in enumerate(cell.arcs):
-        result.arcs.append(arc_result(cell, corner, figures, n, arc, leakage, powers, result.capacitance))
+        if arc.kind == COMBINATIONAL:
+            result.arcs.append(arc_result(cell, corner, figures, n, arc, leakage, powers, result.capacitance))
+            continue
+        enable = n if arc.kind == ENABLE else disable_partner(cell, arc)
+        if enable not in pairs:
+            pairs[enable] = three_state_result(cell, corner, figures, enable, leakage, powers, result.capacitance)
+        result.arcs.append(pairs[enable][0 if arc.kind == ENABLE else 1])
+    for pin in cell.three_state:
+        result.capacitance[pin.name] = pin_capacitance(cell, corner, figures, pin)
     return result
 
 
@@ -461,12 +733,13 @@ def arc_result(cell, corner, figures, n, arc, leakage, powers, capacitance):
     first_output = "rise" if arc.sense == "positive_unate" else "fall"
     # Outputs that switch on the same input edge draw from the supplies together; each arc
     # carries its share, so that the internal power of all of them adds up to one edge.
-    sharing = sum(1 for other in cell.arcs if other.related == arc.related and other.when == arc.when)
+    sharing = sum(1 for other in cell.arcs
+                  if other.kind == COMBINATIONAL and other.related == arc.related and other.when == arc.when)
 
     for i, j in points.points:
         name = label(n, i, j)
         transition, load = points.transitions[i], points.loads[j]
-        length = windows(cell, transition)[1]
+        length = windows(cell, transition, load)[1]
         for output in ("rise", "fall"):
             get = lambda what: measure(figures, cell, corner, f"{name}_{output}_{what}")
             delay, slew, end = get("delay"), get("slew"), get("end")
@@ -506,6 +779,106 @@ def arc_result(cell, corner, figures, n, arc, leakage, powers, capacitance):
         rise_energy={supply.name: energy[("rise", supply.name)] for supply in powers},
         fall_energy={supply.name: energy[("fall", supply.name)] for supply in powers},
     )
+
+
+def three_state_result(cell, corner, figures, n, leakage, powers, capacitance):
+    """The enable arc n and its disable arc, from the runs that they share.
+
+    Disabling draws little and makes no output edge that a power tool could charge it to,
+    so each disable window's energy goes to the enable arc of the same data level.
+    """
+    arc = cell.arcs[n]
+    m = disable_partner(cell, arc)
+    related, pin = cell.pin(arc.related), cell.pin(arc.pin)
+    data = data_input(cell, pin)
+    high_in, high_out = swing(cell, related, corner), swing(cell, pin, corner)
+    gate_swing = supply_voltage(cell.stage.supply, corner)
+    points = grid(cell, arc)
+    shape = [[0.0] * len(points.loads) for _ in points.transitions]
+    tables = {key: [row[:] for row in shape] for key in
+              ("rise_delay", "fall_delay", "rise_slew", "fall_slew", "rise_off", "fall_off",
+               "rise_release", "fall_release")}
+    energy = {(output, supply.name): [row[:] for row in shape]
+              for output in ("rise", "fall") for supply in powers}
+    charge = {"rise": [], "fall": []}
+
+    for i, j in points.points:
+        transition, load = points.transitions[i], points.loads[j]
+        length = three_state_windows(cell, transition, load)[1]
+        for output in ("rise", "fall"):
+            enable = lambda what: measure(figures, cell, corner, f"{label(n, i, j)}_{output}_{what}")
+            target = high_out if output == "rise" else 0.0
+            delay, slew, end = enable("delay"), enable("slew"), enable("end")
+            if abs(end - target) > SETTLED * high_out:
+                raise CharacteriseError(
+                    f"{cell.name} at {corner.name}: {describe(cell, f'{label(n, i, j)}_{output}_end')} "
+                    f"is {end:.4g} V, not settled to {target:g} V")
+            if slew <= 0:
+                raise CharacteriseError(f"{cell.name} at {corner.name}: "
+                                        f"{describe(cell, f'{label(n, i, j)}_{output}_slew')} is {slew:.4g}")
+            tables[f"{output}_delay"][i][j] = delay * 1e9
+            tables[f"{output}_slew"][i][j] = slew * 1e9
+
+            # a pad that rose is let go by its pull-up, whose gate ends high
+            table = "fall" if output == "rise" else "rise"
+            disable = lambda what: measure(figures, cell, corner, f"{label(m, i, j)}_{table}_{what}")
+            off, release, gate_end = disable("delay"), disable("slew"), disable("end")
+            rail = gate_swing if table == "fall" else 0.0
+            if abs(gate_end - rail) > SETTLED * gate_swing:
+                raise CharacteriseError(
+                    f"{cell.name} at {corner.name}: {describe(cell, f'{label(m, i, j)}_{table}_end')} "
+                    f"is {gate_end:.4g} V, not settled to {rail:g} V")
+            if release <= 0:
+                raise CharacteriseError(f"{cell.name} at {corner.name}: "
+                                        f"{describe(cell, f'{label(m, i, j)}_{table}_slew')} is {release:.4g}")
+            tables[f"{table}_off"][i][j] = off * 1e9
+            tables[f"{table}_release"][i][j] = release * 1e9
+
+            level = int(output == "rise")
+            for supply in powers:
+                volts = supply_voltage(supply.name, corner)
+                drawn = 0.0
+                for get, enabled in ((enable, 1), (disable, 0)):
+                    state = tuple((p.name, level if p is data else enabled if p is related else arc.level(p.name))
+                                  for p in cell.inputs)
+                    drawn += -get(supply.name) * volts - leakage[state][supply.name] * 1e-9 * length * 1e-9
+                if output == "rise" and supply.name == pin.supply:
+                    drawn -= load * 1e-12 * high_out ** 2
+                energy[(output, supply.name)][i][j] = drawn * 1e12
+            if j == 0 and output == "rise":
+                charge["rise"].append(abs(enable("charge")))
+                charge["fall"].append(abs(disable("charge")))
+
+    middle = len(points.transitions) // 2
+    capacitance.setdefault(related.name, {
+        "rise": charge["rise"][middle] / high_in * 1e12,
+        "fall": charge["fall"][middle] / high_in * 1e12,
+    })
+    enabled = ArcResult(
+        arc=arc, grid=points,
+        cell_rise=tables["rise_delay"], cell_fall=tables["fall_delay"],
+        rise_transition=tables["rise_slew"], fall_transition=tables["fall_slew"],
+        rise_energy={supply.name: energy[("rise", supply.name)] for supply in powers},
+        fall_energy={supply.name: energy[("fall", supply.name)] for supply in powers},
+    )
+    disabled = ArcResult(
+        arc=cell.arcs[m], grid=points,
+        cell_rise=tables["rise_off"], cell_fall=tables["fall_off"],
+        rise_transition=tables["rise_release"], fall_transition=tables["fall_release"],
+        rise_energy={}, fall_energy={},
+    )
+    return enabled, disabled
+
+
+def pin_capacitance(cell, corner, figures, pin):
+    high = swing(cell, pin, corner)
+    found = {}
+    for edge in ("rise", "fall"):
+        charge = abs(measure(figures, cell, corner, f"cap_{pin.name}_{edge}"))
+        found[edge] = charge / high * 1e12
+        if not found[edge] > 0:
+            raise CharacteriseError(f"{cell.name} at {corner.name}: {pin.name} took no charge on its {edge}")
+    return found
 
 
 # jobs

@@ -8,7 +8,7 @@ import tomllib
 from pathlib import Path
 
 from . import ROOT, bench, corners, liberty
-from .characterise import CharacteriseError, find_cell, shown
+from .characterise import COMBINATIONAL, DISABLE, OFF, CharacteriseError, find_cell, load_text, shown
 from .files import write_beside
 from .verilog import POINT
 
@@ -77,6 +77,7 @@ BENCH_TABLES = {
 # thresholds by up to 0.011 % of vddio and the delays by up to 0.05 ps, a ninth and a twentieth of
 # these steps (doc/reports/rounding_spread.txt).
 FORMATS = {"spec": "{:.1f}", "delay": "{:.3f}", "capacitance": "{:.2f}", "leakage": "{:.3g}"}
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 class DatasheetError(Exception):
@@ -181,13 +182,13 @@ def corner_figures(cell, folder):
         if not figures["made_by"]:
             raise DatasheetError(f"{shown(path)}: the first line names no command")
         for arc in cell.arcs:
-            timing = liberty.find_timing(library, path, cell.name, arc.related, arc.pin)
-            for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            timing = liberty.find_timing(library, path, cell.name, arc.related, arc.pin, arc.kind)
+            for name in TABLES:
                 transitions, loads, values = liberty.table(path, timing, name)
                 i, j = POINT
                 figures[(arc, name)] = values[i][j]
                 figures["point"] = (transitions[i], loads[j])
-        for pin in cell.inputs:
+        for pin in capacitance_pins(cell):
             figures[(pin.name, "capacitance")] = number(path, cell_group, pin.name, "capacitance")
         try:
             figures["leakage"] = float(cell_group["cell_leakage_power"])
@@ -195,6 +196,10 @@ def corner_figures(cell, folder):
             raise DatasheetError(f"{shown(path)}: {cell.name} has no cell_leakage_power") from None
         found.append(figures)
     return found
+
+
+def capacitance_pins(cell):
+    return cell.inputs + cell.three_state
 
 
 def number(path, cell_group, pin_name, attribute):
@@ -220,6 +225,8 @@ def ports_section(cell):
             rows.append([pin.name, pin.direction, "", ""])
         else:
             function = f"{pin.name} = {pin.function}" if pin.function else ""
+            if pin.three_state:
+                function += f", high impedance while {pin.three_state}"
             rows.append([pin.name, pin.direction, f"{pin.supply}, {pin.side} side", function])
     return heading("Ports") + rst_table(["Port", "Direction", "Supply", "Function"], rows) + [""]
 
@@ -275,8 +282,14 @@ def delay_section(cell, figures):
     commands = sorted({entry["made_by"] for entry in figures})
     lines = heading("Delays")
     lines += [f"Delays and transitions are read from the Liberty files in {shown(figures[0]['path'].parent)} "
-              f"at an input transition of {transition:g} ns and a load of {load * 1000:g} fF. "
+              f"at an input transition of {transition:g} ns and a load of {load_text(load)}. "
               f"The Liberty files hold the full tables, and were written by `{'`, `'.join(commands)}`.", ""]
+    if any(arc.kind == DISABLE for arc in cell.arcs):
+        lines += ["An enable arc starts from a pad parked at the other rail. A disabled pad floats, so the "
+                  "disable arc is timed to the gate of the output transistor that drove the pad, when the gate "
+                  f"comes within {100 * OFF:g} % of the rail that turns the transistor off, and its transitions "
+                  "are those of that gate. Its Rise columns are the release of a low pad and its Fall columns "
+                  "that of a high pad (0 to Z and 1 to Z).", ""]
     single = len(cell.arcs) == 1
     header = ["Corner"] + ([] if single else ["Arc"])
     header += ["Rise (ns)", "Fall (ns)", "Rise transition (ns)", "Fall transition (ns)", "Source"]
@@ -287,19 +300,28 @@ def delay_section(cell, figures):
     table_rows = []
     for entry in figures:
         for arc in cell.arcs:
-            row = [entry["corner"].name] + ([] if single else [f"{arc.related} to {arc.pin}"])
-            row += [FORMATS["delay"].format(entry[(arc, name)]) for name in
-                    ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
+            row = [entry["corner"].name] + ([] if single else [arc_name(arc)])
+            row += [FORMATS["delay"].format(entry[(arc, name)]) for name in TABLES]
             table_rows.append(row + [entry["path"].name])
     lines += rst_table(header, table_rows) + [""]
 
-    header = ["Corner"] + [f"{pin.name} capacitance (fF)" for pin in cell.inputs] + ["Leakage (nW)", "Source"]
+    # pads in pF, core pins in fF
+    scales = [(pin, "pF", 1) if pin.three_state else (pin, "fF", 1000) for pin in capacitance_pins(cell)]
+    header = ["Corner"] + [f"{pin.name} capacitance ({unit})" for pin, unit, _ in scales]
+    header += ["Leakage (nW)", "Source"]
     table_rows = []
     for entry in figures:
         row = [entry["corner"].name]
-        row += [FORMATS["capacitance"].format(entry[(pin.name, "capacitance")] * 1000) for pin in cell.inputs]
-        table_rows.append(row + [FORMATS["leakage"].format(entry["leakage"]), entry["path"].name])
+        row += [FORMATS["capacitance"].format(entry[(pin.name, "capacitance")] * scale) for pin, _, scale in scales]
+        # three figures, without an exponent for a pad's microwatts
+        leakage = f'{float(FORMATS["leakage"].format(entry["leakage"])):g}'
+        table_rows.append(row + [leakage, entry["path"].name])
     return lines + rst_table(header, table_rows)
+
+
+def arc_name(arc):
+    name = f"{arc.related} to {arc.pin}"
+    return name if arc.kind == COMBINATIONAL else f"{name}, {arc.kind.split('_')[-1]}"
 
 
 def page(cell, command, sections, figures, notes=()):

@@ -170,16 +170,21 @@ def cell(out, result, names):
         out.attribute("related_ground_pin", spec.ground)
         if spec.level_shifter:
             level_shifter_pin(out, spec, pin)
-        if pin.direction == "input":
+        if pin.name in spec.pad_pins:
+            out.attribute("is_pad", "true")
+        if pin.direction == "input" or pin.three_state:
             capacitance = result.capacitance[pin.name]
             out.attribute("capacitance", number(max(capacitance.values())))
             out.attribute("rise_capacitance", number(capacitance["rise"]))
             out.attribute("fall_capacitance", number(capacitance["fall"]))
+        if pin.direction == "input":
             transitions = [max(arc.grid.transitions) for arc in result.arcs if arc.arc.related == pin.name]
             if transitions:
                 out.attribute("max_transition", number(max(transitions)))
         if pin.function:
             out.attribute("function", f'"{pin.function}"')
+        if pin.three_state:
+            out.attribute("three_state", f'"{pin.three_state}"')
         arcs = arcs_by_pin.get(pin.name, [])
         if arcs:
             out.attribute("max_capacitance", number(max(max(arc.grid.loads) for arc in arcs)))
@@ -205,7 +210,7 @@ def timing(out, arc, name):
     out.open("timing ()")
     out.attribute("related_pin", f'"{arc.arc.related}"')
     out.attribute("timing_sense", arc.arc.sense)
-    out.attribute("timing_type", "combinational")
+    out.attribute("timing_type", arc.arc.kind)
     out.table("cell_rise", template, arc.grid, arc.cell_rise)
     out.table("rise_transition", template, arc.grid, arc.rise_transition)
     out.table("cell_fall", template, arc.grid, arc.cell_fall)
@@ -260,15 +265,17 @@ def find_cell(library, path, name):
     raise LibertyError(f"{path}: no cell {name}")
 
 
-def find_timing(library, path, cell_name, related, pin_name):
+def find_timing(library, path, cell_name, related, pin_name, kind="combinational"):
     cell_group = find_cell(library, path, cell_name)
     for pin_group in cell_group.get_groups("pin"):
         if str(pin_group.args[0]).strip('"') != pin_name:
             continue
         for group in pin_group.get_groups("timing"):
-            if str(group["related_pin"]).strip('"') == related:
+            found = str(group["timing_type"] or "combinational").strip('"')
+            if str(group["related_pin"]).strip('"') == related and found == kind:
                 return group
-    raise LibertyError(f"{path}: {cell_name} has no arc from {related} to {pin_name}")
+    what = "arc" if kind == "combinational" else f"{kind} arc"
+    raise LibertyError(f"{path}: {cell_name} has no {what} from {related} to {pin_name}")
 
 
 def table(path, timing_group, name):

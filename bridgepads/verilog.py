@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import ROOT, liberty
-from .characterise import CharacteriseError, find_cell
+from .characterise import DISABLE, ENABLE, CharacteriseError, find_cell, load_text
 from .files import write_beside
 
 LIBS = "build/lib"
@@ -32,7 +32,7 @@ def delays(cell, folder, corner=CORNER):
     library = liberty.read(path)
     found = []
     for arc in cell.arcs:
-        timing = liberty.find_timing(library, path, cell.name, arc.related, arc.pin)
+        timing = liberty.find_timing(library, path, cell.name, arc.related, arc.pin, arc.kind)
         sense = str(timing["timing_sense"] or "").strip('"')
         if sense != arc.sense:
             raise VerilogError(f"{path}: arc {arc.related} to {arc.pin} is {sense or 'without sense'}, "
@@ -48,9 +48,10 @@ def delays(cell, folder, corner=CORNER):
     return path, found
 
 
-def expression(cell, pin):
-    """The Verilog form of an output's Liberty function."""
-    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|\S", pin.function)
+def expression(cell, pin, function=None):
+    """The Verilog form of an output's Liberty function, or of another of its expressions."""
+    function = pin.function if function is None else function
+    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|\S", function)
     if not tokens:
         raise VerilogError(f"{cell.name}: output {pin.name} has no function")
     inputs = {port.name for port in cell.inputs}
@@ -61,7 +62,7 @@ def expression(cell, pin):
         elif token in inputs:
             words.append(token)
         else:
-            raise VerilogError(f"{cell.name}: {pin.name} = {pin.function} uses {token}, which is no input")
+            raise VerilogError(f"{cell.name}: {pin.name} = {function} uses {token}, which is no input")
     text = " ".join(words)
     return text.replace("~ ", "~").replace("( ", "(").replace(" )", ")")
 
@@ -69,6 +70,7 @@ def expression(cell, pin):
 def module(cell, path, found, command):
     inputs = [pin.name for pin in cell.pins if pin.direction == "input"]
     outputs = [pin.name for pin in cell.pins if pin.direction == "output"]
+    inouts = [pin.name for pin in cell.pins if pin.direction == "inout"]
     supplies = [pin.name for pin in cell.supplies]
 
     lines = [
@@ -80,21 +82,46 @@ def module(cell, path, found, command):
     ]
     lines += [f"  input {name};" for name in inputs]
     lines += [f"  output {name};" for name in outputs]
-    lines += [f"  inout {name};" for name in supplies]
+    lines += [f"  inout {name};" for name in inouts + supplies]
     lines.append("")
 
     for pin in cell.outputs:
-        lines.append(f"  assign {pin.name} = {expression(cell, pin)};")
+        if pin.three_state:
+            lines.append(f"  assign {pin.name} = {expression(cell, pin, pin.three_state)} ? 1'bz : "
+                         f"{expression(cell, pin)};")
+        else:
+            lines.append(f"  assign {pin.name} = {expression(cell, pin)};")
     lines.append("")
 
     lines.append("  specify")
     for arc, picked in found:
+        if arc.kind == DISABLE:
+            continue
         rise, transition, load = picked["cell_rise"]
         fall = picked["cell_fall"][0]
-        lines.append(f"    // input transition {transition:g} ns, load {load * 1000:g} fF")
-        lines.append(f"    ({arc.related} => {arc.pin}) = ({rise:.{DECIMALS}f}, {fall:.{DECIMALS}f});")
+        lines.append(f"    // input transition {transition:g} ns, load {load_text(load)}")
+        if arc.kind == ENABLE:
+            lines.append(f"    ({arc.related} => {arc.pin}) = {three_state_delays(arc, picked, found)};")
+        else:
+            lines.append(f"    ({arc.related} => {arc.pin}) = ({rise:.{DECIMALS}f}, {fall:.{DECIMALS}f});")
     lines += ["  endspecify", "endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
+
+
+def three_state_delays(arc, picked, found):
+    """Verilog's six delays (0-1, 1-0, 0-z, z-1, 1-z, z-0) of an enable and its disable arc.
+
+    Liberty's disable tables give 0 to Z as cell_rise and 1 to Z as cell_fall. An enable pin
+    never moves its output between 0 and 1 directly, so those two take the enable delays.
+    """
+    disabled = [other for other, _ in found
+                if other.kind == DISABLE and (other.related, other.pin) == (arc.related, arc.pin)]
+    if len(disabled) != 1:
+        raise VerilogError(f"enable arc {arc.related} to {arc.pin} has no single disable arc beside it")
+    off = dict(found)[disabled[0]]
+    to_one, to_zero = picked["cell_rise"][0], picked["cell_fall"][0]
+    delays = (to_one, to_zero, off["cell_rise"][0], to_one, off["cell_fall"][0], to_zero)
+    return "(" + ", ".join(f"{value:.{DECIMALS}f}" for value in delays) + ")"
 
 
 def main(argv=None):

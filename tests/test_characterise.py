@@ -347,3 +347,208 @@ def test_leakage_op_sees_each_state_in_dc_and_at_time_zero(corner):
         for pin in ("a", "rst"):
             assert values[f"{pin}_dc"] == values[f"{pin}_low"] == values[f"{pin}_high"]
         assert block.splitlines()[-2:] == ["reset", "option gmin=1e-15"]
+
+
+# three-state pads
+
+PAD = "bp_pad_out_standard"
+
+
+@pytest.fixture
+def pad(monkeypatch):
+    """The pad on one transition and one load, with short windows for the stand-in."""
+    monkeypatch.setattr(characterise, "TRANSITIONS", {"pad": (1.0,), "core": (0.1,)})
+    monkeypatch.setattr(characterise, "LOADS", {"pad": (1.0,), "core": (0.01,)})
+    cell = dataclasses.replace(characterise.CELLS[PAD], settle_ns=12.0, settle_ns_per_pf=0.0,
+                               options=characterise.OPTIONS, max_step_ns=0.0)
+    monkeypatch.setitem(characterise.CELLS, PAD, cell)
+    return cell
+
+
+def pad_log(cell, corner, **fixed):
+    """ngspice output for every measure of the pad's deck, settled where each one should end."""
+    text = characterise.deck(cell, corner, CASES / "tristate.spice")
+    names = re.findall(r"^meas tran (\w+)", text, re.M) + re.findall(r"^let (\w+)", text, re.M)
+    disable = cell.arcs.index(next(arc for arc in cell.arcs if arc.kind == characterise.DISABLE))
+    values = {}
+    for name in names:
+        if name.endswith("_end"):
+            # the pad ends at its new level; a released pull-up's gate ends high, a pull-down's low
+            rises = "_rise_" in name
+            if name.startswith(f"x{disable}_"):
+                rises = not rises
+            values[name] = corner.vddio if rises else 0.0
+        elif name.startswith("leak_"):
+            values[name] = -1e-9
+        elif name.startswith("cap_"):
+            values[name] = 0.2e-12 * corner.vddio
+        else:
+            values[name] = 1e-9
+    values.update(fixed)
+    return "\n".join(f"{name} = {value:e}" for name, value in values.items() if value is not None) + "\n"
+
+
+def test_pad_deck_holds_every_run_in_one_session(pad, corner):
+    text = characterise.deck(pad, corner, CASES / "tristate.spice")
+    assert text.count("\n.control") == 1
+    # the data arc, the enable and disable arcs together, and the pad capacitance
+    assert len(re.findall(r"^tran ", text, re.M)) == 3
+    assert "meas tran x1_0_0_rise_delay trig v(c2p_en) val=0.6" in text
+    assert re.search(r"^meas tran x2_0_0_fall_delay .* targ v\(xdut\.pg\) val=2\.97 td=\S+ rise=1$", text, re.M)
+    assert re.search(r"^meas tran x2_0_0_rise_delay .* targ v\(xdut\.ng\) val=0\.33 td=\S+ fall=1$", text, re.M)
+    assert re.search(r"^meas tran x2_0_0_fall_slew trig v\(xdut\.pg\) val=0\.33 .* val=2\.97 ", text, re.M)
+
+
+def vector_of(text, source):
+    found = re.search(rf"^alter @{source}\[pwl\] = \[ ([^\]]+) \]$", text, re.M)
+    numbers = [float(word) for word in found[1].split()]
+    return list(zip(numbers[::2], numbers[1::2]))
+
+
+def test_pull_parks_the_pad_until_just_before_each_enable(pad, corner):
+    text = characterise.deck(pad, corner, CASES / "tristate.spice")
+    enable = vector_of(text, "vin_c2p_en")
+    starts = characterise.three_state_windows(pad, 0.1, 1.0)[3]
+    # each window opens with an edge of c2p_en: up, down, up, down
+    assert [time * 1e9 for time, _ in enable[1::2]] == pytest.approx(starts)
+    assert [level for _, level in enable[2::2]] == [1.2, 0, 1.2, 0]
+    low = vector_of(text, "vpull_low_pad")
+    high = vector_of(text, "vpull_high_pad")
+    release = characterise.RELEASE_NS
+    assert low[0] == (0, characterise.PULL_SIEMENS)
+    assert low[-1][0] * 1e9 == pytest.approx(starts[0] - release) and low[-1][1] == 0
+    assert high[-1][0] * 1e9 == pytest.approx(starts[2] - release) and high[-1][1] == 0
+    # the data input falls while the pad is parked high
+    change = characterise.three_state_windows(pad, 0.1, 1.0)[2]
+    data = vector_of(text, "vin_c2p")
+    assert starts[1] < change < data[-1][0] * 1e9 < starts[2] - 2 * release
+
+
+def test_stand_in_pad_is_characterised(pad, corner, tmp_path):
+    result = characterise.characterise(pad, corner, CASES / "tristate.spice", 1.0, tmp_path)
+    combinational, enable, disable = result.arcs
+    assert 0 < enable.cell_rise[0][0] < 3 and 0 < enable.cell_fall[0][0] < 3
+    assert enable.rise_transition[0][0] > 0
+    # a gate is within 10 % of its rail after RC ln 10 and passes 10 to 90 % in RC ln 9; pg lets a
+    # high pad go (1 to Z, the fall table) with 1 ns, ng a low one with 2 ns
+    assert disable.cell_fall[0][0] == pytest.approx(2.303, rel=0.02)
+    assert disable.cell_rise[0][0] == pytest.approx(4.605, rel=0.02)
+    assert disable.fall_transition[0][0] == pytest.approx(2.197, rel=0.02)
+    assert disable.rise_transition[0][0] == pytest.approx(4.394, rel=0.02)
+    assert disable.rise_energy == {}
+    assert result.capacitance["pad"]["rise"] == pytest.approx(0.2, rel=0.03)
+    assert result.capacitance["pad"]["fall"] == pytest.approx(0.2, rel=0.03)
+    assert result.capacitance["c2p_en"]["rise"] == pytest.approx(0.010, rel=0.03)
+    leakage = {dict(state)["c2p_en"]: by_supply["vddio"] for state, by_supply in result.leakage.items()}
+    assert leakage[0] == pytest.approx(3.3 ** 2 / 2e9 * 1e9, rel=0.01)
+
+
+def test_pad_left_floating_at_half_rail_fails_without_the_pull(pad, corner, tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "PULL_SIEMENS", 0.0)
+    with pytest.raises(characterise.CharacteriseError, match="never passed both 10 % and 90 %"):
+        characterise.characterise(pad, corner, CASES / "tristate.spice", 1.0, tmp_path)
+
+
+def test_enable_energy_holds_the_disable_window_too(pad, corner):
+    log = pad_log(pad, corner, x1_0_0_rise_vddio=-2e-12 / corner.vddio, x2_0_0_fall_vddio=-1e-12 / corner.vddio,
+                  x1_0_0_rise_vdd=0.0, x2_0_0_fall_vdd=0.0, **{
+                      f"leak_{state}_{supply}": 0.0 for state in ("c2p0_c2p_en0", "c2p0_c2p_en1",
+                                                                  "c2p1_c2p_en0", "c2p1_c2p_en1")
+                      for supply in ("vddio", "vdd")})
+    result = characterise.results(pad, corner, log, 1.0)
+    load_energy = 1e-12 * corner.vddio ** 2
+    assert result.arcs[1].rise_energy["vddio"][0][0] == pytest.approx((3e-12 - load_energy) * 1e12)
+
+
+@pytest.mark.parametrize("end, settled", [(3.3 * 0.979, False), (3.3 * 0.981, True)])
+def test_released_gate_must_reach_its_rail(pad, corner, end, settled):
+    log = pad_log(pad, corner, x2_0_0_fall_end=end)
+    if settled:
+        characterise.results(pad, corner, log, 1.0)
+    else:
+        with pytest.raises(characterise.CharacteriseError, match="pg at the end of the 1 to Z of pad"):
+            characterise.results(pad, corner, log, 1.0)
+
+
+@pytest.mark.parametrize("measure, message", [
+    ("x2_0_0_rise_delay", "ng never came within 10 % of its off rail as pad went 0 to Z"),
+    ("x2_0_0_fall_slew", "pg never passed both 10 % and 90 % as pad went 1 to Z"),
+])
+def test_a_disable_that_ngspice_did_not_time_fails(pad, corner, measure, message):
+    log = pad_log(pad, corner, **{measure: None})
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.results(pad, corner, log, 1.0)
+
+
+@pytest.mark.parametrize("charge, message", [(None, "gave no cap_pad_fall"), (0.0, "took no charge on its fall")])
+def test_pad_capacitance_must_be_measured(pad, corner, charge, message):
+    log = pad_log(pad, corner, cap_pad_fall=charge)
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.results(pad, corner, log, 1.0)
+
+
+@pytest.mark.parametrize("capacitance", [(0.23, 0.2), (0.2, 0.23)])
+def test_pad_capacitance_is_the_larger_edge(corner, capacitance):
+    text = liberty.library(corner, [SYNTHETIC.pad_result(corner, capacitance=capacitance)], SYNTHETIC.PAD_COMMAND)
+    pad = next(pin for pin in parse_liberty(text).get_groups("cell")[0].get_groups("pin") if pin.args[0] == "pad")
+    assert float(pad["capacitance"]) == pytest.approx(0.23)
+
+
+def test_leakage_holds_the_pad_at_its_data_level(pad, corner):
+    commands = characterise.leakage_commands(pad, corner)
+    blocks = "\n".join(commands).split("\nop\n")[:-1]
+    holds = [re.search(r"alter vdrive_pad dc = (\S+)", block)[1] for block in blocks]
+    levels = [re.search(r"alterparam c2p_dc=(\S+)", block)[1] for block in blocks]
+    assert [float(hold) for hold in holds] == [3.3 * float(level) / 1.2 for level in levels]
+    assert all("alter rdrive_pad = 1" in block for block in blocks)
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(arcs=(characterise.Arc("c2p_en", "pad", kind=characterise.ENABLE),)), "needs exactly one"),
+    (dict(stage=None), "names no output stage"),
+    (dict(arcs=(characterise.Arc("c2p_en", "pad", kind="three_state_maybe"),)), "unknown kind"),
+])
+def test_badly_described_three_state_cell_fails(pad, corner, change, message):
+    cell = dataclasses.replace(pad, **change)
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.deck(cell, corner, CASES / "tristate.spice")
+
+
+def test_three_state_pin_needs_a_one_input_function(pad, corner):
+    pins = tuple(dataclasses.replace(pin, function="!c2p") if pin.name == "pad" else pin for pin in pad.pins)
+    with pytest.raises(characterise.CharacteriseError, match="needs one input as its function"):
+        characterise.deck(dataclasses.replace(pad, pins=pins), corner, CASES / "tristate.spice")
+
+
+def test_pad_lib_states_a_three_state_pad(corner):
+    text = liberty.library(corner, [SYNTHETIC.pad_result(corner)], SYNTHETIC.PAD_COMMAND)
+    cell = parse_liberty(text).get_groups("cell")[0]
+    pins = {str(pin.args[0]): pin for pin in cell.get_groups("pin")}
+    pad = pins["pad"]
+    assert (str(pad["direction"]), str(pad["is_pad"]), str(pad["related_power_pin"])) == ("inout", "true", "vddio")
+    assert (pad["function"], pad["three_state"]) == ("c2p", "!c2p_en")
+    assert [str(pins[name]["related_power_pin"]) for name in ("c2p", "c2p_en")] == ["vdd", "vdd"]
+    assert "is_pad" not in str(pins["c2p"])
+    timings = {(str(group["related_pin"]).strip('"'), str(group["timing_type"])): group
+               for group in pad.get_groups("timing")}
+    assert set(timings) == {("c2p", "combinational"), ("c2p_en", "three_state_enable"),
+                            ("c2p_en", "three_state_disable")}
+    assert str(timings[("c2p_en", "three_state_enable")]["timing_sense"]) == "positive_unate"
+    disable = timings[("c2p_en", "three_state_disable")]
+    assert str(disable["timing_sense"]) == "negative_unate"
+    assert [group.group_name for group in disable.groups] == [
+        "cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+    powers = {str(group["related_pin"]).strip('"') for group in pad.get_groups("internal_power")}
+    assert powers == {"c2p", "c2p_en"} and len(pad.get_groups("internal_power")) == 4
+
+
+def test_disable_arc_is_found_by_its_kind(corner, tmp_path):
+    path = tmp_path / "pad.lib"
+    path.write_text(liberty.library(corner, [SYNTHETIC.pad_result(corner)], SYNTHETIC.PAD_COMMAND))
+    library = liberty.read(path)
+    enable = liberty.find_timing(library, path, PAD, "c2p_en", "pad", characterise.ENABLE)
+    disable = liberty.find_timing(library, path, PAD, "c2p_en", "pad", characterise.DISABLE)
+    assert liberty.table(path, enable, "cell_rise")[2][0][0] == pytest.approx(2.4)
+    assert liberty.table(path, disable, "cell_rise")[2][0][0] == pytest.approx(1.4)
+    with pytest.raises(liberty.LibertyError, match="no arc from c2p_en to pad"):
+        liberty.find_timing(library, path, PAD, "c2p_en", "pad")

@@ -1,9 +1,10 @@
 import json
+import re
 import shutil
 
 import pytest
 
-from bridgepads import datasheet
+from bridgepads import characterise, datasheet
 
 from conftest import CHARACTERISE_CASES as CASES, SYNTHETIC
 
@@ -136,3 +137,42 @@ def test_upset_rows_point_to_their_own_page(run):
     text = out.read_text()
     assert "least critical charge" not in text
     assert "The critical charge of every internal node of bp_schmitt is tabulated in doc/upset.rst." in text
+
+
+# three-state pad
+
+def pad_delays(tmp_path):
+    SYNTHETIC.write_pad_libs(tmp_path / "padlib")
+    cell = characterise.find_cell("bp_pad_out_standard")
+    return cell, "\n".join(datasheet.delay_section(cell, datasheet.corner_figures(cell, tmp_path / "padlib")))
+
+
+def test_pad_delays_name_each_arc(tmp_path):
+    cell, text = pad_delays(tmp_path)
+    rows = [re.split(r"\s{2,}", line) for line in text.splitlines() if line.startswith("typ_1p20V_3p30V_25C ")]
+    assert [row[1] for row in rows[:3]] == ["c2p to pad", "c2p_en to pad, enable", "c2p_en to pad, disable"]
+    assert rows[2][2:] == ["1.500", "1.300", "0.500", "0.400", "bridgepads_typ_1p20V_3p30V_25C.lib"]
+    assert rows[1][2:4] == ["2.550", "2.150"]
+    assert "0 to Z and 1 to Z" in " ".join(text.split())
+    assert "a load of 30 pF" in text
+
+
+def test_pad_capacitance_is_given_in_pf(tmp_path):
+    cell, text = pad_delays(tmp_path)
+    assert "pad capacitance (pF)" in text and "c2p capacitance (fF)" in text
+    row = next(line for line in text.splitlines() if line.startswith("typ_1p20V_3p30V_25C ") and "9.00" in line)
+    assert "  0.21  " in row and "  2510  " in row
+
+
+def test_pad_port_states_its_high_impedance():
+    text = "\n".join(datasheet.ports_section(characterise.find_cell("bp_pad_out_standard")))
+    assert "pad = c2p, high impedance while !c2p_en" in text
+
+
+def test_pad_lib_without_disable_tables_fails(tmp_path, capsys):
+    SYNTHETIC.write_pad_libs(tmp_path / "padlib")
+    path = next((tmp_path / "padlib").glob("*slow_1p08V_1p60V*"))
+    path.write_text(path.read_text().replace("timing_type : three_state_disable", "timing_type : combinational"))
+    cell = characterise.find_cell("bp_pad_out_standard")
+    with pytest.raises(Exception, match="no three_state_disable arc"):
+        datasheet.corner_figures(cell, tmp_path / "padlib")

@@ -122,3 +122,58 @@ def level_shifter():
         Port("vss", "ground"),
     )
     return characterise.Cell(name="bp_case", pins=pins, arcs=())
+
+
+# three-state pad
+
+PAD = "bp_pad_out_standard"
+
+
+@pytest.fixture
+def pad_libs(tmp_path):
+    SYNTHETIC.write_pad_libs(tmp_path / "padlib")
+    return tmp_path / "padlib"
+
+
+def table_entry(libs, kind, name):
+    path = liberty.path_for(libs, TYPICAL)
+    timing = liberty.find_timing(liberty.read(path), path, PAD, "c2p_en", "pad", kind)
+    i, j = verilog.POINT
+    return liberty.table(path, timing, name)[2][i][j]
+
+
+def test_pad_model_is_a_three_state_buffer(tmp_path, pad_libs):
+    code, out = generate(tmp_path, pad_libs, PAD)
+    assert code == 0
+    text = out.read_text()
+    assert "module bp_pad_out_standard (c2p, c2p_en, pad, vddio, vdd, vss);" in text
+    assert "  inout pad;" in text and "output" not in text
+    assert "  assign pad = ~c2p_en ? 1'bz : c2p;" in text
+
+
+def test_pad_specify_takes_each_z_delay_from_its_table(tmp_path, pad_libs):
+    code, out = generate(tmp_path, pad_libs, PAD)
+    found = re.search(r"\(c2p_en => pad\) = \(([^)]+)\);", out.read_text())
+    delays = [float(value) for value in found[1].split(",")]
+    to_one = table_entry(pad_libs, characterise.ENABLE, "cell_rise")
+    to_zero = table_entry(pad_libs, characterise.ENABLE, "cell_fall")
+    zero_off = table_entry(pad_libs, characterise.DISABLE, "cell_rise")
+    one_off = table_entry(pad_libs, characterise.DISABLE, "cell_fall")
+    # all four differ, so a swapped slot shows
+    assert len({to_one, to_zero, zero_off, one_off}) == 4
+    assert delays == pytest.approx([to_one, to_zero, zero_off, to_one, one_off, to_zero],
+                                   abs=0.5 * 10 ** -verilog.DECIMALS)
+    assert re.search(r"\(c2p => pad\) = \([\d.]+, [\d.]+\);", out.read_text())
+
+
+def test_pad_lib_without_its_disable_arc_fails(tmp_path, pad_libs, capsys):
+    path = liberty.path_for(pad_libs, TYPICAL)
+    path.write_text(path.read_text().replace("three_state_disable", "three_state_enable_rise"))
+    code, out = generate(tmp_path, pad_libs, PAD)
+    assert code == 1 and not out.exists()
+    assert "no three_state_disable arc from c2p_en to pad" in capsys.readouterr().err
+
+
+def test_three_state_condition_becomes_the_select(tmp_path):
+    pin = Port("y", "inout", "vddio", "pad", function="a", three_state="rst & !a")
+    assert verilog.expression(level_shifter(), pin, pin.three_state) == "rst & ~a"

@@ -548,3 +548,51 @@ def _signals(pad, n_out, p_out, drive_box, detect_box, lv):
     pad.to_band("vdd", 4, x + 0.8, 155.0, TOP_PAD, TOP_PAD)
     bottom = pad.into_pin("XDETECT", "vdd", "vdd", x)
     pad.line("vdd", 4, x, bottom, x, 155.0)
+
+
+# zones of the frame as this pad uses them: name, bottom and top y (um), what they hold
+ZONES = (
+    ("driver", 3.0, 84.0, "output NMOS with the gate-grounded NMOS next to the stub, the vdd detector, "
+                          "output PMOS and the P diode"),
+    ("HV logic", 84.0, 149.0, "bp_nonoverlap and the gate drivers, then both bp_level_up"),
+    ("LV logic", 149.0, 177.0, "the gating of c2p with c2p_en (c4m-flexcell and2_x1, inv_x1 and tie)"),
+)
+
+
+def notes():
+    """Paragraphs and a table for the datasheet: the output pair's widths and the zones."""
+    n_out, esd, p_out = OUT_DEVICES["XN_OUT"], OUT_DEVICES["XN_ESD"], OUT_DEVICES["XP_OUT"]
+    lines = [
+        f"The output NMOS is {n_out.w:g} um wide ({n_out.fingers} fingers of {n_out.w / n_out.fingers:g} um) "
+        f"and the output PMOS {p_out.w:g} um ({p_out.fingers} fingers of {p_out.w / p_out.fingers:g} um), both sg13_hv at "
+        f"L = {n_out.l:g} um with their gates driven to vddio. The schematic sizing study "
+        "(doc/reports/output_pair_sizing.txt) found that 70 um of NMOS and 210 um of PMOS just hold VOL and "
+        "vddio less VOH at 0.4 V with 3 mA at slow_1p08V_1p60V_125C, so the NMOS takes half as much again. "
+        "The PMOS was widened past the 315 um that the study recommends, so that the rising delay into "
+        "30 pF at typ_1p20V_3p30V_25C comes under that of the kit's sg13g2_IOPadTriOut30mA, whose own "
+        "schematic was timed on a trial deck of the same stimulus.",
+        "",
+        "Each output gate is driven by two sg13_hv inverters. The first is 20/10 um (PMOS/NMOS), the load "
+        "that bp_nonoverlap is characterised into. The second is 60/30 um for the PMOS gate and 24/12 um "
+        "for the NMOS gate. A 2 um NMOS holds the NMOS gate low while det is high.",
+        "",
+        f"The primary protection from the pad to vss is the drain junction of a {esd.w:g} um sg13_hv NMOS "
+        "whose gate sits on vss, drawn in the output NMOS's guard rings. The kit's dantenna model jumps "
+        "by two decades of current near 0.1 V of reverse bias, where a low pad sits, and stops ngspice "
+        "at the 125 C corners. The pad to vddio diode is a dpantenna, 24 by 1.2 um.",
+        "",
+        "The frame's bands, pins, stub and keep-outs are the template's. The pad moves the boundaries "
+        "between its zones as follows.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Zone",
+        "     - y (um)",
+        "     - Area (um2)",
+        "     - Holds",
+    ]
+    for name, bottom, top, holds in ZONES:
+        lines += [f"   * - {name}", f"     - {bottom:g} to {top:g}",
+                  f"     - {template.PAD_WIDTH * (top - bottom):,.0f}", f"     - {holds}"]
+    return lines

@@ -1,0 +1,4 @@
+* bench of the small cell
+xdut in out vddio vdd vss top
+vvss vss 0 0
+.end
