@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export BRIDGEPADS_JOBS ?= $(shell nproc)
 
-CELLS := bp_schmitt bp_level_up bp_nonoverlap
+CELLS := bp_schmitt bp_level_up bp_nonoverlap bp_pad_out_standard
 CORNERS := typ_1p20V_3p30V_25C typ_1p20V_1p60V_25C slow_1p08V_1p60V_125C slow_1p08V_3p00V_125C fast_1p32V_3p60V_m40C
 CONFIG := signoff/bridgepads.toml
 
@@ -18,7 +18,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 DATASHEETS := $(CELLS:%=build/datasheets/%.rst)
 LAYOUT_SOURCES := $(wildcard bridgepads/cells/*.py) $(addprefix bridgepads/,layout.py gds.py ports.py template.py frame.py)
 
-.PHONY: all venv gds lef extract lib benches upset corners verilog datasheets views hardening signoff test unit clean
+.PHONY: all venv gds lef extract lib benches upset corners verilog datasheets views hardening signoff test unit clean bench-values tristate
 all: gds lef extract lib benches upset verilog datasheets
 
 venv: $(VENV)/.installed
@@ -56,7 +56,7 @@ build/benches/%.csv: benches/%.sp build/extracted/$$(BENCH_CELL_$$*).spice bridg
 	$(PY) -m bridgepads.bench $*
 
 # the upset study on each leaf at the corners of its locked row, and its report
-UPSET_CELLS := bp_schmitt bp_level_up bp_nonoverlap
+UPSET_CELLS := bp_schmitt bp_level_up bp_nonoverlap bp_pad_out_standard
 UPSET_CORNERS := typ_1p20V_1p60V_25C slow_1p08V_1p60V_125C
 UPSET_TABLES := $(foreach cell,$(UPSET_CELLS),$(foreach corner,$(UPSET_CORNERS),build/upset/$(cell)/$(corner)/upset_$(cell).csv))
 define upset_run
@@ -80,15 +80,27 @@ build/verilog/%.v: $(LIBS) bridgepads/verilog.py | venv
 
 # the bench of each cell's specification rows, run by signoff on the extracted netlist at every corner
 BENCH_bp_schmitt := schmitt
+# The pad's bench costs about half an hour of CPU over its 28 points, so its datasheet reads a
+# committed copy of its values (make bench-values), and make test compares that copy with the
+# sign-off run's own values instead of running the bench a second time.
+VALUES_bp_pad_out_standard := doc/reports/out_standard_values.csv
+BENCH_VALUES := out_standard
 OWN_BENCHES_bp_level_up := level_up level_up_powerup
 OWN_BENCHES_bp_nonoverlap := nonoverlap
 bench_files = $(patsubst %,build/benches/%.csv,$(1))
 
 datasheets: $(DATASHEETS)
 build/datasheets/%.rst: $(LIBS) build/extracted/%.spice bridgepads/datasheet.py \
-		$$(call bench_files,$$(OWN_BENCHES_$$*)) | venv
+		$$(call bench_files,$$(OWN_BENCHES_$$*)) $$(VALUES_$$*) | venv
 	$(if $(BENCH_$*),signoff sim $(CONFIG) $(BENCH_$*))
-	$(PY) -m bridgepads.datasheet $* $(if $(BENCH_$*),--values build/signoff/bridgepads.sim.$(BENCH_$*)/spec/values.csv)
+	$(PY) -m bridgepads.datasheet $* $(if $(BENCH_$*),--values build/signoff/bridgepads.sim.$(BENCH_$*)/spec/values.csv) \
+		$(if $(VALUES_$*),--values $(VALUES_$*))
+
+# the committed values of the benches that the datasheets read without running them
+bench-values: extract | venv
+	$(foreach bench,$(BENCH_VALUES),signoff sim $(CONFIG) $(bench) && \
+		{ echo "# made by: signoff sim $(CONFIG) $(bench)"; cat build/signoff/bridgepads.sim.$(bench)/spec/values.csv; } \
+		> doc/reports/$(bench)_values.csv.part && mv doc/reports/$(bench)_values.csv.part doc/reports/$(bench)_values.csv;)
 
 # copy the rebuilt views over the committed ones
 views: lef lib verilog datasheets upset
@@ -100,6 +112,11 @@ views: lef lib verilog datasheets upset
 
 hardening: gds
 	$(PY) -m bridgepads.hardening $(CELLS)
+
+# drive, level and float of each three-state pad; it stands in for signoff's logic check on pads
+TRISTATE_CELLS := bp_pad_out_standard
+tristate: $(TRISTATE_CELLS:%=build/extracted/%.spice) | venv
+	$(foreach cell,$(TRISTATE_CELLS),$(PY) -m bridgepads.tristate $(cell) &&) true
 
 # CI sets STAGE to a timer that prints each stage's wall and CPU time
 TIMED = $(if $(STAGE),$(STAGE) $(1))
@@ -114,8 +131,10 @@ test: | venv
 	$(call TIMED,unit) $(PY) -m pytest -q
 	$(call TIMED,views) $(MAKE) --no-print-directory all
 	$(call TIMED,hardening) $(MAKE) --no-print-directory hardening
+	$(call TIMED,tristate) $(MAKE) --no-print-directory tristate
 	mkdir -p build
 	$(call TIMED,signoff) signoff run $(CONFIG) | tee build/signoff.out; exit $${PIPESTATUS[0]}
+	$(foreach bench,$(BENCH_VALUES),$(PY) -m bridgepads.values doc/reports/$(bench)_values.csv build/signoff/bridgepads/spec/values.csv &&) true
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 

@@ -2,6 +2,7 @@
 import argparse
 import csv
 import hashlib
+import importlib
 import json
 import sys
 import tomllib
@@ -77,6 +78,9 @@ BENCH_TABLES = {
 # thresholds by up to 0.011 % of vddio and the delays by up to 0.05 ps, a ninth and a twentieth of
 # these steps (doc/reports/rounding_spread.txt).
 FORMATS = {"spec": "{:.1f}", "delay": "{:.3f}", "capacitance": "{:.2f}", "leakage": "{:.3g}"}
+# specification rows by their unit; thresholds in % of vddio keep the step above
+SPEC_FORMATS = {"%": "{:.1f}", "ns": "{:.3f}", "V": "{:.3f}", "mA": "{:.3f}", "uA": "{:.3g}"}
+SPEC_COLUMNS = 6
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -124,6 +128,12 @@ def upset_note(cell, config):
     return []
 
 
+def cell_notes(name):
+    """Design notes that a cell's generator module gives for its datasheet, as lines."""
+    module = importlib.import_module(f"bridgepads.cells.{name}")
+    return list(module.notes()) + [""] if hasattr(module, "notes") else []
+
+
 # values.csv and the run that wrote it
 
 def read_values(path):
@@ -131,21 +141,23 @@ def read_values(path):
     if not path.is_file():
         raise DatasheetError(
             f"no {shown(path)}: run `signoff run {CONFIG}` first (or give --values from `signoff sim`)")
-    with path.open(newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header != COLUMNS:
-            raise DatasheetError(f"{shown(path)}: header {header}, expected {','.join(COLUMNS)}")
-        values = []
-        for number, fields in enumerate(reader, 2):
-            if len(fields) != len(COLUMNS):
-                raise DatasheetError(f"{shown(path)}:{number}: {len(fields)} fields, expected {len(COLUMNS)}")
-            entry = dict(zip(COLUMNS, fields))
-            try:
-                entry["value"] = float(entry["value"])
-            except ValueError:
-                raise DatasheetError(f"{shown(path)}:{number}: value {entry['value']} is no number") from None
-            values.append(entry)
+    lines = path.read_text().splitlines()
+    # a committed copy starts with a line that names the command that made it
+    skipped = 1 if lines and lines[0].startswith("# ") else 0
+    reader = csv.reader(lines[skipped:])
+    header = next(reader, None)
+    if header != COLUMNS:
+        raise DatasheetError(f"{shown(path)}: header {header}, expected {','.join(COLUMNS)}")
+    values = []
+    for number, fields in enumerate(reader, 2 + skipped):
+        if len(fields) != len(COLUMNS):
+            raise DatasheetError(f"{shown(path)}:{number}: {len(fields)} fields, expected {len(COLUMNS)}")
+        entry = dict(zip(COLUMNS, fields))
+        try:
+            entry["value"] = float(entry["value"])
+        except ValueError:
+            raise DatasheetError(f"{shown(path)}:{number}: value {entry['value']} is no number") from None
+        values.append(entry)
     return values
 
 
@@ -167,6 +179,12 @@ def run_identity(values_path):
     if ".sim." in folder.name:
         config, bench = folder.name.split(".sim.", 1)
         return f"signoff sim {bench}", f"`signoff sim signoff/{config}.toml {bench}`"
+    first = Path(values_path).read_text().split("\n", 1)[0] if Path(values_path).is_file() else ""
+    if first.startswith("# made by: "):
+        made_by = first[len("# made by: "):].strip()
+        return (Path(values_path).name,
+                f"`{made_by}`, whose spec/values.csv is committed as {shown(Path(values_path))} and compared "
+                f"with the sign-off run's own by `make test`,")
     raise DatasheetError(f"{shown(folder)} is neither a signoff run with its report.json nor a signoff sim")
 
 
@@ -245,14 +263,22 @@ def spec_section(cell, rows, values, identity):
     lines = heading("Specification")
     lines += [f"The rows of the specification that {cell.name} must meet were measured by {run_about} "
               f"{netlist}, and are read from its spec/values.csv.", ""]
-    header = ["Corner"] + [f"{row.get('about', row['name'])} ({row.get('unit', '')})" for row in rows]
-    header += ["Netlist", "Source"]
-    table_rows = [["Limit"] + [limit(row) for row in rows] + ["", ""]]
-    for where, entries in by_where.items():
-        netlists = sorted({entry["netlist"] for entry in entries.values()})
-        table_rows.append([where] + [FORMATS["spec"].format(entries[name]["value"]) if name in entries
-                                     else "not run" for name in names] + [", ".join(netlists), run_name])
-    return lines + rst_table(header, table_rows) + [""]
+    for start in range(0, len(rows), SPEC_COLUMNS):
+        chunk = rows[start:start + SPEC_COLUMNS]
+        header = ["Corner"] + [f"{row.get('about', row['name'])} ({row.get('unit', '')})" for row in chunk]
+        header += ["Netlist", "Source"]
+        table_rows = [["Limit"] + [limit(row) for row in chunk] + ["", ""]]
+        for where, entries in by_where.items():
+            netlists = sorted({entry["netlist"] for entry in entries.values()})
+            table_rows.append([where] + [spec_format(row).format(entries[row["name"]]["value"])
+                                         if row["name"] in entries else "not run" for row in chunk]
+                              + [", ".join(netlists), run_name])
+        lines += rst_table(header, table_rows) + [""]
+    return lines
+
+
+def spec_format(row):
+    return SPEC_FORMATS.get(row.get("unit", ""), FORMATS["spec"])
 
 
 def bench_section(bench, rows):
@@ -371,7 +397,7 @@ def main(argv=None):
             for option, default in (("values", VALUES), ("lib_dir", LIBS), ("bench_dir", BENCHES)):
                 if getattr(args, option) != default:
                     command += f" --{option.replace('_', '-')} {shown(ROOT / getattr(args, option))}"
-            text = page(cell, command, sections, figures, upset_note(cell, ROOT / args.config))
+            text = page(cell, command, sections, figures, cell_notes(name) + upset_note(cell, ROOT / args.config))
         except (CharacteriseError, liberty.LibertyError, DatasheetError, corners.CornerError,
                 bench.BenchError) as error:
             print(f"datasheet: {error}", file=sys.stderr)
