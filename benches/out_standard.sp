@@ -32,9 +32,11 @@ bforce_nxn 0 xdut.xls_n.x_n i=v(force)*10m*({nxn_start}-v(xdut.xls_n.x_n))
 vforce force 0 pwl(0 {force_on} 1n {force_on} 2n 0)
 
 * Gear integration, because the trapezoidal rule rings in the pad current after every step of the
-* hold source and reads as microamps of leakage. No KLU: on the extracted pad it made each 1 ms
-* power-up run take minutes instead of seconds.
-.option method=gear
+* hold source and reads as microamps of leakage. Without KLU, which made each 1 ms power-up run
+* take minutes on the extracted pad. rshunt lets the first operating point converge at the fast
+* corners, and a gmin ten times the default carries the 1 ms ramps through the moment det switches
+* at about 0.56 V of vddio. Together they move the hi-Z figure by under 10 % and no timed figure.
+.option method=gear rshunt=1e12 gmin=1e-11
 .param ramp=10u vdd_up=5u settle=2u vdd_down={vdd_up+ramp+settle}
 .param vdd_first=1 vdd_top=1 vdd_last=1 io_first=1
 .param c2p_on=1 en_on=1 drive_on=1

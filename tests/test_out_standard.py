@@ -113,6 +113,8 @@ def test_hiz_leakage_against_the_lone_output_pair_and_protection(typical_run, tm
 xn pad 0 0 0 sg13_hv_nmos {device_size("XN_OUT")}
 xesd pad 0 0 0 sg13_hv_nmos {device_size("XN_ESD")}
 xdp pad vddio dpantenna {device_size("XD_P")}
+* the deck's own convergence options, which move the leakage a little
+.option rshunt=1e12 gmin=1e-11
 vvddio vddio 0 {{vddio}}
 vpad pad 0 0
 .control

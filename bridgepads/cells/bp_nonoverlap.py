@@ -35,7 +35,7 @@ DEVICES = {
     "XP_DN1": Mos("p", 0.6, 0.8, 1, "ng_m", "ng", "vddio"),
     "XN_DN1": Mos("n", 0.3, 0.8, 1, "ng_m", "ng", "vss"),
     "XP_DN2": Mos("p", 0.6, 0.8, 1, "ng_d", "ng_m", "vddio"),
-    "XN_DN2": Mos("n", 0.3, 0.8, 1, "ng_d", "ng_m", "vss"),
+    "XN_DN2": Mos("n", 1.5, 0.8, 1, "ng_d", "ng_m", "vss"),
 }
 INTERNAL = ("x_p", "x_n", "nor_s", "nand_s", "pg_m", "pg_d", "ng_m", "ng_d")
 

@@ -25,6 +25,8 @@ XN_DP2 pg_d pg_m vss vss sg13_hv_nmos w=0.3u l=0.8u ng=1 m=1
 XP_DN1 ng_m ng vddio vddio sg13_hv_pmos w=0.6u l=0.8u ng=1 m=1
 XN_DN1 ng_m ng vss vss sg13_hv_nmos w=0.3u l=0.8u ng=1 m=1
 XP_DN2 ng_d ng_m vddio vddio sg13_hv_pmos w=0.6u l=0.8u ng=1 m=1
-XN_DN2 ng_d ng_m vss vss sg13_hv_nmos w=0.3u l=0.8u ng=1 m=1
+* XN_DN2 is wide because ng_d, low while the output falls, is pulled below vss through the channel
+* of XP_NOR_D as x_p and nor_s fall. At 0.3 um it reached -0.7 V at 3.6 V, 4.3 V across XP_DN2.
+XN_DN2 ng_d ng_m vss vss sg13_hv_nmos w=1.5u l=0.8u ng=1 m=1
 
 .ends bp_nonoverlap
