@@ -96,9 +96,10 @@ build/datasheets/%.rst: $(LIBS) build/extracted/%.spice bridgepads/datasheet.py 
 	$(PY) -m bridgepads.datasheet $* $(if $(BENCH_$*),--values build/signoff/bridgepads.sim.$(BENCH_$*)/spec/values.csv) \
 		$(if $(VALUES_$*),--values $(VALUES_$*))
 
-# the committed values of the benches that the datasheets read without running them
+# the committed values of the benches that the datasheets read without running them; a point that
+# gave no value is missing from the copy as it is from the run, and signoff sim lists it
 bench-values: extract | venv
-	$(foreach bench,$(BENCH_VALUES),signoff sim $(CONFIG) $(bench) && \
+	$(foreach bench,$(BENCH_VALUES),signoff sim $(CONFIG) $(bench); \
 		{ echo "# made by: signoff sim $(CONFIG) $(bench)"; cat build/signoff/bridgepads.sim.$(bench)/spec/values.csv; } \
 		> doc/reports/$(bench)_values.csv.part && mv doc/reports/$(bench)_values.csv.part doc/reports/$(bench)_values.csv;)
 
@@ -134,7 +135,7 @@ test: | venv
 	$(call TIMED,tristate) $(MAKE) --no-print-directory tristate
 	mkdir -p build
 	$(call TIMED,signoff) signoff run $(CONFIG) | tee build/signoff.out; exit $${PIPESTATUS[0]}
-	$(foreach bench,$(BENCH_VALUES),$(PY) -m bridgepads.values doc/reports/$(bench)_values.csv build/signoff/bridgepads/spec/values.csv &&) true
+	$(foreach bench,$(BENCH_VALUES),$(PY) -m bridgepads.values doc/reports/$(bench)_values.csv build/signoff/bridgepads/spec/values.csv --bench $(bench) &&) true
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 

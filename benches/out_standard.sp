@@ -22,21 +22,23 @@ rhold load hold {rhold}
 bhold hold vss v=v(vddio)*v(share)
 vshare share 0 pwl(0 {share_first} 60n {share_first} 65n {share_last})
 
-* The power-up runs start the shifters' latch nodes through 100 Ohm, let go between 1 and 2 ns.
+* The power-up runs start the shifters' latch nodes through 100 Ohm and let go between 1 and 51 ns;
+* a release within 1 ns stopped ngspice in the glitch runs at the fast -40 C corners.
 * We force them this way because an .ic on these nodes stalls the operating point of the switching
 * run for seconds.
 bforce_px 0 xdut.xls_p.x i=v(force)*10m*({px_start}-v(xdut.xls_p.x))
 bforce_pxn 0 xdut.xls_p.x_n i=v(force)*10m*({pxn_start}-v(xdut.xls_p.x_n))
 bforce_nx 0 xdut.xls_n.x i=v(force)*10m*({nx_start}-v(xdut.xls_n.x))
 bforce_nxn 0 xdut.xls_n.x_n i=v(force)*10m*({nxn_start}-v(xdut.xls_n.x_n))
-vforce force 0 pwl(0 {force_on} 1n {force_on} 2n 0)
+vforce force 0 pwl(0 {force_on} 1n {force_on} 51n 0)
 
 * Gear integration, because the trapezoidal rule rings in the pad current after every step of the
 * hold source and reads as microamps of leakage. Without KLU, which made each 1 ms power-up run
-* take minutes on the extracted pad. rshunt lets the first operating point converge at the fast
-* corners, and a gmin ten times the default carries the 1 ms ramps through the moment det switches
-* at about 0.56 V of vddio. Together they move the hi-Z figure by under 10 % and no timed figure.
-.option method=gear rshunt=1e12 gmin=1e-11
+* take minutes on the extracted pad. rshunt and noopiter let the operating points converge at the
+* fast -40 C corners, and a gmin ten times the default carries the 1 ms ramps through the moment det
+* switches at about 0.56 V of vddio. Together they move the hi-Z figure by under 10 % and no timed
+* figure.
+.option method=gear rshunt=1e12 gmin=1e-11 noopiter
 .param ramp=10u vdd_up=5u settle=2u vdd_down={vdd_up+ramp+settle}
 .param vdd_first=1 vdd_top=1 vdd_last=1 io_first=1
 .param c2p_on=1 en_on=1 drive_on=1

@@ -257,7 +257,10 @@ def spec_section(cell, rows, values, identity):
         if entry["row"] in names:
             by_where.setdefault(entry["where"], {})[entry["row"]] = entry
     if not by_where:
-        raise DatasheetError(f"spec/values.csv holds no row of {cell.name} ({', '.join(names)})")
+        # signoff writes no figure of a row of which any point's run gave none
+        return heading("Specification") + [
+            f"The run {run_about} wrote no figure of the rows of {cell.name}, because at least one point "
+            f"of its bench stopped in ngspice. The rows stay in signoff/pending with the points that stopped.", ""]
     netlists = {entry["netlist"] for entries in by_where.values() for entry in entries.values()}
     netlist = NETLISTS.get(" ".join(sorted(netlists)), "on the netlists that the Netlist column names")
     lines = heading("Specification")

@@ -49,7 +49,8 @@ def drop_texts(shapes):
         shapes.erase(shape)
 
 
-def to_klayout(cell, ports=()):
+def to_klayout(cell, ports=(), extra=None):
+    """The cell in a KLayout layout, flattened; extra(layout, top) adds the shapes that PDKMaster cannot draw."""
     layout = export2db(cell, gds_layers=kit.gds_layers, textgds_layers=kit.textgds_layers,
                        add_pin_label=True, add_metalwire_label=True)
     top = layout.cell(cell.name)
@@ -87,6 +88,9 @@ def to_klayout(cell, ports=()):
                 continue
             placed.add(text.string)
             top.shapes(text_layer).insert(text)
+
+    if extra is not None:
+        extra(layout, top)
     top.flatten(True)
     layout.cleanup()
     return layout, top
@@ -95,7 +99,7 @@ def to_klayout(cell, ports=()):
 def write(name, out=None):
     module = generator(name)
     cell = module.build()
-    layout, top = to_klayout(cell, {port.name for port in port_table(name)})
+    layout, top = to_klayout(cell, {port.name for port in port_table(name)}, getattr(module, "klayout_shapes", None))
     if top.name != name:
         raise GdsError(f"generator for {name} made a top cell named {top.name}")
 

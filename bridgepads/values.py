@@ -14,13 +14,17 @@ def units():
     return {row["name"]: row for row in tomllib.loads(LIMITS.read_text()).get("spec", [])}
 
 
-def differences(committed, fresh, rows=None):
-    """Lines that name each figure of committed that the fresh run gives otherwise, lacks, or adds."""
+def differences(committed, fresh, rows=None, bench=None):
+    """Lines that name each figure of committed that the fresh run gives otherwise, lacks, or adds.
+
+    The rows compared are those of committed, and with bench also every row of that bench.
+    """
     rows = units() if rows is None else rows
+    wanted = {entry["row"] for entry in committed}
+    if bench:
+        wanted |= {name for name, row in rows.items() if row.get("figure", "").startswith(f"{bench}.")}
     old = {(entry["row"], entry["where"]): entry for entry in committed}
-    new = {(entry["row"], entry["where"]): entry for entry in fresh if entry["row"] in {row for row, _ in old}}
-    if not old:
-        return ["the committed file holds no figure"]
+    new = {(entry["row"], entry["where"]): entry for entry in fresh if entry["row"] in wanted}
     found = []
     for key in sorted(old.keys() | new.keys()):
         row, where = key
@@ -43,9 +47,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bridgepads.values")
     parser.add_argument("committed", help="the committed copy, for example doc/reports/out_standard_values.csv")
     parser.add_argument("fresh", help="spec/values.csv of the run to compare it with")
+    parser.add_argument("--bench", help="compare every row of this bench, also those the committed file lacks")
     args = parser.parse_args(argv)
     try:
-        found = differences(read_values(args.committed), read_values(args.fresh))
+        found = differences(read_values(args.committed), read_values(args.fresh), bench=args.bench)
     except DatasheetError as error:
         print(f"values: {error}", file=sys.stderr)
         return 1

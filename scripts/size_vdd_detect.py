@@ -344,7 +344,8 @@ def main(argv=None):
              "on against the shifter's latch, for as long as vdd sits near the trip. ready also drives XP_HOLD, "
              "which bypasses three of the four pull-up devices while vdd is missing and so gives the hysteresis. "
              "XP_CAP, a PMOS gate between sense and vddio, lets sense follow a fast vddio ramp that the weak "
-             "pull-up cannot.", "",
+             "pull-up cannot. XC_DET, an 18 by 18 um MIM from det to vddio, holds det near vddio while vddio "
+             "ramps and the detector's transistors are still off.", "",
              f"Schematic runs of {SCHEMATIC.relative_to(ROOT)} at the {len(locked)} locked corners and "
              f"{len(points) - len(locked)} more points that put vddio at {BUS_ENDS[0]:g} and {BUS_ENDS[1]:g} V at "
              f"{TEMPERATURES[0]} and {TEMPERATURES[1]} C for every process (vdd at the process's corner value). "
@@ -435,7 +436,7 @@ def main(argv=None):
              if results[f"powerup_{label}_{point.name}"]["half_first_v"]
              < results[f"powerup_{label}_{point.name}"]["half_from_v"] - 0.05]
     if early:
-        lines += [f"At {', '.join(early)} det first passes half of vddio by leakage and then sags below it "
+        lines += [f"At {', '.join(early)} det first passes half of vddio through XC_DET and then sags below it "
                   "while XN_SENSE leaks more than the weak pull-up carries, until vddio turns the pull-up on.", ""]
     lines += ["## Runs", "",
               f"{len(CANDIDATES) * len(points)} slow-ramp runs of the candidates, {len(locked)} with the ramp twice "

@@ -97,7 +97,6 @@ def test_missing_values_fail(run, capsys):
     ("row;where;value\n", "header"),
     ("row,where,value,unit,netlist\nschmitt_vt_rise,typ_1p20V_3p30V_25C,high,%,layout\n", "no number"),
     ("row,where,value,unit,netlist\nschmitt_vt_rise,typ_1p20V_3p30V_25C,50\n", "3 fields"),
-    ("row,where,value,unit,netlist\nother_row,typ_1p20V_3p30V_25C,50,%,layout\n", "no row of bp_schmitt"),
 ])
 def test_garbled_values_fail(run, capsys, text, message):
     values = run / "signoff" / "bridgepads" / "spec" / "values.csv"
@@ -105,6 +104,15 @@ def test_garbled_values_fail(run, capsys, text, message):
     code, out = generate(run)
     assert code == 1 and not out.exists()
     assert message in capsys.readouterr().err
+
+
+def test_values_without_the_cells_rows_say_so(run):
+    # signoff writes no figure of a row of which any point gave none
+    values = run / "signoff" / "bridgepads" / "spec" / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nother_row,typ_1p20V_3p30V_25C,50,%,layout\n")
+    code, out = generate(run)
+    assert code == 0
+    assert "wrote no figure of the rows of bp_schmitt" in " ".join(out.read_text().split())
 
 
 def test_garbled_report_fails(run, capsys):

@@ -2,6 +2,7 @@ import klayout.db as db
 import pytest
 
 from bridgepads import frame, gds, template
+from bridgepads.cells import bp_pad_out_standard as standard
 
 
 @pytest.fixture(scope="module")
@@ -47,13 +48,45 @@ def test_stub_and_pins_may_reach_the_edges(empty):
     assert frame.keepout_problems(layout, top) == []
 
 
-def test_standard_pad_keeps_the_frame(tmp_path):
-    out = gds.write("bp_pad_out_standard", tmp_path / "bp_pad_out_standard.gds")
+@pytest.fixture(scope="module")
+def standard_pad(tmp_path_factory):
+    out = gds.write("bp_pad_out_standard", tmp_path_factory.mktemp("pad") / "bp_pad_out_standard.gds")
     layout = db.Layout()
     layout.read(str(out))
-    top = layout.top_cell()
+    return layout, layout.top_cell()
+
+
+def test_standard_pad_keeps_the_frame(standard_pad):
+    layout, top = standard_pad
     assert top.name == "bp_pad_out_standard"
     assert frame.keepout_problems(layout, top) == []
     boundary = db.Region(top.begin_shapes_rec(layout.layer(189, 0)))
     assert boundary.count() == 1
     assert boundary.bbox().to_dtype(layout.dbu) == db.DBox(0, 0, template.PAD_WIDTH, template.PAD_HEIGHT)
+
+
+def region(layout, top, layer):
+    return db.Region(top.begin_shapes_rec(layout.layer(*layer)))
+
+
+def test_det_mim_is_drawn_with_its_plates_and_cuts(standard_pad):
+    layout, top = standard_pad
+    mim = region(layout, top, standard.MIM_LAYER)
+    assert mim.count() == 1
+    assert mim.bbox().to_dtype(layout.dbu) == db.DBox(*standard.DET_MIM)
+
+    # Metal5 around the MIM, every cut inside it with the kit's enclosure
+    grow = int(round(standard.MIM_ENCLOSURE / layout.dbu))
+    assert (mim.sized(grow) - region(layout, top, (67, 0))).is_empty()
+    cuts = region(layout, top, standard.VMIM_LAYER)
+    assert cuts.count() == 14 * 14
+    inner = int(round(standard.VMIM_ENCLOSURE / layout.dbu))
+    assert (cuts - mim.sized(-inner)).is_empty()
+
+
+@pytest.mark.parametrize("width, count", [(2.40, 2), (2.395, 1), (18.0, 14)])
+def test_vmim_rows_just_fit(width, count):
+    starts = standard._cut_starts(10.0, 10.0 + width)
+    assert len(starts) == count
+    assert starts[0] - 10.0 >= standard.VMIM_ENCLOSURE - 1e-9
+    assert 10.0 + width - (starts[-1] + standard.VMIM_SIZE) >= standard.VMIM_ENCLOSURE - 1e-9

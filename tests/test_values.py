@@ -44,6 +44,14 @@ def test_missing_and_extra_points_fail(tmp_path):
     assert "not in the committed file" in values.differences(entries(committed), entries(more), ROWS)[0]
 
 
+def test_rows_of_the_bench_that_the_committed_file_lacks_fail(tmp_path):
+    rows = {name: dict(row, figure=f"out_standard.{name}") for name, row in ROWS.items()}
+    empty = write(tmp_path / "a.csv", [])
+    fresh = write(tmp_path / "b.csv", BASE)
+    assert len(values.differences(entries(empty), entries(fresh), rows, bench="out_standard")) == 2
+    assert values.differences(entries(empty), entries(empty), rows, bench="out_standard") == []
+
+
 def test_other_netlist_fails(tmp_path):
     committed = write(tmp_path / "a.csv", BASE)
     fresh = write(tmp_path / "b.csv", [BASE[0].replace("layout", "schematic"), BASE[1]])

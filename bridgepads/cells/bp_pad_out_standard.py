@@ -1,4 +1,5 @@
 """bp_pad_out_standard: standard tri-state output pad in the 80 x 180 um frame."""
+import klayout.db as db
 from c4m.pdk import ihpsg13g2 as kit
 from pdkmaster.technology import geometry as geo
 
@@ -111,6 +112,17 @@ ROW_LINES = {"p": 120.2, "n": 120.8, "det": 121.4, "a_n": 148.8, "a_p": 149.4}
 VDDIO_BUS_Y = 146.6
 STRAP = 0.3
 TOP_PAD = 1.64
+
+# det-to-vddio MIM (XC_DET) under the upper vddio band, whose TopMetal1 is its top plate
+DET_MIM = (50.0, 97.25, 68.0, 115.25)
+MIM_LAYER = (36, 0)
+VMIM_LAYER = (129, 0)
+MIM_ENCLOSURE = 0.6
+# Vmim cuts as the kit's cmim PCell draws them
+VMIM_SIZE = 0.42
+VMIM_SPACE = 0.84
+VMIM_ENCLOSURE = 0.36
+GRID = 0.005
 
 PRIMS = kit.tech.primitives
 RECOG = PRIMS["Recog.dio"]
@@ -347,6 +359,7 @@ def build():
     _supplies(pad, n_out, p_out, p_ring, drive_box, detect_box)
     _pad_net(pad, n_out, p_out)
     _signals(pad, n_out, p_out, drive_box, detect_box, lv)
+    _det_mim(pad)
 
     boundary = rect(0.0, 0.0, template.PAD_WIDTH, template.PAD_HEIGHT)
     draw.layout.boundary = boundary
@@ -548,6 +561,36 @@ def _signals(pad, n_out, p_out, drive_box, detect_box, lv):
     pad.to_band("vdd", 4, x + 0.8, 155.0, TOP_PAD, TOP_PAD)
     bottom = pad.into_pin("XDETECT", "vdd", "vdd", x)
     pad.line("vdd", 4, x, bottom, x, 155.0)
+
+
+def _det_mim(pad):
+    """Metal5 bottom plate of the det MIM, strapped onto the det track with three Via4 cuts."""
+    left, bottom, right, top = DET_MIM
+    grow = MIM_ENCLOSURE
+    metal5 = PRIMS["Metal5"]
+    pad.draw.wire("det", metal5, rect(left - grow, bottom - grow, right + grow, top + grow))
+    x, y = RIGHT["det"], (bottom + top) / 2
+    pad.draw.wire("det", metal5, rect(right, y - 0.8, x + STRAP / 2, y + 0.8))
+    for offset in (-0.5, 0.0, 0.5):
+        pad.vias("det", 4, 5, x, y + offset)
+
+
+def _cut_starts(low, high):
+    """Lower edges of a row of Vmim cuts, centred between low and high."""
+    pitch = VMIM_SIZE + VMIM_SPACE
+    count = int((high - low - 2 * VMIM_ENCLOSURE + VMIM_SPACE) / pitch + 1e-6)
+    start = low + round((high - low - count * pitch + VMIM_SPACE) / 2 / GRID) * GRID
+    return [round(start + index * pitch, 3) for index in range(count)]
+
+
+def klayout_shapes(layout, top):
+    """The MIM and Vmim layers of the det MIM, which PDKMaster cannot draw."""
+    left, bottom, right, top_edge = DET_MIM
+    top.shapes(layout.layer(*MIM_LAYER)).insert(db.DBox(left, bottom, right, top_edge))
+    cuts = top.shapes(layout.layer(*VMIM_LAYER))
+    for x in _cut_starts(left, right):
+        for y in _cut_starts(bottom, top_edge):
+            cuts.insert(db.DBox(x, y, x + VMIM_SIZE, y + VMIM_SIZE))
 
 
 # zones of the frame as this pad uses them: name, bottom and top y (um), what they hold

@@ -28,6 +28,12 @@ XN_READY ready sense vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XP_DET det ready vddio vddio sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 XN_DET det ready vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 
+* While vddio ramps with vdd at 0 V nothing in the detector conducts below about 0.6 V, and det
+* follows vddio only through this MIM against its own load. At about 490 fF it holds det close to
+* vddio, so both shifters are reset before a latch that starts set can turn an output transistor
+* on. About 255 fF (13 by 13 um) lost that race at sf_1p08V_3p60V_m40C and ss_1p08V_1p60V_m40C.
+XC_DET vddio det cap_cmim w=18u l=18u m=1
+
 .ends vdd_detect
 
 .subckt bp_pad_out_standard c2p c2p_en pad vddio vdd vss

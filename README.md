@@ -25,7 +25,8 @@ Our own hardening rules run in `rules/hardening.drc`, a KLayout deck beside the 
 | bp_level_up | level shifter from vdd to vddio with a reset on vddio | layout, LEF, Liberty at five corners, Verilog, datasheet |
 | bp_nonoverlap | break-before-make drive of the standard pad's output pair, on vddio | layout, LEF, Liberty at five corners, Verilog, datasheet |
 | bp_spike_filter, bp_esd_clamp | blocks | not built yet |
-| bp_pad_in, bp_pad_out_standard, bp_pad_out_improved, bp_pad_inout | signal pads, 80 x 180 um | not built yet |
+| bp_pad_out_standard | standard tri-state output pad, 80 x 180 um | layout, LEF (CLASS PAD), Liberty at five corners, Verilog, datasheet; bench rows not met yet (`signoff/pending`) |
+| bp_pad_in, bp_pad_out_improved, bp_pad_inout | signal pads, 80 x 180 um | not built yet |
 | bp_pad_vddio, bp_pad_vdd, bp_pad_vss, bp_corner, bp_filler_* | supply and ring cells | not built yet |
 
 `signoff/pending` lists everything of the specification that is not built or not met yet. The pad
@@ -58,6 +59,8 @@ to 0.1 % of vddio and delays to 1 ps. A reltol changed in its seventh digit move
 | `make lib` | `build/lib/bridgepads_CORNER.lib`, by `bridgepads/characterise.py` on the extracted netlist |
 | `make benches` | `build/benches/BENCH.csv`, the library's own benches on the extracted netlists at every corner |
 | `make verilog` | `build/verilog/CELL.v`, with specify delays from Liberty |
+| `make bench-values` | `doc/reports/out_standard_values.csv`, the pad bench's figures that its datasheet reads; `make test` compares them with the sign-off run's |
+| `make tristate` | drive, level and float of each three-state pad in every input state, on the extracted netlist |
 | `make datasheets` | `build/datasheets/CELL.rst`, after `signoff sim` of the cell's bench |
 | `make views` | the committed copies of the views above and of `doc/upset.rst` |
 | `make upset` | the upset study of the three leaves at the corners of their locked rows, and `doc/upset.rst` |
