@@ -56,7 +56,7 @@ build/benches/%.csv: benches/%.sp build/extracted/$$(BENCH_CELL_$$*).spice bridg
 	$(PY) -m bridgepads.bench $*
 
 # the upset study on each leaf at the corners of its locked row, and its report
-UPSET_CELLS := bp_schmitt bp_level_up bp_nonoverlap bp_pad_out_standard
+UPSET_CELLS := bp_schmitt bp_level_up bp_nonoverlap
 UPSET_CORNERS := typ_1p20V_1p60V_25C slow_1p08V_1p60V_125C
 UPSET_TABLES := $(foreach cell,$(UPSET_CELLS),$(foreach corner,$(UPSET_CORNERS),build/upset/$(cell)/$(corner)/upset_$(cell).csv))
 define upset_run

@@ -456,12 +456,13 @@ Found while building bp_pad_out_standard
      - Every point of ``benches/out_standard.sp``; the standard_ rows stay in
        ``signoff/pending`` until all 28 points finish.
    * - The power-up leak runs step at a hundredth of a microsecond on the 10 us ramp and a
-       microsecond on the 1 ms ramp. The output NMOS turns on for about 10 ns while det rises
-       late (review below), which such steps do not resolve: the bench reads at most 0.30 uA
-       where a 0.2 ns step gives 557 uA at typ_1p20V_3p30V_25C.
+       microsecond on the 1 ms ramp. Before the detector's MIM (review below) the output NMOS
+       turned on for about 10 ns while det rose late, which such steps do not resolve: the
+       bench read at most 0.30 uA where a 0.2 ns step gave 557 uA at typ_1p20V_3p30V_25C.
      - high
-     - Not fixed in this stop; a finer step costs CPU at every point. The row counts as not met
-       and stays in ``signoff/pending``.
+     - Not fixed in this stop; a finer step costs CPU at every point. With the MIM, finer-step
+       decks of a helper read at most 0.355 uA, but the bench itself would still miss a short
+       pulse.
      - standard_powerup_leak.
    * - signoff's logic check tells a floating output by pulling it towards each rail for a few
        nanoseconds with about 40 uS, about 0.25 pF worth of charge. The pad's 0.29 pF stops
@@ -517,12 +518,16 @@ most) and vddio ramped with vdd present (0.66 uA at most).
        ss_1p08V_3p60V_125C and 3.8 uA at typ on the 1 ms ramp. XN_HOLD, 2 um, cannot hold ng
        against the 24 um pull-up of the N-gate driver.
      - high
-     - Not fixed in this stop. The reviewer showed with ideal capacitors added to the extracted
-       netlist, about 100 fF from det to vddio and 50 fF from ready to vss, that all 28 runs
-       (14 corners, both ramps) then stay under 0.92 uA. MOS capacitors lose most of their value
-       near 0 V, so they would be MIM capacitors, which PDKMaster cannot draw yet. A hold on
-       ng_b instead of ng would let a small device win.
-     - standard_powerup_leak, which stays in ``signoff/pending`` with its corners.
+     - An 18 by 18 um cap_cmim (about 490 fF) from det to vddio, XC_DET, under the upper vddio
+       band, whose TopMetal1 is its top plate. MOS capacitors lose most of their value near
+       0 V. The reviewer's 100 fF failed once a latch starts set (107.5 uA at
+       typ_1p20V_3p30V_25C), 256 fF still failed at the -40 C corners and 296 fF passed every
+       corner; the MIM has about 1.7 times that. On the extracted pad with a 10 us ramp and
+       either latch set the pad current is now at most 0.355 uA over all fourteen corners
+       (sf_1p08V_3p60V_m40C, 50 pF), and at most 0.011 uA on the 1 ms ramp, in a helper's own
+       decks that copy the bench's power-up part at a finer step. det moves by at most 21 ns on
+       1 us vdd ramps.
+     - standard_powerup_leak, with the bench's step limit noted above.
    * - The row reads the largest pad current, and a charging spike of the output gates when det
        switches counts in it: 1.5 to 1.9 uA for a few nanoseconds at sf_1p08V_3p60V_m40C on the
        schematic, 2.3 to 7.6 uA at the -40 C corners extracted, while no steady current flows.

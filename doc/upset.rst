@@ -55,18 +55,18 @@ x_n    a=1 rst=1  negative  32.3                             28.9               
 bp_nonoverlap
 -------------
 
-The least critical charge is 17.8 fC at ng_m (p=0 n=0, negative charge) at typ_1p20V_1p60V_25C, and 16.9 fC at ng_m (p=0 n=0, negative charge) at slow_1p08V_1p60V_125C. The charges come from `python -m bridgepads.upset bp_nonoverlap --netlist build/extracted/bp_nonoverlap.spice --corner CORNER --work build/upset/bp_nonoverlap/CORNER` (``make upset``), one run per corner, and the distances from `python -m bridgepads.spacing bp_nonoverlap ng_d ng_m nor_s pg_d pg_m x_n x_p` on build/gds/bp_nonoverlap.gds.
+The least critical charge is 23.6 fC at pg_m (p=1 n=1, positive charge) at typ_1p20V_1p60V_25C, and 21.6 fC at pg_m (p=1 n=1, positive charge) at slow_1p08V_1p60V_125C. The charges come from `python -m bridgepads.upset bp_nonoverlap --netlist build/extracted/bp_nonoverlap.spice --corner CORNER --work build/upset/bp_nonoverlap/CORNER` (``make upset``), one run per corner, and the distances from `python -m bridgepads.spacing bp_nonoverlap ng_d ng_m nor_s pg_d pg_m x_n x_p` on build/gds/bp_nonoverlap.gds.
 
 =====  =======  ========  ===============================  =================================  ======================  =============
 Node   State    Charge    Qcrit (fC), typ_1p20V_1p60V_25C  Qcrit (fC), slow_1p08V_1p60V_125C  Nearest sensitive node  Distance (um)
 =====  =======  ========  ===============================  =================================  ======================  =============
-ng_d   p=0 n=0  positive  23.9                             21.3                               ng_m                    1.54
-ng_d   p=1 n=0  positive  none to 843                      none to 712                        ng_m                    1.54
-ng_d   p=1 n=1  negative  none to 704                      none to 575                        ng_m                    1.54
-ng_m   p=0 n=0  negative  17.8                             16.9                               ng_d                    1.54
-ng_m   p=1 n=0  negative  none to 514                      none to 429                        ng_d                    1.54
-ng_m   p=1 n=1  positive  none to 696                      none to 602                        ng_d                    1.54
-nor_s  p=1 n=0  positive  70.3                             59.4                               x_p                     0.45
+ng_d   p=0 n=0  positive  71                               54.9                               ng_m                    1.54
+ng_d   p=1 n=0  positive  none to 1.87e+03                 none to 1.34e+03                   ng_m                    1.54
+ng_d   p=1 n=1  negative  none to 2.05e+03                 none to 1.67e+03                   ng_m                    1.54
+ng_m   p=0 n=0  negative  24.4                             23.6                               ng_d                    1.54
+ng_m   p=1 n=0  negative  none to 569                      none to 486                        ng_d                    1.54
+ng_m   p=1 n=1  positive  none to 753                      none to 658                        ng_d                    1.54
+nor_s  p=1 n=0  positive  67.9                             56.1                               x_p                     0.45
 pg_d   p=0 n=0  positive  none to 843                      none to 720                        ng_m                    1.54
 pg_d   p=1 n=0  negative  none to 704                      none to 582                        ng_m                    1.54
 pg_d   p=1 n=1  negative  23.9                             22.3                               ng_m                    1.54
@@ -76,7 +76,7 @@ pg_m   p=1 n=1  positive  23.6                             21.6                 
 x_n    p=0 n=0  negative  51.9                             44.3                               x_p                     1.19
 x_n    p=1 n=0  negative  35                               30.9                               x_p                     1.19
 x_n    p=1 n=1  positive  76                               58                                 x_p                     1.19
-x_p    p=0 n=0  negative  37                               33.1                               nor_s                   0.45
-x_p    p=1 n=0  positive  65.7                             52.5                               nor_s                   0.45
-x_p    p=1 n=1  positive  115                              88                                 nor_s                   0.45
+x_p    p=0 n=0  negative  35.8                             32.3                               nor_s                   0.45
+x_p    p=1 n=0  positive  66.4                             53                                 nor_s                   0.45
+x_p    p=1 n=1  positive  115                              87                                 nor_s                   0.45
 =====  =======  ========  ===============================  =================================  ======================  =============

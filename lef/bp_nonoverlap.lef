@@ -74,17 +74,17 @@ MACRO bp_nonoverlap
       RECT 12.380 3.020 12.580 5.780 ;
       RECT 14.260 3.020 14.460 5.780 ;
       RECT 16.140 3.020 16.340 5.780 ;
-      RECT 18.020 3.020 18.220 5.780 ;
+      RECT 18.020 3.020 18.220 5.690 ;
       RECT 20.240 3.020 20.760 7.180 ;
       RECT 7.790 3.820 7.990 5.780 ;
       POLYGON 8.620 3.820 8.620 6.055 8.575 6.055 8.575 6.345 8.865 6.345 8.865 6.055 8.820 6.055 8.820 3.820 ;
       POLYGON 10.150 3.820 10.150 6.055 10.105 6.055 10.105 6.345 10.395 6.345 10.395 6.055 10.350 6.055 10.350 3.820 ;
       POLYGON 11.680 3.820 11.680 6.055 11.635 6.055 11.635 6.345 11.925 6.345 11.925 6.055 11.880 6.055 11.880 3.820 ;
+      POLYGON 19.200 4.410 19.200 6.055 19.155 6.055 19.155 6.345 19.445 6.345 19.445 6.055 19.400 6.055 19.400 4.410 ;
       POLYGON 5.430 4.830 5.430 6.055 5.385 6.055 5.385 6.345 5.675 6.345 5.675 6.055 5.630 6.055 5.630 4.830 ;
       POLYGON 13.560 5.520 13.560 6.055 13.515 6.055 13.515 6.345 13.805 6.345 13.805 6.055 13.760 6.055 13.760 5.520 ;
       POLYGON 15.440 5.520 15.440 6.055 15.395 6.055 15.395 6.345 15.685 6.345 15.685 6.055 15.640 6.055 15.640 5.520 ;
       POLYGON 17.320 5.520 17.320 6.055 17.275 6.055 17.275 6.345 17.565 6.345 17.565 6.055 17.520 6.055 17.520 5.520 ;
-      POLYGON 19.200 5.520 19.200 6.055 19.155 6.055 19.155 6.345 19.445 6.345 19.445 6.055 19.400 6.055 19.400 5.520 ;
       RECT 4.555 6.055 5.195 6.345 ;
       RECT 5.865 6.055 6.505 6.345 ;
       RECT 6.915 6.055 7.555 6.345 ;

@@ -1,4 +1,4 @@
-/* python -m bridgepads.characterise bp_schmitt bp_level_up bp_nonoverlap */
+/* python -m bridgepads.characterise bp_schmitt bp_level_up bp_nonoverlap bp_pad_out_standard */
 library (bridgepads_fast_1p32V_3p60V_m40C) {
   technology (cmos);
   delay_model : table_lookup;
@@ -65,6 +65,12 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
     index_1 ("0.02, 0.25, 2.5");
     index_2 ("0.005, 0.02, 0.06, 0.12");
   }
+  lu_table_template (delay_3x4_3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.25, 2.5");
+    index_2 ("1, 30, 50, 60");
+  }
   power_lut_template (energy_3x4_1) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
@@ -76,6 +82,12 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.25, 2.5");
     index_2 ("0.005, 0.02, 0.06, 0.12");
+  }
+  power_lut_template (energy_3x4_3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.25, 2.5");
+    index_2 ("1, 30, 50, 60");
   }
   cell (bp_schmitt) {
     area : 682.24;
@@ -624,10 +636,10 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
       voltage_name : vss;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 0.018149;
+    cell_leakage_power : 0.018148;
     leakage_power () {
       when : "!p & !n";
-      value : 0.018149;
+      value : 0.018148;
     }
     leakage_power () {
       when : "p & !n";
@@ -635,15 +647,15 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
     }
     leakage_power () {
       when : "p & n";
-      value : 0.011059;
+      value : 0.010375;
     }
     pin (p) {
       direction : input;
       related_power_pin : vddio;
       related_ground_pin : vss;
-      capacitance : 0.0079701;
-      rise_capacitance : 0.0079701;
-      fall_capacitance : 0.0079701;
+      capacitance : 0.0079704;
+      rise_capacitance : 0.0079699;
+      fall_capacitance : 0.0079704;
       max_transition : 2.5;
     }
     pin (n) {
@@ -651,7 +663,7 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
       related_power_pin : vddio;
       related_ground_pin : vss;
       capacitance : 0.0097434;
-      rise_capacitance : 0.0097414;
+      rise_capacitance : 0.0097409;
       fall_capacitance : 0.0097434;
       max_transition : 2.5;
     }
@@ -669,36 +681,36 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.11319, 0.13694, 0.19617, 0.28343", \
-            "0.14905, 0.17244, 0.23061, 0.31732", \
-            "0.15646, 0.18666, 0.25028, 0.33761" \
+            "0.11418, 0.13778, 0.19685, 0.28408", \
+            "0.14982, 0.17312, 0.2312, 0.3179", \
+            "0.15558, 0.18574, 0.24934, 0.33667" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.069379, 0.11089, 0.22745, 0.40671", \
-            "0.073413, 0.11394, 0.22884, 0.40716", \
-            "0.13371, 0.17273, 0.27865, 0.44689" \
+            "0.068938, 0.11047, 0.22714, 0.40656", \
+            "0.072789, 0.11342, 0.22851, 0.40698", \
+            "0.13312, 0.17213, 0.27834, 0.44671" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.17404, 0.20107, 0.26025, 0.33846", \
-            "0.20683, 0.23354, 0.29231, 0.37032", \
-            "0.56128, 0.59469, 0.66409, 0.75113" \
+            "0.17037, 0.1973, 0.25628, 0.33424", \
+            "0.20449, 0.23111, 0.2897, 0.36748", \
+            "0.55986, 0.59323, 0.66259, 0.74951" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.084542, 0.11742, 0.20116, 0.32907", \
-            "0.086089, 0.11861, 0.20193, 0.3295", \
-            "0.15583, 0.19178, 0.27496, 0.39578" \
+            "0.082966, 0.11587, 0.19972, 0.32771", \
+            "0.085236, 0.11766, 0.20092, 0.32843", \
+            "0.15523, 0.19102, 0.27432, 0.39512" \
           );
         }
       }
@@ -709,18 +721,18 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.35139, 0.3494, 0.35058, 0.35447", \
-            "0.38237, 0.37695, 0.37317, 0.37467", \
-            "0.95339, 0.92971, 0.90013, 0.87878" \
+            "0.35202, 0.34987, 0.35085, 0.35475", \
+            "0.382, 0.37662, 0.3729, 0.37447", \
+            "0.9515, 0.92793, 0.89847, 0.87717" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.447, 0.43654, 0.4276, 0.42461", \
-            "0.46422, 0.45259, 0.442, 0.43829", \
-            "1.0305, 1.0037, 0.96589, 0.941" \
+            "0.44493, 0.43503, 0.42669, 0.42402", \
+            "0.46288, 0.45155, 0.4413, 0.43776", \
+            "1.0299, 1.0032, 0.96556, 0.94078" \
           );
         }
       }
@@ -739,36 +751,36 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.087851, 0.11213, 0.17195, 0.25935", \
-            "0.10127, 0.12535, 0.18531, 0.27247", \
-            "-0.17349, -0.14396, -0.081134, 0.0067024" \
+            "0.08806, 0.11226, 0.17195, 0.25933", \
+            "0.10146, 0.12546, 0.18531, 0.27242", \
+            "-0.17339, -0.14392, -0.081173, 0.0066077" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.064587, 0.10762, 0.22596, 0.40599", \
-            "0.070446, 0.11306, 0.22946, 0.4081", \
-            "0.12587, 0.16492, 0.27202, 0.44308" \
+            "0.064174, 0.10707, 0.22492, 0.40467", \
+            "0.070013, 0.11253, 0.22843, 0.40673", \
+            "0.12534, 0.16433, 0.27094, 0.4418" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.17096, 0.1976, 0.25534, 0.33193", \
-            "0.23113, 0.25746, 0.31481, 0.39124", \
-            "0.8601, 0.89132, 0.95553, 1.0354" \
+            "0.17101, 0.19762, 0.25534, 0.33191", \
+            "0.23118, 0.25746, 0.31482, 0.39123", \
+            "0.86014, 0.89131, 0.95553, 1.0354" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.08238, 0.11436, 0.19645, 0.32374", \
-            "0.082883, 0.11507, 0.19702, 0.32418", \
-            "0.14079, 0.17349, 0.25031, 0.36575" \
+            "0.082355, 0.1143, 0.19632, 0.32342", \
+            "0.082847, 0.11499, 0.19688, 0.3238", \
+            "0.14067, 0.17348, 0.25021, 0.36522" \
           );
         }
       }
@@ -779,18 +791,291 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.30619, 0.30777, 0.31202, 0.31675", \
-            "0.33531, 0.33172, 0.33071, 0.33389", \
-            "0.80653, 0.78495, 0.75898, 0.74169" \
+            "0.32252, 0.32435, 0.32879, 0.33413", \
+            "0.3518, 0.34835, 0.34749, 0.35125", \
+            "0.823, 0.80163, 0.7758, 0.75912" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.43002, 0.42046, 0.41284, 0.41064", \
-            "0.4414, 0.43071, 0.42164, 0.41898", \
-            "0.90172, 0.87641, 0.84411, 0.82404" \
+            "0.49629, 0.48673, 0.47915, 0.47742", \
+            "0.50769, 0.49699, 0.48794, 0.48577", \
+            "0.96801, 0.94261, 0.91036, 0.89084" \
+          );
+        }
+      }
+    }
+  }
+  cell (bp_pad_out_standard) {
+    area : 14400;
+    pg_pin (vddio) {
+      voltage_name : vddio;
+      pg_type : primary_power;
+    }
+    pg_pin (vdd) {
+      voltage_name : vdd;
+      pg_type : primary_power;
+    }
+    pg_pin (vss) {
+      voltage_name : vss;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 4471.2;
+    leakage_power () {
+      when : "!c2p & !c2p_en";
+      value : 4471.1;
+    }
+    leakage_power () {
+      when : "!c2p & c2p_en";
+      value : 4471.2;
+    }
+    leakage_power () {
+      when : "c2p & !c2p_en";
+      value : 4470.2;
+    }
+    leakage_power () {
+      when : "c2p & c2p_en";
+      value : 4470.3;
+    }
+    pin (c2p) {
+      direction : input;
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      capacitance : 0.013473;
+      rise_capacitance : 0.013473;
+      fall_capacitance : 0.013458;
+      max_transition : 2.5;
+    }
+    pin (c2p_en) {
+      direction : input;
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      capacitance : 0.0099838;
+      rise_capacitance : 0.0099838;
+      fall_capacitance : 0.0097567;
+      max_transition : 2.5;
+    }
+    pin (pad) {
+      direction : inout;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      is_pad : true;
+      capacitance : 0.26243;
+      rise_capacitance : 0.26235;
+      fall_capacitance : 0.26243;
+      function : "c2p";
+      three_state : "!c2p_en";
+      max_capacitance : 60;
+      timing () {
+        related_pin : "c2p";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "1.6443, 2.2503, 2.6595, 2.864", \
+            "1.6783, 2.2844, 2.6932, 2.8975", \
+            "1.7359, 2.342, 2.7512, 2.9551" \
+          );
+        }
+        rise_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.087174, 1.3019, 2.1509, 2.5785", \
+            "0.087267, 1.3005, 2.1544, 2.5792", \
+            "0.087174, 1.3006, 2.1508, 2.5794" \
+          );
+        }
+        cell_fall (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "1.2767, 2.0438, 2.5534, 2.8082", \
+            "1.3309, 2.098, 2.6077, 2.8622", \
+            "1.5056, 2.2727, 2.7823, 3.0373" \
+          );
+        }
+        fall_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.094671, 1.4844, 2.4621, 2.9492", \
+            "0.09467, 1.4842, 2.4604, 2.9498", \
+            "0.094746, 1.4842, 2.4621, 2.952" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "c2p";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "20.85, 21.628, 21.774, 21.867", \
+            "20.85, 21.608, 21.898, 21.901", \
+            "20.876, 21.647, 21.8, 21.922" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "14.874, 17.814, 17.993, 18.04", \
+            "14.868, 17.808, 17.988, 18.034", \
+            "14.857, 17.797, 17.976, 18.023" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "c2p";
+        related_pg_pin : vdd;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.13615, 0.13616, 0.13616, 0.13616", \
+            "0.13713, 0.13713, 0.13713, 0.13713", \
+            "0.18804, 0.18804, 0.18804, 0.18804" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.14976, 0.14974, 0.14986, 0.15001", \
+            "0.15176, 0.15177, 0.15175, 0.15176", \
+            "0.20298, 0.20306, 0.20299, 0.20298" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "c2p_en";
+        timing_sense : positive_unate;
+        timing_type : three_state_enable;
+        cell_rise (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "1.0828, 1.6868, 2.0956, 2.3009", \
+            "1.126, 1.73, 2.1384, 2.3441", \
+            "1.2593, 1.8634, 2.272, 2.477" \
+          );
+        }
+        rise_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.090791, 1.3008, 2.152, 2.58", \
+            "0.090797, 1.3012, 2.1541, 2.5802", \
+            "0.090875, 1.3008, 2.1524, 2.578" \
+          );
+        }
+        cell_fall (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.71598, 1.4742, 1.983, 2.238", \
+            "0.75877, 1.517, 2.0259, 2.2808", \
+            "0.89369, 1.6519, 2.1608, 2.4155" \
+          );
+        }
+        fall_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.10185, 1.486, 2.4634, 2.953", \
+            "0.10191, 1.486, 2.4621, 2.9522", \
+            "0.10171, 1.4846, 2.462, 2.9515" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "c2p_en";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "24.95, 25.677, 25.873, 26.21", \
+            "24.948, 25.709, 26.045, 26.213", \
+            "24.937, 25.672, 25.925, 26.154" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "12.373, 12.315, 12.313, 12.312", \
+            "12.37, 12.312, 12.31, 12.309", \
+            "12.361, 12.303, 12.301, 12.3" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "c2p_en";
+        related_pg_pin : vdd;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.13646, 0.13645, 0.13669, 0.13646", \
+            "0.13623, 0.1363, 0.13633, 0.13633", \
+            "0.1677, 0.16772, 0.16775, 0.16776" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.13833, 0.13823, 0.13838, 0.13804", \
+            "0.13811, 0.13814, 0.13816, 0.13816", \
+            "0.1696, 0.16962, 0.16962, 0.16963" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "c2p_en";
+        timing_sense : negative_unate;
+        timing_type : three_state_disable;
+        cell_rise (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "1.092, 1.0913, 1.0913, 1.0913", \
+            "1.15, 1.1494, 1.1494, 1.1494", \
+            "1.3438, 1.3431, 1.3431, 1.3431" \
+          );
+        }
+        rise_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.13501, 0.13387, 0.13383, 0.13383", \
+            "0.135, 0.13386, 0.13384, 0.13383", \
+            "0.135, 0.13386, 0.13383, 0.13382" \
+          );
+        }
+        cell_fall (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.83485, 0.8341, 0.8339, 0.83387", \
+            "0.89356, 0.89282, 0.89261, 0.89257", \
+            "1.0909, 1.0902, 1.09, 1.0899" \
+          );
+        }
+        fall_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.19514, 0.19371, 0.19347, 0.19341", \
+            "0.19514, 0.19372, 0.19347, 0.1934", \
+            "0.19515, 0.19372, 0.19347, 0.1934" \
           );
         }
       }

@@ -1,4 +1,4 @@
-/* python -m bridgepads.characterise bp_schmitt bp_level_up bp_nonoverlap */
+/* python -m bridgepads.characterise bp_schmitt bp_level_up bp_nonoverlap bp_pad_out_standard */
 library (bridgepads_slow_1p08V_1p60V_125C) {
   technology (cmos);
   delay_model : table_lookup;
@@ -65,6 +65,12 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
     index_1 ("0.02, 0.25, 2.5");
     index_2 ("0.005, 0.02, 0.06, 0.12");
   }
+  lu_table_template (delay_3x4_3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.25, 2.5");
+    index_2 ("1, 30, 50, 60");
+  }
   power_lut_template (energy_3x4_1) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
@@ -76,6 +82,12 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.25, 2.5");
     index_2 ("0.005, 0.02, 0.06, 0.12");
+  }
+  power_lut_template (energy_3x4_3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.25, 2.5");
+    index_2 ("1, 30, 50, 60");
   }
   cell (bp_schmitt) {
     area : 682.24;
@@ -635,24 +647,24 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
     }
     leakage_power () {
       when : "p & n";
-      value : 0.13153;
+      value : 0.13676;
     }
     pin (p) {
       direction : input;
       related_power_pin : vddio;
       related_ground_pin : vss;
-      capacitance : 0.0068221;
-      rise_capacitance : 0.0068221;
-      fall_capacitance : 0.0068221;
+      capacitance : 0.0068219;
+      rise_capacitance : 0.0068219;
+      fall_capacitance : 0.0068217;
       max_transition : 2.5;
     }
     pin (n) {
       direction : input;
       related_power_pin : vddio;
       related_ground_pin : vss;
-      capacitance : 0.0083883;
-      rise_capacitance : 0.0083856;
-      fall_capacitance : 0.0083883;
+      capacitance : 0.0083889;
+      rise_capacitance : 0.0083857;
+      fall_capacitance : 0.0083889;
       max_transition : 2.5;
     }
     pin (pg) {
@@ -669,36 +681,36 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.46885, 0.59101, 0.89448, 1.3405", \
-            "0.54243, 0.66455, 0.96824, 1.4145", \
-            "1.1732, 1.2997, 1.6045, 2.0511" \
+            "0.46991, 0.5917, 0.89478, 1.3408", \
+            "0.54394, 0.66567, 0.96891, 1.4152", \
+            "1.1747, 1.301, 1.6056, 2.0522" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.29038, 0.49463, 1.0532, 1.9027", \
-            "0.29065, 0.49467, 1.0534, 1.903", \
-            "0.33772, 0.52727, 1.0676, 1.9084" \
+            "0.2899, 0.49381, 1.0525, 1.9024", \
+            "0.28996, 0.49368, 1.0526, 1.9026", \
+            "0.33611, 0.52591, 1.067, 1.908" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.899, 1.0194, 1.2632, 1.5752", \
-            "0.96286, 1.0833, 1.3273, 1.6395", \
-            "1.4286, 1.5529, 1.8, 2.1131" \
+            "0.88251, 1.0016, 1.2435, 1.5534", \
+            "0.94208, 1.0612, 1.3032, 1.6134", \
+            "1.4175, 1.5411, 1.787, 2.0985" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.33611, 0.47539, 0.82315, 1.3481", \
-            "0.33665, 0.47568, 0.82395, 1.3491", \
-            "0.36173, 0.49818, 0.83928, 1.358" \
+            "0.32938, 0.46854, 0.81575, 1.3409", \
+            "0.32962, 0.46856, 0.81651, 1.342", \
+            "0.35733, 0.49397, 0.83434, 1.3523" \
           );
         }
       }
@@ -709,18 +721,18 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.061187, 0.06168, 0.062004, 0.061892", \
-            "0.060439, 0.060927, 0.061291, 0.061271", \
-            "0.060094, 0.060237, 0.06047, 0.060674" \
+            "0.061205, 0.061678, 0.061991, 0.061885", \
+            "0.060523, 0.060987, 0.061331, 0.061317", \
+            "0.060143, 0.060284, 0.06051, 0.060711" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.069022, 0.069437, 0.070182, 0.070687", \
-            "0.06843, 0.068834, 0.069573, 0.070032", \
-            "0.06816, 0.068309, 0.06879, 0.069193" \
+            "0.069051, 0.069482, 0.070225, 0.070712", \
+            "0.068483, 0.06891, 0.069649, 0.070088", \
+            "0.068171, 0.068329, 0.06881, 0.069209" \
           );
         }
       }
@@ -739,36 +751,36 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.42247, 0.54512, 0.84772, 1.293", \
-            "0.49011, 0.61269, 0.91581, 1.3614", \
-            "0.94027, 1.069, 1.3781, 1.8286" \
+            "0.42357, 0.54591, 0.8482, 1.2932", \
+            "0.49116, 0.61345, 0.91621, 1.3616", \
+            "0.94127, 1.0697, 1.3786, 1.8287" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.28474, 0.49059, 1.0503, 1.9001", \
-            "0.28519, 0.49073, 1.0505, 1.9004", \
-            "0.33671, 0.5293, 1.0741, 1.9141" \
+            "0.28386, 0.48927, 1.0473, 1.895", \
+            "0.2843, 0.48965, 1.0479, 1.8955", \
+            "0.33572, 0.5281, 1.0723, 1.9092" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.88896, 1.0056, 1.241, 1.5457", \
-            "0.92963, 1.0461, 1.2817, 1.5866", \
-            "1.6623, 1.7791, 2.0145, 2.3197" \
+            "0.88921, 1.0057, 1.2411, 1.5457", \
+            "0.92989, 1.0463, 1.2818, 1.5866", \
+            "1.6625, 1.7793, 2.0146, 2.3197" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.32387, 0.45821, 0.79984, 1.3247", \
-            "0.32406, 0.45825, 0.80059, 1.3256", \
-            "0.34304, 0.47314, 0.8089, 1.3299" \
+            "0.32397, 0.45797, 0.7994, 1.3239", \
+            "0.32408, 0.45809, 0.80062, 1.326", \
+            "0.34299, 0.47301, 0.80804, 1.3304" \
           );
         }
       }
@@ -779,18 +791,291 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.054681, 0.055235, 0.055487, 0.055378", \
-            "0.054109, 0.05464, 0.054964, 0.054911", \
-            "0.05312, 0.05337, 0.053718, 0.05393" \
+            "0.057169, 0.057789, 0.058146, 0.057895", \
+            "0.056605, 0.05721, 0.057623, 0.057558", \
+            "0.055727, 0.056008, 0.056398, 0.056669" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.070232, 0.070754, 0.071602, 0.072036", \
-            "0.068462, 0.06897, 0.069819, 0.070255", \
-            "0.06764, 0.0678, 0.068282, 0.068699" \
+            "0.079105, 0.079649, 0.080542, 0.081128", \
+            "0.077315, 0.077847, 0.078737, 0.079258", \
+            "0.0765, 0.076678, 0.077183, 0.077617" \
+          );
+        }
+      }
+    }
+  }
+  cell (bp_pad_out_standard) {
+    area : 14400;
+    pg_pin (vddio) {
+      voltage_name : vddio;
+      pg_type : primary_power;
+    }
+    pg_pin (vdd) {
+      voltage_name : vdd;
+      pg_type : primary_power;
+    }
+    pg_pin (vss) {
+      voltage_name : vss;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 140.22;
+    leakage_power () {
+      when : "!c2p & !c2p_en";
+      value : 139.69;
+    }
+    leakage_power () {
+      when : "!c2p & c2p_en";
+      value : 140.22;
+    }
+    leakage_power () {
+      when : "c2p & !c2p_en";
+      value : 133.08;
+    }
+    leakage_power () {
+      when : "c2p & c2p_en";
+      value : 134.46;
+    }
+    pin (c2p) {
+      direction : input;
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      capacitance : 0.012866;
+      rise_capacitance : 0.012861;
+      fall_capacitance : 0.012866;
+      max_transition : 2.5;
+    }
+    pin (c2p_en) {
+      direction : input;
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      capacitance : 0.0095713;
+      rise_capacitance : 0.0095713;
+      fall_capacitance : 0.0093957;
+      max_transition : 2.5;
+    }
+    pin (pad) {
+      direction : inout;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      is_pad : true;
+      capacitance : 0.29387;
+      rise_capacitance : 0.29377;
+      fall_capacitance : 0.29387;
+      function : "c2p";
+      three_state : "!c2p_en";
+      max_capacitance : 60;
+      timing () {
+        related_pin : "c2p";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "8.0319, 11.217, 13.394, 14.482", \
+            "8.093, 11.278, 13.455, 14.543", \
+            "8.2646, 11.45, 13.626, 14.714" \
+          );
+        }
+        rise_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.36884, 6.2835, 10.411, 12.479", \
+            "0.36888, 6.2818, 10.412, 12.478", \
+            "0.36887, 6.2816, 10.415, 12.48" \
+          );
+        }
+        cell_fall (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "6.2058, 10.026, 12.605, 13.895", \
+            "6.2809, 10.101, 12.681, 13.972", \
+            "6.6356, 10.456, 13.039, 14.332" \
+          );
+        }
+        fall_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.46077, 7.5601, 12.527, 14.976", \
+            "0.46079, 7.5602, 12.527, 14.991", \
+            "0.46079, 7.5603, 12.527, 14.992" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "c2p";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "3.3499, 3.378, 3.4554, 3.441", \
+            "3.3494, 3.3973, 3.4719, 3.4579", \
+            "3.3451, 3.428, 3.5536, 3.5577" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "2.4172, 2.816, 2.8758, 2.8973", \
+            "2.418, 2.8101, 2.8696, 2.8921", \
+            "2.4215, 2.7802, 2.8156, 2.8336" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "c2p";
+        related_pg_pin : vdd;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.077837, 0.077817, 0.077816, 0.077816", \
+            "0.076665, 0.076645, 0.076644, 0.076644", \
+            "0.082025, 0.082016, 0.082016, 0.082016" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.088482, 0.088487, 0.088507, 0.088502", \
+            "0.087443, 0.087476, 0.087478, 0.087475", \
+            "0.092542, 0.092589, 0.092576, 0.092589" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "c2p_en";
+        timing_sense : positive_unate;
+        timing_type : three_state_enable;
+        cell_rise (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "5.0301, 8.211, 10.388, 11.483", \
+            "5.0961, 8.277, 10.454, 11.548", \
+            "5.4061, 8.5871, 10.763, 11.858" \
+          );
+        }
+        rise_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.38247, 6.2808, 10.407, 12.5", \
+            "0.38255, 6.28, 10.408, 12.502", \
+            "0.38246, 6.2833, 10.408, 12.502" \
+          );
+        }
+        cell_fall (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "3.0766, 6.8714, 9.452, 10.744", \
+            "3.1412, 6.936, 9.517, 10.808", \
+            "3.4563, 7.251, 9.8313, 11.122" \
+          );
+        }
+        fall_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.49009, 7.5497, 12.488, 14.982", \
+            "0.49005, 7.5465, 12.475, 14.987", \
+            "0.49043, 7.5503, 12.526, 14.989" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "c2p_en";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "3.9992, 4.0307, 4.2146, 4.2949", \
+            "3.9995, 4.0231, 4.2157, 4.352", \
+            "3.9958, 4.0186, 4.2291, 4.3761" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "2.0269, 2.0052, 2.0046, 2.0042", \
+            "2.0264, 2.0051, 2.0045, 2.0042", \
+            "2.0193, 2.001, 2.0007, 2.0005" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "c2p_en";
+        related_pg_pin : vdd;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.078541, 0.078662, 0.078682, 0.078692", \
+            "0.077696, 0.077762, 0.077777, 0.077791", \
+            "0.079515, 0.079555, 0.079571, 0.079593" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.079683, 0.079725, 0.079739, 0.079741", \
+            "0.078822, 0.078856, 0.078874, 0.078877", \
+            "0.080761, 0.080785, 0.080798, 0.080811" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "c2p_en";
+        timing_sense : negative_unate;
+        timing_type : three_state_disable;
+        cell_rise (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "4.7253, 4.7263, 4.7266, 4.7262", \
+            "4.8012, 4.8023, 4.8022, 4.8025", \
+            "5.1606, 5.1617, 5.1615, 5.1615" \
+          );
+        }
+        rise_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.41561, 0.41441, 0.41472, 0.41434", \
+            "0.41558, 0.41447, 0.41461, 0.41458", \
+            "0.41558, 0.41465, 0.41444, 0.41443" \
+          );
+        }
+        cell_fall (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "3.1841, 3.1846, 3.1844, 3.1844", \
+            "3.2611, 3.2607, 3.261, 3.2606", \
+            "3.6536, 3.6532, 3.6531, 3.6533" \
+          );
+        }
+        fall_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.71013, 0.7097, 0.70928, 0.70921", \
+            "0.71075, 0.70943, 0.70944, 0.70909", \
+            "0.71086, 0.70955, 0.70923, 0.70934" \
           );
         }
       }

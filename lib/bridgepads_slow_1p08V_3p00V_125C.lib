@@ -1,4 +1,4 @@
-/* python -m bridgepads.characterise bp_schmitt bp_level_up bp_nonoverlap */
+/* python -m bridgepads.characterise bp_schmitt bp_level_up bp_nonoverlap bp_pad_out_standard */
 library (bridgepads_slow_1p08V_3p00V_125C) {
   technology (cmos);
   delay_model : table_lookup;
@@ -65,6 +65,12 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
     index_1 ("0.02, 0.25, 2.5");
     index_2 ("0.005, 0.02, 0.06, 0.12");
   }
+  lu_table_template (delay_3x4_3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.25, 2.5");
+    index_2 ("1, 30, 50, 60");
+  }
   power_lut_template (energy_3x4_1) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
@@ -76,6 +82,12 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.25, 2.5");
     index_2 ("0.005, 0.02, 0.06, 0.12");
+  }
+  power_lut_template (energy_3x4_3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.25, 2.5");
+    index_2 ("1, 30, 50, 60");
   }
   cell (bp_schmitt) {
     area : 682.24;
@@ -635,24 +647,24 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
     }
     leakage_power () {
       when : "p & n";
-      value : 0.28661;
+      value : 0.34813;
     }
     pin (p) {
       direction : input;
       related_power_pin : vddio;
       related_ground_pin : vss;
-      capacitance : 0.0074297;
-      rise_capacitance : 0.0074297;
-      fall_capacitance : 0.0074296;
+      capacitance : 0.0074299;
+      rise_capacitance : 0.0074296;
+      fall_capacitance : 0.0074299;
       max_transition : 2.5;
     }
     pin (n) {
       direction : input;
       related_power_pin : vddio;
       related_ground_pin : vss;
-      capacitance : 0.0090844;
+      capacitance : 0.009085;
       rise_capacitance : 0.0090808;
-      fall_capacitance : 0.0090844;
+      fall_capacitance : 0.009085;
       max_transition : 2.5;
     }
     pin (pg) {
@@ -669,36 +681,36 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.21221, 0.26616, 0.40014, 0.59681", \
-            "0.2624, 0.31587, 0.44955, 0.64627", \
-            "0.45922, 0.51991, 0.65588, 0.85137" \
+            "0.21336, 0.26708, 0.40082, 0.59747", \
+            "0.26368, 0.31699, 0.45046, 0.64717", \
+            "0.4592, 0.51977, 0.65567, 0.8512" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.149, 0.24646, 0.51712, 0.92969", \
-            "0.14933, 0.24682, 0.51729, 0.92975", \
-            "0.2158, 0.30639, 0.55745, 0.95355" \
+            "0.1486, 0.24601, 0.51674, 0.92944", \
+            "0.1488, 0.24629, 0.5168, 0.9295", \
+            "0.21432, 0.30513, 0.55662, 0.95319" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.37963, 0.43469, 0.55043, 0.69814", \
-            "0.40273, 0.45763, 0.57327, 0.72097", \
-            "0.70539, 0.76544, 0.88889, 1.0414" \
+            "0.37368, 0.42849, 0.54384, 0.69103", \
+            "0.39654, 0.45121, 0.56648, 0.71368", \
+            "0.70317, 0.76326, 0.88668, 1.0389" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.17168, 0.23839, 0.40335, 0.64894", \
-            "0.17171, 0.23836, 0.40332, 0.64888", \
-            "0.22192, 0.2893, 0.4488, 0.68548" \
+            "0.16909, 0.23577, 0.40078, 0.64612", \
+            "0.16913, 0.23598, 0.40083, 0.64628", \
+            "0.22117, 0.28848, 0.44807, 0.68413" \
           );
         }
       }
@@ -709,18 +721,18 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.23042, 0.23104, 0.23298, 0.23521", \
-            "0.23044, 0.23039, 0.23186, 0.2341", \
-            "0.34283, 0.336, 0.32819, 0.32478" \
+            "0.23072, 0.2312, 0.23304, 0.23526", \
+            "0.2308, 0.2307, 0.23209, 0.23434", \
+            "0.34204, 0.33527, 0.32755, 0.32419" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.28623, 0.28144, 0.27776, 0.27649", \
-            "0.28323, 0.27831, 0.27452, 0.27328", \
-            "0.38876, 0.37915, 0.3688, 0.36354" \
+            "0.28541, 0.28087, 0.27745, 0.27628", \
+            "0.28248, 0.2778, 0.27425, 0.27311", \
+            "0.38855, 0.37902, 0.36873, 0.36352" \
           );
         }
       }
@@ -739,36 +751,36 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.17878, 0.23337, 0.36759, 0.56402", \
-            "0.21988, 0.27384, 0.40785, 0.60457", \
-            "0.17463, 0.23515, 0.37196, 0.56926" \
+            "0.17921, 0.23365, 0.36766, 0.56394", \
+            "0.22031, 0.27411, 0.40791, 0.60456", \
+            "0.17498, 0.23535, 0.37199, 0.5691" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.14295, 0.24249, 0.51509, 0.92866", \
-            "0.14608, 0.24443, 0.51586, 0.92888", \
-            "0.21022, 0.3015, 0.5556, 0.95488" \
+            "0.14213, 0.24135, 0.51279, 0.92569", \
+            "0.14524, 0.24324, 0.51347, 0.92592", \
+            "0.20926, 0.30029, 0.55317, 0.95193" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.37876, 0.43317, 0.5461, 0.69023", \
-            "0.41474, 0.46875, 0.58143, 0.72552", \
-            "1.0035, 1.0626, 1.1822, 1.3298" \
+            "0.37886, 0.43319, 0.54612, 0.69024", \
+            "0.41485, 0.4688, 0.58145, 0.72551", \
+            "1.0036, 1.0626, 1.1823, 1.3298" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.16796, 0.23288, 0.39413, 0.6378", \
-            "0.16796, 0.23317, 0.39431, 0.6379", \
-            "0.22052, 0.28519, 0.4388, 0.67171" \
+            "0.16785, 0.23275, 0.39389, 0.63719", \
+            "0.16781, 0.23292, 0.39423, 0.63725", \
+            "0.22038, 0.28476, 0.43844, 0.67115" \
           );
         }
       }
@@ -779,18 +791,291 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.20369, 0.20553, 0.20792, 0.21002", \
-            "0.20452, 0.20509, 0.20707, 0.2094", \
-            "0.29628, 0.29013, 0.28367, 0.28156" \
+            "0.21402, 0.21607, 0.21873, 0.22104", \
+            "0.21485, 0.21563, 0.2179, 0.22056", \
+            "0.30689, 0.30096, 0.29472, 0.29297" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.28231, 0.27802, 0.27506, 0.27416", \
-            "0.27469, 0.27013, 0.26694, 0.26606", \
-            "0.36667, 0.35696, 0.34699, 0.34213" \
+            "0.32174, 0.31748, 0.31456, 0.31378", \
+            "0.31411, 0.30956, 0.30641, 0.30565", \
+            "0.40612, 0.39642, 0.38647, 0.38173" \
+          );
+        }
+      }
+    }
+  }
+  cell (bp_pad_out_standard) {
+    area : 14400;
+    pg_pin (vddio) {
+      voltage_name : vddio;
+      pg_type : primary_power;
+    }
+    pg_pin (vdd) {
+      voltage_name : vdd;
+      pg_type : primary_power;
+    }
+    pg_pin (vss) {
+      voltage_name : vss;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 1296.6;
+    leakage_power () {
+      when : "!c2p & !c2p_en";
+      value : 1296.2;
+    }
+    leakage_power () {
+      when : "!c2p & c2p_en";
+      value : 1296.6;
+    }
+    leakage_power () {
+      when : "c2p & !c2p_en";
+      value : 1280.5;
+    }
+    leakage_power () {
+      when : "c2p & c2p_en";
+      value : 1282.9;
+    }
+    pin (c2p) {
+      direction : input;
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      capacitance : 0.012861;
+      rise_capacitance : 0.01286;
+      fall_capacitance : 0.012861;
+      max_transition : 2.5;
+    }
+    pin (c2p_en) {
+      direction : input;
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      capacitance : 0.009571;
+      rise_capacitance : 0.009571;
+      fall_capacitance : 0.0094744;
+      max_transition : 2.5;
+    }
+    pin (pad) {
+      direction : inout;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      is_pad : true;
+      capacitance : 0.27962;
+      rise_capacitance : 0.27949;
+      fall_capacitance : 0.27962;
+      function : "c2p";
+      three_state : "!c2p_en";
+      max_capacitance : 60;
+      timing () {
+        related_pin : "c2p";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "3.9565, 5.2843, 6.1857, 6.6355", \
+            "4.018, 5.3458, 6.2471, 6.697", \
+            "4.1966, 5.5244, 6.4258, 6.8772" \
+          );
+        }
+        rise_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.17954, 2.8683, 4.7476, 5.6884", \
+            "0.17933, 2.8683, 4.7473, 5.6885", \
+            "0.17955, 2.8682, 4.7476, 5.6883" \
+          );
+        }
+        cell_fall (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "3.1411, 4.7841, 5.8769, 6.4238", \
+            "3.2163, 4.8594, 5.9522, 6.4991", \
+            "3.571, 5.2141, 6.3069, 6.8539" \
+          );
+        }
+        fall_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.21415, 3.2916, 5.4506, 6.53", \
+            "0.21452, 3.2954, 5.4506, 6.53", \
+            "0.21441, 3.2931, 5.4514, 6.5317" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "c2p";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "13.624, 13.944, 14.144, 14.304", \
+            "13.623, 13.944, 14.141, 14.306", \
+            "13.635, 13.967, 14.158, 14.336" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "9.7946, 11.605, 11.709, 11.736", \
+            "9.7948, 11.604, 11.708, 11.735", \
+            "9.786, 11.591, 11.695, 11.722" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "c2p";
+        related_pg_pin : vdd;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.08567, 0.085665, 0.085665, 0.085665", \
+            "0.084496, 0.084492, 0.084492, 0.084492", \
+            "0.089852, 0.089851, 0.089851, 0.089851" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.094196, 0.093929, 0.094153, 0.094095", \
+            "0.0932, 0.093209, 0.093186, 0.093204", \
+            "0.098291, 0.098312, 0.098289, 0.098285" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "c2p_en";
+        timing_sense : positive_unate;
+        timing_type : three_state_enable;
+        cell_rise (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "2.7921, 4.1168, 5.0181, 5.4696", \
+            "2.8579, 4.1826, 5.0828, 5.5371", \
+            "3.1712, 4.496, 5.3972, 5.8488" \
+          );
+        }
+        rise_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.18661, 2.868, 4.7478, 5.6913", \
+            "0.18647, 2.8685, 4.745, 5.6936", \
+            "0.18662, 2.868, 4.7478, 5.6913" \
+          );
+        }
+        cell_fall (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "1.9846, 3.6111, 4.7025, 5.2491", \
+            "2.0492, 3.6757, 4.7671, 5.3136", \
+            "2.364, 3.9907, 5.082, 5.6288" \
+          );
+        }
+        fall_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.22834, 3.2948, 5.4549, 6.5394", \
+            "0.22836, 3.2948, 5.4551, 6.5415", \
+            "0.22835, 3.2947, 5.4573, 6.5469" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "c2p_en";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "16.398, 16.498, 16.744, 16.995", \
+            "16.398, 16.509, 16.641, 17.126", \
+            "16.388, 16.489, 16.734, 16.985" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "8.2585, 8.2061, 8.2046, 8.2045", \
+            "8.2579, 8.2059, 8.2044, 8.2041", \
+            "8.2456, 8.1959, 8.1946, 8.1947" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "c2p_en";
+        related_pg_pin : vdd;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.085367, 0.085446, 0.08552, 0.08554", \
+            "0.084576, 0.084617, 0.084645, 0.084656", \
+            "0.086351, 0.086392, 0.086407, 0.086414" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.086579, 0.086632, 0.086617, 0.086587", \
+            "0.085727, 0.085759, 0.085776, 0.08578", \
+            "0.087639, 0.087676, 0.087682, 0.087685" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "c2p_en";
+        timing_sense : negative_unate;
+        timing_type : three_state_disable;
+        cell_rise (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "2.6551, 2.6542, 2.6542, 2.6542", \
+            "2.7315, 2.7305, 2.7305, 2.7307", \
+            "3.1132, 3.1123, 3.1124, 3.1122" \
+          );
+        }
+        rise_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.22944, 0.22756, 0.22756, 0.22749", \
+            "0.22944, 0.22756, 0.22756, 0.22755", \
+            "0.22944, 0.22757, 0.22756, 0.22753" \
+          );
+        }
+        cell_fall (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "2.0735, 2.073, 2.0728, 2.0728", \
+            "2.1499, 2.1494, 2.1492, 2.1492", \
+            "2.5392, 2.5389, 2.5387, 2.5386" \
+          );
+        }
+        fall_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.39995, 0.39863, 0.39834, 0.39828", \
+            "0.39998, 0.39866, 0.39835, 0.39828", \
+            "0.39995, 0.39868, 0.39838, 0.39829" \
           );
         }
       }

@@ -1,4 +1,4 @@
-/* python -m bridgepads.characterise bp_schmitt bp_level_up bp_nonoverlap */
+/* python -m bridgepads.characterise bp_schmitt bp_level_up bp_nonoverlap bp_pad_out_standard */
 library (bridgepads_typ_1p20V_1p60V_25C) {
   technology (cmos);
   delay_model : table_lookup;
@@ -65,6 +65,12 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
     index_1 ("0.02, 0.25, 2.5");
     index_2 ("0.005, 0.02, 0.06, 0.12");
   }
+  lu_table_template (delay_3x4_3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.25, 2.5");
+    index_2 ("1, 30, 50, 60");
+  }
   power_lut_template (energy_3x4_1) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
@@ -76,6 +82,12 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.25, 2.5");
     index_2 ("0.005, 0.02, 0.06, 0.12");
+  }
+  power_lut_template (energy_3x4_3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.25, 2.5");
+    index_2 ("1, 30, 50, 60");
   }
   cell (bp_schmitt) {
     area : 682.24;
@@ -624,35 +636,35 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
       voltage_name : vss;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 0.00077637;
+    cell_leakage_power : 0.00077634;
     leakage_power () {
       when : "!p & !n";
-      value : 0.00077637;
+      value : 0.00077634;
     }
     leakage_power () {
       when : "p & !n";
-      value : 0.00076497;
+      value : 0.00076494;
     }
     leakage_power () {
       when : "p & n";
-      value : 0.00060638;
+      value : 0.0006238;
     }
     pin (p) {
       direction : input;
       related_power_pin : vddio;
       related_ground_pin : vss;
-      capacitance : 0.0069382;
-      rise_capacitance : 0.0069376;
-      fall_capacitance : 0.0069382;
+      capacitance : 0.0069379;
+      rise_capacitance : 0.0069373;
+      fall_capacitance : 0.0069379;
       max_transition : 2.5;
     }
     pin (n) {
       direction : input;
       related_power_pin : vddio;
       related_ground_pin : vss;
-      capacitance : 0.0085695;
-      rise_capacitance : 0.0085667;
-      fall_capacitance : 0.0085695;
+      capacitance : 0.0085703;
+      rise_capacitance : 0.0085664;
+      fall_capacitance : 0.0085703;
       max_transition : 2.5;
     }
     pin (pg) {
@@ -669,36 +681,36 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.33229, 0.42621, 0.66297, 1.0115", \
-            "0.40491, 0.49859, 0.73539, 1.0842", \
-            "0.9156, 1.0135, 1.2508, 1.6006" \
+            "0.33299, 0.42662, 0.66313, 1.0117", \
+            "0.40597, 0.49933, 0.7359, 1.0847", \
+            "0.91643, 1.0142, 1.2513, 1.6011" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.2131, 0.37272, 0.80751, 1.4651", \
-            "0.21326, 0.37307, 0.80755, 1.4653", \
-            "0.25897, 0.40432, 0.82192, 1.4713" \
+            "0.21258, 0.37233, 0.80703, 1.4649", \
+            "0.21266, 0.37242, 0.80708, 1.4652", \
+            "0.25806, 0.40355, 0.82149, 1.471" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.67195, 0.75561, 0.92135, 1.1289", \
-            "0.73681, 0.82045, 0.98627, 1.1939", \
-            "1.2378, 1.3273, 1.4999, 1.7111" \
+            "0.65763, 0.74027, 0.90461, 1.1108", \
+            "0.71871, 0.8013, 0.9657, 1.172", \
+            "1.2309, 1.3199, 1.4916, 1.7019" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.23193, 0.32253, 0.54556, 0.87916", \
-            "0.23212, 0.3228, 0.54589, 0.88028", \
-            "0.26307, 0.35276, 0.56971, 0.89764" \
+            "0.22687, 0.31745, 0.54036, 0.87414", \
+            "0.22686, 0.31747, 0.54037, 0.87525", \
+            "0.26033, 0.34986, 0.56653, 0.89306" \
           );
         }
       }
@@ -709,18 +721,18 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.0611, 0.061656, 0.062058, 0.062074", \
-            "0.060287, 0.060781, 0.061203, 0.061275", \
-            "0.059739, 0.059892, 0.060125, 0.06033" \
+            "0.061122, 0.061651, 0.062043, 0.062067", \
+            "0.060393, 0.060862, 0.061266, 0.061334", \
+            "0.059776, 0.059924, 0.06015, 0.060355" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.069334, 0.069831, 0.070643, 0.071047", \
-            "0.06856, 0.069044, 0.069848, 0.070263", \
-            "0.068259, 0.068446, 0.068974, 0.069412" \
+            "0.06938, 0.069899, 0.070703, 0.071087", \
+            "0.068639, 0.069147, 0.069947, 0.070341", \
+            "0.068271, 0.068464, 0.06899, 0.069426" \
           );
         }
       }
@@ -739,36 +751,36 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.29606, 0.39016, 0.62596, 0.97377", \
-            "0.36296, 0.45672, 0.69306, 1.0414", \
-            "0.6992, 0.79742, 1.0367, 1.3892" \
+            "0.297, 0.39083, 0.62635, 0.97398", \
+            "0.36387, 0.45739, 0.6934, 1.0416", \
+            "0.70009, 0.79802, 1.037, 1.3894" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.20904, 0.36974, 0.80496, 1.463", \
-            "0.20949, 0.37009, 0.80511, 1.4632", \
-            "0.25389, 0.40138, 0.82394, 1.4758" \
+            "0.2085, 0.3686, 0.80257, 1.4587", \
+            "0.209, 0.36892, 0.80327, 1.4591", \
+            "0.25326, 0.39994, 0.82238, 1.4716" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.65542, 0.73643, 0.89593, 1.0977", \
-            "0.69916, 0.77986, 0.93925, 1.1411", \
-            "1.4582, 1.5443, 1.7074, 1.9103" \
+            "0.65561, 0.73652, 0.89598, 1.0977", \
+            "0.69935, 0.77999, 0.93934, 1.1412", \
+            "1.4584, 1.5444, 1.7075, 1.9104" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.22195, 0.30924, 0.52715, 0.86057", \
-            "0.22189, 0.30938, 0.52771, 0.8612", \
-            "0.25772, 0.34042, 0.54797, 0.87279" \
+            "0.22196, 0.30914, 0.52743, 0.86032", \
+            "0.22197, 0.30924, 0.52722, 0.86112", \
+            "0.25772, 0.34046, 0.54765, 0.8728" \
           );
         }
       }
@@ -779,18 +791,291 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.054911, 0.055527, 0.055813, 0.055707", \
-            "0.054127, 0.054655, 0.055051, 0.055046", \
-            "0.052861, 0.053109, 0.053523, 0.053784" \
+            "0.05729, 0.057994, 0.058418, 0.058344", \
+            "0.056508, 0.057128, 0.057646, 0.05772", \
+            "0.055362, 0.055694, 0.056187, 0.056462" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.07032, 0.07095, 0.071893, 0.072318", \
-            "0.06795, 0.068549, 0.069462, 0.0699", \
-            "0.06735, 0.067537, 0.068056, 0.068503" \
+            "0.079364, 0.080009, 0.080979, 0.081417", \
+            "0.076976, 0.077589, 0.078533, 0.078988", \
+            "0.076387, 0.076584, 0.077124, 0.077592" \
+          );
+        }
+      }
+    }
+  }
+  cell (bp_pad_out_standard) {
+    area : 14400;
+    pg_pin (vddio) {
+      voltage_name : vddio;
+      pg_type : primary_power;
+    }
+    pg_pin (vdd) {
+      voltage_name : vdd;
+      pg_type : primary_power;
+    }
+    pg_pin (vss) {
+      voltage_name : vss;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 179.28;
+    leakage_power () {
+      when : "!c2p & !c2p_en";
+      value : 179.2;
+    }
+    leakage_power () {
+      when : "!c2p & c2p_en";
+      value : 179.28;
+    }
+    leakage_power () {
+      when : "c2p & !c2p_en";
+      value : 179.18;
+    }
+    leakage_power () {
+      when : "c2p & c2p_en";
+      value : 179.24;
+    }
+    pin (c2p) {
+      direction : input;
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      capacitance : 0.013159;
+      rise_capacitance : 0.013159;
+      fall_capacitance : 0.013153;
+      max_transition : 2.5;
+    }
+    pin (c2p_en) {
+      direction : input;
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      capacitance : 0.0097707;
+      rise_capacitance : 0.0097707;
+      fall_capacitance : 0.0095682;
+      max_transition : 2.5;
+    }
+    pin (pad) {
+      direction : inout;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      is_pad : true;
+      capacitance : 0.28453;
+      rise_capacitance : 0.28444;
+      fall_capacitance : 0.28453;
+      function : "c2p";
+      three_state : "!c2p_en";
+      max_capacitance : 60;
+      timing () {
+        related_pin : "c2p";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "5.7494, 8.2393, 9.945, 10.796", \
+            "5.7964, 8.2862, 9.9921, 10.843", \
+            "5.8973, 8.3871, 10.093, 10.944" \
+          );
+        }
+        rise_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.26927, 4.8634, 8.041, 9.6673", \
+            "0.26927, 4.861, 8.046, 9.6562", \
+            "0.26929, 4.8612, 8.0402, 9.6565" \
+          );
+        }
+        cell_fall (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "4.46, 7.0169, 8.7361, 9.5984", \
+            "4.5269, 7.0838, 8.8031, 9.6644", \
+            "4.7773, 7.3341, 9.0534, 9.9157" \
+          );
+        }
+        fall_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.31974, 4.9644, 8.2383, 9.8559", \
+            "0.31974, 4.9644, 8.2384, 9.8497", \
+            "0.31979, 4.9645, 8.2382, 9.8571" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "c2p";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "3.3689, 3.5353, 3.613, 3.6263", \
+            "3.3687, 3.5287, 3.6126, 3.6208", \
+            "3.3665, 3.5279, 3.6123, 3.621" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "2.4424, 2.79, 2.8078, 2.8127", \
+            "2.4421, 2.7893, 2.8071, 2.8119", \
+            "2.4397, 2.7846, 2.8017, 2.8062" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "c2p";
+        related_pg_pin : vdd;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.097857, 0.097851, 0.097851, 0.097851", \
+            "0.096781, 0.096776, 0.096776, 0.096776", \
+            "0.1123, 0.1123, 0.1123, 0.1123" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.11156, 0.11147, 0.11154, 0.11144", \
+            "0.1109, 0.11091, 0.11089, 0.11091", \
+            "0.12647, 0.12651, 0.12652, 0.12645" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "c2p_en";
+        timing_sense : positive_unate;
+        timing_type : three_state_enable;
+        cell_rise (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "3.574, 6.059, 7.7683, 8.6177", \
+            "3.6309, 6.116, 7.8252, 8.6746", \
+            "3.8355, 6.3205, 8.0298, 8.8792" \
+          );
+        }
+        rise_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.27746, 4.8594, 8.0658, 9.6718", \
+            "0.27746, 4.8594, 8.0658, 9.6718", \
+            "0.27746, 4.8594, 8.0658, 9.6718" \
+          );
+        }
+        cell_fall (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "2.1581, 4.6996, 6.4182, 7.2792", \
+            "2.214, 4.7555, 6.4741, 7.3352", \
+            "2.425, 4.9666, 6.6852, 7.5463" \
+          );
+        }
+        fall_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.343, 4.9717, 8.2282, 9.8573", \
+            "0.343, 4.9717, 8.2282, 9.8573", \
+            "0.34278, 4.9547, 8.2278, 9.8573" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "c2p_en";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "4.0083, 4.1187, 4.3235, 4.3791", \
+            "4.0079, 4.1182, 4.3229, 4.3786", \
+            "4.0025, 4.1126, 4.3172, 4.3729" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "2.0221, 2.0057, 2.0057, 2.0056", \
+            "2.0213, 2.0052, 2.0051, 2.005", \
+            "2.0148, 1.9995, 1.9996, 1.9996" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "c2p_en";
+        related_pg_pin : vdd;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.099104, 0.099223, 0.099223, 0.099255", \
+            "0.098057, 0.098127, 0.098101, 0.098154", \
+            "0.10591, 0.10594, 0.10595, 0.10596" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.10049, 0.10051, 0.10059, 0.10057", \
+            "0.099476, 0.099507, 0.099525, 0.099529", \
+            "0.10744, 0.10747, 0.10748, 0.10749" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "c2p_en";
+        timing_sense : negative_unate;
+        timing_type : three_state_disable;
+        cell_rise (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "3.3309, 3.3323, 3.3321, 3.3324", \
+            "3.3976, 3.399, 3.3991, 3.3993", \
+            "3.6412, 3.6424, 3.6425, 3.6424" \
+          );
+        }
+        rise_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.28066, 0.28065, 0.28048, 0.28064", \
+            "0.28063, 0.28065, 0.28064, 0.28064", \
+            "0.28073, 0.28066, 0.28065, 0.28062" \
+          );
+        }
+        cell_fall (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "2.2718, 2.2722, 2.2721, 2.2721", \
+            "2.3422, 2.3426, 2.3419, 2.3419", \
+            "2.6216, 2.6217, 2.6216, 2.6216" \
+          );
+        }
+        fall_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.54525, 0.54458, 0.54439, 0.54434", \
+            "0.54517, 0.54452, 0.54369, 0.54364", \
+            "0.54555, 0.54456, 0.54433, 0.54427" \
           );
         }
       }

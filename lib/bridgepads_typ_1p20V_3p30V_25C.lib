@@ -1,4 +1,4 @@
-/* python -m bridgepads.characterise bp_schmitt bp_level_up bp_nonoverlap */
+/* python -m bridgepads.characterise bp_schmitt bp_level_up bp_nonoverlap bp_pad_out_standard */
 library (bridgepads_typ_1p20V_3p30V_25C) {
   technology (cmos);
   delay_model : table_lookup;
@@ -65,6 +65,12 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
     index_1 ("0.02, 0.25, 2.5");
     index_2 ("0.005, 0.02, 0.06, 0.12");
   }
+  lu_table_template (delay_3x4_3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.25, 2.5");
+    index_2 ("1, 30, 50, 60");
+  }
   power_lut_template (energy_3x4_1) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
@@ -76,6 +82,12 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.25, 2.5");
     index_2 ("0.005, 0.02, 0.06, 0.12");
+  }
+  power_lut_template (energy_3x4_3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.25, 2.5");
+    index_2 ("1, 30, 50, 60");
   }
   cell (bp_schmitt) {
     area : 682.24;
@@ -624,35 +636,35 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
       voltage_name : vss;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 0.0039516;
+    cell_leakage_power : 0.0039517;
     leakage_power () {
       when : "!p & !n";
-      value : 0.0039516;
+      value : 0.0039517;
     }
     leakage_power () {
       when : "p & !n";
-      value : 0.0036575;
+      value : 0.0036573;
     }
     leakage_power () {
       when : "p & n";
-      value : 0.0032659;
+      value : 0.0030034;
     }
     pin (p) {
       direction : input;
       related_power_pin : vddio;
       related_ground_pin : vss;
-      capacitance : 0.0076767;
-      rise_capacitance : 0.0076767;
-      fall_capacitance : 0.0076766;
+      capacitance : 0.0076772;
+      rise_capacitance : 0.0076768;
+      fall_capacitance : 0.0076772;
       max_transition : 2.5;
     }
     pin (n) {
       direction : input;
       related_power_pin : vddio;
       related_ground_pin : vss;
-      capacitance : 0.0093934;
-      rise_capacitance : 0.0093906;
-      fall_capacitance : 0.0093934;
+      capacitance : 0.0093936;
+      rise_capacitance : 0.0093908;
+      fall_capacitance : 0.0093936;
       max_transition : 2.5;
     }
     pin (pg) {
@@ -669,36 +681,36 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.14771, 0.18237, 0.26884, 0.39589", \
-            "0.19097, 0.225, 0.31066, 0.43747", \
-            "0.26746, 0.30861, 0.39841, 0.5251" \
+            "0.14874, 0.18322, 0.26947, 0.39648", \
+            "0.19197, 0.22589, 0.31143, 0.43822", \
+            "0.26684, 0.30792, 0.3977, 0.52442" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.097183, 0.15888, 0.33098, 0.59397", \
-            "0.099215, 0.16023, 0.33146, 0.59407", \
-            "0.15969, 0.21791, 0.37604, 0.62558" \
+            "0.096762, 0.15845, 0.33052, 0.59384", \
+            "0.098543, 0.15968, 0.3311, 0.59393", \
+            "0.15871, 0.2171, 0.37552, 0.62532" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.24592, 0.28278, 0.36159, 0.46355", \
-            "0.27319, 0.3098, 0.38836, 0.49026", \
-            "0.61214, 0.65488, 0.74313, 0.85216" \
+            "0.24134, 0.27802, 0.35654, 0.45814", \
+            "0.26933, 0.30579, 0.38406, 0.48562", \
+            "0.61054, 0.65324, 0.74148, 0.85037" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.11417, 0.15836, 0.2692, 0.43618", \
-            "0.11414, 0.15848, 0.26936, 0.43622", \
-            "0.17431, 0.22027, 0.3281, 0.48573" \
+            "0.11215, 0.15644, 0.26733, 0.43432", \
+            "0.11256, 0.15696, 0.26774, 0.43454", \
+            "0.17377, 0.21995, 0.32765, 0.4849" \
           );
         }
       }
@@ -709,18 +721,18 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.28364, 0.28356, 0.2857, 0.28869", \
-            "0.29232, 0.29035, 0.29043, 0.29294", \
-            "0.55314, 0.54051, 0.5248, 0.51505" \
+            "0.28411, 0.28385, 0.28584, 0.28887", \
+            "0.29245, 0.29048, 0.29053, 0.29309", \
+            "0.5518, 0.53929, 0.52368, 0.51403" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.35858, 0.35147, 0.3457, 0.3436", \
-            "0.35917, 0.35164, 0.34543, 0.34328", \
-            "0.61538, 0.59869, 0.57836, 0.56648" \
+            "0.35726, 0.35055, 0.34517, 0.34326", \
+            "0.35808, 0.35086, 0.34493, 0.34291", \
+            "0.61507, 0.59848, 0.57825, 0.56643" \
           );
         }
       }
@@ -739,36 +751,36 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.11935, 0.15463, 0.24147, 0.36846", \
-            "0.14615, 0.18156, 0.26807, 0.39506", \
-            "-0.030955, 0.0097318, 0.0993, 0.22712" \
+            "0.11965, 0.15482, 0.24148, 0.36838", \
+            "0.14643, 0.18173, 0.26808, 0.39504", \
+            "-0.030741, 0.0098351, 0.099287, 0.22702" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.092147, 0.15551, 0.32927, 0.59319", \
-            "0.097769, 0.15999, 0.33184, 0.59409", \
-            "0.15364, 0.21177, 0.37191, 0.62468" \
+            "0.091583, 0.15477, 0.32783, 0.59124", \
+            "0.097196, 0.15918, 0.33029, 0.59213", \
+            "0.15292, 0.2111, 0.37035, 0.62269" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.24221, 0.27859, 0.35543, 0.45506", \
-            "0.29208, 0.32812, 0.4047, 0.50426", \
-            "0.89518, 0.9361, 1.0197, 1.1225" \
+            "0.24228, 0.27861, 0.35544, 0.45505", \
+            "0.29214, 0.32816, 0.40471, 0.50425", \
+            "0.89522, 0.93613, 1.0197, 1.1225" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.11109, 0.15421, 0.26263, 0.42865", \
-            "0.11118, 0.15452, 0.26297, 0.42878", \
-            "0.16513, 0.20849, 0.31029, 0.46486" \
+            "0.11099, 0.15406, 0.2625, 0.42828", \
+            "0.11109, 0.15435, 0.26282, 0.42843", \
+            "0.16508, 0.20849, 0.31019, 0.46447" \
           );
         }
       }
@@ -779,18 +791,291 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.25025, 0.25233, 0.25572, 0.2588", \
-            "0.25867, 0.25788, 0.25937, 0.26246", \
-            "0.47253, 0.46102, 0.44739, 0.43999" \
+            "0.2629, 0.26522, 0.26894, 0.27249", \
+            "0.27136, 0.27079, 0.27259, 0.27614", \
+            "0.4854, 0.47412, 0.46073, 0.45383" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.34917, 0.34283, 0.33812, 0.33661", \
-            "0.34508, 0.33821, 0.33296, 0.33143", \
-            "0.55745, 0.54139, 0.52313, 0.51307" \
+            "0.40014, 0.39383, 0.38916, 0.38786", \
+            "0.39607, 0.38921, 0.38399, 0.38269", \
+            "0.60846, 0.5924, 0.57415, 0.56431" \
+          );
+        }
+      }
+    }
+  }
+  cell (bp_pad_out_standard) {
+    area : 14400;
+    pg_pin (vddio) {
+      voltage_name : vddio;
+      pg_type : primary_power;
+    }
+    pg_pin (vdd) {
+      voltage_name : vdd;
+      pg_type : primary_power;
+    }
+    pg_pin (vss) {
+      voltage_name : vss;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 2533;
+    leakage_power () {
+      when : "!c2p & !c2p_en";
+      value : 2532.9;
+    }
+    leakage_power () {
+      when : "!c2p & c2p_en";
+      value : 2533;
+    }
+    leakage_power () {
+      when : "c2p & !c2p_en";
+      value : 2532.8;
+    }
+    leakage_power () {
+      when : "c2p & c2p_en";
+      value : 2532.9;
+    }
+    pin (c2p) {
+      direction : input;
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      capacitance : 0.013161;
+      rise_capacitance : 0.013158;
+      fall_capacitance : 0.013161;
+      max_transition : 2.5;
+    }
+    pin (c2p_en) {
+      direction : input;
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      capacitance : 0.0097696;
+      rise_capacitance : 0.0097696;
+      fall_capacitance : 0.0096063;
+      max_transition : 2.5;
+    }
+    pin (pad) {
+      direction : inout;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      is_pad : true;
+      capacitance : 0.27013;
+      rise_capacitance : 0.27003;
+      fall_capacitance : 0.27013;
+      function : "c2p";
+      three_state : "!c2p_en";
+      max_capacitance : 60;
+      timing () {
+        related_pin : "c2p";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "2.403, 3.2688, 3.856, 4.1485", \
+            "2.4509, 3.3167, 3.9039, 4.1964", \
+            "2.5604, 3.4262, 4.0134, 4.3058" \
+          );
+        }
+        rise_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.11909, 1.8593, 3.0762, 3.6872", \
+            "0.11908, 1.8593, 3.0762, 3.6872", \
+            "0.11912, 1.8593, 3.0762, 3.6872" \
+          );
+        }
+        cell_fall (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "1.8956, 2.9622, 3.6711, 4.0254", \
+            "1.9629, 3.0294, 3.7383, 4.0925", \
+            "2.2147, 3.2812, 3.9901, 4.3442" \
+          );
+        }
+        fall_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.13545, 2.0944, 3.4685, 4.1654", \
+            "0.1354, 2.0947, 3.468, 4.1666", \
+            "0.13534, 2.0943, 3.469, 4.1671" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "c2p";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "16.821, 17.324, 17.362, 17.559", \
+            "16.821, 17.326, 17.361, 17.561", \
+            "16.836, 17.343, 17.377, 17.578" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "12.056, 14.346, 14.48, 14.516", \
+            "12.053, 14.343, 14.477, 14.513", \
+            "12.04, 14.329, 14.464, 14.499" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "c2p";
+        related_pg_pin : vdd;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.10851, 0.10851, 0.10851, 0.10851", \
+            "0.10743, 0.10742, 0.10742, 0.10743", \
+            "0.12299, 0.12299, 0.12299, 0.12299" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.11934, 0.11918, 0.11937, 0.11929", \
+            "0.11874, 0.11874, 0.11872, 0.11874", \
+            "0.13426, 0.13426, 0.13425, 0.13427" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "c2p_en";
+        timing_sense : positive_unate;
+        timing_type : three_state_enable;
+        cell_rise (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "1.6241, 2.4874, 3.0731, 3.3682", \
+            "1.6811, 2.5444, 3.13, 3.4244", \
+            "1.8911, 2.7544, 3.3399, 3.6342" \
+          );
+        }
+        rise_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.12398, 1.8594, 3.0774, 3.6912", \
+            "0.12398, 1.8594, 3.0772, 3.6925", \
+            "0.12399, 1.8593, 3.0776, 3.6899" \
+          );
+        }
+        cell_fall (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "1.1113, 2.1667, 2.8747, 3.2291", \
+            "1.1673, 2.2226, 2.9306, 3.285", \
+            "1.3791, 2.4344, 3.1425, 3.4969" \
+          );
+        }
+        fall_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.14514, 2.0951, 3.4729, 4.1634", \
+            "0.14512, 2.0967, 3.4727, 4.1636", \
+            "0.14531, 2.0966, 3.473, 4.1638" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "c2p_en";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "20.2, 20.555, 20.756, 21.126", \
+            "20.199, 20.556, 20.757, 21.157", \
+            "20.188, 20.544, 20.734, 21.059" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "10.061, 10.006, 10.005, 10.004", \
+            "10.06, 10.005, 10.003, 10.003", \
+            "10.049, 9.9943, 9.9925, 9.9918" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "c2p_en";
+        related_pg_pin : vdd;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.10851, 0.1086, 0.1086, 0.10865", \
+            "0.10741, 0.10747, 0.10746, 0.1075", \
+            "0.11523, 0.11526, 0.11527, 0.11528" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.10992, 0.1098, 0.10986, 0.10993", \
+            "0.10887, 0.10891, 0.10892, 0.10893", \
+            "0.11684, 0.11688, 0.11688, 0.11689" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "c2p_en";
+        timing_sense : negative_unate;
+        timing_type : three_state_disable;
+        cell_rise (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "1.5911, 1.5905, 1.5905, 1.5905", \
+            "1.661, 1.6604, 1.6604, 1.6605", \
+            "1.934, 1.9334, 1.9333, 1.9334" \
+          );
+        }
+        rise_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.16522, 0.164, 0.16395, 0.16396", \
+            "0.16522, 0.16399, 0.16397, 0.16394", \
+            "0.16522, 0.164, 0.16397, 0.16396" \
+          );
+        }
+        cell_fall (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "1.2359, 1.2353, 1.2351, 1.235", \
+            "1.3063, 1.3057, 1.3056, 1.3055", \
+            "1.5845, 1.5839, 1.5838, 1.5837" \
+          );
+        }
+        fall_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("1, 30, 50, 60");
+          values ( \
+            "0.26704, 0.26568, 0.26538, 0.2653", \
+            "0.26705, 0.26568, 0.26544, 0.2653", \
+            "0.26701, 0.26564, 0.26543, 0.26533" \
           );
         }
       }

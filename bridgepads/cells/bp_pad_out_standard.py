@@ -597,7 +597,8 @@ def klayout_shapes(layout, top):
 ZONES = (
     ("driver", 3.0, 84.0, "output NMOS with the gate-grounded NMOS next to the stub, the vdd detector, "
                           "output PMOS and the P diode"),
-    ("HV logic", 84.0, 149.0, "bp_nonoverlap and the gate drivers, then both bp_level_up"),
+    ("HV logic", 84.0, 149.0, "bp_nonoverlap and the gate drivers with the detector's MIM over them, "
+                              "then both bp_level_up"),
     ("LV logic", 149.0, 177.0, "the gating of c2p with c2p_en (c4m-flexcell and2_x1, inv_x1 and tie)"),
 )
 
@@ -617,7 +618,9 @@ def notes():
         "",
         "Each output gate is driven by two sg13_hv inverters. The first is 20/10 um (PMOS/NMOS), the load "
         "that bp_nonoverlap is characterised into. The second is 60/30 um for the PMOS gate and 24/12 um "
-        "for the NMOS gate. A 2 um NMOS holds the NMOS gate low while det is high.",
+        "for the NMOS gate. A 2 um NMOS holds the NMOS gate low while det is high. An 18 by 18 um MIM "
+        "from det to vddio lets det follow vddio from 0 V, so that both shifters are reset before a "
+        "latch that starts set can turn an output transistor on.",
         "",
         f"The primary protection from the pad to vss is the drain junction of a {esd.w:g} um sg13_hv NMOS "
         "whose gate sits on vss, drawn in the output NMOS's guard rings. The kit's dantenna model jumps "

@@ -15,7 +15,7 @@ module bp_nonoverlap (p, n, pg, ng, vddio, vss);
 
   specify
     // input transition 0.25 ns, load 20 fF
-    (p => pg) = (0.225, 0.310);
+    (p => pg) = (0.226, 0.306);
     // input transition 0.25 ns, load 20 fF
     (n => ng) = (0.182, 0.328);
   endspecify
