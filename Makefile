@@ -18,7 +18,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 DATASHEETS := $(CELLS:%=build/datasheets/%.rst)
 LAYOUT_SOURCES := $(wildcard bridgepads/cells/*.py) $(addprefix bridgepads/,layout.py gds.py ports.py template.py frame.py)
 
-.PHONY: all venv gds lef extract lib benches upset corners verilog datasheets views hardening signoff test unit clean bench-values tristate
+.PHONY: all venv gds lef extract lib benches upset corners verilog datasheets views hardening signoff test unit clean bench-values tristate compare compare-check
 all: gds lef extract lib benches upset verilog datasheets
 
 venv: $(VENV)/.installed
@@ -84,6 +84,7 @@ BENCH_bp_schmitt := schmitt
 # committed copy of its values (make bench-values), and make test compares that copy with the
 # sign-off run's own values instead of running the bench a second time.
 VALUES_bp_pad_out_standard := doc/reports/out_standard_values.csv
+COMPARE_bp_pad_out_standard := doc/reports/compare_bp_pad_out_standard.csv
 BENCH_VALUES := out_standard
 OWN_BENCHES_bp_level_up := level_up level_up_powerup
 OWN_BENCHES_bp_nonoverlap := nonoverlap
@@ -91,10 +92,10 @@ bench_files = $(patsubst %,build/benches/%.csv,$(1))
 
 datasheets: $(DATASHEETS)
 build/datasheets/%.rst: $(LIBS) build/extracted/%.spice bridgepads/datasheet.py \
-		$$(call bench_files,$$(OWN_BENCHES_$$*)) $$(VALUES_$$*) | venv
+		$$(call bench_files,$$(OWN_BENCHES_$$*)) $$(VALUES_$$*) $$(COMPARE_$$*) $$(if $$(COMPARE_$$*),bridgepads/compare.py) | venv
 	$(if $(BENCH_$*),signoff sim $(CONFIG) $(BENCH_$*))
 	$(PY) -m bridgepads.datasheet $* $(if $(BENCH_$*),--values build/signoff/bridgepads.sim.$(BENCH_$*)/spec/values.csv) \
-		$(if $(VALUES_$*),--values $(VALUES_$*))
+		$(if $(VALUES_$*),--values $(VALUES_$*)) $(if $(COMPARE_$*),--compare $(COMPARE_$*))
 
 # the committed values of the benches that the datasheets read without running them; a point that
 # gave no value is missing from the copy as it is from the run, and signoff sim lists it
@@ -119,6 +120,14 @@ TRISTATE_CELLS := bp_pad_out_standard
 tristate: $(TRISTATE_CELLS:%=build/extracted/%.spice) | venv
 	$(foreach cell,$(TRISTATE_CELLS),$(PY) -m bridgepads.tristate $(cell) &&) true
 
+# each pad's bench on our extracted pad and on the nearest kit cells; make test runs two corners again
+COMPARE_CELLS := bp_pad_out_standard
+compare: $(COMPARE_CELLS:%=build/extracted/%.spice) | venv
+	$(foreach cell,$(COMPARE_CELLS),$(PY) -m bridgepads.compare $(cell) &&) true
+
+compare-check: $(COMPARE_CELLS:%=build/extracted/%.spice) | venv
+	$(foreach cell,$(COMPARE_CELLS),$(PY) -m bridgepads.compare $(cell) --check doc/reports/compare_$(cell).csv &&) true
+
 # CI sets STAGE to a timer that prints each stage's wall and CPU time
 TIMED = $(if $(STAGE),$(STAGE) $(1))
 
@@ -133,6 +142,7 @@ test: | venv
 	$(call TIMED,views) $(MAKE) --no-print-directory all
 	$(call TIMED,hardening) $(MAKE) --no-print-directory hardening
 	$(call TIMED,tristate) $(MAKE) --no-print-directory tristate
+	$(call TIMED,compare) $(MAKE) --no-print-directory compare-check
 	mkdir -p build
 	$(call TIMED,signoff) signoff run $(CONFIG) | tee build/signoff.out; exit $${PIPESTATUS[0]}
 	$(foreach bench,$(BENCH_VALUES),$(PY) -m bridgepads.values doc/reports/$(bench)_values.csv build/signoff/bridgepads/spec/values.csv --bench $(bench) &&) true

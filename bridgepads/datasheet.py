@@ -8,7 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import ROOT, bench, corners, liberty
+from . import ROOT, bench, compare, corners, liberty
 from .characterise import COMBINATIONAL, DISABLE, OFF, CharacteriseError, find_cell, load_text, shown
 from .files import write_beside
 from .verilog import POINT
@@ -352,6 +352,56 @@ def arc_name(arc):
     name = f"{arc.related} to {arc.pin}"
     return name if arc.kind == COMBINATIONAL else f"{name}, {arc.kind.split('_')[-1]}"
 
+# the kit comparison
+
+def compare_section(cell, path):
+    comparison = compare.COMPARISONS.get(cell)
+    if comparison is None:
+        raise DatasheetError(f"{cell} has no kit comparison in bridgepads/compare.py")
+    made_by, rows = compare.read_table(path)
+    by_key = {compare.key(row): row["value"] for row in rows}
+    cells = (comparison.cell,) + comparison.kit_cells
+    chosen = list(dict.fromkeys(row["corner"] for row in rows if row["corner"] != compare.EVERY_CORNER))
+    loads = list(dict.fromkeys(row["load"] for row in rows if row["load"] != compare.NO_LOAD))
+
+    def figures(figure, corner, load):
+        values = [by_key.get((figure.name, corner, load, name)) for name in cells]
+        if None in values:
+            raise DatasheetError(f"{shown(path)}: no {figure.name} of {cells[values.index(None)]} at {corner}, {load}")
+        ratio = compare.ratio_text(values[0], dict(zip(comparison.kit_cells, values[1:])))
+        return [printed(figure.form, value) for value in values] + [ratio]
+
+    kits = " and ".join(comparison.kit_cells)
+    lines = heading("Beside the kit's pads")
+    lines += [f"The kit figures are those of the kit's schematic netlists of {kits} on our bench "
+              f"{comparison.bench}, with their ESD diodes as capacitors in the switching run, and ours are those "
+              f"of the extracted {cell}.", ""]
+    lines += [f"The kit's dantenna and dpantenna models stop ngspice in the switching run of these pads, so there "
+              f"we replace each by a linear capacitor of its zero-bias junction capacitance, read from the kit's "
+              f"diode models when the table is made. The hi-Z run and the operating points keep the kit's diode "
+              f"models. The deck's switching and hi-Z runs are used unchanged, and its power-up runs are left out, "
+              f"because they start the latches of our own shifters. The gate gap runs between the 50 % crossings "
+              f"of the two output gates ({', '.join(comparison.probes)} in ours, "
+              f"{', '.join(comparison.probes.values())} in the kit's), and a negative gap means that both output "
+              f"transistors conduct at once. The largest hi-Z current is taken over the whole held time, with the "
+              f"edges of c2p, and the current at rest at the end of each held level. The vdd current and the pad "
+              f"capacitance are read from the deck's raw files over its own windows. The ratio is ours over the "
+              f"figure of the kit pad that lies nearer, and none is given where that figure is zero or of the "
+              f"other sign."] + list(comparison.notes) + [""]
+    lines += [f"The table was made by `{made_by}` at every Liberty corner. `make test` runs "
+              f"{' and '.join(compare.CI_CORNERS)} again and compares them with it, because every corner would "
+              f"not fit the CI budget.", ""]
+    header = ["Figure", "Load", cell] + list(comparison.kit_cells) + ["Ratio to nearer"]
+    lines += rst_table(header, [[f"{compare.AREA.label} ({compare.AREA.unit})", ""]
+                                + figures(compare.AREA, compare.EVERY_CORNER, compare.NO_LOAD)]) + [""]
+    for corner in chosen:
+        table = [[f"{figure.label} ({figure.unit})", load.replace("p", " pF")] + figures(figure, corner, load)
+                 for figure in compare.DECK_FIGURES + compare.RAW_FIGURES for load in loads]
+        table += [[f"{figure.label} ({figure.unit})", ""] + figures(figure, corner, compare.NO_LOAD)
+                  for figure in compare.DC_FIGURES]
+        lines += heading(corner, "~") + rst_table(header, table) + [""]
+    return lines
+
 
 def page(cell, command, sections, figures, notes=()):
     lines = [f".. {command}", ""] + heading(cell.name, "=")
@@ -379,6 +429,7 @@ def main(argv=None):
                         help=f"spec/values.csv of a signoff run (default {VALUES})")
     parser.add_argument("--lib-dir", default=LIBS, help=f"folder of the Liberty files (default {LIBS})")
     parser.add_argument("--bench-dir", default=BENCHES, help=f"folder of the bench figures (default {BENCHES})")
+    parser.add_argument("--compare", help="the cell's committed kit comparison table")
     parser.add_argument("--config", default=CONFIG, help=argparse.SUPPRESS)
     parser.add_argument("--out", help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
@@ -393,16 +444,18 @@ def main(argv=None):
                 sections.append(spec_section(cell, rows, read_values(values_path), run_identity(values_path)))
             for own in [own for own in bench.BENCHES.values() if own.cell == name]:
                 sections.append(bench_section(own, bench.read_rows(ROOT / args.bench_dir / f"{own.name}.csv")))
+            if args.compare:
+                sections.append(compare_section(name, ROOT / args.compare))
             if not sections:
                 raise DatasheetError(f"{name} has no specification row in {args.config} and no bench of its own")
             figures = corner_figures(cell, ROOT / args.lib_dir)
             command = f"python -m bridgepads.datasheet {name}"
-            for option, default in (("values", VALUES), ("lib_dir", LIBS), ("bench_dir", BENCHES)):
+            for option, default in (("values", VALUES), ("lib_dir", LIBS), ("bench_dir", BENCHES), ("compare", None)):
                 if getattr(args, option) != default:
                     command += f" --{option.replace('_', '-')} {shown(ROOT / getattr(args, option))}"
             text = page(cell, command, sections, figures, cell_notes(name) + upset_note(cell, ROOT / args.config))
         except (CharacteriseError, liberty.LibertyError, DatasheetError, corners.CornerError,
-                bench.BenchError) as error:
+                bench.BenchError, compare.CompareError) as error:
             print(f"datasheet: {error}", file=sys.stderr)
             return 1
         out = Path(args.out) if args.out else ROOT / OUT.format(cell=name)

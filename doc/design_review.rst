@@ -125,7 +125,8 @@ Findings of the architecture review
      - high
      - A budget of 100 core-minutes, characterisation grids of 3 by 4 with both edges per run,
        one deck run per bench point, the upset rows at two corners in CI and at every corner
-       under ``make corners``, and the kit comparison outside CI.
+       under ``make corners``, and the kit comparison outside CI. Two of its corners run in CI
+       since the comparison was built (see Found while building the kit comparison).
      - ``.ci/run`` prints the wall and CPU time of each stage, each closing note gives them,
        and reviews rerun it under ``taskset -c 0,1``.
    * - 10
@@ -536,3 +537,86 @@ most) and vddio ramped with vdd present (0.66 uA at most).
        a real current into the pad pin. A design that keeps the gates still while det switches
        meets it.
      - standard_powerup_leak.
+
+Found while building the kit comparison
+---------------------------------------
+
+These came up while ``make compare`` put bp_pad_out_standard beside the kit's
+sg13g2_IOPadTriOut16mA and sg13g2_IOPadTriOut30mA on bench out_standard. The figures are
+from doc/reports/compare_bp_pad_out_standard.csv.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - The deck's hi-Z figure is the largest pad current over the held time. In the kit's pads
+       it peaks at the edges of c2p (30.1 and 130.1 ns): 0.24 uA at typ_1p20V_3p30V_25C for
+       the 30 mA pad, where its current at rest is about 1.1 nA.
+     - medium
+     - The table gives the current at rest beside the largest, read from the deck's raw file at
+       the end of each held level, and the datasheet says what the largest includes.
+     - tests/test_compare.py, test_rest_current_against_dc_runs.
+   * - In the kit's switching run its dantenna and dpantenna are linear capacitors at zero
+       bias, which is more than they hold at the pad's bias. The pad capacitance of the 30 mA
+       pad is 0.254 pF that way and 0.218 pF with its diode models (typ_1p20V_3p30V_25C), so
+       the kit's delays carry about 36 fF more load than they would, about 0.1 % of 30 pF.
+     - low
+     - No other remedy runs in ngspice ("Tried on this machine" in the architecture), and the
+       effect is small beside the load. The capacitor of the kit's DCNDiode was compared with
+       its drawn size by hand (67.7 fF).
+     - tests/test_compare.py, test_dcndiode_against_its_drawn_size.
+   * - The comparison's 45 runs over every Liberty corner take about 3.3 core-minutes, and CI had
+       4 to spare of its 100. CI reruns typ_1p20V_3p30V_25C and typ_1p20V_1p60V_25C only, so
+       a change that moves the other three corners of the committed table passes CI.
+     - medium
+     - The datasheet says which corners CI reruns; ``make compare`` remakes the whole table.
+     - ``make compare`` outside CI; ``compare-check`` in ``make test`` for the two corners.
+
+Review of the kit comparison
+----------------------------
+
+One fresh reviewer had the issue's requirements, the architecture's kit comparison row and
+the comparison as first built, in which the kit's diodes were capacitors in every run, and
+reran parts of it with the kit's diode models and at other gmin. It found three faults, all
+in the kit's columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - With the kit's diodes as capacitors their leakage is gone from the kit's current at rest,
+       4.5 pA for the 30 mA pad at typ_1p20V_1p60V_25C against our 57 pA, a ratio of 12.7 in
+       the wrong direction. With the kit's diode models the hi-Z run finishes at every Liberty
+       corner and reads 341 pA.
+     - high
+     - The kit's runs are split before the deck's hi-Z run. The switching run keeps the
+       capacitors, and the hi-Z run and the operating points use the kit's diode models, so
+       both pads carry real diodes and the deck's gmin. The ratio at that corner is now 0.166.
+     - tests/test_compare.py, test_kit_runs_use_the_capacitors_only_before_the_hiz_run and
+       test_rest_current_against_dc_runs (a DC run of the kit's 30 mA pad with its diode
+       models, within 10 %).
+   * - Zero-bias capacitors put 10 to 22 % too much on the kit's pad capacitance, 0.254 pF
+       against 0.218 pF with the diode models for the 30 mA pad at typ_1p20V_3p30V_25C, so our
+       ratio read 1.06 where it is 1.24.
+     - medium
+     - Fixed with the hi-Z run above, which gives the pad capacitance.
+     - test_pad_capacitance_against_an_ac_run (AC at half of vddio with the diode models, within
+       15 %).
+   * - VOL and VOH at 3 mA are transient readings at the deck's times. The kit's 16 mA pad has
+       not settled by then and reads 0.517 V (30 pF) and 0.424 V (50 pF) at
+       typ_1p20V_1p60V_25C, where its operating point is 0.782 V, so it fails VOL outright
+       rather than settling slowly.
+     - medium
+     - The deck stays unchanged. Each cell also gets an operating point per corner with 3 mA
+       into and out of the pad, printed as the DC rows (0.782 V and 2.307 V for the 16 mA pad
+       there, 0.120 V and 0.120 V for ours).
+     - test_operating_point_against_the_settled_deck (the kit's 30 mA pad at
+       typ_1p20V_3p30V_25C, DC and transient within 3 mV).

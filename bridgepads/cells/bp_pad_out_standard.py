@@ -613,8 +613,8 @@ def notes():
         "(doc/reports/output_pair_sizing.txt) found that 70 um of NMOS and 210 um of PMOS just hold VOL and "
         "vddio less VOH at 0.4 V with 3 mA at slow_1p08V_1p60V_125C, so the NMOS takes half as much again. "
         "The PMOS was widened past the 315 um that the study recommends, so that the rising delay into "
-        "30 pF at typ_1p20V_3p30V_25C comes under that of the kit's sg13g2_IOPadTriOut30mA, whose own "
-        "schematic was timed on a trial deck of the same stimulus.",
+        "30 pF at typ_1p20V_3p30V_25C comes under that of the kit's sg13g2_IOPadTriOut30mA on the same "
+        "bench (see Beside the kit's pads).",
         "",
         "Each output gate is driven by two sg13_hv inverters. The first is 20/10 um (PMOS/NMOS), the load "
         "that bp_nonoverlap is characterised into. The second is 60/30 um for the PMOS gate and 24/12 um "

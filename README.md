@@ -25,7 +25,7 @@ Our own hardening rules run in `rules/hardening.drc`, a KLayout deck beside the 
 | bp_level_up | level shifter from vdd to vddio with a reset on vddio | layout, LEF, Liberty at five corners, Verilog, datasheet |
 | bp_nonoverlap | break-before-make drive of the standard pad's output pair, on vddio | layout, LEF, Liberty at five corners, Verilog, datasheet |
 | bp_spike_filter, bp_esd_clamp | blocks | not built yet |
-| bp_pad_out_standard | standard tri-state output pad, 80 x 180 um | layout, LEF (CLASS PAD), Liberty at five corners, Verilog, datasheet; bench rows not met yet (`signoff/pending`) |
+| bp_pad_out_standard | standard tri-state output pad, 80 x 180 um | layout, LEF (CLASS PAD), Liberty at five corners, Verilog, datasheet with the kit comparison; bench rows not met yet (`signoff/pending`) |
 | bp_pad_in, bp_pad_out_improved, bp_pad_inout | signal pads, 80 x 180 um | not built yet |
 | bp_pad_vddio, bp_pad_vdd, bp_pad_vss, bp_corner, bp_filler_* | supply and ring cells | not built yet |
 
@@ -38,7 +38,7 @@ frame is described in `doc/pad_template.rst`, and the design review table is
 Two commands do all the set-up on a fresh machine with the tools below:
 
     make         # builds every view of every cell (GDS, LEF, extraction, Liberty, Verilog, datasheets)
-    make test    # runs the unit tests, builds every view and runs the sign-off
+    make test    # runs the unit tests, builds every view, checks the kit comparison and runs the sign-off
 
 The first call makes a Python venv in `.venv` and installs the pinned packages of
 `pyproject.toml` from PyPI (PDKMaster, c4m-pdk-ihpsg13g2, c4m-flexcell, klayout, numpy,
@@ -60,6 +60,7 @@ to 0.1 % of vddio and delays to 1 ps. A reltol changed in its seventh digit move
 | `make benches` | `build/benches/BENCH.csv`, the library's own benches on the extracted netlists at every corner |
 | `make verilog` | `build/verilog/CELL.v`, with specify delays from Liberty |
 | `make bench-values` | `doc/reports/out_standard_values.csv`, the pad bench's figures that its datasheet reads; `make test` compares them with the sign-off run's |
+| `make compare` | `doc/reports/compare_CELL.csv`, each pad's bench on our extracted pad and on the nearest kit cells at every Liberty corner, which the pad's datasheet prints; `make test` runs two corners again and compares them |
 | `make tristate` | drive, level and float of each three-state pad in every input state, on the extracted netlist |
 | `make datasheets` | `build/datasheets/CELL.rst`, after `signoff sim` of the cell's bench |
 | `make views` | the committed copies of the views above and of `doc/upset.rst` |
