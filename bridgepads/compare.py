@@ -57,7 +57,10 @@ COMPARISONS = {
         probes={"pg": "pgate", "ng": "ngate"}, end="* Power-up runs", diodes_from="* hi-Z run",
         notes=("The deck reads VOH and VOL 12 and 16 ns after its 3 mA load current is reached, and a pad that "
                "has not settled by then reads low, the more so at the larger load. The DC rows give the settled "
-               "figures of a separate operating point of each cell with 3 mA into and out of the pad.",
+               "figures of a separate operating point of each cell with 3 mA into and out of the pad. A pad "
+               "that cannot carry 3 mA reads beyond the other rail there (VOL above vddio, VOH below vss), "
+               "where a protection diode takes the current, as the kit's 16 mA pad does at "
+               "slow_1p08V_1p60V_125C.",
                "The deck's gmin of 1e-11 S lies across every diode junction, so each junction adds 10 pA for "
                "every volt across it to the currents at rest.")),
 }

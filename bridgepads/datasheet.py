@@ -389,8 +389,8 @@ def compare_section(cell, path):
               f"figure of the kit pad that lies nearer, and none is given where that figure is zero or of the "
               f"other sign."] + list(comparison.notes) + [""]
     lines += [f"The table was made by `{made_by}` at every Liberty corner. `make test` runs "
-              f"{' and '.join(compare.CI_CORNERS)} again and compares them with it, because every corner would "
-              f"not fit the CI budget.", ""]
+              f"{' and '.join(compare.CI_CORNERS)} again and compares them with it, which keeps CI within its "
+              f"budget.", ""]
     header = ["Figure", "Load", cell] + list(comparison.kit_cells) + ["Ratio to nearer"]
     lines += rst_table(header, [[f"{compare.AREA.label} ({compare.AREA.unit})", ""]
                                 + figures(compare.AREA, compare.EVERY_CORNER, compare.NO_LOAD)]) + [""]

@@ -569,9 +569,10 @@ from doc/reports/compare_bp_pad_out_standard.csv.
        effect is small beside the load. The capacitor of the kit's DCNDiode was compared with
        its drawn size by hand (67.7 fF).
      - tests/test_compare.py, test_dcndiode_against_its_drawn_size.
-   * - The comparison's 45 runs over every Liberty corner take about 3.3 core-minutes, and CI had
-       4 to spare of its 100. CI reruns typ_1p20V_3p30V_25C and typ_1p20V_1p60V_25C only, so
-       a change that moves the other three corners of the committed table passes CI.
+   * - The comparison's 45 runs over every Liberty corner take about 3.3 core-minutes, and the
+       last two CI runs took 95.9 and 89.8 core-minutes of the 100. CI reruns
+       typ_1p20V_3p30V_25C and typ_1p20V_1p60V_25C only (1.4 core-minutes), so a change that
+       moves the other three corners of the committed table passes CI.
      - medium
      - The datasheet says which corners CI reruns; ``make compare`` remakes the whole table.
      - ``make compare`` outside CI; ``compare-check`` in ``make test`` for the two corners.

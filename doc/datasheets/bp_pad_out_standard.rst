@@ -58,10 +58,10 @@ Beside the kit's pads
 The kit figures are those of the kit's schematic netlists of sg13g2_IOPadTriOut16mA and sg13g2_IOPadTriOut30mA on our bench out_standard, with their ESD diodes as capacitors in the switching run, and ours are those of the extracted bp_pad_out_standard.
 
 The kit's dantenna and dpantenna models stop ngspice in the switching run of these pads, so there we replace each by a linear capacitor of its zero-bias junction capacitance, read from the kit's diode models when the table is made. The hi-Z run and the operating points keep the kit's diode models. The deck's switching and hi-Z runs are used unchanged, and its power-up runs are left out, because they start the latches of our own shifters. The gate gap runs between the 50 % crossings of the two output gates (pg, ng in ours, pgate, ngate in the kit's), and a negative gap means that both output transistors conduct at once. The largest hi-Z current is taken over the whole held time, with the edges of c2p, and the current at rest at the end of each held level. The vdd current and the pad capacitance are read from the deck's raw files over its own windows. The ratio is ours over the figure of the kit pad that lies nearer, and none is given where that figure is zero or of the other sign.
-The deck reads VOH and VOL 12 and 16 ns after its 3 mA load current is reached, and a pad that has not settled by then reads low, the more so at the larger load. The DC rows give the settled figures of a separate operating point of each cell with 3 mA into and out of the pad.
+The deck reads VOH and VOL 12 and 16 ns after its 3 mA load current is reached, and a pad that has not settled by then reads low, the more so at the larger load. The DC rows give the settled figures of a separate operating point of each cell with 3 mA into and out of the pad. A pad that cannot carry 3 mA reads beyond the other rail there (VOL above vddio, VOH below vss), where a protection diode takes the current, as the kit's 16 mA pad does at slow_1p08V_1p60V_125C.
 The deck's gmin of 1e-11 S lies across every diode junction, so each junction adds 10 pA for every volt across it to the currents at rest.
 
-The table was made by `python -m bridgepads.compare bp_pad_out_standard` at every Liberty corner. `make test` runs typ_1p20V_3p30V_25C and typ_1p20V_1p60V_25C again and compares them with it, because every corner would not fit the CI budget.
+The table was made by `python -m bridgepads.compare bp_pad_out_standard` at every Liberty corner. `make test` runs typ_1p20V_3p30V_25C and typ_1p20V_1p60V_25C again and compares them with it, which keeps CI within its budget.
 
 ===============  ====  ===================  ======================  ======================  ===============
 Figure           Load  bp_pad_out_standard  sg13g2_IOPadTriOut16mA  sg13g2_IOPadTriOut30mA  Ratio to nearer
