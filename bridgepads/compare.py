@@ -19,7 +19,7 @@ WORK = ROOT / "build/compare"
 TABLE = "doc/reports/compare_{cell}.csv"
 COLUMNS = ["figure", "corner", "load", "cell", "value"]
 RELATIVE = 0.01
-# rebuilt and checked by make test, where every corner would not fit the CI budget
+# rebuilt and checked by make test; every corner would leave CI too little of its budget
 CI_CORNERS = ("typ_1p20V_3p30V_25C", "typ_1p20V_1p60V_25C")
 
 KIT_NETLIST = "libs.ref/sg13g2_io/spice/sg13g2_io.spi"
@@ -74,7 +74,7 @@ class Figure:
     form: str
 
 
-# printed by the deck, then taken from its raw files
+# printed by the deck
 DECK_FIGURES = [
     Figure("tplh_ns", "delay, pad rising", "ns", "{:.3f}"),
     Figure("tphl_ns", "delay, pad falling", "ns", "{:.3f}"),
@@ -87,6 +87,7 @@ DECK_FIGURES = [
     Figure("voh_drop_3ma_v", "vddio less VOH, 3 mA out of the pad", "V", "{:.3f}"),
     Figure("hiz_leak_ua", "hi-Z pad current, largest", "uA", "{:.3g}"),
 ]
+# taken from the deck's raw files
 RAW_FIGURES = [
     Figure("idd_core_5mhz_ua", "average vdd current at 5 MHz", "uA", "{:.2f}"),
     Figure("hiz_rest_ua", "hi-Z pad current at rest", "uA", "{:.3g}"),
