@@ -29,6 +29,8 @@ KIT_DIODES = ("dantenna", "dpantenna")
 # the kit's pad supplies on the bench's nets
 KIT_NETS = {"iovdd": "vddio", "iovss": "vss"}
 DUT = "xdut"
+# the end of a deck cut short
+CLOSING = "quit\n.endc\n\n.end\n"
 
 
 class CompareError(Exception):
@@ -224,7 +226,7 @@ def compared_runs(deck, comparison):
         raise CompareError(f"benches/{comparison.bench}.sp has no .control block before {comparison.end!r}")
     kept = [line for line in netlist.splitlines()
             if not (line[:1].isalpha() and line.split()[0].lower() != DUT and f"{DUT}." in line.lower())]
-    return "\n".join(kept) + marker + control + "quit\n.endc\n\n.end\n"
+    return "\n".join(kept) + marker + control + CLOSING
 
 
 def dut_line(deck, bench):
@@ -287,7 +289,7 @@ def split(deck, comparison):
         raise CompareError(f"benches/{comparison.bench}.sp has no line {comparison.diodes_from!r} before "
                            f"{comparison.end!r}")
     index = control.index(comparison.diodes_from)
-    return (netlist + marker + control[:index] + "quit\n.endc\n\n.end\n", netlist + marker + control[index:])
+    return netlist + marker + control[:index] + CLOSING, netlist + marker + control[index:]
 
 
 def dc_deck(deck, title, header, cells):
@@ -348,10 +350,11 @@ def plan(comparison, chosen, netlist, kit):
         ports = subckt_ports(kit_text, kit_cell, shown(files["netlist"]))
         decks[kit_cell] = (kit_deck(deck, comparison, kit_cell, ports), kit_include)
 
+    loads = bench_loads(comparison.bench)
     runs = []
     for corner in chosen:
         header = spice.header(corner)
-        for load in bench_loads(comparison.bench):
+        for load in loads:
             for cell, (text, cells) in decks.items():
                 if cell == comparison.cell:
                     sessions = (("bench", compose(text, header, load, cells)),)

@@ -566,8 +566,8 @@ from doc/reports/compare_bp_pad_out_standard.csv.
        the kit's delays carry about 36 fF more load than they would, about 0.1 % of 30 pF.
      - low
      - No other remedy runs in ngspice ("Tried on this machine" in the architecture), and the
-       effect is small beside the load. The capacitor of the kit's DCNDiode was compared with
-       its drawn size by hand (67.7 fF).
+       effect is small beside the load. The capacitor of the kit's DCNDiode is compared with a
+       hand calculation from its drawn size (67.7 fF).
      - tests/test_compare.py, test_dcndiode_against_its_drawn_size.
    * - The comparison's 45 runs over every Liberty corner take about 3.3 core-minutes, and the
        last two CI runs took 95.9 and 89.8 core-minutes of the 100. CI reruns

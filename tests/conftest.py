@@ -13,3 +13,14 @@ def load_case(path):
 
 
 SYNTHETIC = load_case(CHARACTERISE_CASES / "synthetic.py")
+
+
+def crossings(rows, column, level):
+    """(time, rise or fall) where a column of wrdata rows crosses level, by linear interpolation."""
+    found = []
+    for before, after in zip(rows, rows[1:]):
+        low, high = before[column], after[column]
+        if (low - level) * (high - level) < 0:
+            share = (level - low) / (high - low)
+            found.append((before[0] + share * (after[0] - before[0]), "rise" if high > low else "fall"))
+    return found

@@ -5,7 +5,7 @@ import pytest
 
 from bridgepads import ROOT, bench, corners, spice
 
-from conftest import CASES
+from conftest import CASES, crossings
 
 TYPICAL = "typ_1p20V_3p30V_25C"
 SCHEMATIC = ROOT / "cells/bp_level_up/bp_level_up.spice"
@@ -93,16 +93,8 @@ def test_switching_bench_on_the_schematic(typical, tmp_path):
     assert found["load_ff"] == pytest.approx(hand, rel=0.25)
 
 
-def crossings(path, column, level):
-    """Times at which one column of a wrdata file crosses level, rising or falling, by linear interpolation."""
-    rows = [[float(field) for field in line.split()] for line in path.read_text().splitlines() if line.strip()]
-    found = []
-    for before, after in zip(rows, rows[1:]):
-        low, high = before[column], after[column]
-        if (low - level) * (high - level) < 0:
-            share = (level - low) / (high - low)
-            found.append((before[0] + share * (after[0] - before[0]), "rise" if high > low else "fall"))
-    return found
+def wrdata_rows(path):
+    return [[float(field) for field in line.split()] for line in path.read_text().splitlines() if line.strip()]
 
 
 def test_nonoverlap_gaps_against_the_waveforms(typical, tmp_path):
@@ -115,8 +107,8 @@ def test_nonoverlap_gaps_against_the_waveforms(typical, tmp_path):
     found = spice.figures(log)
     half = corner.vddio / 2
     # wrdata writes the scale before each vector: time, v(pg), time, v(ng)
-    pg = dict((edge, time) for time, edge in reversed(crossings(tmp_path / "gates.txt", 1, half)))
-    ng = dict((edge, time) for time, edge in reversed(crossings(tmp_path / "gates.txt", 3, half)))
+    pg = dict((edge, time) for time, edge in reversed(crossings(wrdata_rows(tmp_path / "gates.txt"), 1, half)))
+    ng = dict((edge, time) for time, edge in reversed(crossings(wrdata_rows(tmp_path / "gates.txt"), 3, half)))
     assert found["gap_fall_ns"] == pytest.approx((ng["rise"] - pg["rise"]) * 1e9, rel=0.02)
     assert found["gap_rise_ns"] == pytest.approx((pg["fall"] - ng["fall"]) * 1e9, rel=0.02)
     assert found["gap_fall_ns"] > 0.2 and found["gap_rise_ns"] > 0.2

@@ -5,27 +5,25 @@ import tomllib
 import numpy
 import pytest
 
-from bridgepads import ROOT, corners, raw, spice, stress
+from bridgepads import ROOT, compare, corners, raw, spice, stress
+from conftest import crossings
 
 TYPICAL = "typ_1p20V_3p30V_25C"
 DECK = ROOT / "benches/out_standard.sp"
 PAD = ROOT / "cells/bp_pad_out_standard/bp_pad_out_standard.spice"
 SCHEMATICS = [PAD] + [ROOT / f"cells/{cell}/{cell}.spice" for cell in ("bp_level_up", "bp_nonoverlap")]
 LIMITS = ROOT / "signoff/bridgepads.limits.toml"
-POWER_UP = "* Power-up runs"
 
 
 def switching_and_hiz(text):
     """The deck up to the power-up runs, which these tests leave out to save time."""
-    head = text[:text.index(POWER_UP)]
-    return head + "quit\n.endc\n\n.end\n"
+    return compare.compared_runs(text, compare.COMPARISONS["bp_pad_out_standard"])
 
 
 def compose(body, corner, cload):
     """As signoff builds it: title, the corner's models and parameters, the cells, then the deck."""
-    title, rest = body.split("\n", 1)
-    includes = "\n".join(f".include {path}" for path in SCHEMATICS)
-    return f"{title}\n{spice.header(corner)}.param cload={cload}\n{includes}\n{rest}"
+    includes = "".join(f".include {path}\n" for path in SCHEMATICS)
+    return compare.compose(body, spice.header(corner), cload, includes)
 
 
 def device_size(name):
@@ -33,17 +31,6 @@ def device_size(name):
     lines = [line for line in PAD.read_text().splitlines() if line.split()[:1] == [name]]
     assert len(lines) == 1, f"{name} in {PAD.name}"
     return " ".join(word for word in lines[0].split() if "=" in word and word.split("=")[0] in ("w", "l", "ng"))
-
-
-def crossings(table, column, level):
-    """(time, rise or fall) where a column of a wrdata table crosses level, by linear interpolation."""
-    found = []
-    for before, after in zip(table, table[1:]):
-        low, high = before[column], after[column]
-        if (low - level) * (high - level) < 0:
-            share = (level - low) / (high - low)
-            found.append((before[0] + share * (after[0] - before[0]), "rise" if high > low else "fall"))
-    return found
 
 
 def first(found, edge):
