@@ -74,10 +74,13 @@ DETECT = lay.Block(
 OUT_DEVICES = {
     "XP_OUT": Mos("p", 396.0, 0.6, 36, "pad", "pg", "vddio"),
     "XN_OUT": Mos("n", 105.0, 0.6, 12, "pad", "ng", "vss"),
-    # gate on vss: its drain junction is the primary diode from the pad to vss
+    # gates on the inner ring's net: their drain junctions are the primary diodes at the pad
     "XN_ESD": Mos("n", 35.0, 0.6, 4, "pad", "vss", "vss"),
+    "XP_ESD": Mos("p", 176.0, 0.6, 16, "pad", "vddio", "vddio"),
 }
-DIODE_L, DIODE_W = 24.0, 1.2
+
+# drain diffusion between two gates, as the extraction reads it
+DRAIN_STRIPE = 0.38
 
 INTERNAL = ("c2p_n", "a_p", "a_n", "p", "n", "y_p", "y_n", "pg_pre", "ng_pre", "pg", "ng", "det")
 
@@ -87,7 +90,6 @@ VDDIO_SPINE = (77.0, 78.8)
 N_OUT_AT = (7.0, 5.0)
 DETECT_AT = (6.0, 24.0)
 P_OUT_AT = (8.0, 62.0)
-P_DIODE_AT = (50.0, 66.0)
 NONOVERLAP_AT = (8.0, 90.5)
 DRIVE_AT = (34.0, 90.5)
 SHIFT_P_AT = (8.0, 124.1)
@@ -125,7 +127,6 @@ VMIM_ENCLOSURE = 0.36
 GRID = 0.005
 
 PRIMS = kit.tech.primitives
-RECOG = PRIMS["Recog.dio"]
 TOP1 = PRIMS["TopMetal1"]
 VIA_UP = {1: "Via1", 2: "Via2", 3: "Via3", 4: "Via4", 5: "TopVia1"}
 METAL_UP = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5", 6: "TopMetal1"}
@@ -294,30 +295,6 @@ class Pad:
                 self.draw.wire(ring_net, lay.METAL[1], rect(left, bar_top - 0.1, right, inner[3]))
         return dict(drains=drains, inner=inner, outer=outer, bar=bars[names[0]], bottom=bottom, drain_top=top - 0.25)
 
-    def diode(self, net, at, kind):
-        """A dantenna (kind n, in the substrate) or dpantenna (kind p, in a vddio well) with its tie ring."""
-        left, bottom = at
-        box = rect(left, bottom, left + DIODE_L, bottom + DIODE_W)
-        self.draw.wire(net, lay.ACTIV, box)
-        self.draw.wire(net, lay.METAL[1], box)
-        self.draw.shape(RECOG, rect(box.left - 0.02, box.bottom - 0.02, box.right + 0.02, box.top + 0.02))
-        columns = int((DIODE_L - 0.14 - 0.16) / 0.34) + 1
-        rows = int((DIODE_W - 0.14 - 0.16) / 0.34) + 1
-        for i in range(columns):
-            for j in range(rows):
-                cx = left + DIODE_L / 2 + (i - (columns - 1) / 2) * 0.34
-                cy = bottom + DIODE_W / 2 + (j - (rows - 1) / 2) * 0.34
-                self.draw.shape(lay.CONT, rect(cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08), net)
-        inner, _ = lay.ring_boxes((left, bottom, left + DIODE_L, bottom + DIODE_W))
-        if kind == "n":
-            self.draw.ring("vss", inner, "p")
-        else:
-            self.draw.shape(lay.PSD, rect(box.left - 0.18, box.bottom - 0.18, box.right + 0.18, box.top + 0.18))
-            self.draw.ring("vddio", inner, "n", well_net="vddio")
-            margin = lay.RING_WIDTH / 2 + lay.WELL_MARGIN
-            self.draw.wire("vddio", lay.NWELL, rect(inner[0] - margin, inner[1] - margin, inner[2] + margin, inner[3] + margin))
-        return inner
-
 
 def build():
     from . import bp_level_up, bp_nonoverlap
@@ -351,12 +328,11 @@ def build():
         for port, net in list(wiring.items()) + [("vdd", "vdd"), ("vss", "vss")]:
             nets[net].childports += inst.ports[port]
 
-    # output pair and diodes
+    # output pair with the protection devices in its rings
     n_out = pad.output(("XN_OUT", "XN_ESD"), N_OUT_AT)
-    p_out = pad.output(("XP_OUT",), P_OUT_AT)
-    p_ring = pad.diode("pad", P_DIODE_AT, "p")
+    p_out = pad.output(("XP_OUT", "XP_ESD"), P_OUT_AT)
 
-    _supplies(pad, n_out, p_out, p_ring, drive_box, detect_box)
+    _supplies(pad, n_out, p_out, drive_box, detect_box)
     _pad_net(pad, n_out, p_out)
     _signals(pad, n_out, p_out, drive_box, detect_box, lv)
     _det_mim(pad)
@@ -366,7 +342,7 @@ def build():
     return cell
 
 
-def _supplies(pad, n_out, p_out, p_ring, drive_box, detect_box):
+def _supplies(pad, n_out, p_out, drive_box, detect_box):
     draw = pad.draw
     half = lay.RING_WIDTH / 2
 
@@ -439,11 +415,6 @@ def _supplies(pad, n_out, p_out, p_ring, drive_box, detect_box):
     draw.wire("vss", lay.METAL[2], rect(VSS_SPINE[0], y - 0.26, outer[0] + half, y + 0.26))
     pad.to_spine("vss", y, VSS_SPINE)
 
-    # P diode ring into the vddio band
-    x = p_ring[0] + 5.0
-    pad.stack("vddio", 1, 2, (x - 3.0, p_ring[3] - half, x + 3.0, p_ring[3] + half))
-    pad.to_band("vddio", 2, x, p_ring[3], 6.0, lay.RING_WIDTH)
-
     # LV row: vdd rail into its band, vss rail to the spine, both on Metal1 left of the row
     x_left = LV_CELLS[0][2]
     rail = 0.56
@@ -464,14 +435,11 @@ def _pad_net(pad, n_out, p_out):
     for x in n_out["drains"]:
         draw.wire("pad", lay.METAL[2], rect(x - 0.145, stub_top - 0.5, x + 0.145, n_out["drain_top"]))
 
-    # PMOS drains and the P diode onto a Metal2 bar under the PMOS, then a Metal4 and Metal5 bus to the stub
+    # PMOS drains onto a Metal2 bar under the PMOS, then a Metal4 and Metal5 bus to the stub
     bar = (55.8, 56.8)
     for x in p_out["drains"]:
         draw.wire("pad", lay.METAL[2], rect(x - 0.145, bar[0], x + 0.145, p_out["drain_top"]))
-    diode_x = P_DIODE_AT[0] + DIODE_L / 2
-    pad.stack("pad", 1, 2, (diode_x - 2.0, P_DIODE_AT[1] + 0.1, diode_x + 2.0, P_DIODE_AT[1] + DIODE_W - 0.1))
-    draw.wire("pad", lay.METAL[2], rect(diode_x - 0.6, bar[0], diode_x + 0.6, P_DIODE_AT[1] + DIODE_W - 0.1))
-    draw.wire("pad", lay.METAL[2], rect(p_out["drains"][0] - 0.145, bar[0], diode_x + 0.6, bar[1]))
+    draw.wire("pad", lay.METAL[2], rect(p_out["drains"][0] - 0.145, bar[0], p_out["drains"][-1] + 0.145, bar[1]))
     left, right = PAD_BUS
     pad.stack("pad", 2, 5, (left, bar[0], right, bar[1]))
     draw.wire("pad", lay.METAL[4], rect(left, 1.0, right, bar[1]))
@@ -596,16 +564,23 @@ def klayout_shapes(layout, top):
 # zones of the frame as this pad uses them: name, bottom and top y (um), what they hold
 ZONES = (
     ("driver", 3.0, 84.0, "output NMOS with the gate-grounded NMOS next to the stub, the vdd detector, "
-                          "output PMOS and the P diode"),
+                          "output PMOS with the gate-tied PMOS"),
     ("HV logic", 84.0, 149.0, "bp_nonoverlap and the gate drivers with the detector's MIM over them, "
                               "then both bp_level_up"),
     ("LV logic", 149.0, 177.0, "the gating of c2p with c2p_en (c4m-flexcell and2_x1, inv_x1 and tie)"),
 )
 
 
+def drain_junction(device):
+    """Area and perimeter of a device's drain diffusion: an even finger count puts every drain between two gates."""
+    finger = device.w / device.fingers
+    stripes = device.fingers // 2
+    return stripes * finger * DRAIN_STRIPE, stripes * 2 * (finger + DRAIN_STRIPE)
+
+
 def notes():
     """Paragraphs and a table for the datasheet: the output pair's widths and the zones."""
-    n_out, esd, p_out = OUT_DEVICES["XN_OUT"], OUT_DEVICES["XN_ESD"], OUT_DEVICES["XP_OUT"]
+    n_out, p_out = OUT_DEVICES["XN_OUT"], OUT_DEVICES["XP_OUT"]
     lines = [
         f"The output NMOS is {n_out.w:g} um wide ({n_out.fingers} fingers of {n_out.w / n_out.fingers:g} um) "
         f"and the output PMOS {p_out.w:g} um ({p_out.fingers} fingers of {p_out.w / p_out.fingers:g} um), both sg13_hv at "
@@ -622,10 +597,26 @@ def notes():
         "from det to vddio lets det follow vddio from 0 V, so that both shifters are reset before a "
         "latch that starts set can turn an output transistor on.",
         "",
-        f"The primary protection from the pad to vss is the drain junction of a {esd.w:g} um sg13_hv NMOS "
-        "whose gate sits on vss, drawn in the output NMOS's guard rings. The kit's dantenna model jumps "
-        "by two decades of current near 0.1 V of reverse bias, where a low pad sits, and stops ngspice "
-        "at the 125 C corners. The pad to vddio diode is a dpantenna, 24 by 1.2 um.",
+        "The primary protection consists of the drain junctions of two gate-tied sg13_hv devices drawn "
+        "in the output transistors' guard rings, because the kit's dantenna and dpantenna models stop "
+        "ngspice at the 125 C corners. The table gives the drain diffusion of each as drawn, which is "
+        "what the extraction passes to the models.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Device",
+        "     - Junction",
+        "     - W/L (um)",
+        "     - Drain area (um2)",
+        "     - Drain perimeter (um)",
+    ]
+    for name, junction in (("XN_ESD", "n+ to the substrate (pad to vss)"), ("XP_ESD", "p+ to the vddio NWell (pad to vddio)")):
+        device = OUT_DEVICES[name]
+        area, perimeter = drain_junction(device)
+        lines += [f"   * - {name}", f"     - {junction}", f"     - {device.w:g}/{device.l:g}",
+                  f"     - {area:.1f}", f"     - {perimeter:.1f}"]
+    lines += [
         "",
         "The frame's bands, pins, stub and keep-outs are the template's. The pad moves the boundaries "
         "between its zones as follows.",

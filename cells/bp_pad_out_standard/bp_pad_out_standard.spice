@@ -84,10 +84,11 @@ XN_HOLD ng det vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 XP_OUT pad pg vddio vddio sg13_hv_pmos w=396u l=0.6u ng=36 m=1
 XN_OUT pad ng vss vss sg13_hv_nmos w=105u l=0.6u ng=12 m=1
 
-* primary ESD protection at the pad: the drain junction of a gate-grounded NMOS to vss, and a
-* dpantenna to vddio. The kit's dantenna model jumps by two decades at about 0.1 V of reverse
-* bias, where a low pad sits, and stops ngspice at 125 C.
+* Primary protection at the pad: the drain junctions of a gate-grounded NMOS to vss and of a
+* gate-tied PMOS to vddio, each in its output transistor's rings. The kit's dantenna and dpantenna
+* models stop ngspice at 125 C. The PMOS drains hold at least a 24 by 1.2 um dpantenna's area and
+* perimeter.
 XN_ESD pad vss vss vss sg13_hv_nmos w=35u l=0.6u ng=4 m=1
-XD_P pad vddio dpantenna l=24u w=1.2u
+XP_ESD pad vddio vddio vddio sg13_hv_pmos w=176u l=0.6u ng=16 m=1
 
 .ends bp_pad_out_standard
