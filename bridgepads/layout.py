@@ -49,6 +49,8 @@ M2_WIDTH = 0.20
 VIA_PAD = 0.29
 RAIL = 0.52
 TAP_CLEARANCE = round(VIA_PAD + METAL[2].min_space, 3)
+# a gate at least this long takes its via over its own poly, a tap's clearance from its drain
+LONG_GATE = 1.2
 
 # one row of a leaf's device table; w is the total over all fingers
 Mos = namedtuple("Mos", "kind w l fingers drain gate source")
@@ -410,13 +412,16 @@ class Drawer:
             self.wire(finger.gate, POLY, rect(finger.x - 0.15, pad_y - 0.15, finger.x + 0.15, pad_y + 0.15))
             self.shape(CONT, rect(finger.x - 0.08, pad_y - 0.08, finger.x + 0.08, pad_y + 0.08), finger.gate)
 
-            # gate via over a low neighbour
+            # gate via over a low neighbour, or over its own poly where the gate is long enough
             free = [index for index in finger.columns if columns[index].net in low and index not in taken]
-            if not free:
+            if free:
+                index = free[0]
+                taken.add(index)
+                x = columns[index].x
+            elif finger.l >= LONG_GATE:
+                x = snap(finger.x + finger.l / 2 + CONTACT_OFFSET - TAP_CLEARANCE, up=False)
+            else:
                 raise ValueError(f"{finger.name}: no free low diffusion beside the gate for its via")
-            index = free[0]
-            taken.add(index)
-            x = columns[index].x
             if x < finger.x:
                 self.wire(finger.gate, METAL[1], rect(x - PAD_HALF, pad_y - PAD_HALF, finger.x + 0.08, pad_y + PAD_HALF))
             else:

@@ -69,17 +69,18 @@ def region(layout, top, layer):
     return db.Region(top.begin_shapes_rec(layout.layer(*layer)))
 
 
-def test_det_mim_is_drawn_with_its_plates_and_cuts(standard_pad):
+def test_detector_mims_are_drawn_with_their_plates_and_cuts(standard_pad):
     layout, top = standard_pad
     mim = region(layout, top, standard.MIM_LAYER)
-    assert mim.count() == 1
-    assert mim.bbox().to_dtype(layout.dbu) == db.DBox(*standard.DET_MIM)
+    assert mim.count() == 2
+    assert sorted(box.to_dtype(layout.dbu) for box in mim.each()) == sorted(
+        db.DPolygon(db.DBox(*box)) for box in standard.MIMS.values())
 
-    # Metal5 around the MIM, every cut inside it with the kit's enclosure
+    # Metal5 around each MIM, every cut inside one with the kit's enclosure
     grow = int(round(standard.MIM_ENCLOSURE / layout.dbu))
     assert (mim.sized(grow) - region(layout, top, (67, 0))).is_empty()
     cuts = region(layout, top, standard.VMIM_LAYER)
-    assert cuts.count() == 14 * 14
+    assert cuts.count() == 2 * 14 * 14
     inner = int(round(standard.VMIM_ENCLOSURE / layout.dbu))
     assert (cuts - mim.sized(-inner)).is_empty()
 

@@ -18,8 +18,10 @@ PORTS = (
 )
 PORT_NAMES = [port.name for port in PORTS]
 
-# gate drivers of the output pair and the NMOS gate hold, in one HV block
+# gate drivers of the output pair, the NMOS gate hold and the holds of the non-overlap outputs, in one HV block
 DRIVE_DEVICES = {
+    "XP_PPRE": Mos("p", 8.0, 0.45, 2, "pg_pre", "det_n", "vddio"),
+    "XN_NPRE": Mos("n", 8.0, 0.45, 2, "ng_pre", "det", "vss"),
     "XP_PG1": Mos("p", 20.0, 0.45, 4, "pg_b", "pg_pre", "vddio"),
     "XN_PG1": Mos("n", 10.0, 0.45, 2, "pg_b", "pg_pre", "vss"),
     "XP_PG2": Mos("p", 60.0, 0.45, 12, "pg", "pg_b", "vddio"),
@@ -32,42 +34,44 @@ DRIVE_DEVICES = {
 }
 DRIVE = lay.Block(
     name="bp_pad_out_standard_drive",
-    ports=("pg_pre", "ng_pre", "det", "pg", "ng", "vddio", "vss"),
+    ports=("pg_pre", "ng_pre", "det", "det_n", "pg", "ng", "vddio", "vss"),
     internal=("pg_b", "ng_b"),
     devices=DRIVE_DEVICES,
-    # two fingers a group, so that every gate finds a source beside it for its via
-    n_groups=(("XN_PG1", "XN_PG1"), ("XN_PG2", "XN_PG2"), ("XN_PG2", "XN_PG2"), ("XN_PG2", "XN_PG2"),
-              ("XN_NG1", "XN_NG1"), ("XN_NG2", "XN_NG2"), ("XN_HOLD",)),
-    p_groups=tuple(((device, device), None) for device in ("XP_PG1",) * 2 + ("XP_PG2",) * 6
+    # two fingers a group, so that every gate finds a source beside it for its via; the holds of
+    # the non-overlap outputs face each other so their taps line up
+    n_groups=(("XN_NPRE", "XN_NPRE"), ("XN_PG1", "XN_PG1"), ("XN_PG2", "XN_PG2"), ("XN_PG2", "XN_PG2"),
+              ("XN_PG2", "XN_PG2"), ("XN_NG1", "XN_NG1"), ("XN_NG2", "XN_NG2"), ("XN_HOLD",)),
+    p_groups=tuple(((device, device), None) for device in ("XP_PPRE",) + ("XP_PG1",) * 2 + ("XP_PG2",) * 6
                    + ("XP_NG1",) * 2 + ("XP_NG2",) * 2),
-    track_order=("det", "pg_pre", "ng_pre", "pg_b", "ng_b", "pg", "ng"),
-    pinned=(("pg_pre", "ng_pre", "det"), ("pg", "ng")),
+    track_order=("det", "det_n", "pg_pre", "ng_pre", "pg_b", "ng_b", "pg", "ng"),
+    pinned=(("pg_pre", "ng_pre", "det"), ("pg", "ng", "det_n")),
 )
 
-# vdd detector, one HV block; the weak pull-up's gates sit on vss
+# vdd detector, one HV block; store runs out to its MIM under the lower vddio band
 DETECT_DEVICES = {
-    "XP_WEAK1": Mos("p", 0.3, 10.0, 1, "w1", "vss", "vddio"),
-    "XP_WEAK2": Mos("p", 0.3, 10.0, 1, "w2", "vss", "w1"),
-    "XP_WEAK3": Mos("p", 0.3, 10.0, 1, "w3", "vss", "w2"),
-    "XP_WEAK4": Mos("p", 0.3, 10.0, 1, "sense", "vss", "w3"),
-    "XP_HOLD": Mos("p", 0.3, 5.0, 1, "sense", "ready", "w1"),
+    "XN_SENSE1": Mos("n", 1.5, 1.0, 1, "sense", "vdd", "sense_s"),
+    "XN_SENSE2": Mos("n", 1.5, 1.0, 1, "sense_s", "vdd", "vss"),
+    "XP_FILL1": Mos("p", 0.3, 10.0, 1, "fill1", "det_n", "vddio"),
+    "XP_FILL2": Mos("p", 0.3, 10.0, 1, "fill2", "det_n", "fill1"),
+    "XP_FILL3": Mos("p", 0.3, 10.0, 1, "store", "det_n", "fill2"),
+    "XP_TRACK": Mos("p", 0.3, 2.0, 1, "sense", "vdd", "store"),
+    "XP_LEAK": Mos("p", 10.0, 0.45, 2, "sense", "vddio", "vddio"),
     "XP_CAP": Mos("p", 4.0, 2.0, 1, "vddio", "sense", "vddio"),
-    "XP_READY": Mos("p", 0.3, 0.45, 1, "ready", "sense", "vddio"),
-    "XP_DET": Mos("p", 2.0, 0.45, 1, "det", "ready", "vddio"),
-    "XN_SENSE": Mos("n", 2.0, 0.45, 1, "sense", "vdd", "vss"),
-    "XN_READY": Mos("n", 1.0, 0.45, 1, "ready", "sense", "vss"),
-    "XN_DET": Mos("n", 0.6, 0.45, 1, "det", "ready", "vss"),
+    "XP_READY": Mos("p", 0.3, 2.0, 1, "det_n", "sense", "vddio"),
+    "XN_READY": Mos("n", 2.0, 0.45, 1, "det_n", "sense", "vss"),
+    "XP_DET": Mos("p", 2.0, 0.45, 1, "det", "det_n", "vddio"),
+    "XN_DET": Mos("n", 0.6, 0.45, 1, "det", "det_n", "vss"),
 }
 DETECT = lay.Block(
     name="bp_pad_out_standard_detect",
-    ports=("vdd", "det", "vddio", "vss"),
-    internal=("w1", "w2", "w3", "sense", "ready"),
+    ports=("vdd", "det", "det_n", "store", "vddio", "vss"),
+    internal=("sense", "sense_s", "fill1", "fill2"),
     devices=DETECT_DEVICES,
-    n_groups=(("XN_SENSE",), ("XN_READY",), ("XN_DET",)),
-    p_groups=((("XP_HOLD", "XP_WEAK4", "XP_WEAK3", "XP_WEAK2", "XP_WEAK1"), None),
+    n_groups=(("XN_SENSE2", "XN_SENSE1"), ("XN_READY",), ("XN_DET",)),
+    p_groups=((("XP_FILL1", "XP_FILL2", "XP_FILL3", "XP_TRACK"), None), (("XP_LEAK", "XP_LEAK"), None),
               (("XP_CAP",), None), (("XP_READY",), None), (("XP_DET",), None)),
-    track_order=("vdd", "vss", "sense", "ready", "det"),
-    pinned=(("vdd", "vss"), ("det",)),
+    track_order=("vdd", "store", "sense", "det_n", "det", "vddio"),
+    pinned=(("vdd",), ("store", "det_n", "det", "vddio")),
 )
 
 # output pair and primary diodes
@@ -82,7 +86,7 @@ OUT_DEVICES = {
 # drain diffusion between two gates, as the extraction reads it
 DRAIN_STRIPE = 0.38
 
-INTERNAL = ("c2p_n", "a_p", "a_n", "p", "n", "y_p", "y_n", "pg_pre", "ng_pre", "pg", "ng", "det")
+INTERNAL = ("c2p_n", "a_p", "a_n", "p", "n", "y_p", "y_n", "pg_pre", "ng_pre", "pg", "ng", "det", "det_n", "store")
 
 # floor plan in the frame (um)
 VSS_SPINE = (1.2, 3.0)
@@ -93,7 +97,8 @@ P_OUT_AT = (8.0, 62.0)
 NONOVERLAP_AT = (8.0, 90.5)
 DRIVE_AT = (34.0, 90.5)
 SHIFT_P_AT = (8.0, 124.1)
-SHIFT_N_AT = (40.7, 124.1)
+# the N shifter sits this far right of the P shifter's edge, which leaves the vdd wells 5 um apart
+SHIFT_GAP = 4.4
 LV_Y = 151.5
 LV_CELLS = (("XTIE_L", "tie", 13.0), ("XINV", "inv_x1", 13.8), ("XAND_P", "and2_x1", 15.4),
             ("XAND_N", "and2_x1", 17.8), ("XTIE_R", "tie", 20.2))
@@ -107,16 +112,22 @@ PAD_BUS = (30.0, 36.0)
 
 # vertical Metal4 tracks beside the blocks
 LEFT = {"vdd": 3.8, "det": 4.6, "a_p": 5.4, "p": 6.2, "n": 7.0}
-RIGHT = {"det": 70.8, "n": 71.6, "pg": 72.4, "ng": 73.2}
-GAP = {"pg": 32.0, "ng": 32.6, "det_drive": 33.4, "p": 37.6, "det_shift": 38.6, "a_n": 39.4}
+RIGHT = {"det_n": 72.6, "det": 73.4, "pg": 74.2, "ng": 75.0, "n": 75.8}
+GAP = {"pg": 32.0, "ng": 32.6, "det_drive": 33.4}
+# tracks between the shifters, right of the P shifter's edge
+SHIFT_TRACKS = {"p": 1.3, "det_shift": 2.3, "a_n": 3.1}
+# store track from the detector up to its MIM, and the leak PMOS's gate track down onto vddio
+STORE_X = 64.0
+LEAK_GATE_X = 66.0
 # Metal5 lines between the logic rows and above the shifters
 ROW_LINES = {"p": 120.2, "n": 120.8, "det": 121.4, "a_n": 148.8, "a_p": 149.4}
 VDDIO_BUS_Y = 146.6
 STRAP = 0.3
 TOP_PAD = 1.64
 
-# det-to-vddio MIM (XC_DET) under the upper vddio band, whose TopMetal1 is its top plate
-DET_MIM = (50.0, 97.25, 68.0, 115.25)
+# the detector's MIMs under the vddio bands, whose TopMetal1 is their top plate: XC_DET from det
+# under the upper band, XC_STORE from store under the lower one
+MIMS = {"det": (50.0, 97.25, 68.0, 115.25), "store": (44.0, 69.75, 62.0, 87.75)}
 MIM_LAYER = (36, 0)
 VMIM_LAYER = (129, 0)
 MIM_ENCLOSURE = 0.6
@@ -310,7 +321,10 @@ def build():
     shifter = bp_level_up.build()
     pad.place("XLS_P", shifter, SHIFT_P_AT, {"a": "a_p", "rst": "det", "y": "y_p", "y_n": "p",
                                               "vddio": "vddio", "vdd": "vdd", "vss": "vss"})
-    pad.place("XLS_N", shifter, SHIFT_N_AT, {"a": "a_n", "rst": "det", "y": "n", "y_n": "y_n",
+    shift_n_at = (SHIFT_P_AT[0] + shifter.layout.boundary.right + SHIFT_GAP, SHIFT_P_AT[1])
+    gap = dict(GAP, **{net: round(SHIFT_P_AT[0] + shifter.layout.boundary.right + offset, 3)
+                       for net, offset in SHIFT_TRACKS.items()})
+    pad.place("XLS_N", shifter, shift_n_at, {"a": "a_n", "rst": "det", "y": "n", "y_n": "y_n",
                                               "vddio": "vddio", "vdd": "vdd", "vss": "vss"})
     pad.place("XNOV", bp_nonoverlap.build(), NONOVERLAP_AT, {"p": "p", "n": "n", "pg": "pg_pre", "ng": "ng_pre",
                                                              "vddio": "vddio", "vss": "vss"})
@@ -334,8 +348,8 @@ def build():
 
     _supplies(pad, n_out, p_out, drive_box, detect_box)
     _pad_net(pad, n_out, p_out)
-    _signals(pad, n_out, p_out, drive_box, detect_box, lv)
-    _det_mim(pad)
+    _signals(pad, n_out, p_out, lv, gap)
+    _mims(pad)
 
     boundary = rect(0.0, 0.0, template.PAD_WIDTH, template.PAD_HEIGHT)
     draw.layout.boundary = boundary
@@ -381,21 +395,18 @@ def _supplies(pad, n_out, p_out, drive_box, detect_box):
     draw.wire("vss", lay.METAL[2], rect(VSS_SPINE[0], y - 0.26, right, y + 0.26))
     pad.to_spine("vss", y, VSS_SPINE)
 
-    # detector: vss to the left spine, its weak pull-up's gate track onto vss, vddio on Metal3 to the right spine
+    # detector: vss to the left spine, vddio on Metal3 to the right spine
     y, left, _ = pad.rail("XDETECT", "vss")
     draw.wire("vss", lay.METAL[2], rect(VSS_SPINE[0], y - 0.26, left + 0.5, y + 0.26))
     pad.to_spine("vss", y, VSS_SPINE)
-    track = pad.pin("XDETECT", "vss")
-    x = track[0] - 0.6
-    track_y = (track[1] + track[3]) / 2
-    draw.wire("vss", lay.METAL[3], rect(x - 0.1, track[1], track[0] + 0.2, track[3]))
-    draw.via("vss", 2, x, track_y)
-    draw.wire("vss", lay.METAL[2], rect(x - 0.1, y, x + 0.1, track_y))
     y, left, right = pad.rail("XDETECT", "vddio")
     x = detect_box[2] - 4.0
     draw.via("vddio", 2, x, y)
     draw.wire("vddio", lay.METAL[3], rect(x - 0.15, y - 0.26, VDDIO_SPINE[1], y + 0.26))
     pad.stack("vddio", 3, 5, (VDDIO_SPINE[0], y - 0.26, VDDIO_SPINE[1], y + 0.26))
+    gate_y = pad.into_pin("XDETECT", "vddio", "vddio", LEAK_GATE_X)
+    pad.line("vddio", 4, LEAK_GATE_X, gate_y, LEAK_GATE_X, y)
+    draw.via("vddio", 3, LEAK_GATE_X, y)
 
     # output NMOS: inner ring into the vss band, outer ring along Metal2 to the vddio spine
     inner, outer = n_out["inner"], n_out["outer"]
@@ -447,7 +458,7 @@ def _pad_net(pad, n_out, p_out):
     pad.stack("pad", 4, 5, (left, 20.0, right, 22.0))
 
 
-def _signals(pad, n_out, p_out, drive_box, detect_box, lv):
+def _signals(pad, n_out, p_out, lv, gap):
     draw = pad.draw
 
     # core pins down to the LV row, Metal3 lines across it
@@ -470,7 +481,7 @@ def _signals(pad, n_out, p_out, drive_box, detect_box, lv):
         draw.wire(net, lay.METAL[3], rect(min(ends[net]) - 0.1, y - 0.1, max(ends[net]) + 0.1, y + 0.1))
 
     # a_p and a_n out of the AND gates, over the shifters on Metal5, into the shifters' a pins
-    for gate, net, track in (("XAND_P", "a_p", LEFT["a_p"]), ("XAND_N", "a_n", GAP["a_n"])):
+    for gate, net, track in (("XAND_P", "a_p", LEFT["a_p"]), ("XAND_N", "a_n", gap["a_n"])):
         x = lv[gate][0] + LV_PINS[gate]["q"][0]
         y = ROW_LINES[net]
         pad.pin_via(net, x, LV_Y + 2.0)
@@ -488,13 +499,13 @@ def _signals(pad, n_out, p_out, drive_box, detect_box, lv):
     pad.line("det", 4, RIGHT["det"], det_y, RIGHT["det"], y)
     pad.vias("det", 4, 5, RIGHT["det"], y)
     pad.line("det", 5, LEFT["det"], y, RIGHT["det"], y)
-    for block, port, x in (("XLS_P", "rst", LEFT["det"]), ("XLS_N", "rst", GAP["det_shift"]), ("XDRIVE", "det", GAP["det_drive"])):
+    for block, port, x in (("XLS_P", "rst", LEFT["det"]), ("XLS_N", "rst", gap["det_shift"]), ("XDRIVE", "det", GAP["det_drive"])):
         pin_y = pad.into_pin(block, port, "det", x)
         pad.vias("det", 4, 5, x, y)
         pad.line("det", 4, x, pin_y, x, y)
 
     # shifter outputs down into the non-overlap leaf
-    for block, port, net, out_x, in_x in (("XLS_P", "y_n", "p", GAP["p"], LEFT["p"]), ("XLS_N", "y", "n", RIGHT["n"], LEFT["n"])):
+    for block, port, net, out_x, in_x in (("XLS_P", "y_n", "p", gap["p"], LEFT["p"]), ("XLS_N", "y", "n", RIGHT["n"], LEFT["n"])):
         y = ROW_LINES[net]
         top = pad.into_pin(block, port, net, out_x)
         pad.line(net, 4, out_x, top, out_x, y)
@@ -524,6 +535,14 @@ def _signals(pad, n_out, p_out, drive_box, detect_box, lv):
         draw.via(net, 3, x, y)
         pad.line(net, 4, x, y, x, top)
 
+    # det_n up the right side into the drive block, store up to its MIM
+    x = RIGHT["det_n"]
+    low = pad.into_pin("XDETECT", "det_n", "det_n", x)
+    high = pad.into_pin("XDRIVE", "det_n", "det_n", x)
+    pad.line("det_n", 4, x, low, x, high)
+    low = pad.into_pin("XDETECT", "store", "store", STORE_X)
+    pad.line("store", 4, STORE_X, low, STORE_X, mim_strap_y("store") + 0.5)
+
     # vdd from its band down the left side into the detector
     x = LEFT["vdd"]
     pad.to_band("vdd", 4, x + 0.8, 155.0, TOP_PAD, TOP_PAD)
@@ -531,16 +550,22 @@ def _signals(pad, n_out, p_out, drive_box, detect_box, lv):
     pad.line("vdd", 4, x, bottom, x, 155.0)
 
 
-def _det_mim(pad):
-    """Metal5 bottom plate of the det MIM, strapped onto the det track with three Via4 cuts."""
-    left, bottom, right, top = DET_MIM
+def mim_strap_y(net):
+    left, bottom, right, top = MIMS[net]
+    return (bottom + top) / 2
+
+
+def _mims(pad):
+    """Metal5 bottom plates of the MIMs, each strapped onto its Metal4 track with three Via4 cuts."""
     grow = MIM_ENCLOSURE
     metal5 = PRIMS["Metal5"]
-    pad.draw.wire("det", metal5, rect(left - grow, bottom - grow, right + grow, top + grow))
-    x, y = RIGHT["det"], (bottom + top) / 2
-    pad.draw.wire("det", metal5, rect(right, y - 0.8, x + STRAP / 2, y + 0.8))
-    for offset in (-0.5, 0.0, 0.5):
-        pad.vias("det", 4, 5, x, y + offset)
+    for net, x in (("det", RIGHT["det"]), ("store", STORE_X)):
+        left, bottom, right, top = MIMS[net]
+        pad.draw.wire(net, metal5, rect(left - grow, bottom - grow, right + grow, top + grow))
+        y = mim_strap_y(net)
+        pad.draw.wire(net, metal5, rect(right, y - 0.8, x + STRAP / 2, y + 0.8))
+        for offset in (-0.5, 0.0, 0.5):
+            pad.vias(net, 4, 5, x, y + offset)
 
 
 def _cut_starts(low, high):
@@ -552,13 +577,13 @@ def _cut_starts(low, high):
 
 
 def klayout_shapes(layout, top):
-    """The MIM and Vmim layers of the det MIM, which PDKMaster cannot draw."""
-    left, bottom, right, top_edge = DET_MIM
-    top.shapes(layout.layer(*MIM_LAYER)).insert(db.DBox(left, bottom, right, top_edge))
+    """The MIM and Vmim layers of the detector's MIMs, which PDKMaster cannot draw."""
     cuts = top.shapes(layout.layer(*VMIM_LAYER))
-    for x in _cut_starts(left, right):
-        for y in _cut_starts(bottom, top_edge):
-            cuts.insert(db.DBox(x, y, x + VMIM_SIZE, y + VMIM_SIZE))
+    for left, bottom, right, top_edge in MIMS.values():
+        top.shapes(layout.layer(*MIM_LAYER)).insert(db.DBox(left, bottom, right, top_edge))
+        for x in _cut_starts(left, right):
+            for y in _cut_starts(bottom, top_edge):
+                cuts.insert(db.DBox(x, y, x + VMIM_SIZE, y + VMIM_SIZE))
 
 
 # zones of the frame as this pad uses them: name, bottom and top y (um), what they hold

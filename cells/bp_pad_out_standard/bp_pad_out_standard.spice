@@ -1,32 +1,39 @@
 * bp_pad_out_standard: standard tri-state output pad with a vdd detector
 * The leaves bp_level_up and bp_nonoverlap come from their own cells' schematics.
 
-* vdd_detect: det on vddio stays high while vdd is missing
-.subckt vdd_detect vdd det vddio vss
+* vdd_detect: det on vddio stays high while vdd is missing, det_n is its complement
+.subckt vdd_detect vdd det det_n vddio vss
 
-* weak pull-up, four 0.3/10 um devices in series for 40 um of channel
-XP_WEAK1 w1 vss vddio vddio sg13_hv_pmos w=0.3u l=10u ng=1 m=1
-XP_WEAK2 w2 vss w1 vddio sg13_hv_pmos w=0.3u l=10u ng=1 m=1
-XP_WEAK3 w3 vss w2 vddio sg13_hv_pmos w=0.3u l=10u ng=1 m=1
-XP_WEAK4 sense vss w3 vddio sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+* vdd sense, two in series to cut the leakage at low vdd
+XN_SENSE1 sense vdd sense_s vss sg13_hv_nmos w=1.5u l=1u ng=1 m=1
+XN_SENSE2 sense_s vdd vss vss sg13_hv_nmos w=1.5u l=1u ng=1 m=1
 
-* vdd sense
-XN_SENSE sense vdd vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+* store, refilled from vddio while vdd is missing
+XP_FILL1 fill1 det_n vddio vddio sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+XP_FILL2 fill2 det_n fill1 vddio sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+XP_FILL3 store det_n fill2 vddio sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+XC_STORE vddio store cap_cmim w=18u l=18u m=1
 
-* hysteresis, bypasses three of the four while ready is low
-XP_HOLD sense ready w1 vddio sg13_hv_pmos w=0.3u l=5u ng=1 m=1
+* With vdd up, store leaks down through XP_TRACK until it sits about a PMOS threshold above vdd,
+* and every path from vddio passes an off device. As vdd falls, XP_TRACK hands the charge of
+* XC_STORE to sense, which overtakes the sense pair near 0.2 to 0.5 V of vdd. The charge arrives
+* at the rate vdd falls, so the falling trip drops on slower ramps.
+XP_TRACK sense vdd store vddio sg13_hv_pmos w=0.3u l=2u ng=1 m=1
 
-* The weak pull-up cannot keep up with a fast vddio ramp, so a PMOS gate couples sense to vddio.
-* Without it ready follows vddio and det stays low up to about 1 V of a 10 us ramp.
+* Off while vdd is up, this wide PMOS leaks more into sense than the sense pair leaks out once vdd
+* is gone, so a vdd that decays slowly or stops near 0.1 V is still caught.
+XP_LEAK sense vddio vddio vddio sg13_hv_pmos w=10u l=0.45u ng=2 m=1
+
+* couples sense to vddio while vddio ramps
 XP_CAP vddio sense vddio vddio sg13_hv_pmos w=4u l=2u ng=1 m=1
 
-* ready = !sense, skewed low
-XP_READY ready sense vddio vddio sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
-XN_READY ready sense vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+* det_n = !sense, skewed low
+XP_READY det_n sense vddio vddio sg13_hv_pmos w=0.3u l=2u ng=1 m=1
+XN_READY det_n sense vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 
-* det = !ready, skewed high
-XP_DET det ready vddio vddio sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-XN_DET det ready vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
+* det = !det_n, skewed high
+XP_DET det det_n vddio vddio sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+XN_DET det det_n vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 
 * While vddio ramps with vdd at 0 V nothing in the detector conducts below about 0.6 V, and det
 * follows vddio only through this MIM against its own load. At about 490 fF it holds det close to
@@ -56,7 +63,7 @@ XP_AN a_n a_n_n vdd vdd sg13_lv_pmos w=1.45u l=0.13u ng=1 m=1
 XN_AN a_n a_n_n vss vss sg13_lv_nmos w=1.46u l=0.13u ng=1 m=1
 
 * vdd detector: det is high while vdd is missing
-XDET vdd det vddio vss vdd_detect
+XDET vdd det det_n vddio vss vdd_detect
 
 * level shifters; det forces p high and n low, so both output transistors are off
 XLS_P a_p det y_p p vddio vdd vss bp_level_up
@@ -64,6 +71,11 @@ XLS_N a_n det n y_n vddio vdd vss bp_level_up
 
 * break-before-make
 XNOV p n pg_pre ng_pre vddio vss bp_nonoverlap
+
+* While vdd is missing, det and det_n hold the non-overlap outputs at their off levels, so the
+* gate drivers themselves keep both output transistors off during a fast vddio ramp.
+XP_PPRE pg_pre det_n vddio vddio sg13_hv_pmos w=8u l=0.45u ng=2 m=1
+XN_NPRE ng_pre det vss vss sg13_hv_nmos w=8u l=0.45u ng=2 m=1
 
 * P-gate driver, two inverters: pg follows pg_pre
 XP_PG1 pg_b pg_pre vddio vddio sg13_hv_pmos w=20u l=0.45u ng=4 m=1
