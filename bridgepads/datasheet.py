@@ -265,7 +265,19 @@ def spec_section(cell, rows, values, identity):
     netlist = NETLISTS.get(" ".join(sorted(netlists)), "on the netlists that the Netlist column names")
     lines = heading("Specification")
     lines += [f"The rows of the specification that {cell.name} must meet were measured by {run_about} "
-              f"{netlist}, and are read from its spec/values.csv.", ""]
+              f"{netlist}, and are read from its spec/values.csv. The first table gives each row's worst "
+              f"point: the largest figure of a row with an upper limit or none, the smallest of a row "
+              f"with a lower limit.", ""]
+    summary = []
+    for row in rows:
+        found = [(entries[row["name"]]["value"], where) for where, entries in by_where.items() if row["name"] in entries]
+        if not found:
+            summary.append([row.get("about", row["name"]), limit(row), "not run", ""])
+            continue
+        value, where = worst(row, found)
+        summary.append([row.get("about", row["name"]), limit(row),
+                        f"{spec_format(row).format(value)} {row.get('unit', '')}".strip(), where])
+    lines += rst_table(["Row", "Limit", "Worst", "At"], summary) + [""]
     for start in range(0, len(rows), SPEC_COLUMNS):
         chunk = rows[start:start + SPEC_COLUMNS]
         header = ["Corner"] + [f"{row.get('about', row['name'])} ({row.get('unit', '')})" for row in chunk]
@@ -278,6 +290,14 @@ def spec_section(cell, rows, values, identity):
                               + [", ".join(netlists), run_name])
         lines += rst_table(header, table_rows) + [""]
     return lines
+
+
+def worst(row, found):
+    """The (value, where) of found nearest to failing the row: the least under a lower limit, else the greatest."""
+    if not found:
+        raise DatasheetError(f"row {row['name']} has no figure")
+    pick = min if "min" in row and "max" not in row else max
+    return pick(found, key=lambda item: item[0])
 
 
 def spec_format(row):

@@ -184,3 +184,22 @@ def test_pad_lib_without_disable_tables_fails(tmp_path, capsys):
     cell = characterise.find_cell("bp_pad_out_standard")
     with pytest.raises(Exception, match="no three_state_disable arc"):
         datasheet.corner_figures(cell, tmp_path / "padlib")
+
+
+# worst point of a row
+
+@pytest.mark.parametrize("row, found, wanted", [
+    ({"name": "gap", "min": 0.2}, [(0.5, "a"), (0.3, "b")], (0.3, "b")),
+    ({"name": "gap", "min": 0.2}, [(0.3, "b"), (0.5, "a")], (0.3, "b")),
+    ({"name": "leak", "max": 1.0}, [(0.2, "a"), (0.7, "b")], (0.7, "b")),
+    ({"name": "leak", "max": 1.0}, [(0.7, "b"), (0.2, "a")], (0.7, "b")),
+    ({"name": "delay"}, [(3.1, "a"), (9.4, "b")], (9.4, "b")),
+    ({"name": "delay"}, [(9.4, "b"), (3.1, "a")], (9.4, "b")),
+])
+def test_worst_point_in_both_orders(row, found, wanted):
+    assert datasheet.worst(row, found) == wanted
+
+
+def test_worst_of_no_figure_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.worst({"name": "gap", "min": 0.2}, [])
