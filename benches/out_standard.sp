@@ -5,7 +5,7 @@ vvss vss 0 0
 
 * supplies, constant except in the power-up runs
 vvdd vdd 0 pwl(0 {vdd*vdd_first} {vdd_up} {vdd*vdd_first} {vdd_up+ramp} {vdd*vdd_top} {vdd_down} {vdd*vdd_top} {vdd_down+ramp} {vdd*vdd_last})
-vvddio vddio 0 pwl(0 {vddio*io_first} {ramp} {vddio})
+vvddio vddio 0 pwl(0 {vddio*io_first} {io_wait} {vddio*io_first} {io_wait+ramp} {vddio})
 
 * core inputs: the output falls at 30 ns, rises at 130 ns and falls again at 230 ns
 vc2p c2p 0 pwl(0 {vdd*c2p_on} 30n {vdd*c2p_on} 30.1n 0 130n 0 130.1n {vdd*c2p_on} 230n {vdd*c2p_on} 230.1n 0)
@@ -40,7 +40,7 @@ vforce force 0 pwl(0 {force_on} 1n {force_on} 51n 0)
 * figure.
 .option method=gear rshunt=1e12 gmin=1e-11 noopiter
 .param ramp=10u vdd_up=5u settle=2u vdd_down={vdd_up+ramp+settle}
-.param vdd_first=1 vdd_top=1 vdd_last=1 io_first=1
+.param vdd_first=1 vdd_top=1 vdd_last=1 io_first=1 io_wait=0
 .param c2p_on=1 en_on=1 drive_on=1
 .param rhold=1e12 share_first=0 share_last=0
 .param force_on=0 px_start=0 pxn_start=0 nx_start=0 nxn_start=0
@@ -138,6 +138,8 @@ destroy all
 * sets the P shifter's latch and resets the N shifter's, the other run the reverse, so that each
 * latch starts from both states and each pulls the pad its own way.
 alterparam c2p_on=0
+alterparam en_on=0
+alterparam drive_on=0
 alterparam rhold=10k
 alterparam share_first=0.5
 alterparam share_last=0.5
@@ -146,19 +148,19 @@ let start = 5u
 let rest = 2u
 alterparam vdd_up=$&start
 alterparam settle=$&rest
+alterparam vdd_first=0
+alterparam vdd_last=0
+
+* leak runs
+* vddio ramps from 0 V with vdd at 0 V. No latch state exists yet at 0 V, so each state is a bias at
+* t = 0 of 0.4 V on the node that will be high and 0 V on the other.
 set worst_leak = -1
-set worst_glitch = -1
 foreach ramp 10u 1m
   alterparam ramp=$ramp
   foreach p_set 0 1
     let n_set = 1-$p_set
-
-    * vddio ramps from 0 V with vdd at 0 V. No latch state exists yet at 0 V, so each state is a
-    * bias at t = 0 of 0.4 V on the node that will be high and 0 V on the other.
     alterparam io_first=0
     alterparam vdd_top=0
-    alterparam vdd_first=0
-    alterparam vdd_last=0
     let bias = 0.4
     let px = bias*$p_set
     let pxn = bias*(1-$p_set)
@@ -170,10 +172,11 @@ foreach ramp 10u 1m
     alterparam nxn_start=$&nxn
     reset
     save nointernals
-    * The step limit is 10 ns on the 10 us ramp. At 50 ns a 50 uA current pulse of the P-set
-    * start shrank to 0.7 uA.
+    * The step limit is 2 ns on the 10 us ramp. At 10 ns the largest pad current read up to a third
+    * low against a 0.1 ns step (doc/reports/leak_step.txt). The 1 ms ramp keeps 1 us, because its
+    * currents stay two decades below those of the 10 us ramp.
     let stop = 1.1*$ramp
-    let step = $ramp/1000
+    let step = ($ramp lt 100u)*$ramp/5000+($ramp ge 100u)*$ramp/1000
     tran $&step $&stop 0 $&step
     let reached = time[length(time)-1]
     if reached lt 0.999*stop
@@ -188,10 +191,20 @@ foreach ramp 10u 1m
       set worst_leak = "$&leak_ua"
     end
     destroy all
+  end
+end
+let powerup_leak_ua = $worst_leak
+print powerup_leak_ua
 
-    * vddio is up from t = 0 and the latch nodes start near the rails. The reset flips a set latch
-    * as soon as it is let go, so this run keeps and judges only what follows the start of the
-    * vdd ramp at vdd_up.
+* glitch runs
+* vddio is up from t = 0 and the latch nodes start near the rails. The reset flips a set latch as
+* soon as it is let go, so these runs keep and judge only what follows the start of the vdd ramp at
+* vdd_up.
+set worst_glitch = -1
+foreach ramp 10u 1m
+  alterparam ramp=$ramp
+  foreach p_set 0 1
+    let n_set = 1-$p_set
     alterparam io_first=1
     alterparam vdd_top=1
     let px = $io_volts*$p_set
@@ -222,10 +235,112 @@ foreach ramp 10u 1m
     destroy all
   end
 end
-let powerup_leak_ua = $worst_leak
 let powerup_glitch_pct = $worst_glitch
-print powerup_leak_ua
 print powerup_glitch_pct
+
+* gate runs
+* vddio rises in 100 ns with vdd at 0 V, from the leak runs' latch starts. The ramp waits at 0 V
+* until the latch force has let go at 51 ns, because a force that is still on halfway up the ramp
+* holds a set latch against the reset and reads as overdrive.
+alterparam c2p_on=0
+alterparam en_on=0
+alterparam drive_on=0
+alterparam rhold=10k
+alterparam share_first=0.5
+alterparam share_last=0.5
+alterparam force_on=1
+alterparam io_first=0
+alterparam vdd_first=0
+alterparam vdd_top=0
+alterparam vdd_last=0
+alterparam ramp=100n
+alterparam io_wait=51n
+set worst_gate = -1
+foreach p_set 0 1
+  let n_set = 1-$p_set
+  let bias = 0.4
+  let px = bias*$p_set
+  let pxn = bias*(1-$p_set)
+  let nx = bias*$&n_set
+  let nxn = bias*(1-$&n_set)
+  alterparam px_start=$&px
+  alterparam pxn_start=$&pxn
+  alterparam nx_start=$&nx
+  alterparam nxn_start=$&nxn
+  reset
+  save nointernals
+  tran 0.1n 300n 0 0.1n
+  let reached = time[length(time)-1]
+  if reached lt 299n
+    echo "the run stopped at $&reached s"
+    quit 1
+  end
+  * Both latches end reset, x_n at vddio and x at vss. If they do not, the netlist lacks these nets
+  * and bforce has made floating nodes of its own, so no power-up run started from a latch state.
+  let last = length(time)-1
+  let top = v(vddio)[last]
+  let p_reset = v(xdut.xls_p.x_n)[last]-v(xdut.xls_p.x)[last]
+  let n_reset = v(xdut.xls_n.x_n)[last]-v(xdut.xls_n.x)[last]
+  if p_reset lt top/2
+    echo "the P shifter's latch is not reset at the end: $&p_reset V"
+    quit 1
+  end
+  if n_reset lt top/2
+    echo "the N shifter's latch is not reset at the end: $&n_reset V"
+    quit 1
+  end
+  write gate_100n_p{$p_set}_n{$&n_set}.raw
+  wrdata gate_100n_p{$p_set}_n{$&n_set}.txt v(xdut.ng) v(xdut.pg) v(vddio)
+  let pg_drive = v(vddio)-v(xdut.pg)
+  meas tran ng_over_v max v(xdut.ng) from=0 to=300n
+  meas tran pg_over_v max pg_drive from=0 to=300n
+  let gate_v = (ng_over_v gt pg_over_v)*ng_over_v+(ng_over_v le pg_over_v)*pg_over_v
+  if gate_v gt $worst_gate
+    set worst_gate = "$&gate_v"
+  end
+  destroy all
+end
+let powerup_gate_v = $worst_gate
+print powerup_gate_v
+
+* rest runs
+* An operating point for each state of c2p and c2p_en with vdd up. We take operating points because
+* a held transient still carries the tail of the load and gate charging at these picoamp levels.
+* A hi-Z pad is held at vss and then at vddio through 1 Ohm. bhold is referred to vss and only
+* senses vddio, so vvddio feeds the pad's own devices and nothing else. Note that rshunt draws
+* 3.3 pA from every node at 3.3 V, about 0.6 nA of the figure at typ_1p20V_3p30V_25C.
+alterparam ramp=10u
+alterparam io_wait=0
+alterparam io_first=1
+alterparam vdd_first=1
+alterparam force_on=0
+set worst_rest = -1
+foreach en 0 1
+  alterparam en_on=$en
+  if $en eq 1
+    alterparam rhold=1e12
+    set holds = ( 0 )
+  else
+    alterparam rhold=1
+    set holds = ( 0 1 )
+  end
+  foreach c2p 0 1
+    alterparam c2p_on=$c2p
+    foreach share $holds
+      alterparam share_first=$share
+      reset
+      op
+      let rest_ua = 1e6*abs(i(vvddio))
+      echo "rest c2p=$c2p c2p_en=$en hold=$share: $&rest_ua uA"
+      if rest_ua gt $worst_rest
+        set worst_rest = "$&rest_ua"
+      end
+      destroy all
+    end
+  end
+end
+let rest_idd_ua = $worst_rest
+print rest_idd_ua
 quit
 .endc
 

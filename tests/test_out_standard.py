@@ -20,6 +20,14 @@ def switching_and_hiz(text):
     return compare.compared_runs(text, compare.COMPARISONS["bp_pad_out_standard"])
 
 
+def runs_between(text, first, last):
+    """The deck's netlist with only the runs from the label first to the label last; each such group
+    of runs sets every parameter that it depends on."""
+    netlist, marker, control = text.partition("\n.control\n")
+    assert control.count(first) == 1 and control.count(last) == 1
+    return netlist + marker + control[control.index(first):control.index(last)] + compare.CLOSING
+
+
 def compose(body, corner, cload):
     """As signoff builds it: title, the corner's models and parameters, the cells, then the deck."""
     includes = "".join(f".include {path}\n" for path in SCHEMATICS)
@@ -99,7 +107,7 @@ def test_hiz_leakage_against_the_lone_output_pair_and_protection(typical_run, tm
     body = f"""xp pad vddio vddio vddio sg13_hv_pmos {device_size("XP_OUT")}
 xn pad 0 0 0 sg13_hv_nmos {device_size("XN_OUT")}
 xesd pad 0 0 0 sg13_hv_nmos {device_size("XN_ESD")}
-xdp pad vddio dpantenna {device_size("XD_P")}
+xpesd pad vddio vddio vddio sg13_hv_pmos {device_size("XP_ESD")}
 * the deck's own convergence options, which move the leakage a little
 .option rshunt=1e12 gmin=1e-11
 vvddio vddio 0 {{vddio}}
@@ -126,6 +134,178 @@ print i(vpad)
     assert steady[1] == pytest.approx(held[1], rel=0.1)
     # the row's figure also holds the small kick of each c2p edge, so it may only sit above
     assert max(steady) * 1e6 <= found["hiz_leak_ua"] <= 3 * max(steady) * 1e6
+
+
+# the 100 ns ramp runs against their own gate waveforms
+
+@pytest.fixture(scope="module")
+def gate_runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gate")
+    body = runs_between(DECK.read_text(), "* gate runs", "* rest runs")
+    log = spice.run(compose(body, corners.find(TYPICAL), "30p"), folder, "gate")
+    return folder, log
+
+
+def overdrive(path):
+    """Time, vddio, and the largest ng and vddio - pg of one run, from its wrdata file."""
+    table = numpy.loadtxt(path)
+    # wrdata writes the scale before each vector: time, ng, time, pg, time, vddio
+    time, ng, pg, vddio = table[:, 0], table[:, 1], table[:, 3], table[:, 5]
+    return time, vddio, float(ng.max()), float((vddio - pg).max())
+
+
+def test_powerup_gate_against_the_gate_waveforms(gate_runs):
+    folder, log = gate_runs
+    paths = sorted(folder.glob("gate_100n_*.txt"))
+    assert [path.stem for path in paths] == ["gate_100n_p0_n1", "gate_100n_p1_n0"]
+    corner = corners.find(TYPICAL)
+    read = []
+    for path in paths:
+        time, vddio, ng, pg = overdrive(path)
+        # the ramp came and the run went on well past it
+        assert vddio[-1] == pytest.approx(corner.vddio, rel=1e-3)
+        assert time[-1] >= 299e-9 and numpy.diff(time).max() <= 0.1e-9 * 1.001
+        read.append((ng, pg))
+
+    # each gate of each run on its own, so that a swapped or missing gate shows
+    deck_ng = [float(value) for value in re.findall(r"(?m)^ng_over_v\s*=\s*(\S+)", log)]
+    deck_pg = [float(value) for value in re.findall(r"(?m)^pg_over_v\s*=\s*(\S+)", log)]
+    assert deck_ng == pytest.approx([ng for ng, _ in read], rel=0.05, abs=1e-3)
+    assert deck_pg == pytest.approx([pg for _, pg in read], rel=0.05, abs=1e-3)
+    found = spice.figures(log)
+    assert found["powerup_gate_v"] == pytest.approx(max(max(pair) for pair in read), rel=0.05)
+
+
+# the rest runs against the lone devices that carry vddio current
+
+# The deck's rshunt of 1e12 Ohm draws 3.3 pA at 3.3 V from every node of the pad, about 0.6 nA in all
+# at this corner, and no lone device sees that share. Both sides are run without it here.
+SHUNT = "rshunt=1e12 "
+
+
+@pytest.fixture(scope="module")
+def rest_runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rest")
+    body = runs_between(DECK.read_text(), "* rest runs", "quit\n.endc")
+    assert body.count(SHUNT) == 1
+    body = body.replace(SHUNT, "")
+    log = spice.run(compose(body, corners.find(TYPICAL), "30p"), folder, "rest")
+    states = {(int(c2p), int(en), int(hold)): float(value) for c2p, en, hold, value in
+              re.findall(r"(?m)^rest c2p=(\d) c2p_en=(\d) hold=(\d): (\S+) uA", log)}
+    return states, spice.figures(log)
+
+
+def pad_devices():
+    """(name, nodes, model, sizes) of every element line of the pad's own subcircuit."""
+    text = PAD.read_text()
+    block = re.search(r"(?ms)^\.subckt bp_pad_out_standard\b.*?^\.ends", text)
+    assert block, f"no bp_pad_out_standard in {PAD.name}"
+    found = []
+    for line in block[0].splitlines()[1:-1]:
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            nodes = [word for word in words[1:] if "=" not in word]
+            sizes = " ".join(word for word in words[1:] if "=" in word)
+            found.append((words[0], nodes[:-1], nodes[-1], sizes))
+    return found
+
+
+# pad, pg and ng of each state at rest, and the hold of a hi-Z pad
+STATES = {
+    (0, 1, 0): {"pad": 0, "pg": 1, "ng": 1},
+    (1, 1, 0): {"pad": 1, "pg": 0, "ng": 0},
+    (0, 0, 0): {"pad": 0, "pg": 1, "ng": 0},
+    (1, 0, 0): {"pad": 0, "pg": 1, "ng": 0},
+    (0, 0, 1): {"pad": 1, "pg": 1, "ng": 0},
+    (1, 0, 1): {"pad": 1, "pg": 1, "ng": 0},
+}
+
+
+def off_devices(devices, levels, held):
+    """The transistors with vddio across them and their gate at their source, in one state.
+
+    These are the output pair and the protection devices at the pad, and the gate drivers' devices
+    whose drain is pg or ng and whose source is a rail. A pad held by the bench takes the current of
+    its own NMOS devices from the holding source, not from vddio.
+    """
+    found = []
+    for name, nodes, model, sizes in devices:
+        if model not in ("sg13_hv_nmos", "sg13_hv_pmos") or len(nodes) != 4:
+            continue
+        drain, _, source, _ = (node.lower() for node in nodes)
+        if drain not in levels or source not in ("vddio", "vss"):
+            continue
+        high = levels[drain]
+        if drain == "pad" and held and model == "sg13_hv_nmos":
+            continue
+        if model == "sg13_hv_nmos" and source == "vss" and high:
+            found.append((name, model, sizes))
+        elif model == "sg13_hv_pmos" and source == "vddio" and not high:
+            found.append((name, model, sizes))
+    return found
+
+
+def vddio_blocks(devices):
+    """Instances of the subcircuits defined in the pad's own file (the vdd detector), with their nets."""
+    defined = set(re.findall(r"(?im)^\.subckt\s+(\w+)", PAD.read_text())) - {"bp_pad_out_standard"}
+    return [(name, nodes, model) for name, nodes, model, _ in devices if model in defined]
+
+
+def lone_currents(corner, folder, devices):
+    """vddio current of each lone off device with vddio across it, and of each lone block, vdd up."""
+    lines = []
+    for name, model, sizes in devices:
+        net = f"hi_{name.lower()}"
+        if model == "sg13_hv_nmos":
+            lines.append(f"x{name.lower()} {net} 0 0 0 {model} {sizes}")
+        else:
+            lines.append(f"x{name.lower()} 0 {net} {net} {net} {model} {sizes}")
+        lines.append(f"v{name.lower()} {net} 0 {{vddio}}")
+    for name, nodes, model in vddio_blocks(pad_devices()):
+        tag = name.lower()
+        mapped = {"vdd": f"vdd_{tag}", "vddio": f"hi_{tag}", "vss": "0"}
+        lines.append(f"x{tag} {' '.join(mapped.get(node.lower(), f'{node.lower()}_{tag}') for node in nodes)} {model}")
+        lines.append(f"v{tag} hi_{tag} 0 {{vddio}}")
+        lines.append(f"vdd_{tag} vdd_{tag} 0 {{vdd}}")
+    names = [line.split()[0] for line in lines if line.startswith("v") and not line.startswith("vdd_")]
+    includes = "".join(f".include {path}\n" for path in SCHEMATICS)
+    text = (f"* lone devices at rest\n{spice.header(corner)}{includes}" + "\n".join(lines) + "\n"
+            ".option gmin=1e-11 noopiter\n"
+            ".control\nop\n" + "".join(f"print -i({name})\n" for name in names) + ".endc\n.end\n")
+    log = spice.run(text, folder, "lone")
+    found = {}
+    for name in names:
+        match = re.search(rf"(?m)^-i\({name}\) = (\S+)", log)
+        assert match, f"no current of {name}"
+        found[name[1:]] = float(match[1])
+    return found
+
+
+def test_rest_idd_against_the_lone_devices(rest_runs, tmp_path):
+    states, _ = rest_runs
+    assert set(states) == set(STATES)
+    devices = pad_devices()
+    named = {name for name, *_ in devices}
+    assert {"XP_OUT", "XN_OUT", "XP_ESD", "XN_ESD"} <= named
+
+    chosen = {state: off_devices(devices, {"pad": levels["pad"], "pg": levels["pg"], "ng": levels["ng"]},
+                                 held=state[1] == 0)
+              for state, levels in STATES.items()}
+    every = sorted({device for found_devices in chosen.values() for device in found_devices})
+    currents = lone_currents(corners.find(TYPICAL), tmp_path, every)
+    blocks = sum(currents[name.lower()] for name, _, _ in vddio_blocks(devices))
+
+    hand = {state: 1e6 * (blocks + sum(currents[name.lower()] for name, _, _ in found_devices))
+            for state, found_devices in chosen.items()}
+    # The sum leaves out the small devices of the shifters, the nonoverlap and the drivers' first
+    # stages, which put the deck some 15 to 25 % above it at the largest state. A band of 1.5 still
+    # fails a figure that is off by two either way.
+    assert max(hand.values()) / 1.5 < max(states.values()) < 1.5 * max(hand.values())
+
+
+def test_rest_idd_is_the_largest_state(rest_runs):
+    states, found = rest_runs
+    assert found["rest_idd_ua"] == pytest.approx(max(states.values()), rel=1e-4)
 
 
 # a timed edge that never comes
