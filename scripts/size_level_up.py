@@ -16,7 +16,7 @@ WORKERS = 2
 
 CONTENTION = "sf_1p08V_3p60V_m40C"
 PULL_DOWNS = ("XN_A", "XN_EN", "XN_AN")
-WIDTHS = (3.0, 4.0, 6.0, 8.0)
+WIDTHS = (3.0, 4.0, 4.25, 4.5, 5.0, 6.0, 8.0)
 DELAYS = ("a_y_rise_ns", "a_y_fall_ns", "a_yn_fall_ns", "a_yn_rise_ns")
 
 

@@ -23,10 +23,13 @@ DEVICES = {
     "XN_RSTN": Mos("n", 0.6, 0.45, 1, "rst_n", "rst", "vss"),
     "XN_A": Mos("n", 8.0, 0.45, 2, "x_n", "a", "s_a"),
     "XN_EN": Mos("n", 8.0, 0.45, 2, "s_a", "rst_n", "vss"),
+    "XP_EN": Mos("p", 0.6, 0.45, 1, "s_a", "rst_n", "vddio"),
     "XN_AN": Mos("n", 8.0, 0.45, 2, "x", "a_n", "vss"),
-    "XN_RST": Mos("n", 2.0, 0.45, 1, "x", "rst", "vss"),
-    "XP_X": Mos("p", 1.0, 0.6, 1, "x", "x_n", "vddio"),
-    "XP_XN": Mos("p", 1.0, 0.6, 1, "x_n", "x", "vddio"),
+    "XN_RST": Mos("n", 0.6, 0.45, 1, "x", "rst", "vss"),
+    "XP_X": Mos("p", 0.5, 0.45, 1, "x", "x_n", "vddio"),
+    "XP_XN": Mos("p", 0.5, 0.45, 1, "x_n", "x", "vddio"),
+    "XN_X": Mos("n", 0.6, 0.45, 1, "x", "x_n", "vss"),
+    "XN_XN": Mos("n", 0.6, 0.45, 1, "x_n", "x", "vss"),
     "XP_Y": Mos("p", 4.0, 0.45, 1, "y", "x_n", "vddio"),
     "XN_Y": Mos("n", 2.0, 0.45, 1, "y", "x_n", "vss"),
     "XP_YN": Mos("p", 4.0, 0.45, 1, "y_n", "x", "vddio"),
@@ -36,25 +39,33 @@ BULK = {"n": "vss", "p": "vddio"}
 INTERNAL = ("a_n", "rst_n", "s_a", "x", "x_n")
 
 # floor plan: NMOS groups left to right, fingers in order; each PMOS sits with its drain over
-# the drain column of the named NMOS
+# the named NMOS column
 N_GROUPS = (
     ("XN_RSTN",),
     ("XN_EN", "XN_A", "XN_A", "XN_EN"),
     ("XN_AN", "XN_AN"),
-    ("XN_RST",),
+    ("XN_RST", "XN_X"),
     ("XN_Y",),
     ("XN_YN",),
+    ("XN_XN",),
 )
 P_GROUPS = (
-    (("XP_RSTN",), "XN_RSTN"),
-    (("XP_XN",), "XN_A"),
-    (("XP_X",), "XN_AN"),
-    (("XP_Y",), "XN_Y"),
-    (("XP_YN",), "XN_YN"),
+    (("XP_RSTN",), ("XN_RSTN", "rst_n")),
+    (("XP_XN",), ("XN_A", "x_n")),
+    (("XP_X",), ("XN_AN", "x")),
+    (("XP_Y",), ("XN_Y", "y")),
+    (("XP_YN",), ("XN_YN", "y_n")),
+    (("XP_EN",), ("XN_XN", "x_n")),
 )
 
+# s_a stays tied in the NMOS row, because the XN_A gates take their vias over it. It reaches XP_EN
+# from its bar: Metal2 along the bar to the right of every lower net's taps, then Metal3 up to its
+# own track. The nets pinned on the right must therefore keep their tracks above it.
+BAR_NET = "s_a"
+
 # Metal3 tracks between the NMOS and PMOS gate pads, bottom to top where the taps allow
-TRACK_ORDER = ("rst", "rst_n", "a", "a_n", "x", "x_n", "y", "y_n")
+TRACK_ORDER = ("rst", "rst_n", "a", "a_n", "x", "x_n", "s_a", "y", "y_n")
+PINNED = (("a", "rst"), ("y", "y_n"))
 TRACK_PITCH = 0.70
 TRACK_MARGIN = 0.60
 
@@ -91,6 +102,27 @@ def _circuit(cell):
     return nets, n_groups, p_groups, (inverter, lv_cell), (tie, tie_cell)
 
 
+def _bar_riser(draw, n_placed, taps, order, tracks):
+    """Via stack on the s_a bar, Metal2 along it to the right and Metal3 up to the track; return the riser x."""
+    columns = next(columns for _, columns in n_placed if any(column.net == BAR_NET for column in columns))
+    mine = [column for column in columns if column.net == BAR_NET]
+    inside = [column for column in columns if mine[0].x <= column.x <= mine[-1].x]
+    # centre line of the bar that Drawer.join draws
+    bar_y = min(column.strip[0] for column in inside) - lay.METAL[1].min_space - 0.1
+    below = set(order[:order.index(BAR_NET)])
+    if below & set(PINNED[1]):
+        raise ValueError(f"{BAR_NET} track lies above a net pinned on the right, its riser would cross it")
+    riser_x = lay.snap(max(x for x, _, net, _ in taps if net in below) + lay.TAP_CLEARANCE)
+    half = lay.M2_WIDTH / 2
+
+    start = mine[-1].x
+    draw.via(BAR_NET, 1, start, bar_y)
+    draw.wire(BAR_NET, lay.METAL[2], rect(start, bar_y - half, riser_x, bar_y + half))
+    draw.via(BAR_NET, 2, riser_x, bar_y)
+    draw.wire(BAR_NET, lay.METAL[3], rect(riser_x - half, bar_y, riser_x + half, tracks[BAR_NET]))
+    return riser_x
+
+
 def build():
     cell = lay.new_cell("bp_level_up")
     nets, n_groups, p_groups, (inverter, lv_cell), (tie, tie_cell) = _circuit(cell)
@@ -113,9 +145,9 @@ def build():
     p_columns = []
     p_right = None
     for fingers, anchor in p_groups:
-        drain = DEVICES[anchor].drain
+        drain = DEVICES[fingers[0].name].drain
         columns = lay.place_fingers(fingers, 0.0)
-        shift = anchors[(anchor, drain)] - next(column.x for column in columns if column.net == drain)
+        shift = anchors[anchor] - next(column.x for column in columns if column.net == drain)
         columns = lay.place_fingers(fingers, round(shift, 4))
         left = fingers[0].x - fingers[0].l / 2 - lay.SD_WIDTH
         if p_right is not None and left < p_right + lay.DEVICE_GAP - 1e-6:
@@ -172,7 +204,8 @@ def build():
         ends[net].append(tap_x)
     ends["a"].append(lv_input[0])
     ends["a_n"].append(lv_output[0])
-    draw.track_lines(tracks, ends, bridges, (left_edge, right_edge), (("a", "rst"), ("y", "y_n")))
+    ends[BAR_NET].append(_bar_riser(draw, n_placed, taps, order, tracks))
+    draw.track_lines(tracks, ends, bridges, (left_edge, right_edge), PINNED)
 
     # supply rails on Metal2, vss tied across the well gap
     gap_x = lay.snap((lv_x + lv_well_right + hv_well_left) / 2)
