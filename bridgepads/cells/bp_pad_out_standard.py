@@ -51,10 +51,8 @@ DRIVE = lay.Block(
 DETECT_DEVICES = {
     "XN_SENSE1": Mos("n", 1.5, 1.0, 1, "sense", "vdd", "sense_s"),
     "XN_SENSE2": Mos("n", 1.5, 1.0, 1, "sense_s", "vdd", "vss"),
-    "XP_FILL1": Mos("p", 0.3, 10.0, 1, "fill1", "det_n", "vddio"),
-    "XP_FILL2": Mos("p", 0.3, 10.0, 1, "fill2", "det_n", "fill1"),
-    "XP_FILL3": Mos("p", 0.3, 10.0, 1, "store", "det_n", "fill2"),
-    "XP_TRACK": Mos("p", 0.3, 2.0, 1, "sense", "vdd", "store"),
+    "XP_FILL1": Mos("p", 0.3, 10.0, 1, "store", "det_n", "vddio"),
+    "XP_TRACK": Mos("p", 0.3, 10.0, 1, "sense", "vdd", "store"),
     "XP_LEAK": Mos("p", 10.0, 0.45, 2, "sense", "vddio", "vddio"),
     "XP_CAP": Mos("p", 4.0, 2.0, 1, "vddio", "sense", "vddio"),
     "XP_READY": Mos("p", 0.3, 2.0, 1, "det_n", "sense", "vddio"),
@@ -65,10 +63,10 @@ DETECT_DEVICES = {
 DETECT = lay.Block(
     name="bp_pad_out_standard_detect",
     ports=("vdd", "det", "det_n", "store", "vddio", "vss"),
-    internal=("sense", "sense_s", "fill1", "fill2"),
+    internal=("sense", "sense_s"),
     devices=DETECT_DEVICES,
     n_groups=(("XN_SENSE2", "XN_SENSE1"), ("XN_READY",), ("XN_DET",)),
-    p_groups=((("XP_FILL1", "XP_FILL2", "XP_FILL3", "XP_TRACK"), None), (("XP_LEAK", "XP_LEAK"), None),
+    p_groups=((("XP_FILL1", "XP_TRACK"), None), (("XP_LEAK", "XP_LEAK"), None),
               (("XP_CAP",), None), (("XP_READY",), None), (("XP_DET",), None)),
     track_order=("vdd", "store", "sense", "det_n", "det", "vddio"),
     pinned=(("vdd",), ("store", "det_n", "det", "vddio")),
@@ -618,9 +616,18 @@ def notes():
         "",
         "Each output gate is driven by two sg13_hv inverters. The first is 20/10 um (PMOS/NMOS), the load "
         "that bp_nonoverlap is characterised into. The second is 60/30 um for the PMOS gate and 24/12 um "
-        "for the NMOS gate. A 2 um NMOS holds the NMOS gate low while det is high. An 18 by 18 um MIM "
-        "from det to vddio lets det follow vddio from 0 V, so that both shifters are reset before a "
-        "latch that starts set can turn an output transistor on.",
+        "for the NMOS gate. While det is high, an 8 um PMOS holds the P-gate driver's input high and an "
+        "8 um NMOS holds the N-gate driver's input low, so the drivers themselves keep both output "
+        "transistors off while vddio rises, and a 2 um NMOS holds the NMOS gate low as well.",
+        "",
+        "The vdd detector draws no current once vdd is up beyond the leakage of off devices. Two sg13_hv "
+        "NMOS in series, with vdd on their gates, pull the sense node low. While vdd is missing, a fill "
+        "chain charges an 18 by 18 um MIM (the store) and holds sense high through a PMOS whose gate is "
+        "on vdd. Once vdd is up the fill chain is off and the store settles about a PMOS threshold above "
+        "vdd. As vdd falls that PMOS passes the stored charge into sense, and a 10 um PMOS held off by "
+        "its gate leaks into sense more than the sense pair leaks out once vdd is gone, so the detector "
+        "has one stable state without vdd. A second 18 by 18 um MIM from det to vddio lets det follow "
+        "vddio from 0 V. doc/reports/vdd_detect_sizing.txt gives the trip points and currents.",
         "",
         "The primary protection consists of the drain junctions of two gate-tied sg13_hv devices drawn "
         "in the output transistors' guard rings, because the kit's dantenna and dpantenna models stop "

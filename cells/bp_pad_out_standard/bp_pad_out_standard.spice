@@ -9,16 +9,14 @@ XN_SENSE1 sense vdd sense_s vss sg13_hv_nmos w=1.5u l=1u ng=1 m=1
 XN_SENSE2 sense_s vdd vss vss sg13_hv_nmos w=1.5u l=1u ng=1 m=1
 
 * store, refilled from vddio while vdd is missing
-XP_FILL1 fill1 det_n vddio vddio sg13_hv_pmos w=0.3u l=10u ng=1 m=1
-XP_FILL2 fill2 det_n fill1 vddio sg13_hv_pmos w=0.3u l=10u ng=1 m=1
-XP_FILL3 store det_n fill2 vddio sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+XP_FILL1 store det_n vddio vddio sg13_hv_pmos w=0.3u l=10u ng=1 m=1
 XC_STORE vddio store cap_cmim w=18u l=18u m=1
 
 * With vdd up, store leaks down through XP_TRACK until it sits about a PMOS threshold above vdd,
 * and every path from vddio passes an off device. As vdd falls, XP_TRACK hands the charge of
 * XC_STORE to sense, which overtakes the sense pair near 0.2 to 0.5 V of vdd. The charge arrives
 * at the rate vdd falls, so the falling trip drops on slower ramps.
-XP_TRACK sense vdd store vddio sg13_hv_pmos w=0.3u l=2u ng=1 m=1
+XP_TRACK sense vdd store vddio sg13_hv_pmos w=0.3u l=10u ng=1 m=1
 
 * Off while vdd is up, this wide PMOS leaks more into sense than the sense pair leaks out once vdd
 * is gone, so a vdd that decays slowly or stops near 0.1 V is still caught.
