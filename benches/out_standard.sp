@@ -22,8 +22,9 @@ rhold load hold {rhold}
 bhold hold vss v=v(vddio)*v(share)
 vshare share 0 pwl(0 {share_first} 60n {share_first} 65n {share_last})
 
-* The power-up runs start the shifters' latch nodes through 100 Ohm and let go between 1 and 51 ns;
-* a release within 1 ns stopped ngspice in the glitch runs at the fast -40 C corners.
+* The power-up runs start the shifters' latch nodes through 100 Ohm and let go between 1 and 51 ns.
+* A release within 1 ns stopped ngspice in the glitch runs at the fast -40 C corners of the first
+* pad, which had the kit's diodes, and has not been tried since.
 * We force them this way because an .ic on these nodes stalls the operating point of the switching
 * run for seconds.
 bforce_px 0 xdut.xls_p.x i=v(force)*10m*({px_start}-v(xdut.xls_p.x))
@@ -33,12 +34,12 @@ bforce_nxn 0 xdut.xls_n.x_n i=v(force)*10m*({nxn_start}-v(xdut.xls_n.x_n))
 vforce force 0 pwl(0 {force_on} 1n {force_on} 51n 0)
 
 * Gear integration, because the trapezoidal rule rings in the pad current after every step of the
-* hold source and reads as microamps of leakage. Without KLU, which made each 1 ms power-up run
-* take minutes on the extracted pad. rshunt and noopiter let the operating points converge at the
-* fast -40 C corners, and a gmin ten times the default carries the 1 ms ramps through the moment det
-* switches at about 0.56 V of vddio. Together they move the hi-Z figure by under 10 % and no timed
-* figure.
-.option method=gear rshunt=1e12 gmin=1e-11 noopiter
+* hold source: the hi-Z figure read 0.26 uA at typ_1p20V_3p30V_25C without it, against 0.5 nA.
+* Without KLU, which made each 1 ms power-up run take minutes on the extracted pad. noopiter, because
+* without it the operating point with the pad driven high failed at five corners (ss_1p08V_1p60V_m40C
+* among them). No rshunt or raised gmin: their picoamperes outweigh the vdd detector's own leakage
+* and set its state.
+.option method=gear noopiter
 .param ramp=10u vdd_up=5u settle=2u vdd_down={vdd_up+ramp+settle}
 .param vdd_first=1 vdd_top=1 vdd_last=1 io_first=1 io_wait=0
 .param c2p_on=1 en_on=1 drive_on=1
@@ -218,7 +219,9 @@ foreach ramp 10u 1m
     reset
     save nointernals
     let stop = start+2*$ramp+2*rest
-    let step = $ramp/50
+    * A ramp/50 step let the shifters flip inside one step when det let go at the fast -40 C corner
+    * and read as a 50 % glitch that a 0.5 ns step does not show.
+    let step = $ramp/1000
     tran $&step $&stop $&start $&step
     let reached = time[length(time)-1]
     if reached lt 0.999*stop
@@ -307,8 +310,7 @@ print powerup_gate_v
 * An operating point for each state of c2p and c2p_en with vdd up. We take operating points because
 * a held transient still carries the tail of the load and gate charging at these picoamp levels.
 * A hi-Z pad is held at vss and then at vddio through 1 Ohm. bhold is referred to vss and only
-* senses vddio, so vvddio feeds the pad's own devices and nothing else. Note that rshunt draws
-* 3.3 pA from every node at 3.3 V, about 0.6 nA of the figure at typ_1p20V_3p30V_25C.
+* senses vddio, so vvddio feeds the pad's own devices and nothing else.
 alterparam ramp=10u
 alterparam io_wait=0
 alterparam io_first=1

@@ -108,8 +108,6 @@ def test_hiz_leakage_against_the_lone_output_pair_and_protection(typical_run, tm
 xn pad 0 0 0 sg13_hv_nmos {device_size("XN_OUT")}
 xesd pad 0 0 0 sg13_hv_nmos {device_size("XN_ESD")}
 xpesd pad vddio vddio vddio sg13_hv_pmos {device_size("XP_ESD")}
-* the deck's own convergence options, which move the leakage a little
-.option rshunt=1e12 gmin=1e-11
 vvddio vddio 0 {{vddio}}
 vpad pad 0 0
 .control
@@ -178,17 +176,15 @@ def test_powerup_gate_against_the_gate_waveforms(gate_runs):
 
 # the rest runs against the lone devices that carry vddio current
 
-# The deck's rshunt of 1e12 Ohm draws 3.3 pA at 3.3 V from every node of the pad, about 0.6 nA in all
-# at this corner, and no lone device sees that share. Both sides are run without it here.
-SHUNT = "rshunt=1e12 "
+# An rshunt would draw picoamperes from every node that no lone device sees, so the deck sets none.
+SHUNT = re.compile(r"(?im)^\.options?\b.*\brshunt")
 
 
 @pytest.fixture(scope="module")
 def rest_runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("rest")
     body = runs_between(DECK.read_text(), "* rest runs", "quit\n.endc")
-    assert body.count(SHUNT) == 1
-    body = body.replace(SHUNT, "")
+    assert not SHUNT.search(DECK.read_text())
     log = spice.run(compose(body, corners.find(TYPICAL), "30p"), folder, "rest")
     states = {(int(c2p), int(en), int(hold)): float(value) for c2p, en, hold, value in
               re.findall(r"(?m)^rest c2p=(\d) c2p_en=(\d) hold=(\d): (\S+) uA", log)}

@@ -25,7 +25,7 @@ DEVICES = {
     "XN_EN": Mos("n", 8.0, 0.45, 2, "s_a", "rst_n", "vss"),
     "XP_EN": Mos("p", 0.6, 0.45, 1, "s_a", "rst_n", "vddio"),
     "XN_AN": Mos("n", 8.0, 0.45, 2, "x", "a_n", "vss"),
-    "XN_RST": Mos("n", 0.6, 0.45, 1, "x", "rst", "vss"),
+    "XN_RST": Mos("n", 2.0, 0.45, 1, "x", "rst", "vss"),
     "XP_X": Mos("p", 0.5, 0.45, 1, "x", "x_n", "vddio"),
     "XP_XN": Mos("p", 0.5, 0.45, 1, "x_n", "x", "vddio"),
     "XN_X": Mos("n", 0.6, 0.45, 1, "x", "x_n", "vss"),

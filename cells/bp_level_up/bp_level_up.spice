@@ -13,7 +13,7 @@ XN_RSTN rst_n rst vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 XN_A x_n a s_a vss sg13_hv_nmos w=8u l=0.45u ng=2 m=1
 XN_EN s_a rst_n vss vss sg13_hv_nmos w=8u l=0.45u ng=2 m=1
 XN_AN x a_n vss vss sg13_hv_nmos w=8u l=0.45u ng=2 m=1
-XN_RST x rst vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
+XN_RST x rst vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 
 * XP_EN holds s_a at vddio during reset. Left floating, s_a was pulled to -0.47 V by the fall of
 * rst_n through XN_EN while x_n sat at vddio, 4.07 V across XN_A at sf_1p08V_3p60V_m40C.
