@@ -587,8 +587,8 @@ def klayout_shapes(layout, top):
 # zones of the frame as this pad uses them: name, bottom and top y (um), what they hold
 ZONES = (
     ("driver", 3.0, 84.0, "output NMOS with the gate-grounded NMOS next to the stub, the vdd detector, "
-                          "output PMOS with the gate-tied PMOS"),
-    ("HV logic", 84.0, 149.0, "bp_nonoverlap and the gate drivers with the detector's MIM over them, "
+                          "output PMOS with the gate-tied PMOS and the detector's store MIM over it"),
+    ("HV logic", 84.0, 149.0, "bp_nonoverlap and the gate drivers with the detector's det MIM over them, "
                               "then both bp_level_up"),
     ("LV logic", 149.0, 177.0, "the gating of c2p with c2p_en (c4m-flexcell and2_x1, inv_x1 and tie)"),
 )
