@@ -220,8 +220,9 @@ foreach ramp 10u 1m
     save nointernals
     let stop = start+2*$ramp+2*rest
     * A ramp/50 step let the shifters flip inside one step when det let go at the fast -40 C corner
-    * and read as a 50 % glitch that a 0.5 ns step does not show.
-    let step = $ramp/1000
+    * and read as a 50 % glitch that a 0.5 ns step does not show, and at ramp/1000 the 1 ms run
+    * stopped with "timestep too small" at sf_1p08V_3p60V_m40C as det let go.
+    let step = $ramp/5000
     tran $&step $&stop $&start $&step
     let reached = time[length(time)-1]
     if reached lt 0.999*stop

@@ -420,8 +420,8 @@ Found while building bp_pad_out_standard
        slow_1p08V_1p60V_125C.
      - high
      - The diode to vss is the drain junction of a 35 um sg13_hv NMOS with its gate on vss
-       (XN_ESD), drawn in the output NMOS's own guard rings. The diode to vddio stays a
-       dpantenna, whose model has no such step.
+       (XN_ESD), drawn in the output NMOS's own guard rings. The diode to vddio was a
+       dpantenna at first and is now a gate-tied PMOS as well (finding 18 below).
      - lvs and arcs of ``signoff run``, and every point of ``benches/out_standard.sp``.
    * - The pad's operating point needs more than ngspice's default 100 Newton iterations;
        with the default it ends in NaN.
@@ -444,27 +444,31 @@ Found while building bp_pad_out_standard
        fast_1p32V_3p60V_m40C and sf_1p08V_3p60V_m40C and 4.24 V at fs_1p32V_3p60V_m40C, both
        loads (``make bench-values``, doc/reports/out_standard_values.csv's run).
      - high
-     - Not fixed in this stop. The row stays in ``signoff/pending`` with its corners.
-     - standard_hv_stress at the 3.6 V corners.
+     - Fixed in bp_level_up, see "Overstress in bp_level_up" below.
+     - standard_hv_stress at every corner.
    * - The kit's dpantenna model, the pad's diode to vddio, still stops ngspice in a power-up
        run at 2 of the 28 bench points (fs_1p32V_1p60V_125C 30 pF and sf_1p08V_1p60V_125C
        50 pF, "timestep too small" at its dparea instance). signoff then writes no figure of
        any standard_ row.
      - high
-     - Not fixed in this stop. The drain junction of a PMOS with its gate on vddio, drawn in
-       the output PMOS's rings as XN_ESD is in the NMOS's, would take the kit's diode models
-       out of the pad altogether.
-     - Every point of ``benches/out_standard.sp``; the standard_ rows stay in
-       ``signoff/pending`` until all 28 points finish.
+     - The diode to vddio is the drain junction of a 176 um sg13_hv PMOS (16 fingers of 11 um)
+       with its gate on vddio, drawn in the output PMOS's rings (XP_ESD). Its drains hold
+       33.4 um2 and 182 um of junction against the dpantenna's 28.8 um2 and 50.4 um, and the
+       pad holds no kit diode model any more.
+     - Every point of ``benches/out_standard.sp`` in ``signoff run``, and
+       ``tests/test_protection.py`` (both junctions against the kit model's own drain
+       formula, and the dpantenna's area and perimeter).
    * - The power-up leak runs step at a hundredth of a microsecond on the 10 us ramp and a
        microsecond on the 1 ms ramp. Before the detector's MIM (review below) the output NMOS
        turned on for about 10 ns while det rose late, which such steps do not resolve: the
        bench read at most 0.30 uA where a 0.2 ns step gave 557 uA at typ_1p20V_3p30V_25C.
      - high
-     - Not fixed in this stop; a finer step costs CPU at every point. With the MIM, finer-step
-       decks of a helper read at most 0.355 uA, but the bench itself would still miss a short
-       pulse.
-     - standard_powerup_leak.
+     - The 10 us leak runs step at 2 ns. ``scripts/leak_step.py`` ran them at 0.1 ns at three
+       corners, both latch starts: the old 10 ns step read up to 34 % low, the 2 ns step moves
+       the printed figure by at most 8.1 % (``doc/reports/leak_step.txt``). The 1 ms runs keep
+       a 1 us step; they read under 0.003 uA, and a 0.1 ns step there (11 million points) was
+       not run, so a pulse much shorter than 10 ns on that ramp is not ruled out.
+     - standard_powerup_leak, and ``tests/test_leak_step.py``.
    * - signoff's logic check tells a floating output by pulling it towards each rail for a few
        nanoseconds with about 40 uS, about 0.25 pF worth of charge. The pad's 0.29 pF stops
        short of 10 % of the rail, so every step with c2p_en low fails at every corner.
@@ -480,9 +484,14 @@ Found while building bp_pad_out_standard
        point failed at the fast -40 C corners; a 1 ms ramp stopped where det switches near
        0.56 V of vddio; and releasing the latch nodes within 1 ns stopped the glitch runs.
      - medium
-     - Gear integration without KLU, ``rshunt=1e12 gmin=1e-11 noopiter``, and a 20 ns release
-       of the latch nodes. They move the hi-Z figure by under 10 % and no timed figure
-       (``tests/test_out_standard.py`` holds the lone devices to the same options).
+     - The bench now keeps gear integration without KLU and noopiter, each with its reason in
+       the deck: without gear the hi-Z figure read 0.26 uA at typ_1p20V_3p30V_25C against
+       0.5 nA, and without noopiter the operating point with the pad driven high failed at five
+       corners. rshunt and the raised gmin are out (see "Found while meeting the standard pad's
+       rows"). The release of the latch nodes between 1 and 51 ns and the global ``itl1=500``
+       stay; neither was tried without on the present pad at every point (without ``itl1=500``
+       the switching, hi-Z and leak runs of four corners converged before the trial was
+       stopped).
      - Every point of ``benches/out_standard.sp`` in ``signoff run``.
    * - The bench costs about 50 s of CPU a point on the extracted pad, 28 points a run, and the
        characterisation of the pad about 20 CPU-minutes, against a CI budget of 100
@@ -621,3 +630,187 @@ in the kit's columns.
        there, 0.120 V and 0.120 V for ours).
      - test_operating_point_against_the_settled_deck (the kit's 30 mA pad at
        typ_1p20V_3p30V_25C, DC and transient within 3 mV).
+
+Findings of the turn-3 review
+-----------------------------
+
+These are findings 16 to 19 of "Design review of the architecture", measured on a clean clone
+of what had landed. The figures are from ``signoff sim signoff/bridgepads.toml out_standard``
+on the extracted pad, committed as ``doc/reports/out_standard_values.csv``, which the pad's
+datasheet reads and ``make test`` compares with the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - 16
+     - vddio ramped in 100 ns with vdd at 0 V: ng reaches 1.6 V at typ 3.3 V and sf -40 C
+       3.6 V, and the pad sinks 0.78 and 1.03 mA into its load. The 2 um XN_HOLD loses against
+       the 24 um pull-up of the N-gate driver.
+     - high
+     - While det is high, an 8 um PMOS (XP_PPRE, gate det_n) holds the P-gate driver's input
+       high and an 8 um NMOS (XN_NPRE, gate det) holds the N-gate driver's input low, so the
+       drivers themselves hold both output transistors off. The first try, gating the first
+       driver stages as a NOR and a NAND, met the row too, but its series devices could not be
+       drawn by the block builder without crossing taps, and the holds cost no delay. New locked
+       row powerup_gate_v (at most 0.3 V).
+     - standard_powerup_gate at every corner and both loads, from both latch starts: at most
+       0.195 V (fs_1p32V_3p60V_m40C, 50 pF). ``tests/test_out_standard.py`` holds the printed
+       figure to the saved gate waveforms within 5 %.
+   * - 17
+     - The vdd detector's ratioed pull-up drew 0.77 uA from a 3.3 V bus while vdd was up
+       (Liberty leakage 2,533 nW at typ_1p20V_3p30V_25C).
+     - medium
+     - A detector whose every path from vddio to vss passes an off device once vdd is up: a
+       stacked sense pair, a store MIM that a fill PMOS charges while vdd is missing and that
+       XP_TRACK hands to sense as vdd falls, and a leak PMOS held off by its gate
+       (``doc/reports/vdd_detect_sizing.txt``). New locked row rest_idd_ua (at most 0.1 uA).
+     - standard_rest_idd at every corner: at most 0.039 uA (ff_1p32V_1p60V_125C).
+       ``tests/test_out_standard.py`` holds the figure to the sum of the lone devices' currents
+       within a factor of 1.5.
+   * - 18
+     - The kit's dpantenna stops ngspice in power-up runs at fs_1p32V_1p60V_125C and
+       sf_1p08V_1p60V_125C, so signoff writes no figure of any standard_ row.
+     - high
+     - Both primary diodes are drain junctions of gate-tied MOS devices (XN_ESD and XP_ESD,
+       above).
+     - All 28 points of ``benches/out_standard.sp`` finish.
+   * - 19
+     - The CI budget of 100 core-minutes cannot hold the library; one pad's signoff work,
+       bench and characterisation come to about 50 core-minutes.
+     - medium
+     - CI stays under 45 minutes wall on this 8-core machine, prints each stage's wall and CPU
+       time, and each closing note splits the pad's share. The bench costs more now (gate
+       runs, rest points and the finer leak step), and no corner or run was dropped.
+     - ``.ci/run`` stage times and the closing notes.
+
+Overstress in bp_level_up
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - At the 3.6 V, -40 C corners the pad's bench read 4.03 to 4.24 V across HV devices.
+       In the switching run, XN_A let x_n go while XP_XN was not yet on, and its own charge
+       and the fall of x took x_n to -0.43 V, 4.03 V across XP_X (fast_1p32V_3p60V_m40C). When
+       vdd fell, rst_n fell from vddio to 0 V and pulled the floating s_a to -0.47 V through
+       XN_EN while x_n sat at vddio, 4.07 V across XN_A (sf_1p08V_3p60V_m40C). The 4.24 V at
+       fs_1p32V_3p60V_m40C was bp_nonoverlap's nor_s, taken below vss by the bench's forced
+       latch start while rshunt held it near 0 V.
+     - high
+     - XP_EN (0.6/0.45 um, gate rst_n) holds s_a at vddio during reset, and two 0.6 um NMOS
+       keepers hold the low side of the latch (XP_X and XP_XN now 0.5/0.45 um). The leaf is
+       31.2 um wide (was 28.3). nor_s needs no change: without the bench's rshunt it stays
+       within its rails.
+     - standard_hv_stress: at most 3.83 V at 27 of 28 points (fast_1p32V_3p60V_m40C, 50 pF).
+       The 28th is the latch flip of the next section. The leaf's own benches
+       (``benches/level_up.sp``, ``benches/level_up_powerup.sp``) and
+       ``doc/reports/level_up_sizing.txt``.
+   * - The first version of that fix made XN_RST 0.6 um so that it shared a diffusion with a
+       keeper. It then lost the reset race while vddio rose: the pad drew 82 uA in a 10 us leak
+       run and moved 50 % of vddio in a glitch run at sf_1p08V_3p60V_m40C (schematic).
+     - high
+     - XN_RST is 2 um again. On the schematic the three cold 3.6 V corners read at most 3.81 V,
+       0.62 uA and 2.6e-6 % with it.
+     - standard_powerup_leak and standard_powerup_glitch at every corner.
+
+Found while meeting the standard pad's rows
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - The bench's rshunt (1e12 Ohm from every node) and gmin (1e-11 S) draw picoamperes, as
+       much as the new detector's own leakage. With them the operating point at vdd 0 V found
+       det low, the glitch runs started with the shifters out of reset, and the pad moved 50 % of
+       vddio at typ_1p20V_3p30V_25C; rshunt also added about 1.8 nA to rest_idd_ua.
+     - high
+     - rshunt, gmin and noopiter are out of the bench. Without them the same operating point
+       finds det high, and every point converges.
+     - Every point of ``benches/out_standard.sp``.
+   * - A chain of three 0.3/10 um fill PMOS left two nodes between long channels. In the 100 ns
+       runs the model's charge split took them to -4.8 V (extracted) and -2.7 V (schematic),
+       which the stress step read as 5.95 V across XP_FILL1.
+     - high
+     - One 0.3/10 um fill PMOS and a 0.3/10 um XP_TRACK, so no node sits between two long
+       channels. The stress of the same run fell to 3.69 V.
+     - standard_hv_stress.
+   * - In the 1 ms glitch run with the P latch started set, as vdd falls through about 0.36 V
+       and det starts to rise, XLS_N's latch flips to its set state within one 3 ns step at
+       fs_1p32V_3p60V_m40C, 30 pF, and the pad is pulled to vss: powerup_glitch_pct 52.7 % and
+       6.94 V across bp_nonoverlap's XP_NOR_P. sf_1p08V_3p60V_m40C, 50 pF, reads 50.0 % in the
+       same run. At a step of a thousandth of the ramp the same run stopped with "timestep too
+       small" at sf_1p08V_3p60V_m40C, 30 pF.
+     - high
+     - Open. No run yet tells whether the flip is the circuit or the solver; both rows stay in
+       ``signoff/pending`` with these points.
+     - standard_powerup_glitch and standard_hv_stress at the two points.
+   * - The glitch runs stepped at a fiftieth of the ramp, 20 us on the 1 ms ramp. The shifters
+       flipped inside one step when det let go, which read as a 50 % glitch that a 0.5 ns step
+       does not show.
+     - medium
+     - The glitch runs step at a five-thousandth of the ramp. At a thousandth the 1 ms run still
+       stopped with "timestep too small" at sf_1p08V_3p60V_m40C, 30 pF, as det let go.
+     - standard_powerup_glitch.
+
+Review of the vdd detector
+--------------------------
+
+One fresh reviewer had the issue's requirements and the detector as first designed (stored
+charge only, no leak PMOS), and worked cases on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - With vdd low the detector had two stable states, and only the stored charge, delivered
+       at the rate vdd falls, moved it to "vdd missing". At ff_1p32V_1p60V_125C a 20 ms fall
+       of vdd to 0 V left det at 1.2 uV, and the whole pad kept driving 1.597 V with vdd at
+       0 V. The falling trip fell with the fall time (0.163 V at 200 us, 0.089 V at 1 ms,
+       0.025 V at 4 ms).
+     - high
+     - XP_LEAK, a 10/0.45 um PMOS from vddio into sense with its gate on vddio. Once vdd is
+       gone it leaks more than the stacked sense pair, so sense can only settle at vddio. With
+       its gate on det_n it would hold det high for good (16 uA and det stuck high with vdd up,
+       typ_1p20V_3p30V_25C). Falls of 20 ms and 200 ms to 0 V and to 0.1 V now end with det
+       high at all 23 points of the study, with falling trips of 0.14 to 0.37 V.
+     - ``doc/reports/vdd_detect_sizing.txt`` (slow falls), made by
+       ``scripts/size_vdd_detect.py``, and ``tests/test_sizing_studies.py``.
+   * - A vdd held inside the hysteresis band while vddio comes up can leave det low: vdd at
+       0.5 V (rising trip 0.733 V) and a 1 ms vddio ramp at typ_1p20V_3p30V_25C end with the
+       pad driving vddio; a 10 us ramp ends with det high.
+     - medium
+     - No fix. Between its trips the detector has two stable states, which is what its
+       hysteresis means, and which one a vddio ramp finds depends on the ramp. The study
+       tabulates it at every point.
+     - ``doc/reports/vdd_detect_sizing.txt`` (hysteresis band).
+   * - Found after the review, in the study: after a long time with vdd up, the store node's
+       operating point at every -40 C point is half of vddio, and at the five -40 C, 1.6 V
+       points a slow fall then leaves det low for the whole 20 ms hold.
+     - high
+     - Open. At -40 C the devices' leakage lies under ngspice's conductance floor, so these
+       runs show the simulator there rather than the circuit, and no run shows the level the
+       store node reaches in silicon. A detector that catches any fall at every temperature
+       without stored charge needs a standing current, which the specification's
+       rest_idd_ua row allows at 0.1 uA but the detector's own rule of no standing path does
+       not.
+     - ``doc/reports/vdd_detect_sizing.txt`` (falls after a long time with vdd up).

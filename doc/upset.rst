@@ -28,28 +28,31 @@ n3    a=1    positive  29.2                             20.4                    
 bp_level_up
 -----------
 
-The least critical charge is 32 fC at x_n (a=0 rst=0, negative charge) at typ_1p20V_1p60V_25C, and 28.6 fC at x_n (a=0 rst=1, negative charge) at slow_1p08V_1p60V_125C. The charges come from `python -m bridgepads.upset bp_level_up --netlist build/extracted/bp_level_up.spice --corner CORNER --work build/upset/bp_level_up/CORNER` (``make upset``), one run per corner, and the distances from `python -m bridgepads.spacing bp_level_up a_n rst_n s_a x x_n` on build/gds/bp_level_up.gds.
+The least critical charge is 31.6 fC at x_n (a=0 rst=0, negative charge) at typ_1p20V_1p60V_25C, and 28.3 fC at x_n (a=0 rst=0, negative charge) at slow_1p08V_1p60V_125C. The charges come from `python -m bridgepads.upset bp_level_up --netlist build/extracted/bp_level_up.spice --corner CORNER --work build/upset/bp_level_up/CORNER` (``make upset``), one run per corner, and the distances from `python -m bridgepads.spacing bp_level_up a_n rst_n s_a x x_n` on build/gds/bp_level_up.gds.
 
 =====  =========  ========  ===============================  =================================  ======================  =============
 Node   State      Charge    Qcrit (fC), typ_1p20V_1p60V_25C  Qcrit (fC), slow_1p08V_1p60V_125C  Nearest sensitive node  Distance (um)
 =====  =========  ========  ===============================  =================================  ======================  =============
-a_n    a=0 rst=0  negative  above 10 pC                      above 10 pC                        rst_n                   10.55
-a_n    a=0 rst=1  negative  above 10 pC                      above 10 pC                        rst_n                   10.55
-a_n    a=1 rst=0  positive  231                              146                                rst_n                   10.55
-a_n    a=1 rst=1  positive  above 10 pC                      above 10 pC                        rst_n                   10.55
-rst_n  a=0 rst=0  negative  none to 1.48e+03                 none to 1.28e+03                   s_a                     1.19
-rst_n  a=0 rst=1  positive  none to 1.41e+03                 none to 1.18e+03                   s_a                     1.19
-rst_n  a=1 rst=0  negative  none to 1.48e+03                 none to 1.28e+03                   s_a                     1.19
-rst_n  a=1 rst=1  positive  46.4                             38.7                               s_a                     1.19
-s_a    a=1 rst=1  negative  36.2                             32.7                               x_n                     0.45
-x      a=0 rst=0  positive  189                              102                                s_a                     1.98
-x      a=0 rst=1  positive  274                              161                                s_a                     1.98
-x      a=1 rst=0  negative  35                               31.6                               s_a                     1.98
-x      a=1 rst=1  positive  116                              90                                 s_a                     1.98
-x_n    a=0 rst=0  negative  32                               28.9                               s_a                     0.45
-x_n    a=0 rst=1  negative  32                               28.6                               s_a                     0.45
-x_n    a=1 rst=0  positive  128                              73.5                               s_a                     0.45
-x_n    a=1 rst=1  negative  32.3                             28.9                               s_a                     0.45
+a_n    a=0 rst=0  negative  above 10 pC                      above 10 pC                        rst_n                   10.44
+a_n    a=0 rst=1  negative  above 10 pC                      above 10 pC                        rst_n                   10.44
+a_n    a=1 rst=0  positive  231                              144                                rst_n                   10.44
+a_n    a=1 rst=1  positive  above 10 pC                      above 10 pC                        rst_n                   10.44
+rst_n  a=0 rst=0  negative  none to 1.51e+03                 none to 1.32e+03                   s_a                     1.19
+rst_n  a=0 rst=1  positive  none to 1.48e+03                 none to 1.24e+03                   s_a                     1.19
+rst_n  a=1 rst=0  negative  none to 1.51e+03                 none to 1.32e+03                   s_a                     1.19
+rst_n  a=1 rst=1  positive  54.2                             46.9                               s_a                     1.19
+s_a    a=0 rst=0  positive  above 10 pC                      none to 8.26e+03                   x_n                     0.45
+s_a    a=0 rst=1  negative  85                               97.3                               x_n                     0.45
+s_a    a=1 rst=0  positive  above 10 pC                      none to 8.45e+03                   x_n                     0.45
+s_a    a=1 rst=1  negative  57.4                             53                                 x_n                     0.45
+x      a=0 rst=0  positive  219                              125                                s_a                     1.98
+x      a=0 rst=1  positive  303                              183                                s_a                     1.98
+x      a=1 rst=0  negative  34.2                             30.9                               s_a                     1.98
+x      a=1 rst=1  positive  148                              111                                s_a                     1.98
+x_n    a=0 rst=0  negative  31.6                             28.3                               s_a                     0.45
+x_n    a=0 rst=1  negative  31.6                             28.3                               s_a                     0.45
+x_n    a=1 rst=0  positive  156                              95.2                               s_a                     0.45
+x_n    a=1 rst=1  negative  31.6                             28.6                               s_a                     0.45
 =====  =========  ========  ===============================  =================================  ======================  =============
 
 bp_nonoverlap

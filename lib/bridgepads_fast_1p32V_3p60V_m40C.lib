@@ -215,7 +215,7 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
     }
   }
   cell (bp_level_up) {
-    area : 674.67;
+    area : 743.33;
     is_level_shifter : true;
     level_shifter_type : LH;
     pg_pin (vddio) {
@@ -230,22 +230,22 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
       voltage_name : vss;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 0.10405;
+    cell_leakage_power : 0.10325;
     leakage_power () {
       when : "!a & !rst";
-      value : 0.10301;
+      value : 0.10325;
     }
     leakage_power () {
       when : "!a & rst";
-      value : 0.10405;
+      value : 0.10323;
     }
     leakage_power () {
       when : "a & !rst";
-      value : 0.043874;
+      value : 0.044112;
     }
     leakage_power () {
       when : "a & rst";
-      value : 0.04486;
+      value : 0.044032;
     }
     pin (a) {
       direction : input;
@@ -253,9 +253,9 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
       related_ground_pin : vss;
       level_shifter_data_pin : true;
       input_voltage : vdd_input;
-      capacitance : 0.030274;
-      rise_capacitance : 0.030261;
-      fall_capacitance : 0.030274;
+      capacitance : 0.030093;
+      rise_capacitance : 0.030084;
+      fall_capacitance : 0.030093;
       max_transition : 2.5;
     }
     pin (rst) {
@@ -264,9 +264,9 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
       related_ground_pin : vss;
       level_shifter_enable_pin : true;
       input_voltage : vddio_input;
-      capacitance : 0.01292;
-      rise_capacitance : 0.012917;
-      fall_capacitance : 0.01292;
+      capacitance : 0.013035;
+      rise_capacitance : 0.013032;
+      fall_capacitance : 0.013035;
       max_transition : 2.5;
     }
     pin (y) {
@@ -284,36 +284,36 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.13573, 0.16389, 0.22526, 0.3141", \
-            "0.2229, 0.25071, 0.31143, 0.39985", \
-            "1.0275, 1.0655, 1.1327, 1.2156" \
+            "0.13272, 0.15943, 0.21938, 0.30784", \
+            "0.21672, 0.24324, 0.30274, 0.39089", \
+            "0.89011, 0.9305, 1.0026, 1.0875" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.066927, 0.10659, 0.21805, 0.39253", \
-            "0.066091, 0.10584, 0.21773, 0.39199", \
-            "0.13468, 0.17381, 0.27092, 0.42526" \
+            "0.062966, 0.10203, 0.21417, 0.39223", \
+            "0.062648, 0.10181, 0.21416, 0.39196", \
+            "0.1453, 0.18655, 0.28349, 0.4392" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.43067, 0.46477, 0.53245, 0.61584", \
-            "0.48094, 0.51493, 0.58252, 0.66581", \
-            "0.74513, 0.77917, 0.84688, 0.93026" \
+            "0.48274, 0.52225, 0.59896, 0.69084", \
+            "0.54594, 0.58543, 0.66213, 0.75404", \
+            "0.81853, 0.85818, 0.93497, 1.027" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.094311, 0.13175, 0.21624, 0.33965", \
-            "0.094317, 0.13179, 0.2163, 0.3397", \
-            "0.094944, 0.13268, 0.21725, 0.34069" \
+            "0.13288, 0.17556, 0.26434, 0.38666", \
+            "0.13281, 0.1756, 0.26444, 0.38641", \
+            "0.13378, 0.17652, 0.26561, 0.38774" \
           );
         }
       }
@@ -324,18 +324,18 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.42965, 0.42424, 0.42096, 0.42116", \
-            "0.43394, 0.42843, 0.42424, 0.42382", \
-            "0.73452, 0.71714, 0.69484, 0.67906" \
+            "0.45021, 0.44579, 0.44282, 0.44231", \
+            "0.4542, 0.44952, 0.44556, 0.44452", \
+            "0.70825, 0.68684, 0.66119, 0.64305" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.42424, 0.41248, 0.4007, 0.3947", \
-            "0.40853, 0.39666, 0.38469, 0.37844", \
-            "0.43428, 0.42225, 0.40991, 0.4034" \
+            "0.42424, 0.40787, 0.38662, 0.37388", \
+            "0.42464, 0.40827, 0.387, 0.37426", \
+            "0.45985, 0.4434, 0.42184, 0.40886" \
           );
         }
       }
@@ -346,18 +346,18 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "-0.00061453, -0.00061428, -0.00061414, -0.00061403", \
-            "-0.00065598, -0.00065519, -0.00065504, -0.0006562", \
-            "0.013784, 0.013789, 0.01379, 0.01379" \
+            "-0.00061142, -0.00061125, -0.00061113, -0.00061105", \
+            "-0.00064914, -0.00064796, -0.00064937, -0.00064983", \
+            "0.013808, 0.013807, 0.013819, 0.013806" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.026604, 0.026603, 0.026601, 0.0266", \
-            "0.027081, 0.027081, 0.027077, 0.027076", \
-            "0.042978, 0.042978, 0.042976, 0.042973" \
+            "0.025973, 0.025972, 0.025971, 0.02597", \
+            "0.026465, 0.026465, 0.026462, 0.026461", \
+            "0.042387, 0.042389, 0.042382, 0.04238" \
           );
         }
       }
@@ -369,36 +369,36 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.28571, 0.31482, 0.37627, 0.4645", \
-            "0.33653, 0.36518, 0.42618, 0.51421", \
-            "0.82219, 0.8516, 0.91269, 1.0002" \
+            "0.34496, 0.37265, 0.43282, 0.5208", \
+            "0.40024, 0.42793, 0.48809, 0.57607", \
+            "0.95084, 0.97952, 1.0402, 1.128" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.073969, 0.11339, 0.22203, 0.39469", \
-            "0.072069, 0.11146, 0.22027, 0.39338", \
-            "0.077916, 0.1172, 0.22457, 0.3961" \
+            "0.069413, 0.10838, 0.21843, 0.39262", \
+            "0.069424, 0.10845, 0.21845, 0.39268", \
+            "0.075162, 0.11436, 0.22285, 0.39571" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.42528, 0.45951, 0.52728, 0.61069", \
-            "0.46108, 0.49534, 0.5631, 0.64653", \
-            "0.50301, 0.53732, 0.60509, 0.68853" \
+            "0.48148, 0.52117, 0.59813, 0.69023", \
+            "0.51798, 0.55763, 0.63463, 0.72673", \
+            "0.59067, 0.63036, 0.7074, 0.79947" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.097074, 0.13476, 0.21908, 0.34214", \
-            "0.097057, 0.13477, 0.21927, 0.34198", \
-            "0.097968, 0.13574, 0.22011, 0.34258" \
+            "0.13147, 0.17435, 0.26355, 0.38634", \
+            "0.1314, 0.17443, 0.26361, 0.38624", \
+            "0.13181, 0.17492, 0.2643, 0.38707" \
           );
         }
       }
@@ -409,18 +409,18 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.56672, 0.55956, 0.55439, 0.55326", \
-            "0.54708, 0.54042, 0.5356, 0.53464", \
-            "0.66177, 0.65309, 0.6454, 0.64243" \
+            "0.5995, 0.59335, 0.58855, 0.58761", \
+            "0.60096, 0.59481, 0.58999, 0.58906", \
+            "0.74681, 0.73894, 0.73211, 0.72993" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "1.236, 1.2237, 1.2107, 1.2036", \
-            "1.2693, 1.257, 1.2441, 1.2371", \
-            "1.7605, 1.748, 1.7346, 1.7274" \
+            "1.3275, 1.3113, 1.2902, 1.2777", \
+            "1.3546, 1.3384, 1.3174, 1.3049", \
+            "1.8194, 1.8031, 1.7819, 1.7692" \
           );
         }
       }
@@ -431,18 +431,18 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "3.8281e-08, 3.254e-08, 3.6281e-08, 3.837e-08", \
-            "-2.6018e-08, -3.5075e-08, -3.2806e-08, -3.3051e-08", \
-            "-6.4276e-09, -1.1183e-08, -1.0184e-08, -3.2988e-10" \
+            "5.683e-08, 4.9386e-08, 4.2107e-08, 5.4104e-08", \
+            "-1.6685e-08, -1.8529e-08, -1.4324e-08, -1.6975e-08", \
+            "-1.3115e-08, -2.6531e-09, -5.6286e-10, -3.6622e-09" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "-9.2917e-09, -1.1125e-08, -1.0974e-08, -9.8844e-09", \
-            "-4.3967e-09, -4.5439e-09, -5.0712e-09, -4.3188e-09", \
-            "-4.1766e-10, -2.0683e-09, -1.4486e-09, -2.1581e-09" \
+            "-1.062e-08, -1.1116e-08, -1.028e-08, -1.0772e-08", \
+            "-7.3924e-09, -7.1918e-09, -6.0295e-09, -5.1894e-09", \
+            "-7.5602e-09, -6.5147e-09, -5.4106e-09, -6.8883e-09" \
           );
         }
       }
@@ -462,36 +462,36 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.18625, 0.21452, 0.27539, 0.36359", \
-            "0.24918, 0.27714, 0.33762, 0.42565", \
-            "0.52627, 0.55604, 0.61659, 0.70322" \
+            "0.18122, 0.20778, 0.26715, 0.35511", \
+            "0.24506, 0.27159, 0.33089, 0.41878", \
+            "0.51408, 0.54263, 0.60224, 0.68898" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.062869, 0.1029, 0.21392, 0.38914", \
-            "0.062065, 0.1019, 0.21301, 0.38838", \
-            "0.073006, 0.11268, 0.21983, 0.39142" \
+            "0.060928, 0.099823, 0.21182, 0.38895", \
+            "0.06102, 0.099925, 0.21181, 0.38894", \
+            "0.072762, 0.11161, 0.21933, 0.39251" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.38788, 0.42408, 0.49448, 0.58018", \
-            "0.46649, 0.50257, 0.57287, 0.65851", \
-            "1.2542, 1.2901, 1.3601, 1.4454" \
+            "0.45742, 0.4984, 0.57757, 0.67182", \
+            "0.53406, 0.57504, 0.65404, 0.74828", \
+            "1.2287, 1.2697, 1.3486, 1.4428" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.098253, 0.13753, 0.22324, 0.34667", \
-            "0.098222, 0.13748, 0.22319, 0.34662", \
-            "0.098985, 0.13852, 0.22442, 0.34728" \
+            "0.13985, 0.18384, 0.27434, 0.39765", \
+            "0.13979, 0.18391, 0.27406, 0.39729", \
+            "0.1404, 0.18449, 0.27511, 0.39798" \
           );
         }
       }
@@ -502,18 +502,18 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.38472, 0.37891, 0.37552, 0.37482", \
-            "0.36859, 0.36306, 0.35984, 0.35911", \
-            "0.39267, 0.38465, 0.37735, 0.37355" \
+            "0.36473, 0.36078, 0.3591, 0.36", \
+            "0.36509, 0.36107, 0.35923, 0.36007", \
+            "0.39841, 0.39132, 0.38516, 0.38294" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "1.1935, 1.181, 1.1678, 1.1609", \
-            "1.1961, 1.1834, 1.1702, 1.1633", \
-            "1.4513, 1.4383, 1.4241, 1.4163" \
+            "1.2135, 1.1964, 1.1733, 1.1597", \
+            "1.2157, 1.1985, 1.1754, 1.1617", \
+            "1.4142, 1.3969, 1.3733, 1.359" \
           );
         }
       }
@@ -524,18 +524,18 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.0266, 0.026606, 0.026603, 0.026602", \
-            "0.027075, 0.027081, 0.027076, 0.027075", \
-            "0.042973, 0.042977, 0.04297, 0.042971" \
+            "0.02597, 0.025978, 0.025976, 0.025974", \
+            "0.026459, 0.026466, 0.026462, 0.02646", \
+            "0.042381, 0.042391, 0.042385, 0.042378" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "-0.00061397, -0.00061382, -0.00061368, -0.00061362", \
-            "-0.00065619, -0.00065619, -0.00065622, -0.00065623", \
-            "0.01379, 0.01379, 0.01379, 0.01379" \
+            "-0.00061098, -0.0006108, -0.00061065, -0.00061058", \
+            "-0.00064968, -0.00064969, -0.00064971, -0.00064974", \
+            "0.013806, 0.013806, 0.013806, 0.013806" \
           );
         }
       }
@@ -547,36 +547,36 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.076592, 0.10229, 0.16515, 0.25768", \
-            "0.10419, 0.13014, 0.19179, 0.28352", \
-            "-0.10008, -0.059578, 0.013959, 0.10658" \
+            "0.079377, 0.1047, 0.16666, 0.25767", \
+            "0.10299, 0.12843, 0.18923, 0.27953", \
+            "-0.18633, -0.14781, -0.07648, 0.013458" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.045001, 0.088711, 0.21128, 0.39497", \
-            "0.054065, 0.095865, 0.21454, 0.39649", \
-            "0.13171, 0.17524, 0.28296, 0.45343" \
+            "0.04724, 0.090449, 0.21108, 0.39366", \
+            "0.055926, 0.0973, 0.21429, 0.39511", \
+            "0.12992, 0.17201, 0.27741, 0.44472" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.53386, 0.56999, 0.64039, 0.72608", \
-            "0.57018, 0.60622, 0.67641, 0.76195", \
-            "1.0587, 1.0948, 1.1651, 1.2507" \
+            "0.64898, 0.68976, 0.76857, 0.86253", \
+            "0.70426, 0.74503, 0.82377, 0.91779", \
+            "1.2616, 1.3023, 1.3809, 1.4748" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.098308, 0.13759, 0.22324, 0.34658", \
-            "0.098222, 0.13751, 0.22323, 0.34658", \
-            "0.10069, 0.14011, 0.22553, 0.34851" \
+            "0.13769, 0.1816, 0.27186, 0.39547", \
+            "0.13767, 0.18161, 0.2719, 0.39517", \
+            "0.13746, 0.18114, 0.27148, 0.39468" \
           );
         }
       }
@@ -587,18 +587,18 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.42025, 0.4214, 0.42405, 0.42603", \
-            "0.46305, 0.46064, 0.45917, 0.45945", \
-            "0.99518, 0.98016, 0.96269, 0.94983" \
+            "0.49521, 0.49639, 0.49841, 0.50014", \
+            "0.53133, 0.52902, 0.52719, 0.52731", \
+            "1.0349, 1.0203, 1.0037, 0.99162" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "1.3635, 1.351, 1.3378, 1.3309", \
-            "1.3454, 1.3327, 1.3194, 1.3122", \
-            "1.4551, 1.442, 1.4279, 1.42" \
+            "1.4184, 1.4014, 1.3787, 1.3652", \
+            "1.4199, 1.4028, 1.3801, 1.3667", \
+            "1.5606, 1.5436, 1.5209, 1.5075" \
           );
         }
       }
@@ -609,18 +609,18 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "-5.1476e-08, -3.2921e-08, -2.9618e-08, -9.8844e-09", \
-            "-6.7008e-09, -1.2939e-08, -8.8636e-09, -4.3188e-09", \
-            "-2.5118e-09, 1.86e-09, -3.515e-09, -2.1581e-09" \
+            "-3.7926e-08, -2.8678e-08, -2.076e-08, -1.0772e-08", \
+            "1.7868e-09, -1.3884e-08, -1.1574e-08, -5.1894e-09", \
+            "1.1076e-09, 4.6716e-09, -5.6435e-09, -6.8883e-09" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "4.2736e-08, 3.7793e-08, 4.1418e-08, 3.837e-08", \
-            "-3.088e-08, -3.2138e-08, -3.3866e-08, -3.3051e-08", \
-            "-5.2997e-09, -9.7105e-09, -2.4804e-10, -3.2988e-10" \
+            "5.5109e-08, 5.5605e-08, 5.1931e-08, 5.4104e-08", \
+            "-5.6355e-09, -1.889e-08, -1.6423e-08, -1.6975e-08", \
+            "-1.3252e-09, -6.9728e-09, -3.7639e-09, -3.6622e-09" \
           );
         }
       }
@@ -822,39 +822,39 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
       voltage_name : vss;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 4471.2;
+    cell_leakage_power : 2.3811;
     leakage_power () {
       when : "!c2p & !c2p_en";
-      value : 4471.1;
+      value : 2.2907;
     }
     leakage_power () {
       when : "!c2p & c2p_en";
-      value : 4471.2;
+      value : 2.3811;
     }
     leakage_power () {
       when : "c2p & !c2p_en";
-      value : 4470.2;
+      value : 1.1175;
     }
     leakage_power () {
       when : "c2p & c2p_en";
-      value : 4470.3;
+      value : 1.1846;
     }
     pin (c2p) {
       direction : input;
       related_power_pin : vdd;
       related_ground_pin : vss;
       capacitance : 0.013473;
-      rise_capacitance : 0.013473;
-      fall_capacitance : 0.013458;
+      rise_capacitance : 0.013471;
+      fall_capacitance : 0.013473;
       max_transition : 2.5;
     }
     pin (c2p_en) {
       direction : input;
       related_power_pin : vdd;
       related_ground_pin : vss;
-      capacitance : 0.0099838;
-      rise_capacitance : 0.0099838;
-      fall_capacitance : 0.0097567;
+      capacitance : 0.0099829;
+      rise_capacitance : 0.0099829;
+      fall_capacitance : 0.0098553;
       max_transition : 2.5;
     }
     pin (pad) {
@@ -862,9 +862,9 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
       related_power_pin : vddio;
       related_ground_pin : vss;
       is_pad : true;
-      capacitance : 0.26243;
-      rise_capacitance : 0.26235;
-      fall_capacitance : 0.26243;
+      capacitance : 0.28959;
+      rise_capacitance : 0.28954;
+      fall_capacitance : 0.28959;
       function : "c2p";
       three_state : "!c2p_en";
       max_capacitance : 60;
@@ -876,36 +876,36 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "1.6443, 2.2503, 2.6595, 2.864", \
-            "1.6783, 2.2844, 2.6932, 2.8975", \
-            "1.7359, 2.342, 2.7512, 2.9551" \
+            "1.7355, 2.3411, 2.7502, 2.9535", \
+            "1.7696, 2.3752, 2.7843, 2.9876", \
+            "1.8279, 2.4335, 2.8426, 3.047" \
           );
         }
         rise_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.087174, 1.3019, 2.1509, 2.5785", \
-            "0.087267, 1.3005, 2.1544, 2.5792", \
-            "0.087174, 1.3006, 2.1508, 2.5794" \
+            "0.088701, 1.3025, 2.1556, 2.5799", \
+            "0.088701, 1.3025, 2.1556, 2.5799", \
+            "0.088738, 1.3028, 2.1556, 2.5823" \
           );
         }
         cell_fall (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "1.2767, 2.0438, 2.5534, 2.8082", \
-            "1.3309, 2.098, 2.6077, 2.8622", \
-            "1.5056, 2.2727, 2.7823, 3.0373" \
+            "1.2873, 2.0535, 2.5631, 2.8177", \
+            "1.3414, 2.1077, 2.6173, 2.8721", \
+            "1.5168, 2.2831, 2.7926, 3.0475" \
           );
         }
         fall_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.094671, 1.4844, 2.4621, 2.9492", \
-            "0.09467, 1.4842, 2.4604, 2.9498", \
-            "0.094746, 1.4842, 2.4621, 2.952" \
+            "0.09603, 1.4855, 2.4598, 2.9518", \
+            "0.095981, 1.4862, 2.4599, 2.9492", \
+            "0.095737, 1.4865, 2.4634, 2.9497" \
           );
         }
       }
@@ -916,18 +916,18 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "20.85, 21.628, 21.774, 21.867", \
-            "20.85, 21.608, 21.898, 21.901", \
-            "20.876, 21.647, 21.8, 21.922" \
+            "20.999, 21.776, 21.96, 21.974", \
+            "20.999, 21.776, 21.96, 21.974", \
+            "21.019, 21.78, 21.978, 22.021" \
           );
         }
         fall_power (energy_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "14.874, 17.814, 17.993, 18.04", \
-            "14.868, 17.808, 17.988, 18.034", \
-            "14.857, 17.797, 17.976, 18.023" \
+            "15.407, 18.322, 18.501, 18.548", \
+            "15.403, 18.319, 18.498, 18.545", \
+            "15.402, 18.319, 18.499, 18.545" \
           );
         }
       }
@@ -938,18 +938,18 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.13615, 0.13616, 0.13616, 0.13616", \
-            "0.13713, 0.13713, 0.13713, 0.13713", \
-            "0.18804, 0.18804, 0.18804, 0.18804" \
+            "0.13448, 0.13448, 0.13448, 0.13448", \
+            "0.13545, 0.13546, 0.13546, 0.13546", \
+            "0.18634, 0.18634, 0.18634, 0.18634" \
           );
         }
         fall_power (energy_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.14976, 0.14974, 0.14986, 0.15001", \
-            "0.15176, 0.15177, 0.15175, 0.15176", \
-            "0.20298, 0.20306, 0.20299, 0.20298" \
+            "0.14959, 0.1496, 0.14956, 0.14939", \
+            "0.15146, 0.15147, 0.15146, 0.15146", \
+            "0.20266, 0.20265, 0.20272, 0.20266" \
           );
         }
       }
@@ -961,36 +961,36 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "1.0828, 1.6868, 2.0956, 2.3009", \
-            "1.126, 1.73, 2.1384, 2.3441", \
-            "1.2593, 1.8634, 2.272, 2.477" \
+            "1.1695, 1.773, 2.182, 2.3856", \
+            "1.2127, 1.8163, 2.2247, 2.4297", \
+            "1.3459, 1.9495, 2.3578, 2.5619" \
           );
         }
         rise_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.090791, 1.3008, 2.152, 2.58", \
-            "0.090797, 1.3012, 2.1541, 2.5802", \
-            "0.090875, 1.3008, 2.1524, 2.578" \
+            "0.092132, 1.302, 2.153, 2.5786", \
+            "0.092162, 1.3023, 2.155, 2.5793", \
+            "0.092163, 1.3025, 2.155, 2.5802" \
           );
         }
         cell_fall (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.71598, 1.4742, 1.983, 2.238", \
-            "0.75877, 1.517, 2.0259, 2.2808", \
-            "0.89369, 1.6519, 2.1608, 2.4155" \
+            "0.71921, 1.4767, 1.9856, 2.2404", \
+            "0.762, 1.5195, 2.0284, 2.2832", \
+            "0.89642, 1.6539, 2.1628, 2.4175" \
           );
         }
         fall_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.10185, 1.486, 2.4634, 2.953", \
-            "0.10191, 1.486, 2.4621, 2.9522", \
-            "0.10171, 1.4846, 2.462, 2.9515" \
+            "0.10358, 1.4865, 2.4628, 2.9528", \
+            "0.10358, 1.4865, 2.4628, 2.9527", \
+            "0.10358, 1.4859, 2.4609, 2.9485" \
           );
         }
       }
@@ -1001,18 +1001,18 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "24.95, 25.677, 25.873, 26.21", \
-            "24.948, 25.709, 26.045, 26.213", \
-            "24.937, 25.672, 25.925, 26.154" \
+            "25.095, 25.842, 26.176, 26.234", \
+            "25.095, 25.82, 26.137, 26.198", \
+            "25.097, 25.849, 26.14, 26.222" \
           );
         }
         fall_power (energy_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "12.373, 12.315, 12.313, 12.312", \
-            "12.37, 12.312, 12.31, 12.309", \
-            "12.361, 12.303, 12.301, 12.3" \
+            "12.896, 12.825, 12.822, 12.821", \
+            "12.896, 12.825, 12.822, 12.821", \
+            "12.898, 12.826, 12.823, 12.822" \
           );
         }
       }
@@ -1023,18 +1023,18 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.13646, 0.13645, 0.13669, 0.13646", \
-            "0.13623, 0.1363, 0.13633, 0.13633", \
-            "0.1677, 0.16772, 0.16775, 0.16776" \
+            "0.13472, 0.13472, 0.13472, 0.13473", \
+            "0.13434, 0.13438, 0.1344, 0.13443", \
+            "0.16575, 0.16577, 0.1658, 0.16581" \
           );
         }
         fall_power (energy_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.13833, 0.13823, 0.13838, 0.13804", \
-            "0.13811, 0.13814, 0.13816, 0.13816", \
-            "0.1696, 0.16962, 0.16962, 0.16963" \
+            "0.13853, 0.13857, 0.13846, 0.13847", \
+            "0.1383, 0.13831, 0.13833, 0.13832", \
+            "0.16975, 0.16974, 0.16974, 0.16975" \
           );
         }
       }
@@ -1046,36 +1046,36 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "1.092, 1.0913, 1.0913, 1.0913", \
-            "1.15, 1.1494, 1.1494, 1.1494", \
-            "1.3438, 1.3431, 1.3431, 1.3431" \
+            "1.1786, 1.1779, 1.1779, 1.1779", \
+            "1.2374, 1.2368, 1.2368, 1.2369", \
+            "1.4359, 1.4352, 1.4352, 1.4352" \
           );
         }
         rise_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.13501, 0.13387, 0.13383, 0.13383", \
-            "0.135, 0.13386, 0.13384, 0.13383", \
-            "0.135, 0.13386, 0.13383, 0.13382" \
+            "0.13531, 0.13418, 0.13414, 0.13414", \
+            "0.13528, 0.13418, 0.13414, 0.13414", \
+            "0.13528, 0.13418, 0.13415, 0.13414" \
           );
         }
         cell_fall (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.83485, 0.8341, 0.8339, 0.83387", \
-            "0.89356, 0.89282, 0.89261, 0.89257", \
-            "1.0909, 1.0902, 1.09, 1.0899" \
+            "0.83685, 0.83611, 0.83593, 0.83589", \
+            "0.89567, 0.89493, 0.89474, 0.89469", \
+            "1.0937, 1.093, 1.0928, 1.0928" \
           );
         }
         fall_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.19514, 0.19371, 0.19347, 0.19341", \
-            "0.19514, 0.19372, 0.19347, 0.1934", \
-            "0.19515, 0.19372, 0.19347, 0.1934" \
+            "0.19578, 0.19438, 0.19415, 0.19408", \
+            "0.1958, 0.19438, 0.19415, 0.19408", \
+            "0.19579, 0.19438, 0.19415, 0.19408" \
           );
         }
       }

@@ -215,7 +215,7 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
     }
   }
   cell (bp_level_up) {
-    area : 674.67;
+    area : 743.33;
     is_level_shifter : true;
     level_shifter_type : LH;
     pg_pin (vddio) {
@@ -230,22 +230,22 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
       voltage_name : vss;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 0.80512;
+    cell_leakage_power : 0.82158;
     leakage_power () {
       when : "!a & !rst";
-      value : 0.5071;
+      value : 0.52357;
     }
     leakage_power () {
       when : "!a & rst";
-      value : 0.48283;
+      value : 0.51852;
     }
     leakage_power () {
       when : "a & !rst";
-      value : 0.80512;
+      value : 0.82158;
     }
     leakage_power () {
       when : "a & rst";
-      value : 0.78668;
+      value : 0.80042;
     }
     pin (a) {
       direction : input;
@@ -253,9 +253,9 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
       related_ground_pin : vss;
       level_shifter_data_pin : true;
       input_voltage : vdd_input;
-      capacitance : 0.024862;
-      rise_capacitance : 0.024851;
-      fall_capacitance : 0.024862;
+      capacitance : 0.024864;
+      rise_capacitance : 0.024857;
+      fall_capacitance : 0.024864;
       max_transition : 2.5;
     }
     pin (rst) {
@@ -264,9 +264,9 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
       related_ground_pin : vss;
       level_shifter_enable_pin : true;
       input_voltage : vddio_input;
-      capacitance : 0.011391;
-      rise_capacitance : 0.011388;
-      fall_capacitance : 0.011391;
+      capacitance : 0.011504;
+      rise_capacitance : 0.011504;
+      fall_capacitance : 0.011497;
       max_transition : 2.5;
     }
     pin (y) {
@@ -284,36 +284,36 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.39565, 0.53006, 0.85458, 1.3164", \
-            "0.4851, 0.61848, 0.94206, 1.4027", \
-            "1.4414, 1.5776, 1.8971, 2.356" \
+            "0.40643, 0.53643, 0.85364, 1.3128", \
+            "0.49662, 0.62599, 0.94281, 1.4014", \
+            "1.3968, 1.529, 1.8419, 2.2976" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.2149, 0.42677, 0.99695, 1.848", \
-            "0.21372, 0.42535, 0.99555, 1.845", \
-            "0.25975, 0.44963, 0.99851, 1.8412" \
+            "0.21422, 0.42189, 0.99008, 1.8446", \
+            "0.21357, 0.42076, 0.99026, 1.8445", \
+            "0.25704, 0.44419, 0.9918, 1.8431" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "2.0116, 2.1837, 2.4805, 2.8218", \
-            "1.9987, 2.1706, 2.4679, 2.8093", \
-            "2.3897, 2.5612, 2.858, 3.1989" \
+            "2.3384, 2.5588, 2.9284, 3.3246", \
+            "2.3796, 2.5999, 2.9695, 3.367", \
+            "2.8587, 3.079, 3.4487, 3.8463" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.3741, 0.53976, 0.88917, 1.3954", \
-            "0.37418, 0.53977, 0.89251, 1.3999", \
-            "0.37414, 0.53998, 0.89288, 1.4" \
+            "0.51077, 0.71554, 1.0994, 1.606", \
+            "0.51118, 0.71634, 1.1034, 1.6145", \
+            "0.51139, 0.71638, 1.1032, 1.6135" \
           );
         }
       }
@@ -324,18 +324,18 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.063894, 0.064635, 0.065583, 0.066244", \
-            "0.06186, 0.062573, 0.063595, 0.064126", \
-            "0.06682, 0.067128, 0.067927, 0.068496" \
+            "0.061758, 0.062403, 0.063193, 0.063757", \
+            "0.060243, 0.060864, 0.061718, 0.062227", \
+            "0.059193, 0.05946, 0.060138, 0.060655" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.06413, 0.064156, 0.064516, 0.064956", \
-            "0.059914, 0.059921, 0.060283, 0.060686", \
-            "0.05637, 0.05636, 0.056688, 0.057033" \
+            "0.056632, 0.056352, 0.056367, 0.056598", \
+            "0.0556, 0.055329, 0.055356, 0.05558", \
+            "0.055952, 0.055679, 0.055708, 0.055939" \
           );
         }
       }
@@ -346,18 +346,18 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "-0.00021016, -0.00020994, -0.00020984, -0.00020979", \
-            "-0.00052018, -0.00051993, -0.00051995, -0.00051974", \
-            "0.0008484, 0.00084673, 0.00084694, 0.00084413" \
+            "-0.00020945, -0.00020926, -0.00020916, -0.00020905", \
+            "-0.00051666, -0.00051651, -0.00051641, -0.00051648", \
+            "0.00085656, 0.00085899, 0.00085807, 0.000854" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.014605, 0.014606, 0.014606, 0.014607", \
-            "0.014206, 0.014206, 0.014206, 0.014206", \
-            "0.015793, 0.015793, 0.015794, 0.015793" \
+            "0.014297, 0.014298, 0.014298, 0.014299", \
+            "0.013908, 0.013908, 0.013909, 0.013908", \
+            "0.015506, 0.015506, 0.015506, 0.015505" \
           );
         }
       }
@@ -369,36 +369,36 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "1.4363, 1.5749, 1.8993, 2.3588", \
-            "1.4858, 1.6237, 1.9468, 2.4051", \
-            "2.2109, 2.3478, 2.6695, 3.1265" \
+            "1.8036, 1.9402, 2.2595, 2.7174", \
+            "1.8659, 2.0025, 2.3218, 2.7801", \
+            "2.6024, 2.7391, 3.0584, 3.5168" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.24362, 0.44543, 1.001, 1.8394", \
-            "0.24161, 0.44388, 0.99921, 1.8386", \
-            "0.23979, 0.44152, 0.99609, 1.8347" \
+            "0.24663, 0.44513, 0.9983, 1.8383", \
+            "0.24663, 0.44553, 1.0005, 1.8395", \
+            "0.24668, 0.44493, 1.0005, 1.8395" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "2.1156, 2.2895, 2.5891, 2.9327", \
-            "2.193, 2.367, 2.6673, 3.0112", \
-            "2.889, 3.0632, 3.3636, 3.7072" \
+            "2.2897, 2.5089, 2.8782, 3.2745", \
+            "2.3672, 2.5866, 2.9559, 3.3529", \
+            "3.0865, 3.3061, 3.6753, 4.0723" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.38322, 0.55042, 0.90144, 1.4083", \
-            "0.38333, 0.55042, 0.90393, 1.4129", \
-            "0.38328, 0.55055, 0.90514, 1.4123" \
+            "0.50401, 0.70979, 1.0961, 1.6055", \
+            "0.50453, 0.71066, 1.0999, 1.6131", \
+            "0.50441, 0.71073, 1.1001, 1.6112" \
           );
         }
       }
@@ -409,18 +409,18 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.086972, 0.087519, 0.088476, 0.089075", \
-            "0.084691, 0.085238, 0.086216, 0.08674", \
-            "0.082294, 0.082844, 0.083795, 0.08432" \
+            "0.085155, 0.085647, 0.086507, 0.087051", \
+            "0.085238, 0.085725, 0.086636, 0.087191", \
+            "0.085196, 0.085684, 0.08659, 0.087197" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.21774, 0.21768, 0.2179, 0.21819", \
-            "0.21768, 0.21764, 0.21787, 0.21815", \
-            "0.22505, 0.22503, 0.22526, 0.22554" \
+            "0.22969, 0.22943, 0.22951, 0.22975", \
+            "0.22962, 0.2294, 0.22949, 0.22972", \
+            "0.23527, 0.23505, 0.23513, 0.23538" \
           );
         }
       }
@@ -431,18 +431,18 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "6.8621e-08, 7.2428e-08, 7.1666e-08, 7.2649e-08", \
-            "-1.4998e-08, -1.3016e-08, -1.1537e-08, -1.2368e-08", \
-            "-1.0691e-08, -1.6393e-08, -1.5605e-08, -1.0324e-08" \
+            "3.6361e-08, 4.1016e-08, 4.2787e-08, 4.6373e-08", \
+            "-3.7694e-08, -3.7964e-08, -3.5453e-08, -3.5432e-08", \
+            "-1.2565e-08, -1.3218e-08, -8.8818e-09, -1.3947e-08" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "-9.6798e-08, -9.6733e-08, -9.6549e-08, -9.656e-08", \
-            "-1.8416e-08, -1.8081e-08, -1.8044e-08, -1.8103e-08", \
-            "-1.5065e-08, -1.4406e-08, -1.4163e-08, -1.4168e-08" \
+            "-9.5869e-08, -9.5836e-08, -9.636e-08, -9.6371e-08", \
+            "-1.5398e-08, -1.5797e-08, -1.5192e-08, -1.3875e-08", \
+            "-1.5524e-08, -1.5221e-08, -1.5038e-08, -1.4973e-08" \
           );
         }
       }
@@ -462,36 +462,36 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.49838, 0.6282, 0.94596, 1.4029", \
-            "0.57009, 0.69884, 1.0147, 1.4696", \
-            "1.0388, 1.1666, 1.4807, 1.9343" \
+            "0.50277, 0.62781, 0.9382, 1.3905", \
+            "0.57735, 0.70228, 1.0126, 1.4652", \
+            "1.043, 1.1678, 1.4787, 1.9322" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.19557, 0.40543, 0.97521, 1.8245", \
-            "0.19332, 0.40269, 0.97156, 1.8204", \
-            "0.19824, 0.40351, 0.96797, 1.8168" \
+            "0.19854, 0.40535, 0.97282, 1.8235", \
+            "0.19793, 0.4049, 0.9735, 1.8235", \
+            "0.20412, 0.40825, 0.97463, 1.8239" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "2.0337, 2.224, 2.5425, 2.8983", \
-            "2.0828, 2.2723, 2.5913, 2.9473", \
-            "2.9761, 3.1652, 3.4834, 3.839" \
+            "2.5171, 2.7531, 3.1465, 3.5626", \
+            "2.5607, 2.7961, 3.1889, 3.6057", \
+            "3.2836, 3.5175, 3.9087, 4.3236" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.38964, 0.56899, 0.92671, 1.4313", \
-            "0.38962, 0.5689, 0.9302, 1.4352", \
-            "0.3892, 0.56847, 0.92883, 1.4334" \
+            "0.54303, 0.7608, 1.1602, 1.6728", \
+            "0.54318, 0.76158, 1.1634, 1.6788", \
+            "0.54055, 0.75867, 1.16, 1.677" \
           );
         }
       }
@@ -502,18 +502,18 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.06385, 0.064307, 0.064799, 0.065061", \
-            "0.059585, 0.060065, 0.060611, 0.060801", \
-            "0.055893, 0.056297, 0.056833, 0.057113" \
+            "0.055539, 0.056094, 0.056672, 0.056994", \
+            "0.054523, 0.05509, 0.055727, 0.05602", \
+            "0.054835, 0.055316, 0.055936, 0.056332" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.21975, 0.21973, 0.22004, 0.2205", \
-            "0.21764, 0.21763, 0.21796, 0.21838", \
-            "0.22199, 0.22197, 0.22229, 0.2227" \
+            "0.21712, 0.21679, 0.21681, 0.21707", \
+            "0.21558, 0.21528, 0.21531, 0.21558", \
+            "0.21401, 0.21371, 0.21372, 0.21399" \
           );
         }
       }
@@ -524,18 +524,18 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.014607, 0.014606, 0.014607, 0.014607", \
-            "0.014207, 0.014205, 0.014205, 0.014205", \
-            "0.015795, 0.015792, 0.01579, 0.01579" \
+            "0.014299, 0.014297, 0.014297, 0.014292", \
+            "0.013909, 0.013907, 0.013906, 0.013904", \
+            "0.015506, 0.015505, 0.015502, 0.015502" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "-0.00020958, -0.00020932, -0.00020919, -0.00020915", \
-            "-0.00051977, -0.00051985, -0.00051985, -0.00051985", \
-            "0.00084416, 0.00084408, 0.00084407, 0.00084405" \
+            "-0.00020883, -0.00020853, -0.00020837, -0.00020832", \
+            "-0.0005165, -0.00051655, -0.00051658, -0.00051658", \
+            "0.00085383, 0.00085383, 0.00085383, 0.00085383" \
           );
         }
       }
@@ -547,36 +547,36 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.32584, 0.45858, 0.78269, 1.2527", \
-            "0.40596, 0.53824, 0.86257, 1.3328", \
-            "1.051, 1.1991, 1.5305, 2.0026" \
+            "0.34367, 0.47423, 0.79266, 1.2563", \
+            "0.42319, 0.55329, 0.87194, 1.3358", \
+            "1.0378, 1.1811, 1.5059, 1.9726" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.19625, 0.41231, 0.99814, 1.8568", \
-            "0.19654, 0.41242, 0.99839, 1.8572", \
-            "0.26761, 0.46423, 1.0234, 1.8685" \
+            "0.20618, 0.41971, 0.99673, 1.8519", \
+            "0.20638, 0.4203, 0.99696, 1.8524", \
+            "0.27522, 0.46937, 1.0209, 1.8648" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "2.9332, 3.1223, 3.4397, 3.7946", \
-            "2.9415, 3.1306, 3.4483, 3.8035", \
-            "3.6224, 3.8112, 4.1284, 4.4833" \
+            "3.6524, 3.8858, 4.2761, 4.6902", \
+            "3.7149, 3.9483, 4.3386, 4.7533", \
+            "4.4517, 4.6849, 5.0751, 5.4899" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.38893, 0.56757, 0.9254, 1.4295", \
-            "0.38888, 0.56793, 0.9277, 1.4343", \
-            "0.38871, 0.56751, 0.92819, 1.4335" \
+            "0.53731, 0.75401, 1.1528, 1.6662", \
+            "0.53812, 0.75513, 1.1563, 1.6731", \
+            "0.53805, 0.75523, 1.1567, 1.6731" \
           );
         }
       }
@@ -587,18 +587,18 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.063442, 0.063945, 0.064359, 0.064586", \
-            "0.063447, 0.063903, 0.064324, 0.064551", \
-            "0.071165, 0.07131, 0.071611, 0.071939" \
+            "0.074888, 0.07536, 0.075846, 0.076147", \
+            "0.074887, 0.07532, 0.075791, 0.076119", \
+            "0.080954, 0.081066, 0.081355, 0.081776" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.24205, 0.24199, 0.24227, 0.24267", \
-            "0.23969, 0.23966, 0.23998, 0.24034", \
-            "0.23727, 0.23725, 0.23757, 0.23792" \
+            "0.24119, 0.24084, 0.24078, 0.24065", \
+            "0.24107, 0.24077, 0.24075, 0.24079", \
+            "0.24075, 0.24046, 0.2405, 0.2408" \
           );
         }
       }
@@ -609,18 +609,18 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "-9.7629e-08, -9.6987e-08, -9.6393e-08, -9.656e-08", \
-            "-1.5635e-08, -1.4944e-08, -1.7212e-08, -1.8103e-08", \
-            "-7.3914e-09, -8.6712e-09, -1.2786e-08, -1.4168e-08" \
+            "-9.8731e-08, -9.3855e-08, -9.5205e-08, -9.6371e-08", \
+            "-1.4523e-08, -1.2536e-08, -1.3918e-08, -1.3875e-08", \
+            "-9.222e-09, -1.1701e-08, -1.3159e-08, -1.4973e-08" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "7.779e-08, 8.0349e-08, 7.6316e-08, 7.2649e-08", \
-            "-1.374e-08, -1.0667e-08, -1.1007e-08, -1.2368e-08", \
-            "-8.9736e-09, -1.568e-08, -8.4228e-09, -1.0324e-08" \
+            "5.7178e-08, 5.9559e-08, 5.4651e-08, 4.6373e-08", \
+            "-2.1014e-08, -2.4432e-08, -2.7558e-08, -3.5432e-08", \
+            "-8.4714e-09, -1.4422e-08, -1.642e-08, -1.3947e-08" \
           );
         }
       }
@@ -822,39 +822,39 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
       voltage_name : vss;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 140.22;
+    cell_leakage_power : 14.984;
     leakage_power () {
       when : "!c2p & !c2p_en";
-      value : 139.69;
+      value : 14.399;
     }
     leakage_power () {
       when : "!c2p & c2p_en";
-      value : 140.22;
+      value : 14.984;
     }
     leakage_power () {
       when : "c2p & !c2p_en";
-      value : 133.08;
+      value : 4.7213;
     }
     leakage_power () {
       when : "c2p & c2p_en";
-      value : 134.46;
+      value : 6.2804;
     }
     pin (c2p) {
       direction : input;
       related_power_pin : vdd;
       related_ground_pin : vss;
-      capacitance : 0.012866;
+      capacitance : 0.012865;
       rise_capacitance : 0.012861;
-      fall_capacitance : 0.012866;
+      fall_capacitance : 0.012865;
       max_transition : 2.5;
     }
     pin (c2p_en) {
       direction : input;
       related_power_pin : vdd;
       related_ground_pin : vss;
-      capacitance : 0.0095713;
-      rise_capacitance : 0.0095713;
-      fall_capacitance : 0.0093957;
+      capacitance : 0.0095712;
+      rise_capacitance : 0.0095712;
+      fall_capacitance : 0.0094508;
       max_transition : 2.5;
     }
     pin (pad) {
@@ -862,9 +862,9 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
       related_power_pin : vddio;
       related_ground_pin : vss;
       is_pad : true;
-      capacitance : 0.29387;
-      rise_capacitance : 0.29377;
-      fall_capacitance : 0.29387;
+      capacitance : 0.32553;
+      rise_capacitance : 0.32543;
+      fall_capacitance : 0.32553;
       function : "c2p";
       three_state : "!c2p_en";
       max_capacitance : 60;
@@ -876,36 +876,36 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "8.0319, 11.217, 13.394, 14.482", \
-            "8.093, 11.278, 13.455, 14.543", \
-            "8.2646, 11.45, 13.626, 14.714" \
+            "8.5858, 11.77, 13.946, 15.034", \
+            "8.6471, 11.831, 14.007, 15.096", \
+            "8.8224, 12.006, 14.182, 15.273" \
           );
         }
         rise_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.36884, 6.2835, 10.411, 12.479", \
-            "0.36888, 6.2818, 10.412, 12.478", \
-            "0.36887, 6.2816, 10.415, 12.48" \
+            "0.37629, 6.2867, 10.418, 12.451", \
+            "0.37607, 6.2882, 10.418, 12.451", \
+            "0.37583, 6.2879, 10.418, 12.495" \
           );
         }
         cell_fall (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "6.2058, 10.026, 12.605, 13.895", \
-            "6.2809, 10.101, 12.681, 13.972", \
-            "6.6356, 10.456, 13.039, 14.332" \
+            "6.3161, 10.133, 12.711, 14.002", \
+            "6.3913, 10.209, 12.788, 14.078", \
+            "6.7472, 10.565, 13.148, 14.436" \
           );
         }
         fall_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.46077, 7.5601, 12.527, 14.976", \
-            "0.46079, 7.5602, 12.527, 14.991", \
-            "0.46079, 7.5603, 12.527, 14.992" \
+            "0.46719, 7.5427, 12.504, 14.966", \
+            "0.46712, 7.5428, 12.494, 14.968", \
+            "0.46688, 7.5429, 12.484, 15.003" \
           );
         }
       }
@@ -916,18 +916,18 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "3.3499, 3.378, 3.4554, 3.441", \
-            "3.3494, 3.3973, 3.4719, 3.4579", \
-            "3.3451, 3.428, 3.5536, 3.5577" \
+            "3.3523, 3.3724, 3.3967, 3.345", \
+            "3.3517, 3.3863, 3.4145, 3.3649", \
+            "3.3469, 3.4318, 3.5143, 3.4972" \
           );
         }
         fall_power (energy_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "2.4172, 2.816, 2.8758, 2.8973", \
-            "2.418, 2.8101, 2.8696, 2.8921", \
-            "2.4215, 2.7802, 2.8156, 2.8336" \
+            "2.4948, 2.9115, 2.9746, 2.9959", \
+            "2.4956, 2.9026, 2.9665, 2.9893", \
+            "2.5046, 2.8628, 2.9019, 2.9216" \
           );
         }
       }
@@ -938,18 +938,18 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.077837, 0.077817, 0.077816, 0.077816", \
-            "0.076665, 0.076645, 0.076644, 0.076644", \
-            "0.082025, 0.082016, 0.082016, 0.082016" \
+            "0.077401, 0.077394, 0.077391, 0.07739", \
+            "0.076236, 0.076225, 0.076221, 0.076221", \
+            "0.081603, 0.081581, 0.081579, 0.081579" \
           );
         }
         fall_power (energy_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.088482, 0.088487, 0.088507, 0.088502", \
-            "0.087443, 0.087476, 0.087478, 0.087475", \
-            "0.092542, 0.092589, 0.092576, 0.092589" \
+            "0.088558, 0.088564, 0.08858, 0.088569", \
+            "0.087515, 0.087539, 0.08754, 0.087545", \
+            "0.092628, 0.092638, 0.092639, 0.092632" \
           );
         }
       }
@@ -961,36 +961,36 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "5.0301, 8.211, 10.388, 11.483", \
-            "5.0961, 8.277, 10.454, 11.548", \
-            "5.4061, 8.5871, 10.763, 11.858" \
+            "5.6127, 8.7922, 10.969, 12.062", \
+            "5.6788, 8.8579, 11.035, 12.128", \
+            "5.9883, 9.1675, 11.344, 12.437" \
           );
         }
         rise_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.38247, 6.2808, 10.407, 12.5", \
-            "0.38255, 6.28, 10.408, 12.502", \
-            "0.38246, 6.2833, 10.408, 12.502" \
+            "0.3893, 6.2881, 10.419, 12.489", \
+            "0.3892, 6.2834, 10.42, 12.485", \
+            "0.38922, 6.2858, 10.419, 12.486" \
           );
         }
         cell_fall (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "3.0766, 6.8714, 9.452, 10.744", \
-            "3.1412, 6.936, 9.517, 10.808", \
-            "3.4563, 7.251, 9.8313, 11.122" \
+            "3.1502, 6.9428, 9.5233, 10.815", \
+            "3.2148, 7.0073, 9.588, 10.88", \
+            "3.5298, 7.3223, 9.9025, 11.194" \
           );
         }
         fall_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.49009, 7.5497, 12.488, 14.982", \
-            "0.49005, 7.5465, 12.475, 14.987", \
-            "0.49043, 7.5503, 12.526, 14.989" \
+            "0.49647, 7.558, 12.514, 14.994", \
+            "0.4965, 7.5624, 12.51, 14.997", \
+            "0.49605, 7.563, 12.526, 15.002" \
           );
         }
       }
@@ -1001,18 +1001,18 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "3.9992, 4.0307, 4.2146, 4.2949", \
-            "3.9995, 4.0231, 4.2157, 4.352", \
-            "3.9958, 4.0186, 4.2291, 4.3761" \
+            "3.9972, 4.0326, 4.0893, 4.0894", \
+            "3.9977, 4.0398, 4.0934, 4.0966", \
+            "3.9973, 4.0447, 4.115, 4.1298" \
           );
         }
         fall_power (energy_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "2.0269, 2.0052, 2.0046, 2.0042", \
-            "2.0264, 2.0051, 2.0045, 2.0042", \
-            "2.0193, 2.001, 2.0007, 2.0005" \
+            "2.1106, 2.0843, 2.0838, 2.0835", \
+            "2.11, 2.0842, 2.0838, 2.0836", \
+            "2.1045, 2.0832, 2.083, 2.0828" \
           );
         }
       }
@@ -1023,18 +1023,18 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.078541, 0.078662, 0.078682, 0.078692", \
-            "0.077696, 0.077762, 0.077777, 0.077791", \
-            "0.079515, 0.079555, 0.079571, 0.079593" \
+            "0.077949, 0.07801, 0.078063, 0.078015", \
+            "0.077104, 0.077162, 0.077184, 0.077193", \
+            "0.078904, 0.078946, 0.078976, 0.078986" \
           );
         }
         fall_power (energy_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.079683, 0.079725, 0.079739, 0.079741", \
-            "0.078822, 0.078856, 0.078874, 0.078877", \
-            "0.080761, 0.080785, 0.080798, 0.080811" \
+            "0.08005, 0.080002, 0.080059, 0.080072", \
+            "0.079172, 0.079183, 0.0792, 0.079202", \
+            "0.081103, 0.081123, 0.081126, 0.081132" \
           );
         }
       }
@@ -1046,36 +1046,36 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "4.7253, 4.7263, 4.7266, 4.7262", \
-            "4.8012, 4.8023, 4.8022, 4.8025", \
-            "5.1606, 5.1617, 5.1615, 5.1615" \
+            "5.2605, 5.2615, 5.2611, 5.2612", \
+            "5.337, 5.338, 5.3381, 5.3383", \
+            "5.7228, 5.7234, 5.7238, 5.7238" \
           );
         }
         rise_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.41561, 0.41441, 0.41472, 0.41434", \
-            "0.41558, 0.41447, 0.41461, 0.41458", \
-            "0.41558, 0.41465, 0.41444, 0.41443" \
+            "0.41679, 0.41572, 0.41513, 0.4152", \
+            "0.41679, 0.41572, 0.41566, 0.41576", \
+            "0.41674, 0.41537, 0.41571, 0.4157" \
           );
         }
         cell_fall (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "3.1841, 3.1846, 3.1844, 3.1844", \
-            "3.2611, 3.2607, 3.261, 3.2606", \
-            "3.6536, 3.6532, 3.6531, 3.6533" \
+            "3.2394, 3.2398, 3.2397, 3.2397", \
+            "3.3161, 3.3163, 3.3161, 3.3162", \
+            "3.7106, 3.7106, 3.7105, 3.7105" \
           );
         }
         fall_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.71013, 0.7097, 0.70928, 0.70921", \
-            "0.71075, 0.70943, 0.70944, 0.70909", \
-            "0.71086, 0.70955, 0.70923, 0.70934" \
+            "0.71334, 0.71285, 0.71264, 0.71257", \
+            "0.71358, 0.71286, 0.7126, 0.71257", \
+            "0.71384, 0.71291, 0.71269, 0.71262" \
           );
         }
       }

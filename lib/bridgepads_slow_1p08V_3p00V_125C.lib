@@ -215,7 +215,7 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
     }
   }
   cell (bp_level_up) {
-    area : 674.67;
+    area : 743.33;
     is_level_shifter : true;
     level_shifter_type : LH;
     pg_pin (vddio) {
@@ -230,22 +230,22 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
       voltage_name : vss;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 1.1453;
+    cell_leakage_power : 1.1916;
     leakage_power () {
       when : "!a & !rst";
-      value : 0.81322;
+      value : 0.85949;
     }
     leakage_power () {
       when : "!a & rst";
-      value : 0.70784;
+      value : 0.84313;
     }
     leakage_power () {
       when : "a & !rst";
-      value : 1.1453;
+      value : 1.1916;
     }
     leakage_power () {
       when : "a & rst";
-      value : 1.0249;
+      value : 1.125;
     }
     pin (a) {
       direction : input;
@@ -253,9 +253,9 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
       related_ground_pin : vss;
       level_shifter_data_pin : true;
       input_voltage : vdd_input;
-      capacitance : 0.027435;
-      rise_capacitance : 0.027422;
-      fall_capacitance : 0.027435;
+      capacitance : 0.027246;
+      rise_capacitance : 0.027238;
+      fall_capacitance : 0.027246;
       max_transition : 2.5;
     }
     pin (rst) {
@@ -264,9 +264,9 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
       related_ground_pin : vss;
       level_shifter_enable_pin : true;
       input_voltage : vddio_input;
-      capacitance : 0.012173;
-      rise_capacitance : 0.012169;
-      fall_capacitance : 0.012173;
+      capacitance : 0.012287;
+      rise_capacitance : 0.012284;
+      fall_capacitance : 0.012287;
       max_transition : 2.5;
     }
     pin (y) {
@@ -284,36 +284,36 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.59334, 0.69147, 0.8746, 1.0827", \
-            "0.67955, 0.77645, 0.95737, 1.1643", \
-            "1.7891, 1.8827, 2.058, 2.2613" \
+            "0.48177, 0.56367, 0.72437, 0.92616", \
+            "0.57295, 0.65479, 0.81539, 1.0171", \
+            "1.6158, 1.6962, 1.8534, 2.0517" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.29711, 0.4076, 0.6455, 1.0025", \
-            "0.29159, 0.40123, 0.63989, 0.99764", \
-            "0.27734, 0.38685, 0.62802, 0.98937" \
+            "0.21926, 0.32427, 0.56659, 0.95008", \
+            "0.21894, 0.32364, 0.56627, 0.94967", \
+            "0.23282, 0.33582, 0.57471, 0.95534" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "1.3325, 1.404, 1.5405, 1.7015", \
-            "1.3732, 1.4445, 1.5809, 1.7418", \
-            "1.8416, 1.9128, 2.049, 2.2098" \
+            "1.373, 1.4585, 1.6202, 1.8067", \
+            "1.4472, 1.5327, 1.6945, 1.8811", \
+            "1.9422, 2.0277, 2.1894, 2.376" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.19239, 0.27066, 0.43948, 0.67775", \
-            "0.19228, 0.2707, 0.4401, 0.67836", \
-            "0.19271, 0.27097, 0.44048, 0.67831" \
+            "0.27293, 0.36445, 0.55056, 0.79489", \
+            "0.27301, 0.3644, 0.55107, 0.79632", \
+            "0.27286, 0.36419, 0.55078, 0.7961" \
           );
         }
       }
@@ -324,18 +324,18 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.35098, 0.34076, 0.33014, 0.32477", \
-            "0.34515, 0.33509, 0.32463, 0.31926", \
-            "0.38675, 0.37717, 0.36658, 0.3604" \
+            "0.31334, 0.30593, 0.29963, 0.29687", \
+            "0.31249, 0.3051, 0.29884, 0.29599", \
+            "0.35144, 0.34321, 0.33458, 0.32927" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.3321, 0.32592, 0.32006, 0.31738", \
-            "0.32047, 0.3142, 0.30829, 0.30553", \
-            "0.31933, 0.313, 0.30695, 0.30408" \
+            "0.29645, 0.28736, 0.27614, 0.26973", \
+            "0.29616, 0.28708, 0.27589, 0.26948", \
+            "0.30454, 0.29545, 0.28424, 0.27781" \
           );
         }
       }
@@ -346,18 +346,18 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "-0.00020942, -0.00020924, -0.00020914, -0.00020912", \
-            "-0.00051885, -0.00051876, -0.00051871, -0.00051868", \
-            "0.00084724, 0.00084744, 0.00085053, 0.00084867" \
+            "-0.00020842, -0.00020822, -0.00020813, -0.00020811", \
+            "-0.00051495, -0.00051495, -0.00051486, -0.00051491", \
+            "0.00085472, 0.00085511, 0.0008556, 0.00085536" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.016543, 0.016543, 0.016544, 0.016544", \
-            "0.016147, 0.016146, 0.016146, 0.016146", \
-            "0.017739, 0.017738, 0.017738, 0.017737" \
+            "0.016116, 0.016116, 0.016116, 0.016116", \
+            "0.015727, 0.015727, 0.015726, 0.015726", \
+            "0.017328, 0.017327, 0.017327, 0.017327" \
           );
         }
       }
@@ -369,36 +369,36 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "1.0272, 1.1255, 1.307, 1.5128", \
-            "1.032, 1.1266, 1.3023, 1.5053", \
-            "1.5393, 1.6327, 1.8059, 2.007" \
+            "1.0418, 1.1261, 1.2893, 1.4906", \
+            "1.0853, 1.1695, 1.3328, 1.534", \
+            "1.6666, 1.7517, 1.9158, 2.117" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.31257, 0.42117, 0.65448, 1.0084", \
-            "0.2931, 0.40036, 0.6333, 0.99167", \
-            "0.29099, 0.39677, 0.62834, 0.98755" \
+            "0.23722, 0.34248, 0.58212, 0.95599", \
+            "0.23723, 0.3424, 0.58223, 0.95607", \
+            "0.24285, 0.34798, 0.58674, 0.95972" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.81157, 0.88317, 1.0201, 1.1815", \
-            "0.86172, 0.93336, 1.0704, 1.2318", \
-            "1.1287, 1.2006, 1.3378, 1.4992" \
+            "0.98406, 1.0695, 1.2313, 1.418", \
+            "1.0343, 1.1197, 1.2816, 1.4685", \
+            "1.3337, 1.4192, 1.5811, 1.7678" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.1943, 0.27279, 0.44202, 0.6807", \
-            "0.19423, 0.27271, 0.44262, 0.68088", \
-            "0.19589, 0.27437, 0.44348, 0.68186" \
+            "0.26855, 0.36015, 0.54681, 0.79264", \
+            "0.26855, 0.35991, 0.54767, 0.79412", \
+            "0.26846, 0.36012, 0.5471, 0.79358" \
           );
         }
       }
@@ -409,18 +409,18 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.44909, 0.4384, 0.42722, 0.42084", \
-            "0.42409, 0.41415, 0.40389, 0.39815", \
-            "0.43659, 0.42684, 0.4165, 0.41058" \
+            "0.41814, 0.40977, 0.40221, 0.39891", \
+            "0.41667, 0.40833, 0.40078, 0.39742", \
+            "0.4435, 0.43485, 0.42687, 0.42313" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.80225, 0.79595, 0.79003, 0.78699", \
-            "0.80591, 0.79963, 0.79377, 0.79077", \
-            "0.92204, 0.91564, 0.90955, 0.90656" \
+            "0.87036, 0.86146, 0.85064, 0.84456", \
+            "0.87285, 0.86397, 0.8532, 0.84714", \
+            "0.97767, 0.96875, 0.95791, 0.95185" \
           );
         }
       }
@@ -431,18 +431,18 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "1.0067e-07, 8.7002e-08, 9.5167e-08, 9.23e-08", \
-            "-2.2272e-08, -2.015e-08, -2.4761e-08, -2.3211e-08", \
-            "-1.9255e-08, -1.3672e-08, -9.9672e-09, -1.5616e-08" \
+            "9.7559e-08, 8.4642e-08, 1.0592e-07, 1.1081e-07", \
+            "-1.4463e-08, -1.7909e-08, -1.6386e-08, -1.0224e-08", \
+            "-1.5265e-08, -1.2624e-08, -9.4974e-09, -1.2327e-08" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "-8.0592e-08, -7.9647e-08, -7.9825e-08, -7.9302e-08", \
-            "1.2753e-08, 1.2634e-08, 1.2321e-08, 1.2585e-08", \
-            "-5.5608e-09, -3.5088e-09, -5.7282e-09, -4.5564e-09" \
+            "-8.1084e-08, -8.1256e-08, -7.9599e-08, -7.9447e-08", \
+            "1.1662e-08, 1.2153e-08, 1.2499e-08, 1.2423e-08", \
+            "-8.5308e-09, -4.5024e-09, -8.5794e-09, -8.2176e-09" \
           );
         }
       }
@@ -462,36 +462,36 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.67527, 0.76907, 0.94557, 1.1513", \
-            "0.73998, 0.83202, 1.0055, 1.2097", \
-            "1.2302, 1.3216, 1.4934, 1.6961" \
+            "0.59505, 0.67543, 0.83348, 1.034", \
+            "0.66962, 0.74998, 0.90803, 1.1086", \
+            "1.1534, 1.235, 1.3949, 1.5954" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.24973, 0.36188, 0.60534, 0.97245", \
-            "0.24258, 0.35381, 0.5963, 0.96518", \
-            "0.24378, 0.35435, 0.59455, 0.96353" \
+            "0.20548, 0.31033, 0.55389, 0.93663", \
+            "0.20548, 0.3105, 0.55392, 0.93686", \
+            "0.21357, 0.31891, 0.56207, 0.94279" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "1.2639, 1.3405, 1.4842, 1.6514", \
-            "1.3379, 1.4143, 1.5578, 1.7249", \
-            "2.4172, 2.4934, 2.6367, 2.8037" \
+            "1.2873, 1.3766, 1.5445, 1.7372", \
+            "1.3763, 1.4655, 1.6335, 1.8264", \
+            "2.4051, 2.4943, 2.6622, 2.8552" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.20037, 0.28308, 0.45603, 0.69496", \
-            "0.20047, 0.28313, 0.45598, 0.69509", \
-            "0.20017, 0.28298, 0.45594, 0.69609" \
+            "0.28899, 0.38384, 0.57399, 0.82198", \
+            "0.2888, 0.38357, 0.57456, 0.82281", \
+            "0.28874, 0.38365, 0.5745, 0.82292" \
           );
         }
       }
@@ -502,18 +502,18 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.30869, 0.29932, 0.29044, 0.28592", \
-            "0.29694, 0.28801, 0.27962, 0.27537", \
-            "0.29553, 0.28672, 0.27813, 0.27351" \
+            "0.26193, 0.25561, 0.25057, 0.24891", \
+            "0.26168, 0.25537, 0.25037, 0.24869", \
+            "0.26989, 0.26307, 0.25725, 0.25497" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.86185, 0.85515, 0.84857, 0.84545", \
-            "0.85628, 0.84957, 0.84305, 0.83991", \
-            "0.89741, 0.89062, 0.88403, 0.88082" \
+            "0.83318, 0.82351, 0.81116, 0.8041", \
+            "0.83229, 0.82262, 0.81037, 0.80333", \
+            "0.86558, 0.85591, 0.84364, 0.83658" \
           );
         }
       }
@@ -524,18 +524,18 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.016543, 0.016542, 0.016542, 0.016543", \
-            "0.016145, 0.016144, 0.016144, 0.016144", \
-            "0.017739, 0.017737, 0.017738, 0.017737" \
+            "0.016116, 0.016116, 0.016117, 0.016116", \
+            "0.015726, 0.015726, 0.015727, 0.015726", \
+            "0.017328, 0.017326, 0.017327, 0.017325" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "-0.00020895, -0.00020871, -0.00020858, -0.00020854", \
-            "-0.00051871, -0.00051888, -0.00051896, -0.00051897", \
-            "0.00084875, 0.00084895, 0.0008491, 0.00084913" \
+            "-0.00020794, -0.0002077, -0.00020756, -0.00020751", \
+            "-0.00051493, -0.00051498, -0.00051507, -0.00051508", \
+            "0.00085522, 0.00085516, 0.00085525, 0.00085528" \
           );
         }
       }
@@ -547,36 +547,36 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.1416, 0.19967, 0.34071, 0.54676", \
-            "0.19457, 0.25147, 0.39181, 0.59797", \
-            "0.25185, 0.3269, 0.47813, 0.68687" \
+            "0.14854, 0.20588, 0.34512, 0.54848", \
+            "0.19943, 0.25559, 0.39422, 0.59777", \
+            "0.19347, 0.26648, 0.41437, 0.6188" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.096842, 0.1984, 0.47929, 0.89737", \
-            "0.10016, 0.20028, 0.47985, 0.89749", \
-            "0.18821, 0.28795, 0.54497, 0.94486" \
+            "0.10239, 0.20317, 0.48013, 0.8974", \
+            "0.10549, 0.205, 0.48068, 0.89756", \
+            "0.19245, 0.29031, 0.54295, 0.94122" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "1.6823, 1.7589, 1.9025, 2.0697", \
-            "1.6485, 1.7246, 1.8678, 2.0347", \
-            "2.1322, 2.2083, 2.3514, 2.5181" \
+            "1.8262, 1.9152, 2.0829, 2.2754", \
+            "1.8696, 1.9587, 2.1263, 2.319", \
+            "2.452, 2.541, 2.7086, 2.9013" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.2004, 0.2831, 0.45613, 0.69491", \
-            "0.20056, 0.28319, 0.45594, 0.69614", \
-            "0.20063, 0.28302, 0.45603, 0.69606" \
+            "0.28712, 0.38177, 0.57233, 0.82034", \
+            "0.28703, 0.38199, 0.57242, 0.8217", \
+            "0.28675, 0.38169, 0.57233, 0.82142" \
           );
         }
       }
@@ -587,18 +587,18 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.24237, 0.24403, 0.24583, 0.24699", \
-            "0.24762, 0.24823, 0.24954, 0.25077", \
-            "0.37766, 0.37365, 0.36925, 0.36656" \
+            "0.30014, 0.30176, 0.3033, 0.30456", \
+            "0.30407, 0.30468, 0.30575, 0.30714", \
+            "0.42269, 0.41878, 0.41477, 0.41185" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.97731, 0.97063, 0.96401, 0.96084", \
-            "0.95486, 0.94806, 0.94142, 0.93815", \
-            "0.96747, 0.96066, 0.95395, 0.95058" \
+            "0.96774, 0.95811, 0.94588, 0.93891", \
+            "0.96618, 0.95655, 0.94437, 0.93742", \
+            "0.99186, 0.98225, 0.97008, 0.96313" \
           );
         }
       }
@@ -609,18 +609,18 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "-1.0072e-07, -8.7985e-08, -8.6543e-08, -7.9302e-08", \
-            "-1.2168e-08, 9.0266e-09, 9.5504e-09, 1.2585e-08", \
-            "-2.5908e-09, -2.823e-09, -5.0262e-09, -4.5564e-09" \
+            "-8.6284e-08, -7.7163e-08, -8.2363e-08, -7.9447e-08", \
+            "-5.872e-09, 1.3849e-08, 1.3708e-08, 1.2423e-08", \
+            "3.6246e-09, -2.9256e-09, -1.0561e-08, -8.2176e-09" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "9.1171e-08, 9.4357e-08, 9.1781e-08, 9.23e-08", \
-            "-1.9993e-08, -2.0814e-08, -2.0463e-08, -2.3211e-08", \
-            "-1.5745e-08, -1.7344e-08, -1.6744e-08, -1.5616e-08" \
+            "1.0658e-07, 1.0802e-07, 1.1332e-07, 1.1081e-07", \
+            "-7.681e-09, -1.1337e-08, -1.0062e-08, -1.0224e-08", \
+            "-3.4386e-09, -1.2748e-08, -1.2597e-08, -1.2327e-08" \
           );
         }
       }
@@ -822,30 +822,30 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
       voltage_name : vss;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 1296.6;
+    cell_leakage_power : 31.269;
     leakage_power () {
       when : "!c2p & !c2p_en";
-      value : 1296.2;
+      value : 30.684;
     }
     leakage_power () {
       when : "!c2p & c2p_en";
-      value : 1296.6;
+      value : 31.269;
     }
     leakage_power () {
       when : "c2p & !c2p_en";
-      value : 1280.5;
+      value : 7.8979;
     }
     leakage_power () {
       when : "c2p & c2p_en";
-      value : 1282.9;
+      value : 10.619;
     }
     pin (c2p) {
       direction : input;
       related_power_pin : vdd;
       related_ground_pin : vss;
-      capacitance : 0.012861;
+      capacitance : 0.012864;
       rise_capacitance : 0.01286;
-      fall_capacitance : 0.012861;
+      fall_capacitance : 0.012864;
       max_transition : 2.5;
     }
     pin (c2p_en) {
@@ -854,7 +854,7 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
       related_ground_pin : vss;
       capacitance : 0.009571;
       rise_capacitance : 0.009571;
-      fall_capacitance : 0.0094744;
+      fall_capacitance : 0.0094131;
       max_transition : 2.5;
     }
     pin (pad) {
@@ -862,9 +862,9 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
       related_power_pin : vddio;
       related_ground_pin : vss;
       is_pad : true;
-      capacitance : 0.27962;
-      rise_capacitance : 0.27949;
-      fall_capacitance : 0.27962;
+      capacitance : 0.31018;
+      rise_capacitance : 0.31008;
+      fall_capacitance : 0.31018;
       function : "c2p";
       three_state : "!c2p_en";
       max_capacitance : 60;
@@ -876,36 +876,36 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "3.9565, 5.2843, 6.1857, 6.6355", \
-            "4.018, 5.3458, 6.2471, 6.697", \
-            "4.1966, 5.5244, 6.4258, 6.8772" \
+            "4.0889, 5.4159, 6.3172, 6.7685", \
+            "4.1504, 5.4773, 6.3796, 6.8302", \
+            "4.33, 5.6569, 6.5591, 7.0096" \
           );
         }
         rise_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.17954, 2.8683, 4.7476, 5.6884", \
-            "0.17933, 2.8683, 4.7473, 5.6885", \
-            "0.17955, 2.8682, 4.7476, 5.6883" \
+            "0.18282, 2.8707, 4.7483, 5.6873", \
+            "0.18282, 2.8713, 4.7493, 5.6864", \
+            "0.18252, 2.8713, 4.7494, 5.6866" \
           );
         }
         cell_fall (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "3.1411, 4.7841, 5.8769, 6.4238", \
-            "3.2163, 4.8594, 5.9522, 6.4991", \
-            "3.571, 5.2141, 6.3069, 6.8539" \
+            "3.0898, 4.7312, 5.8239, 6.3707", \
+            "3.165, 4.8065, 5.8992, 6.4459", \
+            "3.5221, 5.1635, 6.2563, 6.8031" \
           );
         }
         fall_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.21415, 3.2916, 5.4506, 6.53", \
-            "0.21452, 3.2954, 5.4506, 6.53", \
-            "0.21441, 3.2931, 5.4514, 6.5317" \
+            "0.21634, 3.2975, 5.4554, 6.5434", \
+            "0.21627, 3.2975, 5.4556, 6.5433", \
+            "0.21676, 3.2964, 5.4549, 6.5417" \
           );
         }
       }
@@ -916,18 +916,18 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "13.624, 13.944, 14.144, 14.304", \
-            "13.623, 13.944, 14.141, 14.306", \
-            "13.635, 13.967, 14.158, 14.336" \
+            "13.548, 13.875, 13.974, 14.031", \
+            "13.547, 13.878, 14.022, 14.049", \
+            "13.554, 13.882, 14.031, 14.055" \
           );
         }
         fall_power (energy_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "9.7946, 11.605, 11.709, 11.736", \
-            "9.7948, 11.604, 11.708, 11.735", \
-            "9.786, 11.591, 11.695, 11.722" \
+            "10.028, 11.82, 11.923, 11.95", \
+            "10.028, 11.819, 11.923, 11.95", \
+            "10.029, 11.816, 11.92, 11.947" \
           );
         }
       }
@@ -938,18 +938,18 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.08567, 0.085665, 0.085665, 0.085665", \
-            "0.084496, 0.084492, 0.084492, 0.084492", \
-            "0.089852, 0.089851, 0.089851, 0.089851" \
+            "0.084517, 0.084517, 0.084518, 0.084518", \
+            "0.083348, 0.083348, 0.083349, 0.08335", \
+            "0.088708, 0.088711, 0.088712, 0.088712" \
           );
         }
         fall_power (energy_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.094196, 0.093929, 0.094153, 0.094095", \
-            "0.0932, 0.093209, 0.093186, 0.093204", \
-            "0.098291, 0.098312, 0.098289, 0.098285" \
+            "0.093972, 0.09388, 0.093926, 0.093744", \
+            "0.093003, 0.092996, 0.092995, 0.092989", \
+            "0.098077, 0.09808, 0.098093, 0.098099" \
           );
         }
       }
@@ -961,36 +961,36 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "2.7921, 4.1168, 5.0181, 5.4696", \
-            "2.8579, 4.1826, 5.0828, 5.5371", \
-            "3.1712, 4.496, 5.3972, 5.8488" \
+            "2.861, 4.1849, 5.0869, 5.5385", \
+            "2.927, 4.2509, 5.1528, 5.6046", \
+            "3.2418, 4.5656, 5.4668, 5.9196" \
           );
         }
         rise_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.18661, 2.868, 4.7478, 5.6913", \
-            "0.18647, 2.8685, 4.745, 5.6936", \
-            "0.18662, 2.868, 4.7478, 5.6913" \
+            "0.1897, 2.8708, 4.7497, 5.6893", \
+            "0.18971, 2.8708, 4.7498, 5.6892", \
+            "0.18983, 2.8708, 4.7487, 5.6877" \
           );
         }
         cell_fall (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "1.9846, 3.6111, 4.7025, 5.2491", \
-            "2.0492, 3.6757, 4.7671, 5.3136", \
-            "2.364, 3.9907, 5.082, 5.6288" \
+            "1.8605, 3.4856, 4.5774, 5.1237", \
+            "1.9251, 3.5502, 4.642, 5.1885", \
+            "2.2405, 3.8657, 4.9574, 5.5039" \
           );
         }
         fall_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.22834, 3.2948, 5.4549, 6.5394", \
-            "0.22836, 3.2948, 5.4551, 6.5415", \
-            "0.22835, 3.2947, 5.4573, 6.5469" \
+            "0.23156, 3.299, 5.4534, 6.5499", \
+            "0.23154, 3.2989, 5.4527, 6.5347", \
+            "0.23142, 3.2991, 5.4529, 6.535" \
           );
         }
       }
@@ -1001,18 +1001,18 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "16.398, 16.498, 16.744, 16.995", \
-            "16.398, 16.509, 16.641, 17.126", \
-            "16.388, 16.489, 16.734, 16.985" \
+            "16.331, 16.441, 16.632, 16.72", \
+            "16.331, 16.441, 16.635, 16.72", \
+            "16.331, 16.441, 16.614, 16.714" \
           );
         }
         fall_power (energy_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "8.2585, 8.2061, 8.2046, 8.2045", \
-            "8.2579, 8.2059, 8.2044, 8.2041", \
-            "8.2456, 8.1959, 8.1946, 8.1947" \
+            "8.4799, 8.4189, 8.4172, 8.4171", \
+            "8.4795, 8.4189, 8.4174, 8.4168", \
+            "8.4779, 8.419, 8.4172, 8.4169" \
           );
         }
       }
@@ -1023,18 +1023,18 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.085367, 0.085446, 0.08552, 0.08554", \
-            "0.084576, 0.084617, 0.084645, 0.084656", \
-            "0.086351, 0.086392, 0.086407, 0.086414" \
+            "0.084117, 0.084099, 0.084201, 0.084166", \
+            "0.083254, 0.083313, 0.083311, 0.083345", \
+            "0.085035, 0.085076, 0.085094, 0.085101" \
           );
         }
         fall_power (energy_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.086579, 0.086632, 0.086617, 0.086587", \
-            "0.085727, 0.085759, 0.085776, 0.08578", \
-            "0.087639, 0.087676, 0.087682, 0.087685" \
+            "0.086707, 0.086537, 0.086765, 0.086681", \
+            "0.085855, 0.085868, 0.085883, 0.085895", \
+            "0.087756, 0.08777, 0.087779, 0.087795" \
           );
         }
       }
@@ -1046,36 +1046,36 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "2.6551, 2.6542, 2.6542, 2.6542", \
-            "2.7315, 2.7305, 2.7305, 2.7307", \
-            "3.1132, 3.1123, 3.1124, 3.1122" \
+            "2.7838, 2.783, 2.783, 2.7829", \
+            "2.8605, 2.8595, 2.8595, 2.8597", \
+            "3.2551, 3.2541, 3.2541, 3.2542" \
           );
         }
         rise_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.22944, 0.22756, 0.22756, 0.22749", \
-            "0.22944, 0.22756, 0.22756, 0.22755", \
-            "0.22944, 0.22757, 0.22756, 0.22753" \
+            "0.22997, 0.22818, 0.22812, 0.22807", \
+            "0.22997, 0.22819, 0.22813, 0.22811", \
+            "0.22997, 0.22815, 0.22811, 0.22811" \
           );
         }
         cell_fall (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "2.0735, 2.073, 2.0728, 2.0728", \
-            "2.1499, 2.1494, 2.1492, 2.1492", \
-            "2.5392, 2.5389, 2.5387, 2.5386" \
+            "2.0028, 2.0024, 2.0023, 2.0022", \
+            "2.0794, 2.0789, 2.0788, 2.0787", \
+            "2.4736, 2.4732, 2.473, 2.4729" \
           );
         }
         fall_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.39995, 0.39863, 0.39834, 0.39828", \
-            "0.39998, 0.39866, 0.39835, 0.39828", \
-            "0.39995, 0.39868, 0.39838, 0.39829" \
+            "0.40153, 0.40023, 0.39995, 0.39985", \
+            "0.40153, 0.40023, 0.39995, 0.39985", \
+            "0.40151, 0.40022, 0.39994, 0.39985" \
           );
         }
       }

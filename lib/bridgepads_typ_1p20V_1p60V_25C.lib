@@ -215,7 +215,7 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
     }
   }
   cell (bp_level_up) {
-    area : 674.67;
+    area : 743.33;
     is_level_shifter : true;
     level_shifter_type : LH;
     pg_pin (vddio) {
@@ -230,22 +230,22 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
       voltage_name : vss;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 0.071316;
+    cell_leakage_power : 0.071444;
     leakage_power () {
       when : "!a & !rst";
-      value : 0.071316;
+      value : 0.071444;
     }
     leakage_power () {
       when : "!a & rst";
-      value : 0.071002;
+      value : 0.071409;
     }
     leakage_power () {
       when : "a & !rst";
-      value : 0.067691;
+      value : 0.067819;
     }
     leakage_power () {
       when : "a & rst";
-      value : 0.067425;
+      value : 0.067628;
     }
     pin (a) {
       direction : input;
@@ -253,9 +253,9 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
       related_ground_pin : vss;
       level_shifter_data_pin : true;
       input_voltage : vdd_input;
-      capacitance : 0.025819;
-      rise_capacitance : 0.0258;
-      fall_capacitance : 0.025819;
+      capacitance : 0.025845;
+      rise_capacitance : 0.025832;
+      fall_capacitance : 0.025845;
       max_transition : 2.5;
     }
     pin (rst) {
@@ -264,9 +264,9 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
       related_ground_pin : vss;
       level_shifter_enable_pin : true;
       input_voltage : vddio_input;
-      capacitance : 0.011606;
-      rise_capacitance : 0.011603;
-      fall_capacitance : 0.011606;
+      capacitance : 0.011723;
+      rise_capacitance : 0.01172;
+      fall_capacitance : 0.011723;
       max_transition : 2.5;
     }
     pin (y) {
@@ -284,36 +284,36 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.21771, 0.3182, 0.56561, 0.92127", \
-            "0.30546, 0.4044, 0.6511, 1.0061", \
-            "1.0222, 1.1263, 1.3752, 1.7317" \
+            "0.2272, 0.32563, 0.5701, 0.92539", \
+            "0.31476, 0.41191, 0.65586, 1.011", \
+            "0.98558, 1.0864, 1.3307, 1.686" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.14252, 0.31157, 0.75318, 1.4104", \
-            "0.14228, 0.31019, 0.75152, 1.4079", \
-            "0.19196, 0.33941, 0.76363, 1.4135" \
+            "0.14465, 0.311, 0.75267, 1.4141", \
+            "0.14439, 0.31013, 0.75243, 1.4141", \
+            "0.18912, 0.33487, 0.75982, 1.4157" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "1.4211, 1.5429, 1.7476, 1.9775", \
-            "1.3859, 1.5065, 1.7111, 1.9407", \
-            "1.6716, 1.7926, 1.9971, 2.2267" \
+            "1.6082, 1.7625, 2.0164, 2.2844", \
+            "1.638, 1.7924, 2.0461, 2.3145", \
+            "1.9905, 2.1447, 2.3984, 2.6669" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.25975, 0.36975, 0.59633, 0.91915", \
-            "0.25973, 0.36985, 0.5979, 0.92195", \
-            "0.26361, 0.37248, 0.59992, 0.92256" \
+            "0.34953, 0.48606, 0.73681, 1.0625", \
+            "0.3495, 0.48618, 0.73891, 1.0664", \
+            "0.34971, 0.48635, 0.73907, 1.0666" \
           );
         }
       }
@@ -324,18 +324,18 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.062841, 0.063803, 0.06479, 0.065426", \
-            "0.059663, 0.060477, 0.061586, 0.062122", \
-            "0.067038, 0.06741, 0.068269, 0.068883" \
+            "0.062462, 0.063296, 0.064089, 0.064672", \
+            "0.059273, 0.059976, 0.060908, 0.061427", \
+            "0.058319, 0.058649, 0.059369, 0.05993" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.064598, 0.064774, 0.06528, 0.065791", \
-            "0.057531, 0.057633, 0.058097, 0.058535", \
-            "0.054053, 0.054129, 0.05455, 0.054929" \
+            "0.056199, 0.056098, 0.056319, 0.056675", \
+            "0.054386, 0.054289, 0.054513, 0.054848", \
+            "0.054659, 0.054548, 0.054755, 0.055081" \
           );
         }
       }
@@ -346,18 +346,18 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "-0.00037865, -0.00037834, -0.00037822, -0.00037814", \
-            "-0.00073622, -0.00073645, -0.00073659, -0.00073569", \
-            "0.0034264, 0.0034259, 0.0034286, 0.0034249" \
+            "-0.00037737, -0.00037713, -0.00037698, -0.00037692", \
+            "-0.00073175, -0.0007314, -0.00073206, -0.00073212", \
+            "0.0034426, 0.0034417, 0.0034401, 0.003439" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.018417, 0.018418, 0.01842, 0.018419", \
-            "0.018134, 0.018134, 0.018134, 0.018134", \
-            "0.022935, 0.022934, 0.022936, 0.022936" \
+            "0.018059, 0.01806, 0.018061, 0.018062", \
+            "0.017789, 0.017789, 0.017788, 0.017789", \
+            "0.022605, 0.022607, 0.022606, 0.022606" \
           );
         }
       }
@@ -369,36 +369,36 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.98175, 1.0846, 1.3331, 1.6881", \
-            "1.0363, 1.1386, 1.3862, 1.7403", \
-            "1.8054, 1.9074, 2.1544, 2.508" \
+            "1.254, 1.3566, 1.6028, 1.9578", \
+            "1.319, 1.4216, 1.668, 2.023", \
+            "2.1003, 2.2029, 2.4493, 2.8042" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.16097, 0.32298, 0.75591, 1.4059", \
-            "0.15997, 0.32196, 0.75477, 1.4044", \
-            "0.16057, 0.32167, 0.75328, 1.4041" \
+            "0.16812, 0.32668, 0.75725, 1.4073", \
+            "0.16807, 0.3269, 0.75881, 1.4078", \
+            "0.16821, 0.32678, 0.75912, 1.4077" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "1.6406, 1.7629, 1.9691, 2.2005", \
-            "1.716, 1.8383, 2.045, 2.2766", \
-            "2.3078, 2.4304, 2.6372, 2.8685" \
+            "1.6288, 1.7815, 2.0345, 2.3022", \
+            "1.7044, 1.857, 2.1101, 2.378", \
+            "2.3433, 2.496, 2.7491, 3.0171" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.26706, 0.37851, 0.60635, 0.92841", \
-            "0.26705, 0.3785, 0.60728, 0.93159", \
-            "0.26713, 0.37843, 0.60742, 0.93151" \
+            "0.34271, 0.47986, 0.73415, 1.062", \
+            "0.34265, 0.48026, 0.73524, 1.0659", \
+            "0.34272, 0.48004, 0.73562, 1.065" \
           );
         }
       }
@@ -409,18 +409,18 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.085698, 0.086398, 0.08746, 0.088106", \
-            "0.082798, 0.083496, 0.084561, 0.085123", \
-            "0.081133, 0.081805, 0.08284, 0.083398" \
+            "0.085267, 0.085881, 0.086846, 0.08752", \
+            "0.084946, 0.085557, 0.086571, 0.087161", \
+            "0.084523, 0.08513, 0.086152, 0.086726" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.21953, 0.21956, 0.21984, 0.22017", \
-            "0.21964, 0.21968, 0.21998, 0.2203", \
-            "0.22941, 0.22945, 0.22975, 0.23006" \
+            "0.23033, 0.23024, 0.2305, 0.23083", \
+            "0.23033, 0.23029, 0.23055, 0.23087", \
+            "0.23853, 0.23848, 0.23874, 0.23906" \
           );
         }
       }
@@ -431,18 +431,18 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "5.2252e-08, 5.0881e-08, 5.5537e-08, 5.7177e-08", \
-            "-8.6076e-09, -8.0118e-09, -6.186e-09, -5.4e-09", \
-            "-1.3172e-08, -1.021e-08, -7.3648e-09, -1.3281e-08" \
+            "4.5163e-08, 4.9192e-08, 5.5855e-08, 5.8746e-08", \
+            "-9.7098e-09, -9.8658e-09, -8.91e-09, -7.3254e-09", \
+            "-1.2465e-08, -9.5458e-09, -1.1795e-08, -1.0128e-08" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "-7.7014e-08, -7.6686e-08, -7.67e-08, -7.6584e-08", \
-            "-2.5019e-08, -2.2151e-08, -2.2196e-08, -2.2474e-08", \
-            "-1.3377e-08, -1.4063e-08, -1.298e-08, -1.2945e-08" \
+            "-7.9491e-08, -7.94e-08, -7.9374e-08, -7.9334e-08", \
+            "-2.402e-08, -2.3737e-08, -2.4713e-08, -2.4809e-08", \
+            "-1.3079e-08, -1.2347e-08, -1.2783e-08, -1.276e-08" \
           );
         }
       }
@@ -462,36 +462,36 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.28427, 0.38188, 0.62544, 0.97902", \
-            "0.35476, 0.45155, 0.69341, 1.0452", \
-            "0.69593, 0.79204, 1.0334, 1.385" \
+            "0.2914, 0.3869, 0.62671, 0.97807", \
+            "0.36316, 0.45853, 0.6985, 1.0494", \
+            "0.70094, 0.79605, 1.0365, 1.3884" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.13041, 0.29805, 0.74005, 1.3967", \
-            "0.12927, 0.29602, 0.73698, 1.3938", \
-            "0.13357, 0.29723, 0.73449, 1.3918" \
+            "0.13639, 0.30203, 0.74151, 1.3984", \
+            "0.13608, 0.3013, 0.74217, 1.3982", \
+            "0.14036, 0.30336, 0.7424, 1.3978" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "1.4311, 1.566, 1.7863, 2.0268", \
-            "1.4656, 1.5996, 1.8194, 2.0601", \
-            "2.1475, 2.2808, 2.5004, 2.7407" \
+            "1.7758, 1.9417, 2.2123, 2.494", \
+            "1.7875, 1.952, 2.2217, 2.5033", \
+            "2.309, 2.4723, 2.74, 3.0204" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.27024, 0.39012, 0.624, 0.94588", \
-            "0.26998, 0.3898, 0.62472, 0.94794", \
-            "0.2698, 0.3894, 0.62358, 0.94686" \
+            "0.37084, 0.51636, 0.77809, 1.1081", \
+            "0.3699, 0.51557, 0.77866, 1.111", \
+            "0.36848, 0.51322, 0.77603, 1.1086" \
           );
         }
       }
@@ -502,18 +502,18 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.0648, 0.065398, 0.065869, 0.066114", \
-            "0.057548, 0.05815, 0.05872, 0.05889", \
-            "0.05385, 0.054357, 0.054972, 0.055261" \
+            "0.055715, 0.056379, 0.056934, 0.057265", \
+            "0.053887, 0.054556, 0.055213, 0.055437", \
+            "0.054032, 0.054586, 0.055341, 0.055658" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.21902, 0.21916, 0.21963, 0.22015", \
-            "0.21568, 0.21581, 0.21628, 0.21677", \
-            "0.22242, 0.22252, 0.22298, 0.22346" \
+            "0.21814, 0.21805, 0.21832, 0.21877", \
+            "0.21487, 0.21478, 0.21503, 0.21545", \
+            "0.21337, 0.21326, 0.21347, 0.21384" \
           );
         }
       }
@@ -524,18 +524,18 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.018418, 0.018413, 0.018414, 0.018414", \
-            "0.018133, 0.018127, 0.018126, 0.018126", \
-            "0.022941, 0.022931, 0.022924, 0.022925" \
+            "0.01806, 0.018056, 0.018057, 0.018057", \
+            "0.017786, 0.017782, 0.017781, 0.017781", \
+            "0.022611, 0.022601, 0.022595, 0.022595" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "-0.00037789, -0.00037755, -0.00037737, -0.0003773", \
-            "-0.00073613, -0.00073634, -0.00073638, -0.00073641", \
-            "0.0034249, 0.0034248, 0.0034247, 0.0034247" \
+            "-0.00037666, -0.00037632, -0.00037609, -0.00037602", \
+            "-0.000732, -0.00073182, -0.00073176, -0.00073175", \
+            "0.0034391, 0.0034397, 0.0034396, 0.0034396" \
           );
         }
       }
@@ -547,36 +547,36 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.23019, 0.33119, 0.58203, 0.9461", \
-            "0.30802, 0.40825, 0.65929, 1.0239", \
-            "0.82845, 0.94363, 1.2023, 1.5716" \
+            "0.24434, 0.34438, 0.59201, 0.95197", \
+            "0.32135, 0.42061, 0.66848, 1.0289", \
+            "0.81615, 0.92752, 1.1814, 1.5473" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.14085, 0.30856, 0.76089, 1.4236", \
-            "0.14119, 0.30882, 0.76176, 1.4236", \
-            "0.20577, 0.35644, 0.78781, 1.4395" \
+            "0.14932, 0.31565, 0.76174, 1.4211", \
+            "0.14971, 0.31582, 0.76184, 1.4213", \
+            "0.21148, 0.3604, 0.78771, 1.4375" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "2.0655, 2.1988, 2.4179, 2.6575", \
-            "2.0807, 2.2138, 2.433, 2.6728", \
-            "2.8229, 2.9559, 3.1748, 3.4143" \
+            "2.548, 2.7107, 2.9778, 3.2573", \
+            "2.6131, 2.7757, 3.0429, 3.3229", \
+            "3.3944, 3.5569, 3.8243, 4.104" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.2697, 0.38923, 0.6226, 0.94446", \
-            "0.26957, 0.38897, 0.62302, 0.94731", \
-            "0.26953, 0.38894, 0.62334, 0.9472" \
+            "0.36582, 0.50991, 0.77092, 1.1017", \
+            "0.36581, 0.51025, 0.77273, 1.1047", \
+            "0.36564, 0.51024, 0.7724, 1.1046" \
           );
         }
       }
@@ -587,18 +587,18 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.065283, 0.065842, 0.066304, 0.066566", \
-            "0.065458, 0.065926, 0.066432, 0.066697", \
-            "0.075566, 0.075783, 0.076106, 0.076461" \
+            "0.075808, 0.076345, 0.076896, 0.077234", \
+            "0.075898, 0.076348, 0.076916, 0.077272", \
+            "0.084618, 0.084781, 0.085054, 0.085459" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.24074, 0.24081, 0.24123, 0.24171", \
-            "0.23773, 0.23781, 0.23828, 0.23872", \
-            "0.23603, 0.23611, 0.23657, 0.237" \
+            "0.24058, 0.24046, 0.2407, 0.24112", \
+            "0.24019, 0.24011, 0.24036, 0.24076", \
+            "0.23976, 0.23967, 0.23993, 0.24033" \
           );
         }
       }
@@ -609,18 +609,18 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "-6.6659e-08, -7.0742e-08, -7.46e-08, -7.6584e-08", \
-            "-2.0699e-08, -2.0957e-08, -2.3899e-08, -2.2474e-08", \
-            "-7.7068e-09, -9.9322e-09, -1.1541e-08, -1.2945e-08" \
+            "-6.8308e-08, -7.3236e-08, -7.4895e-08, -7.9334e-08", \
+            "-1.5507e-08, -1.8301e-08, -2.3729e-08, -2.4809e-08", \
+            "-1.057e-08, -1.244e-08, -1.105e-08, -1.276e-08" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "5.5768e-08, 5.6859e-08, 5.7997e-08, 5.7177e-08", \
-            "-6.1212e-09, -7.1664e-09, -5.493e-09, -5.4e-09", \
-            "-1.221e-08, -1.5301e-08, -1.3681e-08, -1.3281e-08" \
+            "5.276e-08, 5.8633e-08, 6.0388e-08, 5.8746e-08", \
+            "-7.6458e-09, -1.1686e-08, -1.095e-08, -7.3254e-09", \
+            "-1.2034e-08, -1.3301e-08, -1.362e-08, -1.0128e-08" \
           );
         }
       }
@@ -822,29 +822,29 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
       voltage_name : vss;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 179.28;
+    cell_leakage_power : 0.62298;
     leakage_power () {
       when : "!c2p & !c2p_en";
-      value : 179.2;
+      value : 0.54239;
     }
     leakage_power () {
       when : "!c2p & c2p_en";
-      value : 179.28;
+      value : 0.62298;
     }
     leakage_power () {
       when : "c2p & !c2p_en";
-      value : 179.18;
+      value : 0.51908;
     }
     leakage_power () {
       when : "c2p & c2p_en";
-      value : 179.24;
+      value : 0.57501;
     }
     pin (c2p) {
       direction : input;
       related_power_pin : vdd;
       related_ground_pin : vss;
-      capacitance : 0.013159;
-      rise_capacitance : 0.013159;
+      capacitance : 0.013156;
+      rise_capacitance : 0.013156;
       fall_capacitance : 0.013153;
       max_transition : 2.5;
     }
@@ -852,9 +852,9 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
       direction : input;
       related_power_pin : vdd;
       related_ground_pin : vss;
-      capacitance : 0.0097707;
-      rise_capacitance : 0.0097707;
-      fall_capacitance : 0.0095682;
+      capacitance : 0.0097703;
+      rise_capacitance : 0.0097703;
+      fall_capacitance : 0.0096367;
       max_transition : 2.5;
     }
     pin (pad) {
@@ -862,9 +862,9 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
       related_power_pin : vddio;
       related_ground_pin : vss;
       is_pad : true;
-      capacitance : 0.28453;
-      rise_capacitance : 0.28444;
-      fall_capacitance : 0.28453;
+      capacitance : 0.31401;
+      rise_capacitance : 0.31395;
+      fall_capacitance : 0.31401;
       function : "c2p";
       three_state : "!c2p_en";
       max_capacitance : 60;
@@ -876,36 +876,36 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "5.7494, 8.2393, 9.945, 10.796", \
-            "5.7964, 8.2862, 9.9921, 10.843", \
-            "5.8973, 8.3871, 10.093, 10.944" \
+            "6.0983, 8.587, 10.293, 11.143", \
+            "6.1458, 8.6342, 10.34, 11.191", \
+            "6.2513, 8.74, 10.446, 11.296" \
           );
         }
         rise_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.26927, 4.8634, 8.041, 9.6673", \
-            "0.26927, 4.861, 8.046, 9.6562", \
-            "0.26929, 4.8612, 8.0402, 9.6565" \
+            "0.2741, 4.8592, 8.0416, 9.6495", \
+            "0.27412, 4.857, 8.0416, 9.65", \
+            "0.27397, 4.8572, 8.0412, 9.6495" \
           );
         }
         cell_fall (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "4.46, 7.0169, 8.7361, 9.5984", \
-            "4.5269, 7.0838, 8.8031, 9.6644", \
-            "4.7773, 7.3341, 9.0534, 9.9157" \
+            "4.5461, 7.1011, 8.8204, 9.6801", \
+            "4.6132, 7.168, 8.8873, 9.7491", \
+            "4.8642, 7.419, 9.1384, 10" \
           );
         }
         fall_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.31974, 4.9644, 8.2383, 9.8559", \
-            "0.31974, 4.9644, 8.2384, 9.8497", \
-            "0.31979, 4.9645, 8.2382, 9.8571" \
+            "0.32367, 4.9696, 8.2412, 9.8644", \
+            "0.32374, 4.9696, 8.2413, 9.8396", \
+            "0.32391, 4.9696, 8.2415, 9.8366" \
           );
         }
       }
@@ -916,18 +916,18 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "3.3689, 3.5353, 3.613, 3.6263", \
-            "3.3687, 3.5287, 3.6126, 3.6208", \
-            "3.3665, 3.5279, 3.6123, 3.621" \
+            "3.3694, 3.4717, 3.5051, 3.5104", \
+            "3.3692, 3.4712, 3.5054, 3.5109", \
+            "3.3676, 3.4733, 3.5061, 3.512" \
           );
         }
         fall_power (energy_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "2.4424, 2.79, 2.8078, 2.8127", \
-            "2.4421, 2.7893, 2.8071, 2.8119", \
-            "2.4397, 2.7846, 2.8017, 2.8062" \
+            "2.5198, 2.8641, 2.8817, 2.8865", \
+            "2.5204, 2.8639, 2.8815, 2.8863", \
+            "2.5226, 2.8628, 2.8797, 2.8842" \
           );
         }
       }
@@ -938,18 +938,18 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.097857, 0.097851, 0.097851, 0.097851", \
-            "0.096781, 0.096776, 0.096776, 0.096776", \
-            "0.1123, 0.1123, 0.1123, 0.1123" \
+            "0.097451, 0.097431, 0.097431, 0.097431", \
+            "0.096364, 0.096346, 0.096346, 0.096346", \
+            "0.11187, 0.11186, 0.11186, 0.11186" \
           );
         }
         fall_power (energy_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.11156, 0.11147, 0.11154, 0.11144", \
-            "0.1109, 0.11091, 0.11089, 0.11091", \
-            "0.12647, 0.12651, 0.12652, 0.12645" \
+            "0.1116, 0.11173, 0.1117, 0.11158", \
+            "0.11101, 0.11104, 0.11103, 0.11103", \
+            "0.12656, 0.12658, 0.12658, 0.12659" \
           );
         }
       }
@@ -961,36 +961,36 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "3.574, 6.059, 7.7683, 8.6177", \
-            "3.6309, 6.116, 7.8252, 8.6746", \
-            "3.8355, 6.3205, 8.0298, 8.8792" \
+            "3.9855, 6.4695, 8.1747, 9.0272", \
+            "4.0423, 6.5268, 8.2338, 9.0848", \
+            "4.2443, 6.7283, 8.4339, 9.2864" \
           );
         }
         rise_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.27746, 4.8594, 8.0658, 9.6718", \
-            "0.27746, 4.8594, 8.0658, 9.6718", \
-            "0.27746, 4.8594, 8.0658, 9.6718" \
+            "0.28238, 4.8568, 8.0561, 9.6394", \
+            "0.28235, 4.8632, 8.0614, 9.6425", \
+            "0.28234, 4.8567, 8.0577, 9.6426" \
           );
         }
         cell_fall (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "2.1581, 4.6996, 6.4182, 7.2792", \
-            "2.214, 4.7555, 6.4741, 7.3352", \
-            "2.425, 4.9666, 6.6852, 7.5463" \
+            "2.2185, 4.7581, 6.4767, 7.3377", \
+            "2.2744, 4.8141, 6.5327, 7.3936", \
+            "2.4854, 5.025, 6.7436, 7.6046" \
           );
         }
         fall_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.343, 4.9717, 8.2282, 9.8573", \
-            "0.343, 4.9717, 8.2282, 9.8573", \
-            "0.34278, 4.9547, 8.2278, 9.8573" \
+            "0.34743, 4.9718, 8.224, 9.8625", \
+            "0.34744, 4.9718, 8.2258, 9.8625", \
+            "0.34738, 4.9731, 8.2252, 9.8626" \
           );
         }
       }
@@ -1001,18 +1001,18 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "4.0083, 4.1187, 4.3235, 4.3791", \
-            "4.0079, 4.1182, 4.3229, 4.3786", \
-            "4.0025, 4.1126, 4.3172, 4.3729" \
+            "4.0084, 4.0652, 4.1221, 4.1496", \
+            "4.008, 4.0558, 4.135, 4.1487", \
+            "4.0064, 4.0632, 4.1207, 4.1488" \
           );
         }
         fall_power (energy_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "2.0221, 2.0057, 2.0057, 2.0056", \
-            "2.0213, 2.0052, 2.0051, 2.005", \
-            "2.0148, 1.9995, 1.9996, 1.9996" \
+            "2.1012, 2.0818, 2.0819, 2.0818", \
+            "2.1009, 2.0817, 2.0819, 2.0818", \
+            "2.098, 2.0802, 2.0802, 2.0801" \
           );
         }
       }
@@ -1023,18 +1023,18 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.099104, 0.099223, 0.099223, 0.099255", \
-            "0.098057, 0.098127, 0.098101, 0.098154", \
-            "0.10591, 0.10594, 0.10595, 0.10596" \
+            "0.098572, 0.098455, 0.098623, 0.098602", \
+            "0.097421, 0.097473, 0.097468, 0.097496", \
+            "0.10526, 0.10529, 0.1053, 0.10531" \
           );
         }
         fall_power (energy_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.10049, 0.10051, 0.10059, 0.10057", \
-            "0.099476, 0.099507, 0.099525, 0.099529", \
-            "0.10744, 0.10747, 0.10748, 0.10749" \
+            "0.10101, 0.10093, 0.10102, 0.10101", \
+            "0.099927, 0.099946, 0.099962, 0.099968", \
+            "0.10788, 0.1079, 0.1079, 0.10791" \
           );
         }
       }
@@ -1046,36 +1046,36 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "3.3309, 3.3323, 3.3321, 3.3324", \
-            "3.3976, 3.399, 3.3991, 3.3993", \
-            "3.6412, 3.6424, 3.6425, 3.6424" \
+            "3.6669, 3.6681, 3.6683, 3.668", \
+            "3.7367, 3.7377, 3.7378, 3.7379", \
+            "4.0058, 4.0069, 4.007, 4.007" \
           );
         }
         rise_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.28066, 0.28065, 0.28048, 0.28064", \
-            "0.28063, 0.28065, 0.28064, 0.28064", \
-            "0.28073, 0.28066, 0.28065, 0.28062" \
+            "0.28159, 0.28122, 0.28133, 0.28117", \
+            "0.28169, 0.2812, 0.28125, 0.28126", \
+            "0.28167, 0.2812, 0.28132, 0.28133" \
           );
         }
         cell_fall (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "2.2718, 2.2722, 2.2721, 2.2721", \
-            "2.3422, 2.3426, 2.3419, 2.3419", \
-            "2.6216, 2.6217, 2.6216, 2.6216" \
+            "2.3175, 2.3174, 2.3174, 2.3174", \
+            "2.3878, 2.388, 2.3881, 2.388", \
+            "2.6681, 2.6681, 2.668, 2.668" \
           );
         }
         fall_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.54525, 0.54458, 0.54439, 0.54434", \
-            "0.54517, 0.54452, 0.54369, 0.54364", \
-            "0.54555, 0.54456, 0.54433, 0.54427" \
+            "0.5479, 0.54685, 0.54666, 0.5466", \
+            "0.54767, 0.54687, 0.54671, 0.54662", \
+            "0.54791, 0.54688, 0.54666, 0.54661" \
           );
         }
       }

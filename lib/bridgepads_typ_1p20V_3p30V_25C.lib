@@ -215,7 +215,7 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
     }
   }
   cell (bp_level_up) {
-    area : 674.67;
+    area : 743.33;
     is_level_shifter : true;
     level_shifter_type : LH;
     pg_pin (vddio) {
@@ -230,22 +230,22 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
       voltage_name : vss;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 0.075463;
+    cell_leakage_power : 0.075982;
     leakage_power () {
       when : "!a & !rst";
-      value : 0.075463;
+      value : 0.075982;
     }
     leakage_power () {
       when : "!a & rst";
-      value : 0.073444;
+      value : 0.075779;
     }
     leakage_power () {
       when : "a & !rst";
-      value : 0.072483;
+      value : 0.073002;
     }
     leakage_power () {
       when : "a & rst";
-      value : 0.07002;
+      value : 0.071999;
     }
     pin (a) {
       direction : input;
@@ -253,9 +253,9 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
       related_ground_pin : vss;
       level_shifter_data_pin : true;
       input_voltage : vdd_input;
-      capacitance : 0.02866;
-      rise_capacitance : 0.028647;
-      fall_capacitance : 0.02866;
+      capacitance : 0.028479;
+      rise_capacitance : 0.028465;
+      fall_capacitance : 0.028479;
       max_transition : 2.5;
     }
     pin (rst) {
@@ -264,9 +264,9 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
       related_ground_pin : vss;
       level_shifter_enable_pin : true;
       input_voltage : vddio_input;
-      capacitance : 0.012525;
-      rise_capacitance : 0.012521;
-      fall_capacitance : 0.012525;
+      capacitance : 0.012639;
+      rise_capacitance : 0.012636;
+      fall_capacitance : 0.012639;
       max_transition : 2.5;
     }
     pin (y) {
@@ -284,36 +284,36 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.251, 0.29932, 0.39581, 0.52508", \
-            "0.34115, 0.38893, 0.48449, 0.61357", \
-            "1.3862, 1.4385, 1.5348, 1.6578" \
+            "0.23244, 0.27638, 0.36737, 0.496", \
+            "0.32189, 0.36574, 0.45656, 0.5851", \
+            "1.2404, 1.2941, 1.394, 1.518" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.1231, 0.18578, 0.34237, 0.58896", \
-            "0.12108, 0.18354, 0.3405, 0.58734", \
-            "0.16835, 0.22854, 0.37427, 0.60693" \
+            "0.10775, 0.16773, 0.32683, 0.58161", \
+            "0.10729, 0.16739, 0.32651, 0.58131", \
+            "0.17353, 0.23574, 0.38084, 0.6164" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.70228, 0.74946, 0.84111, 0.95122", \
-            "0.75202, 0.79898, 0.89049, 1.0005", \
-            "1.1121, 1.1592, 1.2509, 1.3611" \
+            "0.75802, 0.81329, 0.91937, 1.0439", \
+            "0.82929, 0.88459, 0.99066, 1.1152", \
+            "1.1989, 1.2544, 1.3607, 1.4856" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.12688, 0.17802, 0.29114, 0.45284", \
-            "0.12687, 0.17806, 0.29115, 0.45294", \
-            "0.12773, 0.17902, 0.29253, 0.4542" \
+            "0.17849, 0.2374, 0.35913, 0.52303", \
+            "0.1785, 0.23745, 0.3592, 0.52309", \
+            "0.17984, 0.23903, 0.36098, 0.52448" \
           );
         }
       }
@@ -324,18 +324,18 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.37221, 0.36505, 0.35958, 0.35809", \
-            "0.3673, 0.36033, 0.35485, 0.35339", \
-            "0.52083, 0.50959, 0.49595, 0.48678" \
+            "0.36667, 0.36137, 0.35747, 0.35633", \
+            "0.36584, 0.36057, 0.35659, 0.35538", \
+            "0.49031, 0.47706, 0.46229, 0.45232" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.36509, 0.35665, 0.34869, 0.34491", \
-            "0.34952, 0.34094, 0.33282, 0.32888", \
-            "0.36189, 0.35319, 0.34481, 0.34068" \
+            "0.34716, 0.33501, 0.31991, 0.31125", \
+            "0.34666, 0.33452, 0.31943, 0.31076", \
+            "0.36586, 0.35363, 0.33832, 0.32949" \
           );
         }
       }
@@ -346,18 +346,18 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "-0.00037762, -0.00037748, -0.00037741, -0.00037733", \
-            "-0.00073461, -0.00073471, -0.00073506, -0.00073443", \
-            "0.0034255, 0.0034245, 0.0034261, 0.0034279" \
+            "-0.00037567, -0.00037543, -0.0003754, -0.00037537", \
+            "-0.0007312, -0.00073065, -0.00073104, -0.00073122", \
+            "0.0034367, 0.0034375, 0.0034389, 0.0034418" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.021053, 0.021053, 0.021052, 0.021053", \
-            "0.020774, 0.020774, 0.020772, 0.020772", \
-            "0.025598, 0.025598, 0.025597, 0.025596" \
+            "0.02053, 0.020529, 0.020529, 0.020529", \
+            "0.020261, 0.02026, 0.020259, 0.020259", \
+            "0.0251, 0.025099, 0.025097, 0.025096" \
           );
         }
       }
@@ -369,36 +369,36 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.49139, 0.54094, 0.63792, 0.76604", \
-            "0.52943, 0.57776, 0.67299, 0.80063", \
-            "1.0222, 1.0706, 1.1653, 1.2921" \
+            "0.56009, 0.60559, 0.69766, 0.82555", \
+            "0.61011, 0.6556, 0.74766, 0.87556", \
+            "1.1722, 1.2187, 1.3118, 1.4394" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.13424, 0.19688, 0.34944, 0.59325", \
-            "0.12903, 0.19081, 0.34374, 0.58913", \
-            "0.1327, 0.19402, 0.34544, 0.59014" \
+            "0.1178, 0.17839, 0.33431, 0.58385", \
+            "0.11784, 0.17841, 0.3343, 0.58399", \
+            "0.12399, 0.1849, 0.33976, 0.58716" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.55678, 0.60401, 0.69588, 0.80614", \
-            "0.5992, 0.64646, 0.73835, 0.84862", \
-            "0.73418, 0.78157, 0.87357, 0.9839" \
+            "0.6484, 0.7038, 0.81011, 0.93478", \
+            "0.69135, 0.74679, 0.85309, 0.97777", \
+            "0.85809, 0.91358, 1.0198, 1.1446" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.12945, 0.18105, 0.29421, 0.45598", \
-            "0.12946, 0.18105, 0.29412, 0.45593", \
-            "0.13085, 0.18239, 0.29502, 0.45663" \
+            "0.17618, 0.23552, 0.35782, 0.52224", \
+            "0.17617, 0.23551, 0.35778, 0.52249", \
+            "0.17653, 0.2358, 0.35855, 0.52286" \
           );
         }
       }
@@ -409,18 +409,18 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.48916, 0.48081, 0.47376, 0.471", \
-            "0.46604, 0.45837, 0.45195, 0.44953", \
-            "0.50368, 0.49562, 0.48818, 0.48485" \
+            "0.4923, 0.48563, 0.48018, 0.47876", \
+            "0.49099, 0.48434, 0.47896, 0.4775", \
+            "0.55665, 0.54919, 0.54282, 0.54031" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.99824, 0.98945, 0.98088, 0.97635", \
-            "1.011, 1.0022, 0.99369, 0.98922", \
-            "1.2554, 1.2464, 1.2376, 1.233" \
+            "1.0772, 1.0652, 1.0504, 1.042", \
+            "1.087, 1.075, 1.0602, 1.0519", \
+            "1.3154, 1.3034, 1.2884, 1.28" \
           );
         }
       }
@@ -431,18 +431,18 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "7.1862e-08, 5.8877e-08, 6.2346e-08, 6.4687e-08", \
-            "-2.3543e-08, -2.4938e-08, -2.524e-08, -2.3548e-08", \
-            "-1.0433e-08, -1.1415e-08, -4.4158e-09, -1.0841e-08" \
+            "7.3971e-08, 5.6084e-08, 6.7782e-08, 8.203e-08", \
+            "-1.7581e-08, -1.8292e-08, -2.0841e-08, -2.0185e-08", \
+            "-1.1607e-08, -1.3468e-08, -1.5813e-08, -7.7884e-09" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "-2.1681e-08, -2.1037e-08, -2.0354e-08, -1.971e-08", \
-            "-3.2166e-09, -3.3774e-09, -3.4542e-09, -2.157e-09", \
-            "-9.0874e-09, -9.1336e-09, -9.9784e-09, -9.6628e-09" \
+            "-2.8814e-08, -2.8631e-08, -2.8278e-08, -2.8515e-08", \
+            "-7.2426e-09, -4.8708e-09, -6.558e-09, -6.7068e-09", \
+            "-1.3769e-08, -1.2953e-08, -1.1948e-08, -1.4059e-08" \
           );
         }
       }
@@ -462,36 +462,36 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.32879, 0.37673, 0.47234, 0.60104", \
-            "0.39685, 0.44408, 0.53854, 0.66683", \
-            "0.76955, 0.81795, 0.91287, 1.04" \
+            "0.31017, 0.35386, 0.44422, 0.57221", \
+            "0.38194, 0.4256, 0.51596, 0.64394", \
+            "0.74439, 0.78975, 0.88146, 1.0087" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.11217, 0.17597, 0.33342, 0.5825", \
-            "0.10967, 0.17288, 0.33035, 0.57995", \
-            "0.11802, 0.18149, 0.33643, 0.58338" \
+            "0.10356, 0.16368, 0.32291, 0.57663", \
+            "0.10353, 0.16362, 0.32286, 0.57676", \
+            "0.1134, 0.17452, 0.33093, 0.58142" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.63386, 0.6841, 0.78003, 0.8938", \
-            "0.71409, 0.76416, 0.85998, 0.97369", \
-            "1.7355, 1.7854, 1.881, 1.9946" \
+            "0.70667, 0.76415, 0.87379, 1.002", \
+            "0.79161, 0.84904, 0.95865, 1.0869", \
+            "1.72, 1.7774, 1.887, 2.0151" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.13223, 0.18605, 0.30119, 0.4632", \
-            "0.13217, 0.18601, 0.30134, 0.46369", \
-            "0.13216, 0.18606, 0.30125, 0.4634" \
+            "0.18836, 0.24937, 0.37352, 0.53853", \
+            "0.18831, 0.24934, 0.37365, 0.5391", \
+            "0.18829, 0.24926, 0.37379, 0.53877" \
           );
         }
       }
@@ -502,18 +502,18 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.33572, 0.3288, 0.32357, 0.32163", \
-            "0.31982, 0.31335, 0.30852, 0.30674", \
-            "0.33137, 0.32396, 0.31735, 0.31414" \
+            "0.30296, 0.2983, 0.29543, 0.29536", \
+            "0.30245, 0.29781, 0.29494, 0.2949", \
+            "0.32065, 0.31458, 0.30962, 0.3081" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "1.0076, 0.99847, 0.98951, 0.98509", \
-            "1.0028, 0.99359, 0.98461, 0.98015", \
-            "1.1362, 1.1269, 1.1176, 1.113" \
+            "1.0049, 0.99206, 0.97555, 0.96608", \
+            "1.0039, 0.99108, 0.97461, 0.96525", \
+            "1.1008, 1.088, 1.0713, 1.0616" \
           );
         }
       }
@@ -524,18 +524,18 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.021051, 0.021054, 0.021054, 0.021053", \
-            "0.020771, 0.020773, 0.020772, 0.020771", \
-            "0.025596, 0.025596, 0.025595, 0.025593" \
+            "0.020529, 0.020534, 0.020532, 0.020531", \
+            "0.020258, 0.020262, 0.02026, 0.020258", \
+            "0.025094, 0.025099, 0.025098, 0.025094" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "-0.00037721, -0.00037693, -0.00037677, -0.00037677", \
-            "-0.00073467, -0.00073446, -0.00073446, -0.00073445", \
-            "0.0034279, 0.0034277, 0.0034274, 0.0034273" \
+            "-0.00037522, -0.00037497, -0.00037481, -0.00037475", \
+            "-0.0007311, -0.00073116, -0.00073122, -0.00073124", \
+            "0.0034417, 0.0034417, 0.0034418, 0.0034418" \
           );
         }
       }
@@ -547,36 +547,36 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.09907, 0.13652, 0.2279, 0.36179", \
-            "0.1393, 0.17642, 0.26656, 0.40019", \
-            "0.049655, 0.10189, 0.20328, 0.33808" \
+            "0.10349, 0.14043, 0.23061, 0.36253", \
+            "0.14085, 0.1774, 0.26641, 0.39816", \
+            "-0.020678, 0.029842, 0.12886, 0.2603" \
           );
         }
         rise_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.063008, 0.12755, 0.30741, 0.57491", \
-            "0.069971, 0.13235, 0.30902, 0.57545", \
-            "0.14719, 0.21203, 0.3737, 0.62772" \
+            "0.066473, 0.13047, 0.30749, 0.57421", \
+            "0.07329, 0.13502, 0.30925, 0.57483", \
+            "0.14875, 0.21227, 0.37027, 0.62234" \
           );
         }
         cell_fall (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.86717, 0.9174, 1.0133, 1.127", \
-            "0.88241, 0.9324, 1.028, 1.1416", \
-            "1.3542, 1.4042, 1.4999, 1.6135" \
+            "1.0121, 1.0694, 1.1787, 1.3066", \
+            "1.0621, 1.1194, 1.2286, 1.3566", \
+            "1.628, 1.6851, 1.7942, 1.9219" \
           );
         }
         fall_transition (delay_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.13223, 0.1861, 0.30121, 0.46369", \
-            "0.13215, 0.18615, 0.30128, 0.46323", \
-            "0.13277, 0.1867, 0.30215, 0.46432" \
+            "0.1864, 0.24716, 0.37112, 0.53702", \
+            "0.18636, 0.2472, 0.37146, 0.53676", \
+            "0.1859, 0.24667, 0.37038, 0.53571" \
           );
         }
       }
@@ -587,18 +587,18 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "0.31706, 0.31891, 0.3213, 0.32295", \
-            "0.33416, 0.33387, 0.33448, 0.33582", \
-            "0.60262, 0.5945, 0.58607, 0.57963" \
+            "0.38329, 0.38509, 0.38701, 0.38862", \
+            "0.39714, 0.39685, 0.39711, 0.39848", \
+            "0.64912, 0.64116, 0.63283, 0.62661" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "1.147, 1.1379, 1.1289, 1.1244", \
-            "1.1259, 1.1167, 1.1075, 1.1029", \
-            "1.1617, 1.1524, 1.1431, 1.1383" \
+            "1.1704, 1.1577, 1.1414, 1.1322", \
+            "1.169, 1.1563, 1.1401, 1.1309", \
+            "1.2319, 1.2192, 1.2029, 1.1937" \
           );
         }
       }
@@ -609,18 +609,18 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "-4.8271e-08, -2.4644e-08, -2.2852e-08, -1.971e-08", \
-            "-6.9036e-09, -7.4268e-09, -9.4842e-09, -2.157e-09", \
-            "-6.9082e-09, -9.6696e-10, -7.7632e-09, -9.6628e-09" \
+            "-3.861e-08, -2.9575e-08, -2.7199e-08, -2.8515e-08", \
+            "-2.1384e-09, -1.0438e-08, -1.3481e-08, -6.7068e-09", \
+            "-4.9956e-10, 1.5716e-09, -1.1768e-08, -1.4059e-08" \
           );
         }
         fall_power (energy_3x4_2) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("0.005, 0.02, 0.06, 0.12");
           values ( \
-            "6.0247e-08, 6.1368e-08, 6.4954e-08, 6.4687e-08", \
-            "-2.3225e-08, -2.4998e-08, -2.4509e-08, -2.3548e-08", \
-            "-1.25e-08, -9.8644e-09, -1.0444e-08, -1.0841e-08" \
+            "7.1746e-08, 7.3965e-08, 7.2827e-08, 8.203e-08", \
+            "-1.5876e-08, -2.1961e-08, -2.0379e-08, -2.0185e-08", \
+            "-9.4858e-09, -1.4766e-08, -1.2464e-08, -7.7884e-09" \
           );
         }
       }
@@ -822,39 +822,39 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
       voltage_name : vss;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 2533;
+    cell_leakage_power : 0.78426;
     leakage_power () {
       when : "!c2p & !c2p_en";
-      value : 2532.9;
+      value : 0.70158;
     }
     leakage_power () {
       when : "!c2p & c2p_en";
-      value : 2533;
+      value : 0.78426;
     }
     leakage_power () {
       when : "c2p & !c2p_en";
-      value : 2532.8;
+      value : 0.55795;
     }
     leakage_power () {
       when : "c2p & c2p_en";
-      value : 2532.9;
+      value : 0.62127;
     }
     pin (c2p) {
       direction : input;
       related_power_pin : vdd;
       related_ground_pin : vss;
-      capacitance : 0.013161;
+      capacitance : 0.013158;
       rise_capacitance : 0.013158;
-      fall_capacitance : 0.013161;
+      fall_capacitance : 0.013152;
       max_transition : 2.5;
     }
     pin (c2p_en) {
       direction : input;
       related_power_pin : vdd;
       related_ground_pin : vss;
-      capacitance : 0.0097696;
-      rise_capacitance : 0.0097696;
-      fall_capacitance : 0.0096063;
+      capacitance : 0.0097695;
+      rise_capacitance : 0.0097695;
+      fall_capacitance : 0.0096517;
       max_transition : 2.5;
     }
     pin (pad) {
@@ -862,9 +862,9 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
       related_power_pin : vddio;
       related_ground_pin : vss;
       is_pad : true;
-      capacitance : 0.27013;
-      rise_capacitance : 0.27003;
-      fall_capacitance : 0.27013;
+      capacitance : 0.29862;
+      rise_capacitance : 0.29856;
+      fall_capacitance : 0.29862;
       function : "c2p";
       three_state : "!c2p_en";
       max_capacitance : 60;
@@ -876,36 +876,36 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "2.403, 3.2688, 3.856, 4.1485", \
-            "2.4509, 3.3167, 3.9039, 4.1964", \
-            "2.5604, 3.4262, 4.0134, 4.3058" \
+            "2.5169, 3.382, 3.9677, 4.2622", \
+            "2.5647, 3.4298, 4.0155, 4.3101", \
+            "2.6748, 3.5399, 4.1256, 4.4202" \
           );
         }
         rise_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.11909, 1.8593, 3.0762, 3.6872", \
-            "0.11908, 1.8593, 3.0762, 3.6872", \
-            "0.11912, 1.8593, 3.0762, 3.6872" \
+            "0.12117, 1.8606, 3.0763, 3.6905", \
+            "0.12117, 1.8606, 3.0763, 3.6905", \
+            "0.12116, 1.8606, 3.0763, 3.6905" \
           );
         }
         cell_fall (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "1.8956, 2.9622, 3.6711, 4.0254", \
-            "1.9629, 3.0294, 3.7383, 4.0925", \
-            "2.2147, 3.2812, 3.9901, 4.3442" \
+            "1.8993, 2.9646, 3.6732, 4.0277", \
+            "1.9666, 3.0319, 3.7406, 4.0949", \
+            "2.2197, 3.285, 3.9937, 4.3483" \
           );
         }
         fall_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.13545, 2.0944, 3.4685, 4.1654", \
-            "0.1354, 2.0947, 3.468, 4.1666", \
-            "0.13534, 2.0943, 3.469, 4.1671" \
+            "0.13714, 2.0979, 3.4733, 4.1676", \
+            "0.13709, 2.0961, 3.475, 4.1625", \
+            "0.13705, 2.099, 3.4726, 4.1686" \
           );
         }
       }
@@ -916,18 +916,18 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "16.821, 17.324, 17.362, 17.559", \
-            "16.821, 17.326, 17.361, 17.561", \
-            "16.836, 17.343, 17.377, 17.578" \
+            "16.856, 17.338, 17.46, 17.48", \
+            "16.856, 17.338, 17.46, 17.48", \
+            "16.867, 17.348, 17.47, 17.49" \
           );
         }
         fall_power (energy_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "12.056, 14.346, 14.48, 14.516", \
-            "12.053, 14.343, 14.477, 14.513", \
-            "12.04, 14.329, 14.464, 14.499" \
+            "12.44, 14.708, 14.842, 14.878", \
+            "12.438, 14.706, 14.841, 14.876", \
+            "12.434, 14.703, 14.838, 14.873" \
           );
         }
       }
@@ -938,18 +938,18 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.10851, 0.10851, 0.10851, 0.10851", \
-            "0.10743, 0.10742, 0.10742, 0.10743", \
-            "0.12299, 0.12299, 0.12299, 0.12299" \
+            "0.10711, 0.10711, 0.10711, 0.10711", \
+            "0.10601, 0.10602, 0.10602, 0.10602", \
+            "0.12158, 0.12158, 0.12159, 0.12159" \
           );
         }
         fall_power (energy_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.11934, 0.11918, 0.11937, 0.11929", \
-            "0.11874, 0.11874, 0.11872, 0.11874", \
-            "0.13426, 0.13426, 0.13425, 0.13427" \
+            "0.11912, 0.11904, 0.11917, 0.11901", \
+            "0.11849, 0.11848, 0.11848, 0.11848", \
+            "0.134, 0.13401, 0.13401, 0.13402" \
           );
         }
       }
@@ -961,36 +961,36 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "1.6241, 2.4874, 3.0731, 3.3682", \
-            "1.6811, 2.5444, 3.13, 3.4244", \
-            "1.8911, 2.7544, 3.3399, 3.6342" \
+            "1.7202, 2.5828, 3.1684, 3.4611", \
+            "1.7772, 2.6398, 3.2253, 3.5183", \
+            "1.9876, 2.8502, 3.4362, 3.7286" \
           );
         }
         rise_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.12398, 1.8594, 3.0774, 3.6912", \
-            "0.12398, 1.8594, 3.0772, 3.6925", \
-            "0.12399, 1.8593, 3.0776, 3.6899" \
+            "0.1258, 1.8621, 3.0793, 3.6916", \
+            "0.126, 1.8621, 3.0799, 3.6918", \
+            "0.12579, 1.8621, 3.0802, 3.6914" \
           );
         }
         cell_fall (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "1.1113, 2.1667, 2.8747, 3.2291", \
-            "1.1673, 2.2226, 2.9306, 3.285", \
-            "1.3791, 2.4344, 3.1425, 3.4969" \
+            "1.0958, 2.1501, 2.8579, 3.2124", \
+            "1.1517, 2.206, 2.914, 3.2679", \
+            "1.3633, 2.4176, 3.1255, 3.4801" \
           );
         }
         fall_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.14514, 2.0951, 3.4729, 4.1634", \
-            "0.14512, 2.0967, 3.4727, 4.1636", \
-            "0.14531, 2.0966, 3.473, 4.1638" \
+            "0.14728, 2.0993, 3.4756, 4.164", \
+            "0.14744, 2.0996, 3.472, 4.1638", \
+            "0.14716, 2.0971, 3.4755, 4.1653" \
           );
         }
       }
@@ -1001,18 +1001,18 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "20.2, 20.555, 20.756, 21.126", \
-            "20.199, 20.556, 20.757, 21.157", \
-            "20.188, 20.544, 20.734, 21.059" \
+            "20.243, 20.617, 20.823, 20.986", \
+            "20.242, 20.614, 20.816, 20.986", \
+            "20.243, 20.617, 20.8, 20.989" \
           );
         }
         fall_power (energy_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "10.061, 10.006, 10.005, 10.004", \
-            "10.06, 10.005, 10.003, 10.003", \
-            "10.049, 9.9943, 9.9925, 9.9918" \
+            "10.433, 10.368, 10.365, 10.364", \
+            "10.433, 10.367, 10.365, 10.365", \
+            "10.434, 10.367, 10.365, 10.364" \
           );
         }
       }
@@ -1023,18 +1023,18 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.10851, 0.1086, 0.1086, 0.10865", \
-            "0.10741, 0.10747, 0.10746, 0.1075", \
-            "0.11523, 0.11526, 0.11527, 0.11528" \
+            "0.10684, 0.10672, 0.10696, 0.10697", \
+            "0.10582, 0.10587, 0.10584, 0.10589", \
+            "0.11362, 0.11364, 0.11366, 0.11367" \
           );
         }
         fall_power (energy_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.10992, 0.1098, 0.10986, 0.10993", \
-            "0.10887, 0.10891, 0.10892, 0.10893", \
-            "0.11684, 0.11688, 0.11688, 0.11689" \
+            "0.11011, 0.11002, 0.11005, 0.11011", \
+            "0.10903, 0.10904, 0.10905, 0.10904", \
+            "0.11698, 0.11698, 0.117, 0.117" \
           );
         }
       }
@@ -1046,36 +1046,36 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "1.5911, 1.5905, 1.5905, 1.5905", \
-            "1.661, 1.6604, 1.6604, 1.6605", \
-            "1.934, 1.9334, 1.9333, 1.9334" \
+            "1.6997, 1.6991, 1.6991, 1.6991", \
+            "1.7703, 1.7698, 1.7698, 1.7699", \
+            "2.0508, 2.0502, 2.0502, 2.0502" \
           );
         }
         rise_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.16522, 0.164, 0.16395, 0.16396", \
-            "0.16522, 0.16399, 0.16397, 0.16394", \
-            "0.16522, 0.164, 0.16397, 0.16396" \
+            "0.16559, 0.1644, 0.16436, 0.16435", \
+            "0.16559, 0.1644, 0.16436, 0.16435", \
+            "0.16559, 0.1644, 0.16436, 0.16435" \
           );
         }
         cell_fall (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "1.2359, 1.2353, 1.2351, 1.235", \
-            "1.3063, 1.3057, 1.3056, 1.3055", \
-            "1.5845, 1.5839, 1.5838, 1.5837" \
+            "1.2267, 1.2261, 1.2259, 1.2259", \
+            "1.2973, 1.2967, 1.2965, 1.2964", \
+            "1.5773, 1.5766, 1.5765, 1.5764" \
           );
         }
         fall_transition (delay_3x4_3) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
-            "0.26704, 0.26568, 0.26538, 0.2653", \
-            "0.26705, 0.26568, 0.26544, 0.2653", \
-            "0.26701, 0.26564, 0.26543, 0.26533" \
+            "0.26803, 0.26667, 0.26643, 0.26636", \
+            "0.26804, 0.26667, 0.26637, 0.26629", \
+            "0.26803, 0.26667, 0.26642, 0.26634" \
           );
         }
       }

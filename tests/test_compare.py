@@ -125,7 +125,8 @@ def test_operating_points_sink_and_source_the_load_current(netlist):
     assert "xdut_low vss vdd vss vddio c2p_low c2p_en pad_low sg13g2_IOPadTriOut30mA" in text
     assert "xdut_high vss vdd vss vddio c2p_high c2p_en pad_high sg13g2_IOPadTriOut30mA" in text
     assert "iload_low vss pad_low 0.003" in text and "iload_high pad_high vss 0.003" in text
-    assert ".option method=gear rshunt=1e12 gmin=1e-11 noopiter" in text and "cornerDIO.lib" in text
+    options = re.search(r"(?m)^\.option .*$", (ROOT / "benches/out_standard.sp").read_text())[0]
+    assert options in text and "cornerDIO.lib" in text
 
 
 def test_a_deck_without_its_end_line_fails(netlist):

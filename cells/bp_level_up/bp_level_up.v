@@ -16,13 +16,13 @@ module bp_level_up (a, rst, y, y_n, vddio, vdd, vss);
 
   specify
     // input transition 0.25 ns, load 20 fF
-    (a => y) = (0.389, 0.799);
+    (a => y) = (0.366, 0.885);
     // input transition 0.25 ns, load 20 fF
-    (a => y_n) = (0.444, 0.764);
+    (a => y_n) = (0.426, 0.849);
     // input transition 0.25 ns, load 20 fF
-    (rst => y) = (0.578, 0.646);
+    (rst => y) = (0.656, 0.747);
     // input transition 0.25 ns, load 20 fF
-    (rst => y_n) = (0.176, 0.932);
+    (rst => y_n) = (0.177, 1.119);
   endspecify
 endmodule
 `endcelldefine

@@ -14,9 +14,9 @@ module bp_pad_out_standard (c2p, c2p_en, pad, vddio, vdd, vss);
 
   specify
     // input transition 0.25 ns, load 30 pF
-    (c2p => pad) = (3.317, 3.029);
+    (c2p => pad) = (3.430, 3.032);
     // input transition 0.25 ns, load 30 pF
-    (c2p_en => pad) = (2.544, 2.223, 1.660, 2.544, 1.306, 2.223);
+    (c2p_en => pad) = (2.640, 2.206, 1.770, 2.640, 1.297, 2.206);
   endspecify
 endmodule
 `endcelldefine

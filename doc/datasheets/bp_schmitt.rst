@@ -23,7 +23,15 @@ vss    ground
 Specification
 -------------
 
-The rows of the specification that bp_schmitt must meet were measured by `signoff sim signoff/bridgepads.toml schmitt` on the extracted netlist, and are read from its spec/values.csv.
+The rows of the specification that bp_schmitt must meet were measured by `signoff sim signoff/bridgepads.toml schmitt` on the extracted netlist, and are read from its spec/values.csv. The first table gives each row's worst point: the largest figure of a row with an upper limit or none, the smallest of a row with a lower limit.
+
+==============================  ===========  ======  ===================
+Row                             Limit        Worst   At
+==============================  ===========  ======  ===================
+Schmitt leaf rising threshold   at most 70   64.2 %  sf_1p08V_1p60V_125C
+Schmitt leaf falling threshold  at least 30  38.5 %  ss_1p08V_1p60V_m40C
+Schmitt leaf hysteresis         at least 5   7.0 %   ss_1p08V_3p60V_125C
+==============================  ===========  ======  ===================
 
 =====================  =================================  ==================================  ===========================  =======  ===================
 Corner                 Schmitt leaf rising threshold (%)  Schmitt leaf falling threshold (%)  Schmitt leaf hysteresis (%)  Netlist  Source
