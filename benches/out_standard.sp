@@ -22,16 +22,26 @@ rhold load hold {rhold}
 bhold hold vss v=v(vddio)*v(share)
 vshare share 0 pwl(0 {share_first} 60n {share_first} 65n {share_last})
 
-* The power-up runs start the shifters' latch nodes through 100 Ohm and let go between 1 and 51 ns.
-* A release within 1 ns stopped ngspice in the glitch runs at the fast -40 C corners of the first
-* pad, which had the kit's diodes, and has not been tried since.
+* The power-up runs start the shifters' latch nodes through 100 Ohm and let go between 1 and 2 ns.
 * We force them this way because an .ic on these nodes stalls the operating point of the switching
 * run for seconds.
 bforce_px 0 xdut.xls_p.x i=v(force)*10m*({px_start}-v(xdut.xls_p.x))
 bforce_pxn 0 xdut.xls_p.x_n i=v(force)*10m*({pxn_start}-v(xdut.xls_p.x_n))
 bforce_nx 0 xdut.xls_n.x i=v(force)*10m*({nx_start}-v(xdut.xls_n.x))
 bforce_nxn 0 xdut.xls_n.x_n i=v(force)*10m*({nxn_start}-v(xdut.xls_n.x_n))
-vforce force 0 pwl(0 {force_on} 1n {force_on} 51n 0)
+vforce force 0 pwl(0 {force_on} 1n {force_on} 2n 0)
+
+* Step control of the glitch runs, on a node of its own that nothing in the pad sees. On the 1 ms
+* ramp ngspice took the detector's trip in single steps of up to 200 ns, and in such a step the
+* shifters' latches, whose inputs are weak at that vdd, came out of the solve flipped in about one
+* run in ten, at other points for each change of solver options. At a 0.14 ns step through the
+* trip the same run shows no flip (doc/reports/glitch_step.txt). A sine on 1 nF makes the step
+* control follow it: about 0.5 ns while det lies between 0.5 and 99.5 % of vddio, about 17 ns
+* while only det_n does, and 0 V, at no cost, elsewhere.
+bstep step_osc 0 v={osc_on}*(((v(xdut.det) > 0.005*v(vddio))*(v(xdut.det) < 0.995*v(vddio)) > 0) ? sin(1e9*time) : (((v(xdut.det_n) > 0.005*v(vddio))*(v(xdut.det_n) < 0.995*v(vddio)) > 0) ? sin(3.1416e7*time) : 0))
+cstep step_osc 0 1n
+* keeps the node defined in decks that leave bstep out, such as the kit comparison
+rstep step_osc 0 1meg
 
 * Gear integration, because the trapezoidal rule rings in the pad current after every step of the
 * hold source: the hi-Z figure read 0.26 uA at typ_1p20V_3p30V_25C without it, against 0.5 nA.
@@ -45,6 +55,7 @@ vforce force 0 pwl(0 {force_on} 1n {force_on} 51n 0)
 .param c2p_on=1 en_on=1 drive_on=1
 .param rhold=1e12 share_first=0 share_last=0
 .param force_on=0 px_start=0 pxn_start=0 nx_start=0 nxn_start=0
+.param osc_on=0
 
 .control
 * the raw files keep the circuit's nets and leave out the models' inner nodes
@@ -200,7 +211,8 @@ print powerup_leak_ua
 * glitch runs
 * vddio is up from t = 0 and the latch nodes start near the rails. The reset flips a set latch as
 * soon as it is let go, so these runs keep and judge only what follows the start of the vdd ramp at
-* vdd_up.
+* vdd_up. They alone switch the step control on.
+alterparam osc_on=1
 set worst_glitch = -1
 foreach ramp 10u 1m
   alterparam ramp=$ramp
@@ -221,7 +233,8 @@ foreach ramp 10u 1m
     let stop = start+2*$ramp+2*rest
     * A ramp/50 step let the shifters flip inside one step when det let go at the fast -40 C corner
     * and read as a 50 % glitch that a 0.5 ns step does not show, and at ramp/1000 the 1 ms run
-    * stopped with "timestep too small" at sf_1p08V_3p60V_m40C as det let go.
+    * stopped with "timestep too small" at sf_1p08V_3p60V_m40C as det let go. At ramp/5000 the
+    * 1 ms run still needs the step control above.
     let step = $ramp/5000
     tran $&step $&stop $&start $&step
     let reached = time[length(time)-1]
@@ -241,10 +254,11 @@ foreach ramp 10u 1m
 end
 let powerup_glitch_pct = $worst_glitch
 print powerup_glitch_pct
+alterparam osc_on=0
 
 * gate runs
 * vddio rises in 100 ns with vdd at 0 V, from the leak runs' latch starts. The ramp waits at 0 V
-* until the latch force has let go at 51 ns, because a force that is still on halfway up the ramp
+* until the latch force has let go at 2 ns, because a force that is still on halfway up the ramp
 * holds a set latch against the reset and reads as overdrive.
 alterparam c2p_on=0
 alterparam en_on=0
@@ -258,7 +272,7 @@ alterparam vdd_first=0
 alterparam vdd_top=0
 alterparam vdd_last=0
 alterparam ramp=100n
-alterparam io_wait=51n
+alterparam io_wait=2n
 set worst_gate = -1
 foreach p_set 0 1
   let n_set = 1-$p_set

@@ -1,6 +1,8 @@
 """ngspice runs on the kit's models, one thread each."""
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -61,13 +63,50 @@ def run(deck_text, folder, name="run", limit_steps=None):
     )
     log = result.stdout + result.stderr
     (folder / f"{name}.out").write_text(log)
-    bad = [line for line in log.splitlines()
-           if re.search(r"\b(error|fatal|aborted|timestep too small|singular matrix)\b", line, re.I)
-           and "ngspice-" not in line]
+    bad = bad_lines(log)
     if result.returncode != 0 or bad:
         detail = "; ".join(bad[:3]) or f"exit code {result.returncode}"
         raise SpiceError(f"ngspice failed on {deck}: {detail}")
     return log
+
+
+def bad_lines(log):
+    return [line for line in log.splitlines()
+            if re.search(r"\b(error|fatal|aborted|timestep too small|singular matrix)\b", line, re.I)
+            and "ngspice-" not in line]
+
+
+def code_lines(text):
+    return [line for line in text.splitlines() if not line.lstrip().startswith("*")]
+
+
+def run_again(deck_text, folder, name="run"):
+    """run(), or the log that an earlier clean run of the same deck left in folder.
+
+    Comment lines do not count, so that a study can be rerun after its deck's comments change.
+    """
+    deck, log = Path(folder) / f"{name}.sp", Path(folder) / f"{name}.out"
+    if deck.is_file() and log.is_file() and code_lines(deck.read_text()) == code_lines(deck_text):
+        text = log.read_text()
+        if not bad_lines(text) and "ngspice-" in text and " done" in text:
+            return text
+    return run(deck_text, folder, name)
+
+
+def frozen_copies(sources, work):
+    """.include lines for copies of the netlists in a folder named by their contents, and that name.
+
+    A long study then runs every deck on the same cells while the design moves on.
+    """
+    missing = [str(path) for path in sources if not Path(path).is_file()]
+    if missing:
+        raise SpiceError(f"no netlist {', '.join(missing)}")
+    digest = hashlib.sha256(b"".join(Path(path).read_bytes() for path in sources)).hexdigest()[:12]
+    copies = Path(work).resolve() / f"cells_{digest}"
+    copies.mkdir(parents=True, exist_ok=True)
+    for path in sources:
+        shutil.copyfile(path, copies / Path(path).name)
+    return "".join(f".include {copies / Path(path).name}\n" for path in sources), digest
 
 
 def figures(log):

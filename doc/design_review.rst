@@ -426,8 +426,9 @@ Found while building bp_pad_out_standard
    * - The pad's operating point needs more than ngspice's default 100 Newton iterations;
        with the default it ends in NaN.
      - medium
-     - ``itl1=500`` in the project's ngspice header and in ``[spice]`` of the sign-off
-       configuration. Cells that converged before give the same figures.
+     - ``itl1=500`` in the project's ngspice header. It was in ``[spice]`` of the sign-off
+       configuration too, until the pad with MOS diodes and the new detector ran every point of
+       its bench and every logic, liberty and arcs item without it.
      - Every simulation of ``signoff run`` and of the project.
    * - With 0.3/0.8 um, bp_nonoverlap's XN_DN2 let ng_d fall to -0.7 V on each falling output,
        pulled through the channel of XP_NOR_D, which put 4.3 V across XP_DN2 at a 3.6 V bus
@@ -488,10 +489,11 @@ Found while building bp_pad_out_standard
        the deck: without gear the hi-Z figure read 0.26 uA at typ_1p20V_3p30V_25C against
        0.5 nA, and without noopiter the operating point with the pad driven high failed at five
        corners. rshunt and the raised gmin are out (see "Found while meeting the standard pad's
-       rows"). The release of the latch nodes between 1 and 51 ns and the global ``itl1=500``
-       stay; neither was tried without on the present pad at every point (without ``itl1=500``
-       the switching, hi-Z and leak runs of four corners converged before the trial was
-       stopped).
+       rows"). The latch nodes are now released between 1 and 2 ns, and ``[spice]`` of the
+       sign-off configuration no longer raises itl1: with both changes every point of the bench
+       finished and every row was met, and the logic, liberty and arcs checks gave the same
+       verdicts as before (only the pad's logic items fail, under their 'tool:' row). The
+       glitch runs carry a step control of their own (next section).
      - Every point of ``benches/out_standard.sp`` in ``signoff run``.
    * - The bench costs about 50 s of CPU a point on the extracted pad, 28 points a run, and the
        characterisation of the pad about 20 CPU-minutes, against a CI budget of 100
@@ -740,8 +742,8 @@ Found while meeting the standard pad's rows
        det low, the glitch runs started with the shifters out of reset, and the pad moved 50 % of
        vddio at typ_1p20V_3p30V_25C; rshunt also added about 1.8 nA to rest_idd_ua.
      - high
-     - rshunt, gmin and noopiter are out of the bench. Without them the same operating point
-       finds det high, and every point converges.
+     - rshunt and gmin are out of the bench. Without them the same operating point finds det
+       high, and every point converges. noopiter stays, with its reason in the deck.
      - Every point of ``benches/out_standard.sp``.
    * - A chain of three 0.3/10 um fill PMOS left two nodes between long channels. In the 100 ns
        runs the model's charge split took them to -4.8 V (extracted) and -2.7 V (schematic),
@@ -757,9 +759,24 @@ Found while meeting the standard pad's rows
        same run. At a step of a thousandth of the ramp the same run stopped with "timestep too
        small" at sf_1p08V_3p60V_m40C, 30 pF.
      - high
-     - Open. No run yet tells whether the flip is the circuit or the solver; both rows stay in
-       ``signoff/pending`` with these points.
-     - standard_powerup_glitch and standard_hv_stress at the two points.
+     - The solver, and the bench now controls its step. Nothing in the pad can move the latch in
+       that step: XN_A, its only pull-down with an input, has its gate near 0 V, and the flip
+       went back within 200 ns. The same run stepped at about 0.14 ns through the detector's
+       trip shows no flip: the latch node stays within 1.3 mV of vss and the pad within 40 uV
+       of vddio/2 (sf_1p08V_3p60V_m40C, 50 pF, P latch started set). The flips moved between
+       points with every change of solver settings: with the deck's own steps 5 of 56 1 ms runs
+       flipped in one sweep of all points and both starts (1 of 56 in the study's run below,
+       with the 2 ns latch release), with the step held to 100 ns 1 of 28, with a 20 ns step
+       only while det_n lay between the rails 3 of 56, and reltol 1e-4, trtol 1 or maxord 1 each
+       moved the flip to the other of the two points tried. The glitch
+       runs now carry a step control on a node of its own, a sine on 1 nF that ngspice's step
+       control follows: about 0.5 ns while det lies between 0.5 and 99.5 % of vddio, about
+       17 ns while only det_n does, and nothing elsewhere. With it all 56 runs of each ramp read
+       under 0.016 %, at about a quarter more time points on the 1 ms ramp, and the six runs
+       repeated at the fine step agree with it.
+     - standard_powerup_glitch and standard_hv_stress at every point.
+       ``scripts/glitch_step.py`` and ``doc/reports/glitch_step.txt`` run every 1 ms glitch run
+       with the step control on and off, and three points at the fine step.
    * - The glitch runs stepped at a fiftieth of the ramp, 20 us on the 1 ms ramp. The shifters
        flipped inside one step when det let go, which read as a 50 % glitch that a 0.5 ns step
        does not show.

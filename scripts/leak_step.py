@@ -1,8 +1,6 @@
 """powerup_leak_ua of bench out_standard at the deck's own time step and at a finer one."""
 import argparse
-import hashlib
 import re
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -71,26 +69,16 @@ def leak_deck(deck, ramp, p_set, fine, extracted=False):
     return text
 
 
-def without_comments(text):
-    return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
-
-
 def simulate(job):
     corner, ramp, p_set, fine, includes, work, extracted = job
     deck = leak_deck(DECK.read_text(), ramp, p_set, fine, extracted)
     folder = Path(work) / corner.name / f"{ramp}_{start_name(p_set)}_{'fine' if fine else 'deck'}"
     text = compare.compose(deck, spice.header(corner), LOAD, includes)
-    # a finished run of exactly this deck is read again rather than rerun, since the fine runs take
-    # minutes each
-    deck_file, log_file = folder / "leak.sp", folder / "leak.out"
-    same = deck_file.is_file() and without_comments(deck_file.read_text()) == without_comments(text)
-    if same and log_file.is_file():
-        log = log_file.read_text()
-    else:
-        try:
-            log = spice.run(text, folder, "leak")
-        except spice.SpiceError as error:
-            raise StudyError(f"{corner.name} {ramp} {start_name(p_set)}: {error}") from None
+    # a finished run of exactly this deck is read again, since the fine runs take minutes each
+    try:
+        log = spice.run_again(text, folder, "leak")
+    except spice.SpiceError as error:
+        raise StudyError(f"{corner.name} {ramp} {start_name(p_set)}: {error}") from None
     found = spice.figures(log)
     if "powerup_leak_ua" not in found:
         raise StudyError(f"{corner.name} {ramp} {start_name(p_set)}: no powerup_leak_ua in {folder}")
@@ -188,17 +176,10 @@ def main(argv=None):
         if unknown:
             raise StudyError(f"unknown ramp {', '.join(unknown)}; the deck ramps in {', '.join(RAMPS)}")
         sources = [Path(args.netlist)] if args.netlist else SCHEMATICS
-        missing = [str(path) for path in sources if not path.is_file()]
-        if missing:
-            raise StudyError(f"no netlist {', '.join(missing)}")
-        # The netlists are copied into a folder named by their contents, because the design moves
-        # while the fine runs take their minutes, and both steps of a pair must see the same cells.
-        digest = hashlib.sha256(b"".join(path.read_bytes() for path in sources)).hexdigest()[:12]
-        copies = Path(args.work).resolve() / f"cells_{digest}"
-        copies.mkdir(parents=True, exist_ok=True)
-        for path in sources:
-            shutil.copyfile(path, copies / path.name)
-        includes = "".join(f".include {copies / path.name}\n" for path in sources)
+        try:
+            includes, digest = spice.frozen_copies(sources, args.work)
+        except spice.SpiceError as error:
+            raise StudyError(str(error)) from None
         described = f"{'extracted pad' if args.netlist else 'schematic'} ({', '.join(path.name for path in sources)}, " \
                     f"sha256 {digest})"
         jobs = [(corner, ramp, p_set, fine, includes, args.work, bool(args.netlist))

@@ -79,14 +79,14 @@ Row                                                                             
 standard output pad dead time, rising output                                                                        at least 0.2  0.580 ns   fast_1p32V_3p60V_m40C cload=50p
 standard output pad dead time, falling output                                                                       at least 0.2  0.504 ns   fast_1p32V_3p60V_m40C cload=50p
 standard output pad pad current with c2p_en low                                                                     at most 1     0.0276 uA  ff_1p32V_1p60V_125C cload=50p
-standard output pad pad current while vddio rises with vdd at 0 V                                                   at most 1     0.659 uA   sf_1p08V_3p60V_m40C cload=50p
-standard output pad pad movement while vdd rises and falls with c2p_en low                                          at most 10    52.7 %     fs_1p32V_3p60V_m40C cload=30p
+standard output pad pad current while vddio rises with vdd at 0 V                                                   at most 1     0.623 uA   sf_1p08V_3p60V_m40C cload=30p
+standard output pad pad movement while vdd rises and falls with c2p_en low                                          at most 10    0.0 %      ff_1p32V_1p60V_125C cload=30p
 standard output pad largest gate overdrive of either output transistor while vddio rises in 100 ns with vdd at 0 V  at most 0.3   0.195 V    fs_1p32V_3p60V_m40C cload=50p
 standard output pad largest vddio current at rest with vdd up, over the four states of c2p and c2p_en               at most 0.1   0.0393 uA  ff_1p32V_1p60V_125C cload=30p
 standard output pad VOL at 3 mA                                                                                     at most 0.4   0.205 V    slow_1p08V_1p60V_125C cload=30p
 standard output pad vddio less VOH at 3 mA                                                                          at most 0.4   0.166 V    slow_1p08V_1p60V_125C cload=30p
 standard output pad largest voltage across an LV device                                                             at most 1.45  1.371 V    fs_1p32V_1p60V_m40C cload=30p
-standard output pad largest voltage across an HV device                                                             at most 3.96  6.944 V    fs_1p32V_3p60V_m40C cload=30p
+standard output pad largest voltage across an HV device                                                             at most 3.96  3.826 V    fast_1p32V_3p60V_m40C cload=50p
 standard output pad rise time 10 to 90 %                                                                            measured      10.364 ns  slow_1p08V_1p60V_125C cload=50p
 standard output pad fall time 90 to 10 %                                                                            measured      12.436 ns  slow_1p08V_1p60V_125C cload=50p
 standard output pad delay, rising output                                                                            measured      14.029 ns  slow_1p08V_1p60V_125C cload=50p
@@ -100,34 +100,34 @@ standard output pad average vddio current at 5 MHz                              
 Corner                           standard output pad dead time, rising output (ns)  standard output pad dead time, falling output (ns)  standard output pad pad current with c2p_en low (uA)  standard output pad pad current while vddio rises with vdd at 0 V (uA)  standard output pad pad movement while vdd rises and falls with c2p_en low (%)  standard output pad largest gate overdrive of either output transistor while vddio rises in 100 ns with vdd at 0 V (V)  Netlist  Source
 ===============================  =================================================  ==================================================  ====================================================  ======================================================================  ==============================================================================  ======================================================================================================================  =======  =======================
 Limit                            at least 0.2                                       at least 0.2                                        at most 1                                             at most 1                                                               at most 10                                                                      at most 0.3
-typ_1p20V_3p30V_25C cload=30p    0.835                                              0.738                                               0.000538                                              0.348                                                                   0.0                                                                             0.167                                                                                                                   layout   out_standard_values.csv
-typ_1p20V_3p30V_25C cload=50p    0.836                                              0.738                                               0.000539                                              0.357                                                                   0.0                                                                             0.167                                                                                                                   layout   out_standard_values.csv
-typ_1p20V_1p60V_25C cload=30p    2.355                                              2.169                                               0.000664                                              0.182                                                                   0.0                                                                             0.141                                                                                                                   layout   out_standard_values.csv
-typ_1p20V_1p60V_25C cload=50p    2.356                                              2.169                                               0.000665                                              0.184                                                                   0.0                                                                             0.142                                                                                                                   layout   out_standard_values.csv
-slow_1p08V_1p60V_125C cload=30p  3.250                                              3.007                                               0.00651                                               0.0868                                                                  0.0                                                                             0.145                                                                                                                   layout   out_standard_values.csv
-slow_1p08V_1p60V_125C cload=50p  3.251                                              3.006                                               0.00651                                               0.0881                                                                  0.0                                                                             0.146                                                                                                                   layout   out_standard_values.csv
-slow_1p08V_3p00V_125C cload=30p  1.321                                              1.181                                               0.00793                                               0.174                                                                   0.0                                                                             0.167                                                                                                                   layout   out_standard_values.csv
-slow_1p08V_3p00V_125C cload=50p  1.320                                              1.180                                               0.00793                                               0.18                                                                    0.0                                                                             0.168                                                                                                                   layout   out_standard_values.csv
-fast_1p32V_3p60V_m40C cload=30p  0.580                                              0.504                                               0.000537                                              0.43                                                                    0.0                                                                             0.165                                                                                                                   layout   out_standard_values.csv
-fast_1p32V_3p60V_m40C cload=50p  0.580                                              0.504                                               0.000539                                              0.436                                                                   0.0                                                                             0.165                                                                                                                   layout   out_standard_values.csv
-ss_1p08V_3p60V_125C cload=30p    1.108                                              0.984                                               0.0086                                                0.21                                                                    0.0                                                                             0.174                                                                                                                   layout   out_standard_values.csv
-ss_1p08V_3p60V_125C cload=50p    1.108                                              0.983                                               0.0086                                                0.217                                                                   0.0                                                                             0.175                                                                                                                   layout   out_standard_values.csv
-ss_1p08V_1p60V_m40C cload=30p    2.411                                              2.254                                               0.000625                                              0.308                                                                   0.0                                                                             0.141                                                                                                                   layout   out_standard_values.csv
-ss_1p08V_1p60V_m40C cload=50p    2.407                                              2.254                                               0.000627                                              0.315                                                                   0.0                                                                             0.142                                                                                                                   layout   out_standard_values.csv
-ff_1p32V_1p60V_m40C cload=30p    1.713                                              1.569                                               0.000616                                              0.228                                                                   0.0                                                                             0.135                                                                                                                   layout   out_standard_values.csv
-ff_1p32V_1p60V_m40C cload=50p    1.713                                              1.570                                               0.000618                                              0.232                                                                   0.0                                                                             0.136                                                                                                                   layout   out_standard_values.csv
-ff_1p32V_1p60V_125C cload=30p    2.469                                              2.247                                               0.0276                                                0.0411                                                                  0.0                                                                             0.131                                                                                                                   layout   out_standard_values.csv
-ff_1p32V_1p60V_125C cload=50p    2.469                                              2.247                                               0.0276                                                0.0418                                                                  0.0                                                                             0.132                                                                                                                   layout   out_standard_values.csv
+typ_1p20V_3p30V_25C cload=30p    0.835                                              0.738                                               0.000538                                              0.344                                                                   0.0                                                                             0.166                                                                                                                   layout   out_standard_values.csv
+typ_1p20V_3p30V_25C cload=50p    0.836                                              0.738                                               0.000539                                              0.355                                                                   0.0                                                                             0.167                                                                                                                   layout   out_standard_values.csv
+typ_1p20V_1p60V_25C cload=30p    2.355                                              2.169                                               0.000664                                              0.183                                                                   0.0                                                                             0.141                                                                                                                   layout   out_standard_values.csv
+typ_1p20V_1p60V_25C cload=50p    2.356                                              2.169                                               0.000665                                              0.186                                                                   0.0                                                                             0.142                                                                                                                   layout   out_standard_values.csv
+slow_1p08V_1p60V_125C cload=30p  3.250                                              3.007                                               0.00651                                               0.0861                                                                  0.0                                                                             0.145                                                                                                                   layout   out_standard_values.csv
+slow_1p08V_1p60V_125C cload=50p  3.251                                              3.006                                               0.00651                                               0.0872                                                                  0.0                                                                             0.146                                                                                                                   layout   out_standard_values.csv
+slow_1p08V_3p00V_125C cload=30p  1.321                                              1.181                                               0.00793                                               0.172                                                                   0.0                                                                             0.167                                                                                                                   layout   out_standard_values.csv
+slow_1p08V_3p00V_125C cload=50p  1.320                                              1.180                                               0.00793                                               0.177                                                                   0.0                                                                             0.168                                                                                                                   layout   out_standard_values.csv
+fast_1p32V_3p60V_m40C cload=30p  0.580                                              0.504                                               0.000537                                              0.436                                                                   0.0                                                                             0.165                                                                                                                   layout   out_standard_values.csv
+fast_1p32V_3p60V_m40C cload=50p  0.580                                              0.504                                               0.000539                                              0.445                                                                   0.0                                                                             0.165                                                                                                                   layout   out_standard_values.csv
+ss_1p08V_3p60V_125C cload=30p    1.108                                              0.984                                               0.0086                                                0.207                                                                   0.0                                                                             0.175                                                                                                                   layout   out_standard_values.csv
+ss_1p08V_3p60V_125C cload=50p    1.108                                              0.983                                               0.0086                                                0.214                                                                   0.0                                                                             0.175                                                                                                                   layout   out_standard_values.csv
+ss_1p08V_1p60V_m40C cload=30p    2.411                                              2.254                                               0.000625                                              0.316                                                                   0.0                                                                             0.141                                                                                                                   layout   out_standard_values.csv
+ss_1p08V_1p60V_m40C cload=50p    2.407                                              2.254                                               0.000627                                              0.322                                                                   0.0                                                                             0.142                                                                                                                   layout   out_standard_values.csv
+ff_1p32V_1p60V_m40C cload=30p    1.713                                              1.569                                               0.000616                                              0.227                                                                   0.0                                                                             0.136                                                                                                                   layout   out_standard_values.csv
+ff_1p32V_1p60V_m40C cload=50p    1.713                                              1.570                                               0.000618                                              0.23                                                                    0.0                                                                             0.137                                                                                                                   layout   out_standard_values.csv
+ff_1p32V_1p60V_125C cload=30p    2.469                                              2.247                                               0.0276                                                0.0413                                                                  0.0                                                                             0.131                                                                                                                   layout   out_standard_values.csv
+ff_1p32V_1p60V_125C cload=50p    2.469                                              2.247                                               0.0276                                                0.042                                                                   0.0                                                                             0.132                                                                                                                   layout   out_standard_values.csv
 fs_1p32V_1p60V_m40C cload=30p    2.089                                              1.939                                               0.000609                                              0.162                                                                   0.0                                                                             0.160                                                                                                                   layout   out_standard_values.csv
 fs_1p32V_1p60V_m40C cload=50p    2.087                                              1.939                                               0.000611                                              0.164                                                                   0.0                                                                             0.161                                                                                                                   layout   out_standard_values.csv
-fs_1p32V_1p60V_125C cload=30p    2.884                                              2.655                                               0.00884                                               0.0561                                                                  0.0                                                                             0.152                                                                                                                   layout   out_standard_values.csv
-fs_1p32V_1p60V_125C cload=50p    2.884                                              2.655                                               0.00884                                               0.0569                                                                  0.0                                                                             0.153                                                                                                                   layout   out_standard_values.csv
-fs_1p32V_3p60V_m40C cload=30p    0.661                                              0.581                                               0.000514                                              0.342                                                                   52.7                                                                            0.195                                                                                                                   layout   out_standard_values.csv
+fs_1p32V_1p60V_125C cload=30p    2.884                                              2.655                                               0.00884                                               0.0557                                                                  0.0                                                                             0.152                                                                                                                   layout   out_standard_values.csv
+fs_1p32V_1p60V_125C cload=50p    2.884                                              2.655                                               0.00884                                               0.0565                                                                  0.0                                                                             0.153                                                                                                                   layout   out_standard_values.csv
+fs_1p32V_3p60V_m40C cload=30p    0.661                                              0.581                                               0.000514                                              0.342                                                                   0.0                                                                             0.195                                                                                                                   layout   out_standard_values.csv
 fs_1p32V_3p60V_m40C cload=50p    0.662                                              0.581                                               0.000515                                              0.347                                                                   0.0                                                                             0.195                                                                                                                   layout   out_standard_values.csv
-sf_1p08V_1p60V_125C cload=30p    2.776                                              2.540                                               0.0183                                                0.047                                                                   0.0                                                                             0.131                                                                                                                   layout   out_standard_values.csv
-sf_1p08V_1p60V_125C cload=50p    2.776                                              2.540                                               0.0183                                                0.0475                                                                  0.0                                                                             0.132                                                                                                                   layout   out_standard_values.csv
-sf_1p08V_3p60V_m40C cload=30p    0.640                                              0.552                                               0.000528                                              0.612                                                                   0.0                                                                             0.148                                                                                                                   layout   out_standard_values.csv
-sf_1p08V_3p60V_m40C cload=50p    0.640                                              0.552                                               0.000529                                              0.659                                                                   50.0                                                                            0.149                                                                                                                   layout   out_standard_values.csv
+sf_1p08V_1p60V_125C cload=30p    2.776                                              2.540                                               0.0183                                                0.0466                                                                  0.0                                                                             0.132                                                                                                                   layout   out_standard_values.csv
+sf_1p08V_1p60V_125C cload=50p    2.776                                              2.540                                               0.0183                                                0.0472                                                                  0.0                                                                             0.132                                                                                                                   layout   out_standard_values.csv
+sf_1p08V_3p60V_m40C cload=30p    0.640                                              0.552                                               0.000528                                              0.623                                                                   0.0                                                                             0.148                                                                                                                   layout   out_standard_values.csv
+sf_1p08V_3p60V_m40C cload=50p    0.640                                              0.552                                               0.000529                                              0.618                                                                   0.0                                                                             0.149                                                                                                                   layout   out_standard_values.csv
 ===============================  =================================================  ==================================================  ====================================================  ======================================================================  ==============================================================================  ======================================================================================================================  =======  =======================
 
 ===============================  ==========================================================================================================  ===================================  ==============================================  ===========================================================  ===========================================================  =============================================  =======  =======================
@@ -156,7 +156,7 @@ fs_1p32V_1p60V_m40C cload=30p    1.92e-06                                       
 fs_1p32V_1p60V_m40C cload=50p    1.92e-06                                                                                                    0.084                                0.111                                           1.371                                                        1.853                                                        7.913                                          layout   out_standard_values.csv
 fs_1p32V_1p60V_125C cload=30p    0.0129                                                                                                      0.168                                0.155                                           1.364                                                        1.850                                                        5.838                                          layout   out_standard_values.csv
 fs_1p32V_1p60V_125C cload=50p    0.0129                                                                                                      0.167                                0.154                                           1.364                                                        1.850                                                        9.653                                          layout   out_standard_values.csv
-fs_1p32V_3p60V_m40C cload=30p    5.15e-06                                                                                                    0.038                                0.049                                           1.371                                                        6.944                                                        1.646                                          layout   out_standard_values.csv
+fs_1p32V_3p60V_m40C cload=30p    5.15e-06                                                                                                    0.038                                0.049                                           1.371                                                        3.820                                                        1.646                                          layout   out_standard_values.csv
 fs_1p32V_3p60V_m40C cload=50p    5.15e-06                                                                                                    0.038                                0.049                                           1.371                                                        3.820                                                        2.715                                          layout   out_standard_values.csv
 sf_1p08V_1p60V_125C cload=30p    0.0225                                                                                                      0.191                                0.136                                           1.127                                                        1.764                                                        5.095                                          layout   out_standard_values.csv
 sf_1p08V_1p60V_125C cload=50p    0.0225                                                                                                      0.189                                0.135                                           1.127                                                        1.764                                                        8.416                                          layout   out_standard_values.csv

@@ -25,7 +25,7 @@ Our own hardening rules run in `rules/hardening.drc`, a KLayout deck beside the 
 | bp_level_up | level shifter from vdd to vddio with a reset on vddio | layout, LEF, Liberty at five corners, Verilog, datasheet |
 | bp_nonoverlap | break-before-make drive of the standard pad's output pair, on vddio | layout, LEF, Liberty at five corners, Verilog, datasheet |
 | bp_spike_filter, bp_esd_clamp | blocks | not built yet |
-| bp_pad_out_standard | standard tri-state output pad, 80 x 180 um | layout, LEF (CLASS PAD), Liberty at five corners, Verilog, datasheet with the kit comparison; every bench row met at all 28 points except powerup_glitch and hv_stress at two 3.6 V, -40 C points (`signoff/pending`) |
+| bp_pad_out_standard | standard tri-state output pad, 80 x 180 um | layout, LEF (CLASS PAD), Liberty at five corners, Verilog, datasheet with the kit comparison; every bench row met at all 28 points; its logic items stay open under a 'tool:' row (`signoff/pending`) |
 | bp_pad_in, bp_pad_out_improved, bp_pad_inout | signal pads, 80 x 180 um | not built yet |
 | bp_pad_vddio, bp_pad_vdd, bp_pad_vss, bp_corner, bp_filler_* | supply and ring cells | not built yet |
 
