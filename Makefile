@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export BRIDGEPADS_JOBS ?= $(shell nproc)
 
-CELLS := bp_schmitt bp_level_up bp_nonoverlap bp_pad_out_standard
+CELLS := bp_schmitt bp_level_up bp_level_down bp_nonoverlap bp_pad_out_standard
 CORNERS := typ_1p20V_3p30V_25C typ_1p20V_1p60V_25C slow_1p08V_1p60V_125C slow_1p08V_3p00V_125C fast_1p32V_3p60V_m40C
 CONFIG := signoff/bridgepads.toml
 
@@ -45,9 +45,10 @@ $(LIBS) &: $(EXTRACTED) bridgepads/characterise.py bridgepads/liberty.py bridgep
 	$(PY) -m bridgepads.characterise $(CELLS)
 
 # the library's own benches, on the extracted netlists at every corner
-OWN_BENCHES := level_up level_up_powerup nonoverlap
+OWN_BENCHES := level_up level_up_powerup level_down nonoverlap
 BENCH_CELL_level_up := bp_level_up
 BENCH_CELL_level_up_powerup := bp_level_up
+BENCH_CELL_level_down := bp_level_down
 BENCH_CELL_nonoverlap := bp_nonoverlap
 
 benches: $(OWN_BENCHES:%=build/benches/%.csv)
@@ -56,7 +57,7 @@ build/benches/%.csv: benches/%.sp build/extracted/$$(BENCH_CELL_$$*).spice bridg
 	$(PY) -m bridgepads.bench $*
 
 # the upset study on each leaf at the corners of its locked row, and its report
-UPSET_CELLS := bp_schmitt bp_level_up bp_nonoverlap
+UPSET_CELLS := bp_schmitt bp_level_up bp_level_down bp_nonoverlap
 UPSET_CORNERS := typ_1p20V_1p60V_25C slow_1p08V_1p60V_125C
 UPSET_TABLES := $(foreach cell,$(UPSET_CELLS),$(foreach corner,$(UPSET_CORNERS),build/upset/$(cell)/$(corner)/upset_$(cell).csv))
 define upset_run
@@ -72,7 +73,7 @@ build/doc/upset.rst: $(UPSET_TABLES) $(GDS) bridgepads/upset_report.py bridgepad
 # the upset benches of signoff at every -40 C and 125 C corner of the lock, outside CI
 HOT_AND_COLD = $(shell $(PY) -c "from bridgepads import corners; print(','.join(c.name for c in corners.load() if c.temp in (-40, 125)))")
 corners: extract | venv
-	signoff sim $(CONFIG) upset_schmitt upset_level_up upset_nonoverlap --corner $(HOT_AND_COLD) --out build/signoff/corners
+	signoff sim $(CONFIG) upset_schmitt upset_level_up upset_level_down upset_nonoverlap --corner $(HOT_AND_COLD) --out build/signoff/corners
 
 verilog: $(VERILOG)
 build/verilog/%.v: $(LIBS) bridgepads/verilog.py | venv
@@ -87,6 +88,7 @@ VALUES_bp_pad_out_standard := doc/reports/out_standard_values.csv
 COMPARE_bp_pad_out_standard := doc/reports/compare_bp_pad_out_standard.csv
 BENCH_VALUES := out_standard
 OWN_BENCHES_bp_level_up := level_up level_up_powerup
+OWN_BENCHES_bp_level_down := level_down
 OWN_BENCHES_bp_nonoverlap := nonoverlap
 bench_files = $(patsubst %,build/benches/%.csv,$(1))
 

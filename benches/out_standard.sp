@@ -184,11 +184,12 @@ foreach ramp 10u 1m
     alterparam nxn_start=$&nxn
     reset
     save nointernals
-    * The step limit is 2 ns on the 10 us ramp. At 10 ns the largest pad current read up to a third
-    * low against a 0.1 ns step (doc/reports/leak_step.txt). The 1 ms ramp keeps 1 us, because its
-    * currents stay two decades below those of the 10 us ramp.
+    * The step limit is 1 ns on the 10 us ramp. Since the latches are let go at 2 ns, a 2 ns step
+    * read the largest pad current 15 % low against a 0.1 ns step at sf_1p08V_3p60V_m40C in a run
+    * of scripts/leak_step.py. The 1 ms ramp keeps 1 us, because its currents stay two decades
+    * below those of the 10 us ramp.
     let stop = 1.1*$ramp
-    let step = ($ramp lt 100u)*$ramp/5000+($ramp ge 100u)*$ramp/1000
+    let step = ($ramp lt 100u)*$ramp/10000+($ramp ge 100u)*$ramp/1000
     tran $&step $&stop 0 $&step
     let reached = time[length(time)-1]
     if reached lt 0.999*stop

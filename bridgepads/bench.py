@@ -43,6 +43,17 @@ BENCHES = {
         limits={"y_high_pct": (90, None), "y_low_pct": (None, 10),
                 "y_reset_pct": (None, 10), "yn_reset_pct": (90, None)},
     ),
+    "level_down": Bench(
+        name="level_down", cell="bp_level_down", deck="benches/level_down.sp",
+        figures=("rise_ns", "fall_ns", "load_ff", "gate_ff", "y_high_pct", "y_low_pct",
+                 "vdd_10us_y_max_v", "vdd_10us_y_high_pct", "vddio_10us_y_max_v", "vddio_10us_on_v", "vddio_10us_off_v",
+                 "vdd_1ms_y_max_v", "vdd_1ms_y_high_pct", "vddio_1ms_y_max_v", "vddio_1ms_on_v", "vddio_1ms_off_v",
+                 "lv_stress_v"),
+        # LV devices stay under 1.32 V plus 10 %, as in the pads' overstress rows
+        limits={"y_high_pct": (90, None), "y_low_pct": (None, 10),
+                "vdd_10us_y_high_pct": (90, None), "vdd_1ms_y_high_pct": (90, None),
+                "lv_stress_v": (None, 1.45)},
+    ),
     "nonoverlap": Bench(
         name="nonoverlap", cell="bp_nonoverlap", deck="benches/nonoverlap.sp",
         figures=("gap_fall_ns", "gap_rise_ns", "p_pg_ns", "n_ng_ns"),

@@ -150,6 +150,14 @@ CELLS = {
         loads=(0.005, 0.02, 0.06, 0.12),
         level_shifter="LH",
     ),
+    "bp_level_down": Cell(
+        name="bp_level_down",
+        pins=port_table("bp_level_down"),
+        arcs=(Arc("a", "y"),),
+        about=("a level shifter from vddio down to vdd, which makes N_EN from P_D in the improved pad: "
+               "an HV inverter on vdd reads a and an LV inverter drives y"),
+        level_shifter="HL",
+    ),
     "bp_nonoverlap": Cell(
         name="bp_nonoverlap",
         pins=port_table("bp_nonoverlap"),

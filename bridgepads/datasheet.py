@@ -41,6 +41,34 @@ BENCH_TABLES = {
             ("load_ff", "Load (fF)", "{:.0f}"),
         ],
     },
+    "level_down": {
+        "title": "Switching and supply ramps",
+        "about": ("y drives one input of a flexcell nand2_x1 (1.45/0.13 um PMOS and 1.46/0.13 um NMOS, with "
+                  "the other input high) and 0.1 fF for 1 um of Metal1, the N_G gating of the improved pad. "
+                  "The Load column is the charge that this load takes on the rising edge of y until y passes "
+                  "50 % of vdd, divided by half of vdd, which is the capacitance that Liberty is read at. Delays run "
+                  "from a at 50 % of vddio to y at 50 % of vdd, with 0.25 ns edges (10 % to 90 %) over the whole "
+                  "vddio swing on a. "
+                  "For the ramps, one supply rises from 0 V in 10 us or 1 ms, holds and falls again in the "
+                  "same time while the other stays up. The y peak columns give the highest y with a low, "
+                  "and the on and off columns the vddio at which y passes 50 % of vdd with a following "
+                  "vddio. The LV stress column is the largest voltage between two terminals of an LV "
+                  "device in every run of the bench."),
+        "columns": [
+            ("rise_ns", "a to y rise (ns)", "{:.3f}"),
+            ("fall_ns", "a to y fall (ns)", "{:.3f}"),
+            ("load_ff", "Load (fF)", "{:.0f}"),
+            ("vdd_10us_y_max_v", "y peak, vdd 10 us (V)", "{:.3f}"),
+            ("vdd_1ms_y_max_v", "y peak, vdd 1 ms (V)", "{:.3f}"),
+            ("vddio_10us_y_max_v", "y peak, vddio 10 us (V)", "{:.3f}"),
+            ("vddio_1ms_y_max_v", "y peak, vddio 1 ms (V)", "{:.3f}"),
+            ("vddio_10us_on_v", "on, vddio 10 us (V)", "{:.3f}"),
+            ("vddio_10us_off_v", "off, vddio 10 us (V)", "{:.3f}"),
+            ("vddio_1ms_on_v", "on, vddio 1 ms (V)", "{:.3f}"),
+            ("vddio_1ms_off_v", "off, vddio 1 ms (V)", "{:.3f}"),
+            ("lv_stress_v", "LV stress (V)", "{:.3f}"),
+        ],
+    },
     "nonoverlap": {
         "title": "Break before make",
         "about": ("Each output drives the gate of an sg13_hv inverter of 20/0.45 um PMOS and 10/0.45 um "

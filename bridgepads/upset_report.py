@@ -11,7 +11,8 @@ from .datasheet import rst_table
 from .files import write_beside
 from .upset import ABOVE, COLUMNS, Q_GREATEST, Q_LEAST, RISE_S, FALL_S
 
-LEAVES = {"bp_schmitt": "upset_schmitt", "bp_level_up": "upset_level_up", "bp_nonoverlap": "upset_nonoverlap"}
+LEAVES = {"bp_schmitt": "upset_schmitt", "bp_level_up": "upset_level_up", "bp_level_down": "upset_level_down",
+          "bp_nonoverlap": "upset_nonoverlap"}
 LIMITS = ROOT / "signoff/bridgepads.limits.toml"
 TABLE = "build/upset/{cell}/{corner}/upset_{cell}.csv"
 GDS = "build/gds/{cell}.gds"

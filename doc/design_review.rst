@@ -464,9 +464,11 @@ Found while building bp_pad_out_standard
        turned on for about 10 ns while det rose late, which such steps do not resolve: the
        bench read at most 0.30 uA where a 0.2 ns step gave 557 uA at typ_1p20V_3p30V_25C.
      - high
-     - The 10 us leak runs step at 2 ns. ``scripts/leak_step.py`` ran them at 0.1 ns at three
-       corners, both latch starts: the old 10 ns step read up to 34 % low, the 2 ns step moves
-       the printed figure by at most 8.1 % (``doc/reports/leak_step.txt``). The 1 ms runs keep
+     - The 10 us leak runs step at 1 ns. ``scripts/leak_step.py`` ran them at 0.1 ns at three
+       corners, both latch starts: the old 10 ns step read up to 34 % low, and a 2 ns step
+       moved the printed figure by 8.1 % while the latches were let go at 51 ns and by 14.6 %
+       at sf_1p08V_3p60V_m40C once they were let go at 2 ns. The 1 ns step moves it by at most
+       1.4 % (``doc/reports/leak_step.txt``). The 1 ms runs keep
        a 1 us step; they read under 0.003 uA, and a 0.1 ns step there (11 million points) was
        not run, so a pulse much shorter than 10 ns on that ramp is not ruled out.
      - standard_powerup_leak, and ``tests/test_leak_step.py``.
@@ -831,3 +833,113 @@ charge only, no leak PMOS), and worked cases on the schematic.
        rest_idd_ua row allows at 0.1 uA but the detector's own rule of no standing path does
        not.
      - ``doc/reports/vdd_detect_sizing.txt`` (falls after a long time with vdd up).
+
+Found while building bp_level_down
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - The rising edge of a couples into a_n through the channel of XP_SHIFT while it still
+       conducts. With an inv_x2 output stage a_n rose 0.16 V over vdd, 1.48 V across the LV
+       NMOS gate at fs_1p32V_3p60V_m40C (1.473 V at fast_1p32V_3p60V_m40C) against the 1.45 V
+       limit. bp_level_up's real y edge into this cell and a P-gate stage (295 to 867 ps,
+       10 to 90 %) gave 1.477 V as well, so the bench's 0.25 ns edge was not the cause.
+     - high
+     - The output stage is an inv_x4, whose gates load a_n: 1.440 V at fs_1p32V_3p60V_m40C and
+       1.434 V at fast_1p32V_3p60V_m40C. A wider XP_SHIFT coupled more than it clamped (6 um
+       gave 1.448 V). The margin is 10 mV before the pad's own wiring is added. The fall delay
+       grew to 0.712 ns at ss_1p08V_3p60V_125C, just over the 0.7 ns that the architecture's
+       falling-path estimate gives the level-down.
+     - ``benches/level_down.sp`` at all 14 corners on the extracted cell (its LV stress
+       column); ``tests/test_level_down.py`` holds the figure to a second simulation of a_n's
+       extremes.
+   * - While vdd ramps with a low, y is not held low: the LV PMOS turns on at a lower vdd than
+       the HV PMOS, and y follows vdd up to 0.349 V (10 us) and 0.270 V (1 ms) at
+       sf_1p08V_3p60V_m40C, at a vdd of 0.56 V or less.
+     - medium
+     - None in the leaf. A keeper PMOS did not help, and 20 fF from a_n to vdd (0.18 V) would
+       need a MIM. In the improved pad the vdd detector holds N_G low until about 0.6 V of vdd,
+       but the two have not been simulated together.
+     - ``todo:case:level_down_vdd_ramp`` in ``signoff/pending`` until the improved pad's
+       power-up runs show N_G low through the vdd ramp.
+   * - bp_schmitt ends in the same HV inverter into an LV gate, and its bench does not measure
+       the voltage across its LV devices. The coupling above may reach them too. Found by
+       reading, not simulated.
+     - medium
+     - Open.
+     - ``todo:case:schmitt_lv_stress`` in ``signoff/pending``.
+
+The HV NMOS study and its review
+--------------------------------
+
+``doc/hv_nmos_at_core_voltage.rst`` chooses the output NMOS of the improved pad from
+``scripts/hv_nmos_study.py`` (``doc/reports/hv_nmos_study.txt``, schematic, before extraction).
+Its first round chose 700 um of core-driven NMOS alone. One fresh reviewer had the issue's
+requirements and that note, and worked the cases below on the schematic. The study was then run
+again and chose 400 um of core-driven NMOS with 100 um of vddio-driven NMOS in parallel,
+interlocked with P_G both ways. That second choice has not had a fresh review of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - Finding 13 of "Design review of the architecture": an ideal gate step leaves out about
+       5 ns of the falling access time.
+     - high
+     - The study times the whole falling path from SCK through bp_schmitt, an sg13g2_dfrbp_1
+       flop, bp_level_up, bp_level_down, the N_EN delay and the N_G driver chain. With the
+       chosen variant it takes at most 7.75 ns at ss_1p08V_3p60V_125C and
+       slow_1p08V_3p00V_125C, 50 pF, against the 18 ns that leaves 2 ns under the row.
+     - ``doc/reports/hv_nmos_study.txt``; rows spi_tvd_improved_hl once the SPI bench exists.
+   * - Finding 14: a parallel vddio-driven NMOS overlaps the output PMOS while the dead-time
+       rows on n_g still pass.
+     - high
+     - An sg13_hv NAND with P_G holds the parallel gate low until P_G is high, and N_D rises
+       only once the parallel gate has fallen (through a second bp_level_down). The study takes
+       both dead times over each NMOS gate and prints the smaller: tnov_f 0.215 ns
+       (ff_1p32V_1p60V_125C) and tnov_r 0.210 ns (ff_1p32V_1p60V_m40C), 10 to 15 ps over the
+       row. The vddio charge while both kinds of output transistor conduct is 0.005 pC at
+       fast_1p32V_3p60V_m40C, 1.171 pC without the interlock.
+     - ``doc/reports/hv_nmos_study.txt``; ``todo:case:parallel_nmos_interlock`` until the
+       improved pad's bench prints the same figures after extraction.
+   * - Review 1: the falling margin row fails at ss_1p08V_1p60V_m40C. There the standard
+       pad's vddio-driven NMOS speeds up in the cold and the core-driven one does not: 9.29 ns
+       against 10.12 ns at 30 pF with 700 um (-0.83 ns). The first round had run two of the
+       eight 1.6 V corners, both hot.
+     - high
+     - The study now times both pads at all eight 1.6 V corners and both loads. The core NMOS
+       alone needs 900 um (margin_hl 0.12 ns at 30 pF); the chosen variant holds 0.741 ns with
+       0.145 pF added to the pad, against 0.290 pF for 900 um.
+     - ``doc/reports/hv_nmos_study.txt`` (margin tables); rows spi_margin_hl once the SPI
+       bench exists.
+   * - Review 2: the N_EN delay was sized on an older bp_level_down and at the wrong corner;
+       ff_1p32V_1p60V_125C binds, not ff_1p32V_1p60V_m40C.
+     - medium
+     - The study copies the leaves once into its run folder and prints their sha256, and sizes
+       the N_EN delay over all 14 corners: two inverter pairs for the core NMOS alone, three for
+       the chosen variant.
+     - ``doc/reports/hv_nmos_study.txt`` (frozen leaves, N_EN sizing).
+   * - Review 3: tnov_pd was negative at every corner (-1.56 ns at slow_1p08V_1p60V_125C),
+       because N_D rose four gates after the P request while P_D takes 1.5 to 2.6 ns.
+     - medium
+     - In the chosen variant N_D waits for the parallel gate to fall, through the second
+       bp_level_down, and tnov_pd is at least 0.208 ns over all corners. The core NMOS alone
+       would need five sg13g2_dlygate4sd3_1 (fs_1p32V_1p60V_m40C binds).
+     - ``doc/reports/hv_nmos_study.txt``; row improved_tnov_pd and the no_nd_delay fault with
+       the improved pad.
+   * - Review 4: the note's numbers disagreed with the report, and its reason for rejecting
+       650 um did not hold.
+     - medium
+     - The note was rewritten from one run of the study, and ``tests/test_hv_nmos_study.py``
+       checks that every number in its tables appears in the report.
+     - ``tests/test_hv_nmos_study.py``.

@@ -55,6 +55,18 @@ x_n    a=1 rst=0  positive  156                              95.2               
 x_n    a=1 rst=1  negative  31.6                             28.6                               s_a                     0.45
 =====  =========  ========  ===============================  =================================  ======================  =============
 
+bp_level_down
+-------------
+
+The least critical charge is 39.6 fC at a_n (a=0, negative charge) at typ_1p20V_1p60V_25C, and 28.6 fC at a_n (a=0, negative charge) at slow_1p08V_1p60V_125C. The charges come from `python -m bridgepads.upset bp_level_down --netlist build/extracted/bp_level_down.spice --corner CORNER --work build/upset/bp_level_down/CORNER` (``make upset``), one run per corner, and the distances from `python -m bridgepads.spacing bp_level_down a_n` on build/gds/bp_level_down.gds.
+
+====  =====  ========  ===============================  =================================  =======================  =============
+Node  State  Charge    Qcrit (fC), typ_1p20V_1p60V_25C  Qcrit (fC), slow_1p08V_1p60V_125C  Nearest sensitive node   Distance (um)
+====  =====  ========  ===============================  =================================  =======================  =============
+a_n   a=0    negative  39.6                             28.6                               no other sensitive node
+a_n   a=1    positive  76.9                             53                                 no other sensitive node
+====  =====  ========  ===============================  =================================  =======================  =============
+
 bp_nonoverlap
 -------------
 

@@ -1,4 +1,4 @@
-/* python -m bridgepads.characterise bp_schmitt bp_level_up bp_nonoverlap bp_pad_out_standard */
+/* python -m bridgepads.characterise bp_schmitt bp_level_up bp_level_down bp_nonoverlap bp_pad_out_standard */
 library (bridgepads_fast_1p32V_3p60V_m40C) {
   technology (cmos);
   delay_model : table_lookup;
@@ -69,6 +69,12 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.25, 2.5");
+    index_2 ("0.002, 0.008, 0.025, 0.06");
+  }
+  lu_table_template (delay_3x4_4) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.25, 2.5");
     index_2 ("1, 30, 50, 60");
   }
   power_lut_template (energy_3x4_1) {
@@ -84,6 +90,12 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
     index_2 ("0.005, 0.02, 0.06, 0.12");
   }
   power_lut_template (energy_3x4_3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.25, 2.5");
+    index_2 ("0.002, 0.008, 0.025, 0.06");
+  }
+  power_lut_template (energy_3x4_4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.25, 2.5");
@@ -626,6 +638,136 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
       }
     }
   }
+  cell (bp_level_down) {
+    area : 330.23;
+    is_level_shifter : true;
+    level_shifter_type : HL;
+    pg_pin (vddio) {
+      voltage_name : vddio;
+      pg_type : primary_power;
+    }
+    pg_pin (vdd) {
+      voltage_name : vdd;
+      pg_type : primary_power;
+    }
+    pg_pin (vss) {
+      voltage_name : vss;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 1.253;
+    leakage_power () {
+      when : "!a";
+      value : 1.253;
+    }
+    leakage_power () {
+      when : "a";
+      value : 0.37282;
+    }
+    pin (a) {
+      direction : input;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      level_shifter_data_pin : true;
+      input_voltage : vddio_input;
+      capacitance : 0.010773;
+      rise_capacitance : 0.010771;
+      fall_capacitance : 0.010773;
+      max_transition : 2.5;
+    }
+    pin (y) {
+      direction : output;
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      output_voltage : vdd_output;
+      function : "a";
+      max_capacitance : 0.06;
+      timing () {
+        related_pin : "a";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.043252, 0.047186, 0.056017, 0.070636", \
+            "0.031983, 0.036504, 0.046602, 0.062629", \
+            "-0.56988, -0.5644, -0.55054, -0.52791" \
+          );
+        }
+        rise_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.019002, 0.023933, 0.036521, 0.061349", \
+            "0.028473, 0.033415, 0.046016, 0.070377", \
+            "0.082973, 0.086448, 0.098206, 0.12198" \
+          );
+        }
+        cell_fall (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.2565, 0.26148, 0.27353, 0.29248", \
+            "0.34164, 0.34658, 0.35854, 0.37735", \
+            "1.5446, 1.5494, 1.5614, 1.5802" \
+          );
+        }
+        fall_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.085407, 0.087645, 0.094752, 0.10912", \
+            "0.085304, 0.087493, 0.094936, 0.10912", \
+            "0.097773, 0.099699, 0.10626, 0.11917" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "a";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "1.8402e-16, 1.9229e-16, 1.8632e-16, 2.0067e-16", \
+            "-1.1426e-17, 6.0331e-18, 2.3869e-17, 1.028e-17", \
+            "1.2712e-17, 6.6144e-18, 2.9246e-17, 1.4555e-17" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "1.824e-16, 1.6818e-16, 1.7751e-16, 1.7085e-16", \
+            "1.9956e-17, 9.6513e-18, 4.0656e-17, -6.0627e-19", \
+            "4.6661e-18, 1.4728e-17, -2.6915e-18, -1.7157e-17" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "a";
+        related_pg_pin : vdd;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.0051509, 0.0052616, 0.0059431, 0.0070318", \
+            "0.0070667, 0.0062245, 0.0056611, 0.005716", \
+            "0.027258, 0.023536, 0.016854, 0.011743" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.092228, 0.089049, 0.082452, 0.075339", \
+            "0.087115, 0.083918, 0.077341, 0.070229", \
+            "0.091215, 0.087857, 0.080716, 0.072539" \
+          );
+        }
+      }
+    }
+  }
   cell (bp_nonoverlap) {
     area : 514.85;
     pg_pin (vddio) {
@@ -872,7 +1014,7 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_3x4_3) {
+        cell_rise (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -881,7 +1023,7 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
             "1.8279, 2.4335, 2.8426, 3.047" \
           );
         }
-        rise_transition (delay_3x4_3) {
+        rise_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -890,7 +1032,7 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
             "0.088738, 1.3028, 2.1556, 2.5823" \
           );
         }
-        cell_fall (delay_3x4_3) {
+        cell_fall (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -899,7 +1041,7 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
             "1.5168, 2.2831, 2.7926, 3.0475" \
           );
         }
-        fall_transition (delay_3x4_3) {
+        fall_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -912,7 +1054,7 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
       internal_power () {
         related_pin : "c2p";
         related_pg_pin : vddio;
-        rise_power (energy_3x4_3) {
+        rise_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -921,7 +1063,7 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
             "21.019, 21.78, 21.978, 22.021" \
           );
         }
-        fall_power (energy_3x4_3) {
+        fall_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -934,7 +1076,7 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
       internal_power () {
         related_pin : "c2p";
         related_pg_pin : vdd;
-        rise_power (energy_3x4_3) {
+        rise_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -943,7 +1085,7 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
             "0.18634, 0.18634, 0.18634, 0.18634" \
           );
         }
-        fall_power (energy_3x4_3) {
+        fall_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -957,7 +1099,7 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
         related_pin : "c2p_en";
         timing_sense : positive_unate;
         timing_type : three_state_enable;
-        cell_rise (delay_3x4_3) {
+        cell_rise (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -966,7 +1108,7 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
             "1.3459, 1.9495, 2.3578, 2.5619" \
           );
         }
-        rise_transition (delay_3x4_3) {
+        rise_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -975,7 +1117,7 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
             "0.092163, 1.3025, 2.155, 2.5802" \
           );
         }
-        cell_fall (delay_3x4_3) {
+        cell_fall (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -984,7 +1126,7 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
             "0.89642, 1.6539, 2.1628, 2.4175" \
           );
         }
-        fall_transition (delay_3x4_3) {
+        fall_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -997,7 +1139,7 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
       internal_power () {
         related_pin : "c2p_en";
         related_pg_pin : vddio;
-        rise_power (energy_3x4_3) {
+        rise_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1006,7 +1148,7 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
             "25.097, 25.849, 26.14, 26.222" \
           );
         }
-        fall_power (energy_3x4_3) {
+        fall_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1019,7 +1161,7 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
       internal_power () {
         related_pin : "c2p_en";
         related_pg_pin : vdd;
-        rise_power (energy_3x4_3) {
+        rise_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1028,7 +1170,7 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
             "0.16575, 0.16577, 0.1658, 0.16581" \
           );
         }
-        fall_power (energy_3x4_3) {
+        fall_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1042,7 +1184,7 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
         related_pin : "c2p_en";
         timing_sense : negative_unate;
         timing_type : three_state_disable;
-        cell_rise (delay_3x4_3) {
+        cell_rise (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1051,7 +1193,7 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
             "1.4359, 1.4352, 1.4352, 1.4352" \
           );
         }
-        rise_transition (delay_3x4_3) {
+        rise_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1060,7 +1202,7 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
             "0.13528, 0.13418, 0.13415, 0.13414" \
           );
         }
-        cell_fall (delay_3x4_3) {
+        cell_fall (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1069,7 +1211,7 @@ library (bridgepads_fast_1p32V_3p60V_m40C) {
             "1.0937, 1.093, 1.0928, 1.0928" \
           );
         }
-        fall_transition (delay_3x4_3) {
+        fall_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \

@@ -1,4 +1,4 @@
-/* python -m bridgepads.characterise bp_schmitt bp_level_up bp_nonoverlap bp_pad_out_standard */
+/* python -m bridgepads.characterise bp_schmitt bp_level_up bp_level_down bp_nonoverlap bp_pad_out_standard */
 library (bridgepads_slow_1p08V_1p60V_125C) {
   technology (cmos);
   delay_model : table_lookup;
@@ -69,6 +69,12 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.25, 2.5");
+    index_2 ("0.002, 0.008, 0.025, 0.06");
+  }
+  lu_table_template (delay_3x4_4) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.25, 2.5");
     index_2 ("1, 30, 50, 60");
   }
   power_lut_template (energy_3x4_1) {
@@ -84,6 +90,12 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
     index_2 ("0.005, 0.02, 0.06, 0.12");
   }
   power_lut_template (energy_3x4_3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.25, 2.5");
+    index_2 ("0.002, 0.008, 0.025, 0.06");
+  }
+  power_lut_template (energy_3x4_4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.25, 2.5");
@@ -626,6 +638,136 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
       }
     }
   }
+  cell (bp_level_down) {
+    area : 330.23;
+    is_level_shifter : true;
+    level_shifter_type : HL;
+    pg_pin (vddio) {
+      voltage_name : vddio;
+      pg_type : primary_power;
+    }
+    pg_pin (vdd) {
+      voltage_name : vdd;
+      pg_type : primary_power;
+    }
+    pg_pin (vss) {
+      voltage_name : vss;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 2.4662;
+    leakage_power () {
+      when : "!a";
+      value : 2.4662;
+    }
+    leakage_power () {
+      when : "a";
+      value : 1.3048;
+    }
+    pin (a) {
+      direction : input;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      level_shifter_data_pin : true;
+      input_voltage : vddio_input;
+      capacitance : 0.0093373;
+      rise_capacitance : 0.0093354;
+      fall_capacitance : 0.0093373;
+      max_transition : 2.5;
+    }
+    pin (y) {
+      direction : output;
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      output_voltage : vdd_output;
+      function : "a";
+      max_capacitance : 0.06;
+      timing () {
+        related_pin : "a";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.18963, 0.20275, 0.23069, 0.2734", \
+            "0.26675, 0.27986, 0.30779, 0.35047", \
+            "0.71225, 0.72929, 0.76846, 0.82576" \
+          );
+        }
+        rise_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.077255, 0.090491, 0.12279, 0.18276", \
+            "0.077236, 0.090516, 0.12286, 0.18305", \
+            "0.17507, 0.18691, 0.21944, 0.27518" \
+          );
+        }
+        cell_fall (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.57451, 0.58982, 0.62471, 0.67569", \
+            "0.65617, 0.6714, 0.70616, 0.75701", \
+            "1.6945, 1.7097, 1.7445, 1.7952" \
+          );
+        }
+        fall_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.21298, 0.2203, 0.24152, 0.27733", \
+            "0.21286, 0.2204, 0.24129, 0.27735", \
+            "0.21285, 0.22067, 0.24236, 0.2782" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "a";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "7.5585e-18, 3.705e-18, 4.2834e-18, 2.946e-18", \
+            "3.9739e-18, 1.2257e-18, 3.743e-18, 2.3727e-19", \
+            "2.2114e-18, 1.9734e-18, -7.8052e-19, 2.1627e-19" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "4.9926e-18, -6.0961e-19, 2.2166e-18, 7.2785e-18", \
+            "3.4134e-18, 7.1963e-18, 1.6944e-18, 6.9432e-19", \
+            "9.6729e-19, 7.5439e-19, 3.2791e-19, -3.6439e-20" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "a";
+        related_pg_pin : vdd;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.012446, 0.012316, 0.012423, 0.012858", \
+            "0.01215, 0.012021, 0.012116, 0.012524", \
+            "0.016316, 0.014871, 0.013215, 0.012374" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.039873, 0.038288, 0.035653, 0.033717", \
+            "0.038978, 0.037398, 0.034761, 0.032849", \
+            "0.038263, 0.036659, 0.033973, 0.031943" \
+          );
+        }
+      }
+    }
+  }
   cell (bp_nonoverlap) {
     area : 514.85;
     pg_pin (vddio) {
@@ -872,7 +1014,7 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_3x4_3) {
+        cell_rise (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -881,7 +1023,7 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
             "8.8224, 12.006, 14.182, 15.273" \
           );
         }
-        rise_transition (delay_3x4_3) {
+        rise_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -890,7 +1032,7 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
             "0.37583, 6.2879, 10.418, 12.495" \
           );
         }
-        cell_fall (delay_3x4_3) {
+        cell_fall (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -899,7 +1041,7 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
             "6.7472, 10.565, 13.148, 14.436" \
           );
         }
-        fall_transition (delay_3x4_3) {
+        fall_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -912,7 +1054,7 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
       internal_power () {
         related_pin : "c2p";
         related_pg_pin : vddio;
-        rise_power (energy_3x4_3) {
+        rise_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -921,7 +1063,7 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
             "3.3469, 3.4318, 3.5143, 3.4972" \
           );
         }
-        fall_power (energy_3x4_3) {
+        fall_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -934,7 +1076,7 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
       internal_power () {
         related_pin : "c2p";
         related_pg_pin : vdd;
-        rise_power (energy_3x4_3) {
+        rise_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -943,7 +1085,7 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
             "0.081603, 0.081581, 0.081579, 0.081579" \
           );
         }
-        fall_power (energy_3x4_3) {
+        fall_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -957,7 +1099,7 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
         related_pin : "c2p_en";
         timing_sense : positive_unate;
         timing_type : three_state_enable;
-        cell_rise (delay_3x4_3) {
+        cell_rise (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -966,7 +1108,7 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
             "5.9883, 9.1675, 11.344, 12.437" \
           );
         }
-        rise_transition (delay_3x4_3) {
+        rise_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -975,7 +1117,7 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
             "0.38922, 6.2858, 10.419, 12.486" \
           );
         }
-        cell_fall (delay_3x4_3) {
+        cell_fall (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -984,7 +1126,7 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
             "3.5298, 7.3223, 9.9025, 11.194" \
           );
         }
-        fall_transition (delay_3x4_3) {
+        fall_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -997,7 +1139,7 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
       internal_power () {
         related_pin : "c2p_en";
         related_pg_pin : vddio;
-        rise_power (energy_3x4_3) {
+        rise_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1006,7 +1148,7 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
             "3.9973, 4.0447, 4.115, 4.1298" \
           );
         }
-        fall_power (energy_3x4_3) {
+        fall_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1019,7 +1161,7 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
       internal_power () {
         related_pin : "c2p_en";
         related_pg_pin : vdd;
-        rise_power (energy_3x4_3) {
+        rise_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1028,7 +1170,7 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
             "0.078904, 0.078946, 0.078976, 0.078986" \
           );
         }
-        fall_power (energy_3x4_3) {
+        fall_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1042,7 +1184,7 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
         related_pin : "c2p_en";
         timing_sense : negative_unate;
         timing_type : three_state_disable;
-        cell_rise (delay_3x4_3) {
+        cell_rise (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1051,7 +1193,7 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
             "5.7228, 5.7234, 5.7238, 5.7238" \
           );
         }
-        rise_transition (delay_3x4_3) {
+        rise_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1060,7 +1202,7 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
             "0.41674, 0.41537, 0.41571, 0.4157" \
           );
         }
-        cell_fall (delay_3x4_3) {
+        cell_fall (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1069,7 +1211,7 @@ library (bridgepads_slow_1p08V_1p60V_125C) {
             "3.7106, 3.7106, 3.7105, 3.7105" \
           );
         }
-        fall_transition (delay_3x4_3) {
+        fall_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \

@@ -1,4 +1,4 @@
-/* python -m bridgepads.characterise bp_schmitt bp_level_up bp_nonoverlap bp_pad_out_standard */
+/* python -m bridgepads.characterise bp_schmitt bp_level_up bp_level_down bp_nonoverlap bp_pad_out_standard */
 library (bridgepads_slow_1p08V_3p00V_125C) {
   technology (cmos);
   delay_model : table_lookup;
@@ -69,6 +69,12 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.25, 2.5");
+    index_2 ("0.002, 0.008, 0.025, 0.06");
+  }
+  lu_table_template (delay_3x4_4) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.25, 2.5");
     index_2 ("1, 30, 50, 60");
   }
   power_lut_template (energy_3x4_1) {
@@ -84,6 +90,12 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
     index_2 ("0.005, 0.02, 0.06, 0.12");
   }
   power_lut_template (energy_3x4_3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.25, 2.5");
+    index_2 ("0.002, 0.008, 0.025, 0.06");
+  }
+  power_lut_template (energy_3x4_4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.25, 2.5");
@@ -626,6 +638,136 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
       }
     }
   }
+  cell (bp_level_down) {
+    area : 330.23;
+    is_level_shifter : true;
+    level_shifter_type : HL;
+    pg_pin (vddio) {
+      voltage_name : vddio;
+      pg_type : primary_power;
+    }
+    pg_pin (vdd) {
+      voltage_name : vdd;
+      pg_type : primary_power;
+    }
+    pg_pin (vss) {
+      voltage_name : vss;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 2.4662;
+    leakage_power () {
+      when : "!a";
+      value : 2.4662;
+    }
+    leakage_power () {
+      when : "a";
+      value : 1.3048;
+    }
+    pin (a) {
+      direction : input;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      level_shifter_data_pin : true;
+      input_voltage : vddio_input;
+      capacitance : 0.0099083;
+      rise_capacitance : 0.0099042;
+      fall_capacitance : 0.0099083;
+      max_transition : 2.5;
+    }
+    pin (y) {
+      direction : output;
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      output_voltage : vdd_output;
+      function : "a";
+      max_capacitance : 0.06;
+      timing () {
+        related_pin : "a";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.088607, 0.098089, 0.11925, 0.15457", \
+            "0.12161, 0.1322, 0.15551, 0.19233", \
+            "-0.18149, -0.16595, -0.13219, -0.08321" \
+          );
+        }
+        rise_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.043145, 0.054827, 0.085227, 0.14513", \
+            "0.053125, 0.065304, 0.094727, 0.15253", \
+            "0.12285, 0.13558, 0.16686, 0.22259" \
+          );
+        }
+        cell_fall (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.66656, 0.68208, 0.71736, 0.76867", \
+            "0.69562, 0.71084, 0.74562, 0.79649", \
+            "1.8745, 1.8897, 1.9245, 1.9753" \
+          );
+        }
+        fall_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.21297, 0.22019, 0.24158, 0.27687", \
+            "0.2128, 0.22041, 0.24136, 0.2771", \
+            "0.21292, 0.22057, 0.24154, 0.2773" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "a";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "1.4549e-16, 1.3566e-16, 1.4521e-16, 1.4977e-16", \
+            "7.415e-17, 6.1349e-17, 7.2549e-17, 5.0612e-17", \
+            "6.5982e-17, 8.1117e-17, 6.4526e-17, 6.4987e-17" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "1.3505e-16, 1.4354e-16, 1.406e-16, 1.3467e-16", \
+            "6.9353e-17, 8.0965e-17, 8.6873e-17, 8.0805e-17", \
+            "7.0203e-17, 7.039e-17, 9.3606e-17, 7.2113e-17" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "a";
+        related_pg_pin : vdd;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.0035625, 0.003851, 0.0045307, 0.0053451", \
+            "0.0034268, 0.0035258, 0.0038418, 0.0042972", \
+            "0.0051785, 0.0043982, 0.0037132, 0.0034852" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.051237, 0.049662, 0.047037, 0.045101", \
+            "0.048096, 0.046514, 0.043874, 0.041959", \
+            "0.046543, 0.044954, 0.042311, 0.040394" \
+          );
+        }
+      }
+    }
+  }
   cell (bp_nonoverlap) {
     area : 514.85;
     pg_pin (vddio) {
@@ -872,7 +1014,7 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_3x4_3) {
+        cell_rise (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -881,7 +1023,7 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
             "4.33, 5.6569, 6.5591, 7.0096" \
           );
         }
-        rise_transition (delay_3x4_3) {
+        rise_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -890,7 +1032,7 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
             "0.18252, 2.8713, 4.7494, 5.6866" \
           );
         }
-        cell_fall (delay_3x4_3) {
+        cell_fall (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -899,7 +1041,7 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
             "3.5221, 5.1635, 6.2563, 6.8031" \
           );
         }
-        fall_transition (delay_3x4_3) {
+        fall_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -912,7 +1054,7 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
       internal_power () {
         related_pin : "c2p";
         related_pg_pin : vddio;
-        rise_power (energy_3x4_3) {
+        rise_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -921,7 +1063,7 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
             "13.554, 13.882, 14.031, 14.055" \
           );
         }
-        fall_power (energy_3x4_3) {
+        fall_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -934,7 +1076,7 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
       internal_power () {
         related_pin : "c2p";
         related_pg_pin : vdd;
-        rise_power (energy_3x4_3) {
+        rise_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -943,7 +1085,7 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
             "0.088708, 0.088711, 0.088712, 0.088712" \
           );
         }
-        fall_power (energy_3x4_3) {
+        fall_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -957,7 +1099,7 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
         related_pin : "c2p_en";
         timing_sense : positive_unate;
         timing_type : three_state_enable;
-        cell_rise (delay_3x4_3) {
+        cell_rise (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -966,7 +1108,7 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
             "3.2418, 4.5656, 5.4668, 5.9196" \
           );
         }
-        rise_transition (delay_3x4_3) {
+        rise_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -975,7 +1117,7 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
             "0.18983, 2.8708, 4.7487, 5.6877" \
           );
         }
-        cell_fall (delay_3x4_3) {
+        cell_fall (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -984,7 +1126,7 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
             "2.2405, 3.8657, 4.9574, 5.5039" \
           );
         }
-        fall_transition (delay_3x4_3) {
+        fall_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -997,7 +1139,7 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
       internal_power () {
         related_pin : "c2p_en";
         related_pg_pin : vddio;
-        rise_power (energy_3x4_3) {
+        rise_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1006,7 +1148,7 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
             "16.331, 16.441, 16.614, 16.714" \
           );
         }
-        fall_power (energy_3x4_3) {
+        fall_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1019,7 +1161,7 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
       internal_power () {
         related_pin : "c2p_en";
         related_pg_pin : vdd;
-        rise_power (energy_3x4_3) {
+        rise_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1028,7 +1170,7 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
             "0.085035, 0.085076, 0.085094, 0.085101" \
           );
         }
-        fall_power (energy_3x4_3) {
+        fall_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1042,7 +1184,7 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
         related_pin : "c2p_en";
         timing_sense : negative_unate;
         timing_type : three_state_disable;
-        cell_rise (delay_3x4_3) {
+        cell_rise (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1051,7 +1193,7 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
             "3.2551, 3.2541, 3.2541, 3.2542" \
           );
         }
-        rise_transition (delay_3x4_3) {
+        rise_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1060,7 +1202,7 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
             "0.22997, 0.22815, 0.22811, 0.22811" \
           );
         }
-        cell_fall (delay_3x4_3) {
+        cell_fall (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1069,7 +1211,7 @@ library (bridgepads_slow_1p08V_3p00V_125C) {
             "2.4736, 2.4732, 2.473, 2.4729" \
           );
         }
-        fall_transition (delay_3x4_3) {
+        fall_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \

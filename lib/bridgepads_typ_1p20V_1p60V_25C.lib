@@ -1,4 +1,4 @@
-/* python -m bridgepads.characterise bp_schmitt bp_level_up bp_nonoverlap bp_pad_out_standard */
+/* python -m bridgepads.characterise bp_schmitt bp_level_up bp_level_down bp_nonoverlap bp_pad_out_standard */
 library (bridgepads_typ_1p20V_1p60V_25C) {
   technology (cmos);
   delay_model : table_lookup;
@@ -69,6 +69,12 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.25, 2.5");
+    index_2 ("0.002, 0.008, 0.025, 0.06");
+  }
+  lu_table_template (delay_3x4_4) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.25, 2.5");
     index_2 ("1, 30, 50, 60");
   }
   power_lut_template (energy_3x4_1) {
@@ -84,6 +90,12 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
     index_2 ("0.005, 0.02, 0.06, 0.12");
   }
   power_lut_template (energy_3x4_3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.25, 2.5");
+    index_2 ("0.002, 0.008, 0.025, 0.06");
+  }
+  power_lut_template (energy_3x4_4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.25, 2.5");
@@ -626,6 +638,136 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
       }
     }
   }
+  cell (bp_level_down) {
+    area : 330.23;
+    is_level_shifter : true;
+    level_shifter_type : HL;
+    pg_pin (vddio) {
+      voltage_name : vddio;
+      pg_type : primary_power;
+    }
+    pg_pin (vdd) {
+      voltage_name : vdd;
+      pg_type : primary_power;
+    }
+    pg_pin (vss) {
+      voltage_name : vss;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 0.48516;
+    leakage_power () {
+      when : "!a";
+      value : 0.48516;
+    }
+    leakage_power () {
+      when : "a";
+      value : 0.28125;
+    }
+    pin (a) {
+      direction : input;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      level_shifter_data_pin : true;
+      input_voltage : vddio_input;
+      capacitance : 0.0097344;
+      rise_capacitance : 0.0097336;
+      fall_capacitance : 0.0097344;
+      max_transition : 2.5;
+    }
+    pin (y) {
+      direction : output;
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      output_voltage : vdd_output;
+      function : "a";
+      max_capacitance : 0.06;
+      timing () {
+        related_pin : "a";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.13176, 0.13989, 0.15757, 0.18463", \
+            "0.206, 0.21413, 0.23177, 0.25876", \
+            "0.54759, 0.55765, 0.58285, 0.62278" \
+          );
+        }
+        rise_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.051118, 0.059366, 0.079946, 0.11801", \
+            "0.051113, 0.059335, 0.080008, 0.11833", \
+            "0.14806, 0.154, 0.17379, 0.21107" \
+          );
+        }
+        cell_fall (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.36644, 0.37517, 0.39571, 0.42669", \
+            "0.453, 0.46166, 0.48213, 0.51305", \
+            "1.4687, 1.4774, 1.4986, 1.5312" \
+          );
+        }
+        fall_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.13611, 0.14, 0.15184, 0.17392", \
+            "0.13617, 0.14012, 0.15201, 0.17398", \
+            "0.17185, 0.17498, 0.18472, 0.20361" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "a";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "2.0115e-19, 4.329e-19, 6.6033e-18, 2.2519e-18", \
+            "2.0652e-18, 4.0717e-18, 2.2245e-18, 9.465e-19", \
+            "2.9002e-18, 5.9861e-19, 6.5029e-18, 6.4293e-19" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "2.1971e-19, 7.8489e-18, 4.5816e-18, 4.5707e-18", \
+            "3.0269e-18, -7.9981e-19, 7.2548e-18, 2.0946e-18", \
+            "4.3852e-18, 1.0526e-19, 2.3913e-18, 1.0443e-18" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "a";
+        related_pg_pin : vdd;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.017028, 0.016545, 0.016379, 0.016753", \
+            "0.016509, 0.016015, 0.015817, 0.016081", \
+            "0.029594, 0.026738, 0.022014, 0.018968" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.052802, 0.05048, 0.046147, 0.042392", \
+            "0.051521, 0.049188, 0.04489, 0.041148", \
+            "0.056216, 0.053626, 0.048448, 0.0433" \
+          );
+        }
+      }
+    }
+  }
   cell (bp_nonoverlap) {
     area : 514.85;
     pg_pin (vddio) {
@@ -872,7 +1014,7 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_3x4_3) {
+        cell_rise (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -881,7 +1023,7 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
             "6.2513, 8.74, 10.446, 11.296" \
           );
         }
-        rise_transition (delay_3x4_3) {
+        rise_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -890,7 +1032,7 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
             "0.27397, 4.8572, 8.0412, 9.6495" \
           );
         }
-        cell_fall (delay_3x4_3) {
+        cell_fall (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -899,7 +1041,7 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
             "4.8642, 7.419, 9.1384, 10" \
           );
         }
-        fall_transition (delay_3x4_3) {
+        fall_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -912,7 +1054,7 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
       internal_power () {
         related_pin : "c2p";
         related_pg_pin : vddio;
-        rise_power (energy_3x4_3) {
+        rise_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -921,7 +1063,7 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
             "3.3676, 3.4733, 3.5061, 3.512" \
           );
         }
-        fall_power (energy_3x4_3) {
+        fall_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -934,7 +1076,7 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
       internal_power () {
         related_pin : "c2p";
         related_pg_pin : vdd;
-        rise_power (energy_3x4_3) {
+        rise_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -943,7 +1085,7 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
             "0.11187, 0.11186, 0.11186, 0.11186" \
           );
         }
-        fall_power (energy_3x4_3) {
+        fall_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -957,7 +1099,7 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
         related_pin : "c2p_en";
         timing_sense : positive_unate;
         timing_type : three_state_enable;
-        cell_rise (delay_3x4_3) {
+        cell_rise (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -966,7 +1108,7 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
             "4.2443, 6.7283, 8.4339, 9.2864" \
           );
         }
-        rise_transition (delay_3x4_3) {
+        rise_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -975,7 +1117,7 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
             "0.28234, 4.8567, 8.0577, 9.6426" \
           );
         }
-        cell_fall (delay_3x4_3) {
+        cell_fall (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -984,7 +1126,7 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
             "2.4854, 5.025, 6.7436, 7.6046" \
           );
         }
-        fall_transition (delay_3x4_3) {
+        fall_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -997,7 +1139,7 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
       internal_power () {
         related_pin : "c2p_en";
         related_pg_pin : vddio;
-        rise_power (energy_3x4_3) {
+        rise_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1006,7 +1148,7 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
             "4.0064, 4.0632, 4.1207, 4.1488" \
           );
         }
-        fall_power (energy_3x4_3) {
+        fall_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1019,7 +1161,7 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
       internal_power () {
         related_pin : "c2p_en";
         related_pg_pin : vdd;
-        rise_power (energy_3x4_3) {
+        rise_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1028,7 +1170,7 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
             "0.10526, 0.10529, 0.1053, 0.10531" \
           );
         }
-        fall_power (energy_3x4_3) {
+        fall_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1042,7 +1184,7 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
         related_pin : "c2p_en";
         timing_sense : negative_unate;
         timing_type : three_state_disable;
-        cell_rise (delay_3x4_3) {
+        cell_rise (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1051,7 +1193,7 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
             "4.0058, 4.0069, 4.007, 4.007" \
           );
         }
-        rise_transition (delay_3x4_3) {
+        rise_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1060,7 +1202,7 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
             "0.28167, 0.2812, 0.28132, 0.28133" \
           );
         }
-        cell_fall (delay_3x4_3) {
+        cell_fall (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1069,7 +1211,7 @@ library (bridgepads_typ_1p20V_1p60V_25C) {
             "2.6681, 2.6681, 2.668, 2.668" \
           );
         }
-        fall_transition (delay_3x4_3) {
+        fall_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \

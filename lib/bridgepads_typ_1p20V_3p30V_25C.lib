@@ -1,4 +1,4 @@
-/* python -m bridgepads.characterise bp_schmitt bp_level_up bp_nonoverlap bp_pad_out_standard */
+/* python -m bridgepads.characterise bp_schmitt bp_level_up bp_level_down bp_nonoverlap bp_pad_out_standard */
 library (bridgepads_typ_1p20V_3p30V_25C) {
   technology (cmos);
   delay_model : table_lookup;
@@ -69,6 +69,12 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.25, 2.5");
+    index_2 ("0.002, 0.008, 0.025, 0.06");
+  }
+  lu_table_template (delay_3x4_4) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.25, 2.5");
     index_2 ("1, 30, 50, 60");
   }
   power_lut_template (energy_3x4_1) {
@@ -84,6 +90,12 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
     index_2 ("0.005, 0.02, 0.06, 0.12");
   }
   power_lut_template (energy_3x4_3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.25, 2.5");
+    index_2 ("0.002, 0.008, 0.025, 0.06");
+  }
+  power_lut_template (energy_3x4_4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.25, 2.5");
@@ -626,6 +638,136 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
       }
     }
   }
+  cell (bp_level_down) {
+    area : 330.23;
+    is_level_shifter : true;
+    level_shifter_type : HL;
+    pg_pin (vddio) {
+      voltage_name : vddio;
+      pg_type : primary_power;
+    }
+    pg_pin (vdd) {
+      voltage_name : vdd;
+      pg_type : primary_power;
+    }
+    pg_pin (vss) {
+      voltage_name : vss;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 0.48516;
+    leakage_power () {
+      when : "!a";
+      value : 0.48516;
+    }
+    leakage_power () {
+      when : "a";
+      value : 0.28132;
+    }
+    pin (a) {
+      direction : input;
+      related_power_pin : vddio;
+      related_ground_pin : vss;
+      level_shifter_data_pin : true;
+      input_voltage : vddio_input;
+      capacitance : 0.010283;
+      rise_capacitance : 0.010282;
+      fall_capacitance : 0.010283;
+      max_transition : 2.5;
+    }
+    pin (y) {
+      direction : output;
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      output_voltage : vdd_output;
+      function : "a";
+      max_capacitance : 0.06;
+      timing () {
+        related_pin : "a";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.05904, 0.065054, 0.078502, 0.10097", \
+            "0.068269, 0.075208, 0.090344, 0.11475", \
+            "-0.39125, -0.38173, -0.35954, -0.3263" \
+          );
+        }
+        rise_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.027631, 0.035143, 0.054676, 0.093431", \
+            "0.037331, 0.045064, 0.064683, 0.10364", \
+            "0.096148, 0.10311, 0.12359, 0.15965" \
+          );
+        }
+        cell_fall (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.42434, 0.43315, 0.4539, 0.48515", \
+            "0.48448, 0.49315, 0.51361, 0.54454", \
+            "1.6924, 1.7011, 1.7215, 1.7524" \
+          );
+        }
+        fall_transition (delay_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.13603, 0.13994, 0.15211, 0.17417", \
+            "0.13619, 0.14, 0.1519, 0.174", \
+            "0.13613, 0.13989, 0.15215, 0.17432" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "a";
+        related_pg_pin : vddio;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "4.803e-17, 3.7092e-17, 3.3778e-17, 4.6283e-17", \
+            "4.5514e-17, 4.6357e-17, 4.78e-17, 3.9279e-17", \
+            "4.7732e-17, 4.3281e-17, 5.0175e-17, 5.0416e-17" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "4.5173e-17, 6.2033e-17, 7.2216e-17, 5.7815e-17", \
+            "5.4782e-17, 3.7389e-17, 5.8151e-17, 3.8872e-17", \
+            "4.5641e-17, 5.9329e-17, 3.9201e-17, 6.2766e-17" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "a";
+        related_pg_pin : vdd;
+        rise_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.004164, 0.0044625, 0.0052291, 0.0062203", \
+            "0.004265, 0.0042149, 0.0044526, 0.0049096", \
+            "0.010307, 0.0083695, 0.0060839, 0.0049877" \
+          );
+        }
+        fall_power (energy_3x4_3) {
+          index_1 ("0.02, 0.25, 2.5");
+          index_2 ("0.002, 0.008, 0.025, 0.06");
+          values ( \
+            "0.067882, 0.065566, 0.061243, 0.057494", \
+            "0.063702, 0.061384, 0.057048, 0.053293", \
+            "0.062291, 0.059959, 0.055611, 0.05184" \
+          );
+        }
+      }
+    }
+  }
   cell (bp_nonoverlap) {
     area : 514.85;
     pg_pin (vddio) {
@@ -872,7 +1014,7 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_3x4_3) {
+        cell_rise (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -881,7 +1023,7 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
             "2.6748, 3.5399, 4.1256, 4.4202" \
           );
         }
-        rise_transition (delay_3x4_3) {
+        rise_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -890,7 +1032,7 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
             "0.12116, 1.8606, 3.0763, 3.6905" \
           );
         }
-        cell_fall (delay_3x4_3) {
+        cell_fall (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -899,7 +1041,7 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
             "2.2197, 3.285, 3.9937, 4.3483" \
           );
         }
-        fall_transition (delay_3x4_3) {
+        fall_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -912,7 +1054,7 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
       internal_power () {
         related_pin : "c2p";
         related_pg_pin : vddio;
-        rise_power (energy_3x4_3) {
+        rise_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -921,7 +1063,7 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
             "16.867, 17.348, 17.47, 17.49" \
           );
         }
-        fall_power (energy_3x4_3) {
+        fall_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -934,7 +1076,7 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
       internal_power () {
         related_pin : "c2p";
         related_pg_pin : vdd;
-        rise_power (energy_3x4_3) {
+        rise_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -943,7 +1085,7 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
             "0.12158, 0.12158, 0.12159, 0.12159" \
           );
         }
-        fall_power (energy_3x4_3) {
+        fall_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -957,7 +1099,7 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
         related_pin : "c2p_en";
         timing_sense : positive_unate;
         timing_type : three_state_enable;
-        cell_rise (delay_3x4_3) {
+        cell_rise (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -966,7 +1108,7 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
             "1.9876, 2.8502, 3.4362, 3.7286" \
           );
         }
-        rise_transition (delay_3x4_3) {
+        rise_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -975,7 +1117,7 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
             "0.12579, 1.8621, 3.0802, 3.6914" \
           );
         }
-        cell_fall (delay_3x4_3) {
+        cell_fall (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -984,7 +1126,7 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
             "1.3633, 2.4176, 3.1255, 3.4801" \
           );
         }
-        fall_transition (delay_3x4_3) {
+        fall_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -997,7 +1139,7 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
       internal_power () {
         related_pin : "c2p_en";
         related_pg_pin : vddio;
-        rise_power (energy_3x4_3) {
+        rise_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1006,7 +1148,7 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
             "20.243, 20.617, 20.8, 20.989" \
           );
         }
-        fall_power (energy_3x4_3) {
+        fall_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1019,7 +1161,7 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
       internal_power () {
         related_pin : "c2p_en";
         related_pg_pin : vdd;
-        rise_power (energy_3x4_3) {
+        rise_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1028,7 +1170,7 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
             "0.11362, 0.11364, 0.11366, 0.11367" \
           );
         }
-        fall_power (energy_3x4_3) {
+        fall_power (energy_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1042,7 +1184,7 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
         related_pin : "c2p_en";
         timing_sense : negative_unate;
         timing_type : three_state_disable;
-        cell_rise (delay_3x4_3) {
+        cell_rise (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1051,7 +1193,7 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
             "2.0508, 2.0502, 2.0502, 2.0502" \
           );
         }
-        rise_transition (delay_3x4_3) {
+        rise_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1060,7 +1202,7 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
             "0.16559, 0.1644, 0.16436, 0.16435" \
           );
         }
-        cell_fall (delay_3x4_3) {
+        cell_fall (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \
@@ -1069,7 +1211,7 @@ library (bridgepads_typ_1p20V_3p30V_25C) {
             "1.5773, 1.5766, 1.5765, 1.5764" \
           );
         }
-        fall_transition (delay_3x4_3) {
+        fall_transition (delay_3x4_4) {
           index_1 ("0.02, 0.25, 2.5");
           index_2 ("1, 30, 50, 60");
           values ( \

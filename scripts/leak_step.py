@@ -27,7 +27,7 @@ FIRST = "* Power-up runs"
 LAST = "* glitch runs"
 RAMP_LOOP = "foreach ramp 10u 1m\n"
 START_LOOP = "  foreach p_set 0 1\n"
-STEP = "    let step = ($ramp lt 100u)*$ramp/5000+($ramp ge 100u)*$ramp/1000\n"
+STEP = "    let step = ($ramp lt 100u)*$ramp/10000+($ramp ge 100u)*$ramp/1000\n"
 SAVE = "    save nointernals\n"
 WRITE = re.compile(r"(?m)^ *write leak_\S+\n")
 
@@ -121,7 +121,7 @@ def report(rows, figures, netlist):
         "# made by: python scripts/leak_step.py --write",
         "",
         "The leak runs of benches/out_standard.sp ramp vddio from 0 V in 10 us and in 1 ms with vdd at 0 V, and",
-        "powerup_leak_ua is the largest pad current of the four runs at a corner. The deck steps at 2 ns on",
+        "powerup_leak_ua is the largest pad current of the four runs at a corner. The deck steps at 1 ns on",
         "the 10 us ramp and at 1 us on the 1 ms ramp. Each run was repeated here at a finer step, on the",
         netlist + " at " + LOAD + "F.",
         "The 10 us ramp was repeated at 0.1 ns, which resolves a current pulse of 1 ns. The 1 ms ramp was",

@@ -17,9 +17,9 @@ CONFIG = ROOT / "signoff/bridgepads.toml"
 VALUES = "build/signoff/bridgepads.sim.{bench}/spec/values.csv"
 BENCHES = {"bp_schmitt": "schmitt"}
 UNITS = {"spec": "%", "delay": "ns", "capacitance": "fF", "leakage": "nW",
-         "own_ns": "ns", "own_pct": "%", "own_ff": "fF"}
+         "own_ns": "ns", "own_pct": "%", "own_ff": "fF", "own_v": "V"}
 # figures of the own benches, by the unit at the end of their names
-OWN_KINDS = {"_ns": "own_ns", "_pct": "own_pct", "_ff": "own_ff"}
+OWN_KINDS = {"_ns": "own_ns", "_pct": "own_pct", "_ff": "own_ff", "_v": "own_v"}
 FORMS = dict(FORMATS)
 for table in BENCH_TABLES.values():
     for figure, _, form in table["columns"]:

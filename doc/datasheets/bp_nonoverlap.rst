@@ -48,7 +48,7 @@ sf_1p08V_3p60V_m40C    0.643                     0.612                    0.296 
 Delays
 ------
 
-Delays and transitions are read from the Liberty files in build/lib at an input transition of 0.25 ns and a load of 20 fF. The Liberty files hold the full tables, and were written by `python -m bridgepads.characterise bp_schmitt bp_level_up bp_nonoverlap bp_pad_out_standard`.
+Delays and transitions are read from the Liberty files in build/lib at an input transition of 0.25 ns and a load of 20 fF. The Liberty files hold the full tables, and were written by `python -m bridgepads.characterise bp_schmitt bp_level_up bp_level_down bp_nonoverlap bp_pad_out_standard`.
 
 =====================  =======  =========  =========  ====================  ====================  ====================================
 Corner                 Arc      Rise (ns)  Fall (ns)  Rise transition (ns)  Fall transition (ns)  Source

@@ -79,7 +79,7 @@ Row                                                                             
 standard output pad dead time, rising output                                                                        at least 0.2  0.580 ns   fast_1p32V_3p60V_m40C cload=50p
 standard output pad dead time, falling output                                                                       at least 0.2  0.504 ns   fast_1p32V_3p60V_m40C cload=50p
 standard output pad pad current with c2p_en low                                                                     at most 1     0.0276 uA  ff_1p32V_1p60V_125C cload=50p
-standard output pad pad current while vddio rises with vdd at 0 V                                                   at most 1     0.623 uA   sf_1p08V_3p60V_m40C cload=30p
+standard output pad pad current while vddio rises with vdd at 0 V                                                   at most 1     0.739 uA   sf_1p08V_3p60V_m40C cload=50p
 standard output pad pad movement while vdd rises and falls with c2p_en low                                          at most 10    0.0 %      ff_1p32V_1p60V_125C cload=30p
 standard output pad largest gate overdrive of either output transistor while vddio rises in 100 ns with vdd at 0 V  at most 0.3   0.195 V    fs_1p32V_3p60V_m40C cload=50p
 standard output pad largest vddio current at rest with vdd up, over the four states of c2p and c2p_en               at most 0.1   0.0393 uA  ff_1p32V_1p60V_125C cload=30p
@@ -100,34 +100,34 @@ standard output pad average vddio current at 5 MHz                              
 Corner                           standard output pad dead time, rising output (ns)  standard output pad dead time, falling output (ns)  standard output pad pad current with c2p_en low (uA)  standard output pad pad current while vddio rises with vdd at 0 V (uA)  standard output pad pad movement while vdd rises and falls with c2p_en low (%)  standard output pad largest gate overdrive of either output transistor while vddio rises in 100 ns with vdd at 0 V (V)  Netlist  Source
 ===============================  =================================================  ==================================================  ====================================================  ======================================================================  ==============================================================================  ======================================================================================================================  =======  =======================
 Limit                            at least 0.2                                       at least 0.2                                        at most 1                                             at most 1                                                               at most 10                                                                      at most 0.3
-typ_1p20V_3p30V_25C cload=30p    0.835                                              0.738                                               0.000538                                              0.344                                                                   0.0                                                                             0.166                                                                                                                   layout   out_standard_values.csv
-typ_1p20V_3p30V_25C cload=50p    0.836                                              0.738                                               0.000539                                              0.355                                                                   0.0                                                                             0.167                                                                                                                   layout   out_standard_values.csv
+typ_1p20V_3p30V_25C cload=30p    0.835                                              0.738                                               0.000538                                              0.351                                                                   0.0                                                                             0.166                                                                                                                   layout   out_standard_values.csv
+typ_1p20V_3p30V_25C cload=50p    0.836                                              0.738                                               0.000539                                              0.361                                                                   0.0                                                                             0.167                                                                                                                   layout   out_standard_values.csv
 typ_1p20V_1p60V_25C cload=30p    2.355                                              2.169                                               0.000664                                              0.183                                                                   0.0                                                                             0.141                                                                                                                   layout   out_standard_values.csv
 typ_1p20V_1p60V_25C cload=50p    2.356                                              2.169                                               0.000665                                              0.186                                                                   0.0                                                                             0.142                                                                                                                   layout   out_standard_values.csv
-slow_1p08V_1p60V_125C cload=30p  3.250                                              3.007                                               0.00651                                               0.0861                                                                  0.0                                                                             0.145                                                                                                                   layout   out_standard_values.csv
-slow_1p08V_1p60V_125C cload=50p  3.251                                              3.006                                               0.00651                                               0.0872                                                                  0.0                                                                             0.146                                                                                                                   layout   out_standard_values.csv
-slow_1p08V_3p00V_125C cload=30p  1.321                                              1.181                                               0.00793                                               0.172                                                                   0.0                                                                             0.167                                                                                                                   layout   out_standard_values.csv
-slow_1p08V_3p00V_125C cload=50p  1.320                                              1.180                                               0.00793                                               0.177                                                                   0.0                                                                             0.168                                                                                                                   layout   out_standard_values.csv
-fast_1p32V_3p60V_m40C cload=30p  0.580                                              0.504                                               0.000537                                              0.436                                                                   0.0                                                                             0.165                                                                                                                   layout   out_standard_values.csv
-fast_1p32V_3p60V_m40C cload=50p  0.580                                              0.504                                               0.000539                                              0.445                                                                   0.0                                                                             0.165                                                                                                                   layout   out_standard_values.csv
-ss_1p08V_3p60V_125C cload=30p    1.108                                              0.984                                               0.0086                                                0.207                                                                   0.0                                                                             0.175                                                                                                                   layout   out_standard_values.csv
-ss_1p08V_3p60V_125C cload=50p    1.108                                              0.983                                               0.0086                                                0.214                                                                   0.0                                                                             0.175                                                                                                                   layout   out_standard_values.csv
-ss_1p08V_1p60V_m40C cload=30p    2.411                                              2.254                                               0.000625                                              0.316                                                                   0.0                                                                             0.141                                                                                                                   layout   out_standard_values.csv
-ss_1p08V_1p60V_m40C cload=50p    2.407                                              2.254                                               0.000627                                              0.322                                                                   0.0                                                                             0.142                                                                                                                   layout   out_standard_values.csv
+slow_1p08V_1p60V_125C cload=30p  3.250                                              3.007                                               0.00651                                               0.0863                                                                  0.0                                                                             0.145                                                                                                                   layout   out_standard_values.csv
+slow_1p08V_1p60V_125C cload=50p  3.251                                              3.006                                               0.00651                                               0.0875                                                                  0.0                                                                             0.146                                                                                                                   layout   out_standard_values.csv
+slow_1p08V_3p00V_125C cload=30p  1.321                                              1.181                                               0.00793                                               0.173                                                                   0.0                                                                             0.167                                                                                                                   layout   out_standard_values.csv
+slow_1p08V_3p00V_125C cload=50p  1.320                                              1.180                                               0.00793                                               0.178                                                                   0.0                                                                             0.168                                                                                                                   layout   out_standard_values.csv
+fast_1p32V_3p60V_m40C cload=30p  0.580                                              0.504                                               0.000537                                              0.443                                                                   0.0                                                                             0.165                                                                                                                   layout   out_standard_values.csv
+fast_1p32V_3p60V_m40C cload=50p  0.580                                              0.504                                               0.000539                                              0.459                                                                   0.0                                                                             0.165                                                                                                                   layout   out_standard_values.csv
+ss_1p08V_3p60V_125C cload=30p    1.108                                              0.984                                               0.0086                                                0.21                                                                    0.0                                                                             0.175                                                                                                                   layout   out_standard_values.csv
+ss_1p08V_3p60V_125C cload=50p    1.108                                              0.983                                               0.0086                                                0.217                                                                   0.0                                                                             0.175                                                                                                                   layout   out_standard_values.csv
+ss_1p08V_1p60V_m40C cload=30p    2.411                                              2.254                                               0.000625                                              0.32                                                                    0.0                                                                             0.141                                                                                                                   layout   out_standard_values.csv
+ss_1p08V_1p60V_m40C cload=50p    2.407                                              2.254                                               0.000627                                              0.324                                                                   0.0                                                                             0.142                                                                                                                   layout   out_standard_values.csv
 ff_1p32V_1p60V_m40C cload=30p    1.713                                              1.569                                               0.000616                                              0.227                                                                   0.0                                                                             0.136                                                                                                                   layout   out_standard_values.csv
-ff_1p32V_1p60V_m40C cload=50p    1.713                                              1.570                                               0.000618                                              0.23                                                                    0.0                                                                             0.137                                                                                                                   layout   out_standard_values.csv
+ff_1p32V_1p60V_m40C cload=50p    1.713                                              1.570                                               0.000618                                              0.231                                                                   0.0                                                                             0.137                                                                                                                   layout   out_standard_values.csv
 ff_1p32V_1p60V_125C cload=30p    2.469                                              2.247                                               0.0276                                                0.0413                                                                  0.0                                                                             0.131                                                                                                                   layout   out_standard_values.csv
 ff_1p32V_1p60V_125C cload=50p    2.469                                              2.247                                               0.0276                                                0.042                                                                   0.0                                                                             0.132                                                                                                                   layout   out_standard_values.csv
-fs_1p32V_1p60V_m40C cload=30p    2.089                                              1.939                                               0.000609                                              0.162                                                                   0.0                                                                             0.160                                                                                                                   layout   out_standard_values.csv
-fs_1p32V_1p60V_m40C cload=50p    2.087                                              1.939                                               0.000611                                              0.164                                                                   0.0                                                                             0.161                                                                                                                   layout   out_standard_values.csv
-fs_1p32V_1p60V_125C cload=30p    2.884                                              2.655                                               0.00884                                               0.0557                                                                  0.0                                                                             0.152                                                                                                                   layout   out_standard_values.csv
-fs_1p32V_1p60V_125C cload=50p    2.884                                              2.655                                               0.00884                                               0.0565                                                                  0.0                                                                             0.153                                                                                                                   layout   out_standard_values.csv
-fs_1p32V_3p60V_m40C cload=30p    0.661                                              0.581                                               0.000514                                              0.342                                                                   0.0                                                                             0.195                                                                                                                   layout   out_standard_values.csv
-fs_1p32V_3p60V_m40C cload=50p    0.662                                              0.581                                               0.000515                                              0.347                                                                   0.0                                                                             0.195                                                                                                                   layout   out_standard_values.csv
+fs_1p32V_1p60V_m40C cload=30p    2.089                                              1.939                                               0.000609                                              0.16                                                                    0.0                                                                             0.160                                                                                                                   layout   out_standard_values.csv
+fs_1p32V_1p60V_m40C cload=50p    2.087                                              1.939                                               0.000611                                              0.162                                                                   0.0                                                                             0.161                                                                                                                   layout   out_standard_values.csv
+fs_1p32V_1p60V_125C cload=30p    2.884                                              2.655                                               0.00884                                               0.0558                                                                  0.0                                                                             0.152                                                                                                                   layout   out_standard_values.csv
+fs_1p32V_1p60V_125C cload=50p    2.884                                              2.655                                               0.00884                                               0.0566                                                                  0.0                                                                             0.153                                                                                                                   layout   out_standard_values.csv
+fs_1p32V_3p60V_m40C cload=30p    0.661                                              0.581                                               0.000514                                              0.338                                                                   0.0                                                                             0.195                                                                                                                   layout   out_standard_values.csv
+fs_1p32V_3p60V_m40C cload=50p    0.662                                              0.581                                               0.000515                                              0.344                                                                   0.0                                                                             0.195                                                                                                                   layout   out_standard_values.csv
 sf_1p08V_1p60V_125C cload=30p    2.776                                              2.540                                               0.0183                                                0.0466                                                                  0.0                                                                             0.132                                                                                                                   layout   out_standard_values.csv
-sf_1p08V_1p60V_125C cload=50p    2.776                                              2.540                                               0.0183                                                0.0472                                                                  0.0                                                                             0.132                                                                                                                   layout   out_standard_values.csv
-sf_1p08V_3p60V_m40C cload=30p    0.640                                              0.552                                               0.000528                                              0.623                                                                   0.0                                                                             0.148                                                                                                                   layout   out_standard_values.csv
-sf_1p08V_3p60V_m40C cload=50p    0.640                                              0.552                                               0.000529                                              0.618                                                                   0.0                                                                             0.149                                                                                                                   layout   out_standard_values.csv
+sf_1p08V_1p60V_125C cload=50p    2.776                                              2.540                                               0.0183                                                0.0471                                                                  0.0                                                                             0.132                                                                                                                   layout   out_standard_values.csv
+sf_1p08V_3p60V_m40C cload=30p    0.640                                              0.552                                               0.000528                                              0.719                                                                   0.0                                                                             0.148                                                                                                                   layout   out_standard_values.csv
+sf_1p08V_3p60V_m40C cload=50p    0.640                                              0.552                                               0.000529                                              0.739                                                                   0.0                                                                             0.149                                                                                                                   layout   out_standard_values.csv
 ===============================  =================================================  ==================================================  ====================================================  ======================================================================  ==============================================================================  ======================================================================================================================  =======  =======================
 
 ===============================  ==========================================================================================================  ===================================  ==============================================  ===========================================================  ===========================================================  =============================================  =======  =======================
@@ -398,7 +398,7 @@ vddio less VOH, 3 mA out of the pad, DC (V)         0.038                0.142  
 Delays
 ------
 
-Delays and transitions are read from the Liberty files in build/lib at an input transition of 0.25 ns and a load of 30 pF. The Liberty files hold the full tables, and were written by `python -m bridgepads.characterise bp_schmitt bp_level_up bp_nonoverlap bp_pad_out_standard`.
+Delays and transitions are read from the Liberty files in build/lib at an input transition of 0.25 ns and a load of 30 pF. The Liberty files hold the full tables, and were written by `python -m bridgepads.characterise bp_schmitt bp_level_up bp_level_down bp_nonoverlap bp_pad_out_standard`.
 
 An enable arc starts from a pad parked at the other rail. A disabled pad floats, so the disable arc is timed to the gate of the output transistor that drove the pad, when the gate comes within 10 % of the rail that turns the transistor off, and its transitions are those of that gate. Its Rise columns are the release of a low pad and its Fall columns that of a high pad (0 to Z and 1 to Z).
 

@@ -56,7 +56,7 @@ sf_1p08V_3p60V_m40C    63.2                               54.7                  
 Delays
 ------
 
-Delays and transitions are read from the Liberty files in build/lib at an input transition of 1 ns and a load of 8 fF. The Liberty files hold the full tables, and were written by `python -m bridgepads.characterise bp_schmitt bp_level_up bp_nonoverlap bp_pad_out_standard`.
+Delays and transitions are read from the Liberty files in build/lib at an input transition of 1 ns and a load of 8 fF. The Liberty files hold the full tables, and were written by `python -m bridgepads.characterise bp_schmitt bp_level_up bp_level_down bp_nonoverlap bp_pad_out_standard`.
 
 =====================  ================  ================  ======================  ======================  ====================================
 Corner                 a to y rise (ns)  a to y fall (ns)  y rise transition (ns)  y fall transition (ns)  Source

@@ -23,6 +23,7 @@ Our own hardening rules run in `rules/hardening.drc`, a KLayout deck beside the 
 |---|---|---|
 | bp_schmitt | latch Schmitt trigger on vddio, shifted to vdd | layout, LEF, Liberty at five corners, Verilog, datasheet |
 | bp_level_up | level shifter from vdd to vddio with a reset on vddio | layout, LEF, Liberty at five corners, Verilog, datasheet |
+| bp_level_down | level shifter from vddio to vdd, N_EN from P_D in the improved pad | layout, LEF, Liberty at five corners, Verilog, datasheet |
 | bp_nonoverlap | break-before-make drive of the standard pad's output pair, on vddio | layout, LEF, Liberty at five corners, Verilog, datasheet |
 | bp_spike_filter, bp_esd_clamp | blocks | not built yet |
 | bp_pad_out_standard | standard tri-state output pad, 80 x 180 um | layout, LEF (CLASS PAD), Liberty at five corners, Verilog, datasheet with the kit comparison; every bench row met at all 28 points; its logic items stay open under a 'tool:' row (`signoff/pending`) |
@@ -64,7 +65,7 @@ to 0.1 % of vddio and delays to 1 ps. A reltol changed in its seventh digit move
 | `make tristate` | drive, level and float of each three-state pad in every input state, on the extracted netlist |
 | `make datasheets` | `build/datasheets/CELL.rst`, after `signoff sim` of the cell's bench |
 | `make views` | the committed copies of the views above and of `doc/upset.rst` |
-| `make upset` | the upset study of the three leaves at the corners of their locked rows, and `doc/upset.rst` |
+| `make upset` | the upset study of the four leaves at the corners of their locked rows, and `doc/upset.rst` |
 | `make corners` | signoff's upset benches at every -40 C and 125 C corner of the lock, outside CI |
 | `make hardening` | the hardening rules of `rules/hardening.drc` on every GDS, reports in `build/hardening/` |
 | `make signoff` | `signoff run signoff/bridgepads.toml` |
