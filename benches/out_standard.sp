@@ -106,8 +106,8 @@ let tplh_ns = 1e9*(pad_rise_t-c2p_rise_t)
 let tphl_ns = 1e9*(pad_fall_t-c2p_fall_t)
 let tr_ns = 1e9*(pad_rise_high_t-pad_rise_low_t)
 let tf_ns = 1e9*(pad_fall_low_t-pad_fall_high_t)
-let td_nmos_ns = 1e9*(ng_rise_t-c2p_fall_t)
-let td_pmos_ns = 1e9*(pg_fall_t-c2p_rise_t)
+let td_nmos_ns = 1e9*(pad_fall_t-ng_rise_t)
+let td_pmos_ns = 1e9*(pad_rise_t-pg_fall_t)
 let idd_5mhz_ma = -1e3*vddio_avg_a
 let vol_3ma_v = vol_v
 let voh_drop_3ma_v = io-voh_v

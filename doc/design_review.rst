@@ -786,6 +786,11 @@ Found while meeting the standard pad's rows
      - The glitch runs step at a five-thousandth of the ramp. At a thousandth the 1 ms run still
        stopped with "timestep too small" at sf_1p08V_3p60V_m40C, 30 pF, as det let go.
      - standard_powerup_glitch.
+   * - td_nmos and td_pmos ran from c2p to the output gate, not from the gate to the pad.
+     - low
+     - Gate to pad at 50 %, as Section 3.2 of "An Improved I/O Pin for Serial Communication
+       Interfaces" defines.
+     - ``tests/test_out_standard.py``, against the waveforms.
 
 Review of the vdd detector
 --------------------------

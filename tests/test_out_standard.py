@@ -81,6 +81,134 @@ def test_dead_times_against_the_gate_waveforms(typical_run):
     assert falling > 0.2 and rising > 0.2
 
 
+# the turn-on delays by the paper's definitions, from the switching run's raw file
+
+# c2p falls at 30 ns and rises at 130 ns
+FALLING = (25e-9, 125e-9)
+RISING = (125e-9, 225e-9)
+TURN_ON = ("td_nmos_ns", "td_pmos_ns")
+TURN_ON_FAULTS = ["td_from_c2p", "td_swapped", "td_doubled"]
+
+
+def switching_run(folder, cload, deck=DECK):
+    """The deck's switching run alone at the typical corner, on the schematic."""
+    text = deck.read_text()
+    body = text[:text.index("* hi-Z run")] + compare.CLOSING
+    log = spice.run(compose(body, corners.find(TYPICAL), cload), folder, "out_standard")
+    return spice.figures(log)
+
+
+def crossing(vectors, name, level, edge, window):
+    """First time inside window at which a vector crosses level on the given edge."""
+    time, values = vectors["time"], vectors[name]
+    inside = (time >= window[0]) & (time <= window[1])
+    time, values = time[inside], values[inside]
+    above = values > level
+    starts = numpy.flatnonzero(above[1:] != above[:-1])
+    for index in starts:
+        if above[index + 1] == (edge == "rise"):
+            low, high = values[index], values[index + 1]
+            share = (level - low) / (high - low)
+            return time[index] + share * (time[index + 1] - time[index])
+    raise AssertionError(f"{name} never crosses {level:g} V on a {edge} between {window[0]:g} and {window[1]:g} s")
+
+
+def turn_on_delays(path, vddio):
+    """Gate at 50 % of vddio to the pad at 50 % of vddio: N_G rising for td_nmos, P_G falling for td_pmos."""
+    vectors = raw.read(path)
+    half = vddio / 2
+    nmos = crossing(vectors, "v(pad)", half, "fall", FALLING) - crossing(vectors, "v(xdut.ng)", half, "rise", FALLING)
+    pmos = crossing(vectors, "v(pad)", half, "rise", RISING) - crossing(vectors, "v(xdut.pg)", half, "fall", RISING)
+    return {"td_nmos_ns": 1e9 * nmos, "td_pmos_ns": 1e9 * pmos}
+
+
+def turn_on_misses(printed, read):
+    """The turn-on figures that the deck printed more than 5 % away from the waveforms' own."""
+    return [name for name in TURN_ON if abs(printed[name] - read[name]) > 0.05 * abs(read[name])]
+
+
+@pytest.fixture(scope="module")
+def turn_on_runs(tmp_path_factory):
+    runs = {}
+    for cload in ("30p", "50p"):
+        folder = tmp_path_factory.mktemp(f"turn_on_{cload}")
+        runs[cload] = folder, switching_run(folder, cload)
+    return runs
+
+
+@pytest.mark.parametrize("cload", ["30p", "50p"])
+def test_turn_on_delays_against_the_waveforms(turn_on_runs, cload):
+    folder, printed = turn_on_runs[cload]
+    read = turn_on_delays(folder / "functional.raw", corners.find(TYPICAL).vddio)
+    assert turn_on_misses(printed, read) == []
+    # each turn-on delay is a part of its pad delay
+    assert 0 < read["td_nmos_ns"] < printed["tphl_ns"]
+    assert 0 < read["td_pmos_ns"] < printed["tplh_ns"]
+
+
+@pytest.mark.parametrize("fault", TURN_ON_FAULTS)
+def test_planted_turn_on_faults_are_seen(tmp_path, fault):
+    copy = tmp_path / "copy"
+    (copy / "benches").mkdir(parents=True)
+    (copy / "benches/out_standard.sp").write_text(DECK.read_text())
+    patch = ROOT / f"tests/faults/{fault}.patch"
+    subprocess.run(["git", "apply", str(patch)], cwd=copy, check=True, capture_output=True)
+    printed = switching_run(tmp_path / "run", "30p", copy / "benches/out_standard.sp")
+    read = turn_on_delays(tmp_path / "run/functional.raw", corners.find(TYPICAL).vddio)
+    assert turn_on_misses(printed, read) == list(TURN_ON)
+
+
+def edges_file(path):
+    """A pad that falls and rises behind its gates, with every crossing of half of 2 V known."""
+    time = numpy.array([0, 30, 32, 34, 36, 130, 132, 134, 136, 294]) * 1e-9
+    raw.write(path, {
+        "time": time,
+        "v(xdut.ng)": numpy.array([0, 0, 2, 2, 2, 2, 0, 0, 0, 0]),
+        "v(xdut.pg)": numpy.array([0, 0, 2, 2, 2, 2, 2, 0, 0, 0]),
+        "v(pad)": numpy.array([2, 2, 2, 2, 0, 0, 0, 0, 2, 2]),
+    })
+
+
+def test_turn_on_delays_of_known_edges(tmp_path):
+    edges_file(tmp_path / "edges.raw")
+    # ng rises through 1 V at 31 ns and the pad falls through it at 35 ns; pg falls at 133 ns, the pad rises at 135 ns
+    assert turn_on_delays(tmp_path / "edges.raw", 2.0) == pytest.approx({"td_nmos_ns": 4.0, "td_pmos_ns": 2.0})
+
+
+@pytest.mark.parametrize("nmos, pmos, misses", [
+    (4.19, 2.0, []),
+    (4.0, 1.91, []),
+    (4.21, 2.0, ["td_nmos_ns"]),
+    (3.79, 2.0, ["td_nmos_ns"]),
+    (4.0, 2.11, ["td_pmos_ns"]),
+    (2.0, 4.0, ["td_nmos_ns", "td_pmos_ns"]),
+])
+def test_turn_on_misses_just_past_five_percent(nmos, pmos, misses):
+    read = {"td_nmos_ns": 4.0, "td_pmos_ns": 2.0}
+    assert turn_on_misses({"td_nmos_ns": nmos, "td_pmos_ns": pmos}, read) == misses
+
+
+def test_turn_on_delays_without_a_crossing_fail(tmp_path):
+    edges_file(tmp_path / "edges.raw")
+    with pytest.raises(AssertionError, match="never crosses"):
+        turn_on_delays(tmp_path / "edges.raw", 5.0)
+
+
+def test_turn_on_delays_without_a_gate_vector_fail(tmp_path):
+    edges_file(tmp_path / "edges.raw")
+    vectors = raw.read(tmp_path / "edges.raw")
+    del vectors["v(xdut.ng)"]
+    raw.write(tmp_path / "bare.raw", vectors)
+    with pytest.raises(KeyError, match="xdut.ng"):
+        turn_on_delays(tmp_path / "bare.raw", 2.0)
+
+
+def test_turn_on_delays_of_a_garbled_file_fail(tmp_path):
+    (tmp_path / "garbled.raw").write_bytes(b"Title: out_standard\nBinary:\n\x00\x01")
+    with pytest.raises(raw.RawError):
+        turn_on_delays(tmp_path / "garbled.raw", 2.0)
+
+
 def lone_devices(corner, folder, body):
     text = f"* lone output devices\n{spice.header(corner)}{body}\n.end\n"
     spice.run(text, folder, "lone")

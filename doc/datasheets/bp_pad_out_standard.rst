@@ -91,8 +91,8 @@ standard output pad rise time 10 to 90 %                                        
 standard output pad fall time 90 to 10 %                                                                            measured      12.436 ns  slow_1p08V_1p60V_125C cload=50p
 standard output pad delay, rising output                                                                            measured      14.029 ns  slow_1p08V_1p60V_125C cload=50p
 standard output pad delay, falling output                                                                           measured      12.794 ns  slow_1p08V_1p60V_125C cload=50p
-standard output pad output NMOS turn-on delay                                                                       measured      5.899 ns   slow_1p08V_1p60V_125C cload=30p
-standard output pad output PMOS turn-on delay                                                                       measured      8.277 ns   slow_1p08V_1p60V_125C cload=50p
+standard output pad output NMOS turn-on delay                                                                       measured      6.896 ns   slow_1p08V_1p60V_125C cload=50p
+standard output pad output PMOS turn-on delay                                                                       measured      5.751 ns   slow_1p08V_1p60V_125C cload=50p
 standard output pad average vddio current at 5 MHz                                                                  measured      0.958 mA   sf_1p08V_3p60V_m40C cload=50p
 ==================================================================================================================  ============  =========  ===============================
 
@@ -168,34 +168,34 @@ sf_1p08V_3p60V_m40C cload=50p    6.9e-05                                        
 Corner                           standard output pad fall time 90 to 10 % (ns)  standard output pad delay, rising output (ns)  standard output pad delay, falling output (ns)  standard output pad output NMOS turn-on delay (ns)  standard output pad output PMOS turn-on delay (ns)  standard output pad average vddio current at 5 MHz (mA)  Netlist  Source
 ===============================  =============================================  =============================================  ==============================================  ==================================================  ==================================================  =======================================================  =======  =======================
 Limit                            measured                                       measured                                       measured                                        measured                                            measured                                            measured
-typ_1p20V_3p30V_25C cload=30p    2.106                                          3.417                                          3.003                                           1.823                                               2.451                                               0.544                                                    layout   out_standard_values.csv
-typ_1p20V_3p30V_25C cload=50p    3.472                                          4.001                                          3.712                                           1.824                                               2.451                                               0.875                                                    layout   out_standard_values.csv
-typ_1p20V_1p60V_25C cload=30p    4.953                                          8.647                                          7.160                                           4.229                                               5.857                                               0.260                                                    layout   out_standard_values.csv
-typ_1p20V_1p60V_25C cload=50p    8.180                                          10.350                                         8.878                                           4.230                                               5.857                                               0.420                                                    layout   out_standard_values.csv
-slow_1p08V_1p60V_125C cload=30p  7.522                                          11.854                                         10.217                                          5.899                                               8.277                                               0.260                                                    layout   out_standard_values.csv
-slow_1p08V_1p60V_125C cload=50p  12.436                                         14.029                                         12.794                                          5.898                                               8.277                                               0.421                                                    layout   out_standard_values.csv
-slow_1p08V_3p00V_125C cload=30p  3.300                                          5.466                                          4.782                                           2.958                                               3.989                                               0.494                                                    layout   out_standard_values.csv
-slow_1p08V_3p00V_125C cload=50p  5.449                                          6.364                                          5.874                                           2.958                                               3.989                                               0.795                                                    layout   out_standard_values.csv
-fast_1p32V_3p60V_m40C cload=30p  1.506                                          2.367                                          2.084                                           1.240                                               1.688                                               0.596                                                    layout   out_standard_values.csv
-fast_1p32V_3p60V_m40C cload=50p  2.467                                          2.774                                          2.594                                           1.240                                               1.688                                               0.957                                                    layout   out_standard_values.csv
-ss_1p08V_3p60V_125C cload=30p    2.899                                          4.918                                          4.304                                           2.715                                               3.670                                               0.596                                                    layout   out_standard_values.csv
-ss_1p08V_3p60V_125C cload=50p    4.782                                          5.676                                          5.260                                           2.714                                               3.670                                               0.957                                                    layout   out_standard_values.csv
-ss_1p08V_1p60V_m40C cload=30p    4.763                                          9.403                                          7.603                                           4.654                                               6.337                                               0.259                                                    layout   out_standard_values.csv
-ss_1p08V_1p60V_m40C cload=50p    7.860                                          11.282                                         9.314                                           4.654                                               6.331                                               0.419                                                    layout   out_standard_values.csv
-ff_1p32V_1p60V_m40C cload=30p    3.453                                          6.385                                          5.175                                           3.091                                               4.228                                               0.261                                                    layout   out_standard_values.csv
-ff_1p32V_1p60V_m40C cload=50p    5.691                                          7.703                                          6.378                                           3.093                                               4.228                                               0.421                                                    layout   out_standard_values.csv
-ff_1p32V_1p60V_125C cload=30p    5.731                                          8.620                                          7.418                                           4.213                                               5.958                                               0.262                                                    layout   out_standard_values.csv
-ff_1p32V_1p60V_125C cload=50p    9.473                                          10.230                                         9.326                                           4.214                                               5.959                                               0.423                                                    layout   out_standard_values.csv
-fs_1p32V_1p60V_m40C cload=30p    3.738                                          8.017                                          6.106                                           3.800                                               5.234                                               0.260                                                    layout   out_standard_values.csv
-fs_1p32V_1p60V_m40C cload=50p    6.158                                          9.734                                          7.416                                           3.800                                               5.231                                               0.420                                                    layout   out_standard_values.csv
-fs_1p32V_1p60V_125C cload=30p    6.137                                          10.378                                         8.465                                           4.980                                               7.083                                               0.261                                                    layout   out_standard_values.csv
-fs_1p32V_1p60V_125C cload=50p    10.136                                         12.391                                         10.519                                          4.981                                               7.083                                               0.422                                                    layout   out_standard_values.csv
-fs_1p32V_3p60V_m40C cload=30p    1.593                                          2.807                                          2.358                                           1.451                                               1.972                                               0.594                                                    layout   out_standard_values.csv
-fs_1p32V_3p60V_m40C cload=50p    2.607                                          3.316                                          2.899                                           1.451                                               1.972                                               0.956                                                    layout   out_standard_values.csv
-sf_1p08V_1p60V_125C cload=30p    7.010                                          9.804                                          8.927                                           4.960                                               6.922                                               0.261                                                    layout   out_standard_values.csv
-sf_1p08V_1p60V_125C cload=50p    11.597                                         11.536                                         11.317                                          4.961                                               6.922                                               0.422                                                    layout   out_standard_values.csv
-sf_1p08V_3p60V_m40C cload=30p    1.767                                          3.068                                          2.757                                           1.752                                               2.343                                               0.596                                                    layout   out_standard_values.csv
-sf_1p08V_3p60V_m40C cload=50p    2.902                                          3.505                                          3.368                                           1.752                                               2.343                                               0.958                                                    layout   out_standard_values.csv
+typ_1p20V_3p30V_25C cload=30p    2.106                                          3.417                                          3.003                                           1.180                                               0.966                                               0.544                                                    layout   out_standard_values.csv
+typ_1p20V_3p30V_25C cload=50p    3.472                                          4.001                                          3.712                                           1.888                                               1.550                                               0.875                                                    layout   out_standard_values.csv
+typ_1p20V_1p60V_25C cload=30p    4.953                                          8.647                                          7.160                                           2.930                                               2.790                                               0.260                                                    layout   out_standard_values.csv
+typ_1p20V_1p60V_25C cload=50p    8.180                                          10.350                                         8.878                                           4.648                                               4.493                                               0.420                                                    layout   out_standard_values.csv
+slow_1p08V_1p60V_125C cload=30p  7.522                                          11.854                                         10.217                                          4.318                                               3.578                                               0.260                                                    layout   out_standard_values.csv
+slow_1p08V_1p60V_125C cload=50p  12.436                                         14.029                                         12.794                                          6.896                                               5.751                                               0.421                                                    layout   out_standard_values.csv
+slow_1p08V_3p00V_125C cload=30p  3.300                                          5.466                                          4.782                                           1.824                                               1.477                                               0.494                                                    layout   out_standard_values.csv
+slow_1p08V_3p00V_125C cload=50p  5.449                                          6.364                                          5.874                                           2.916                                               2.375                                               0.795                                                    layout   out_standard_values.csv
+fast_1p32V_3p60V_m40C cload=30p  1.506                                          2.367                                          2.084                                           0.844                                               0.678                                               0.596                                                    layout   out_standard_values.csv
+fast_1p32V_3p60V_m40C cload=50p  2.467                                          2.774                                          2.594                                           1.354                                               1.086                                               0.957                                                    layout   out_standard_values.csv
+ss_1p08V_3p60V_125C cload=30p    2.899                                          4.918                                          4.304                                           1.589                                               1.248                                               0.596                                                    layout   out_standard_values.csv
+ss_1p08V_3p60V_125C cload=50p    4.782                                          5.676                                          5.260                                           2.545                                               2.006                                               0.957                                                    layout   out_standard_values.csv
+ss_1p08V_1p60V_m40C cload=30p    4.763                                          9.403                                          7.603                                           2.949                                               3.067                                               0.259                                                    layout   out_standard_values.csv
+ss_1p08V_1p60V_m40C cload=50p    7.860                                          11.282                                         9.314                                           4.660                                               4.951                                               0.419                                                    layout   out_standard_values.csv
+ff_1p32V_1p60V_m40C cload=30p    3.453                                          6.385                                          5.175                                           2.083                                               2.157                                               0.261                                                    layout   out_standard_values.csv
+ff_1p32V_1p60V_m40C cload=50p    5.691                                          7.703                                          6.378                                           3.285                                               3.476                                               0.421                                                    layout   out_standard_values.csv
+ff_1p32V_1p60V_125C cload=30p    5.731                                          8.620                                          7.418                                           3.205                                               2.662                                               0.262                                                    layout   out_standard_values.csv
+ff_1p32V_1p60V_125C cload=50p    9.473                                          10.230                                         9.326                                           5.112                                               4.271                                               0.423                                                    layout   out_standard_values.csv
+fs_1p32V_1p60V_m40C cload=30p    3.738                                          8.017                                          6.106                                           2.306                                               2.783                                               0.260                                                    layout   out_standard_values.csv
+fs_1p32V_1p60V_m40C cload=50p    6.158                                          9.734                                          7.416                                           3.616                                               4.504                                               0.420                                                    layout   out_standard_values.csv
+fs_1p32V_1p60V_125C cload=30p    6.137                                          10.378                                         8.465                                           3.484                                               3.295                                               0.261                                                    layout   out_standard_values.csv
+fs_1p32V_1p60V_125C cload=50p    10.136                                         12.391                                         10.519                                          5.537                                               5.308                                               0.422                                                    layout   out_standard_values.csv
+fs_1p32V_3p60V_m40C cload=30p    1.593                                          2.807                                          2.358                                           0.907                                               0.835                                               0.594                                                    layout   out_standard_values.csv
+fs_1p32V_3p60V_m40C cload=50p    2.607                                          3.316                                          2.899                                           1.448                                               1.344                                               0.956                                                    layout   out_standard_values.csv
+sf_1p08V_1p60V_125C cload=30p    7.010                                          9.804                                          8.927                                           3.967                                               2.882                                               0.261                                                    layout   out_standard_values.csv
+sf_1p08V_1p60V_125C cload=50p    11.597                                         11.536                                         11.317                                          6.356                                               4.614                                               0.422                                                    layout   out_standard_values.csv
+sf_1p08V_3p60V_m40C cload=30p    1.767                                          3.068                                          2.757                                           1.005                                               0.725                                               0.596                                                    layout   out_standard_values.csv
+sf_1p08V_3p60V_m40C cload=50p    2.902                                          3.505                                          3.368                                           1.615                                               1.161                                               0.958                                                    layout   out_standard_values.csv
 ===============================  =============================================  =============================================  ==============================================  ==================================================  ==================================================  =======================================================  =======  =======================
 
 Beside the kit's pads
