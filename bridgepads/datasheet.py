@@ -156,10 +156,15 @@ def upset_note(cell, config):
     return []
 
 
+def cell_lines(name, hook):
+    """Lines that a cell's generator module gives for one place of its datasheet, if it has the hook."""
+    module = importlib.import_module(f"bridgepads.cells.{name}")
+    return list(getattr(module, hook)()) + [""] if hasattr(module, hook) else []
+
+
 def cell_notes(name):
     """Design notes that a cell's generator module gives for its datasheet, as lines."""
-    module = importlib.import_module(f"bridgepads.cells.{name}")
-    return list(module.notes()) + [""] if hasattr(module, "notes") else []
+    return cell_lines(name, "notes")
 
 
 # values.csv and the run that wrote it
@@ -277,7 +282,8 @@ def ports_section(cell):
     return heading("Ports") + rst_table(["Port", "Direction", "Supply", "Function"], rows) + [""]
 
 
-def spec_section(cell, rows, values, identity):
+def spec_section(cell, rows, values, identity, conditions=(), open_cases=()):
+    """conditions go before the tables and open_cases after them."""
     run_name, run_about = identity
     names = [row["name"] for row in rows]
     by_where = {}
@@ -288,7 +294,8 @@ def spec_section(cell, rows, values, identity):
         # signoff writes no figure of a row of which any point's run gave none
         return heading("Specification") + [
             f"The run {run_about} wrote no figure of the rows of {cell.name}, because at least one point "
-            f"of its bench stopped in ngspice. The rows stay in signoff/pending with the points that stopped.", ""]
+            f"of its bench stopped in ngspice. The rows stay in signoff/pending with the points that stopped.",
+            ""] + list(conditions) + list(open_cases)
     netlists = {entry["netlist"] for entries in by_where.values() for entry in entries.values()}
     netlist = NETLISTS.get(" ".join(sorted(netlists)), "on the netlists that the Netlist column names")
     lines = heading("Specification")
@@ -296,6 +303,7 @@ def spec_section(cell, rows, values, identity):
               f"{netlist}, and are read from its spec/values.csv. The first table gives each row's worst "
               f"point: the largest figure of a row with an upper limit or none, the smallest of a row "
               f"with a lower limit.", ""]
+    lines += conditions
     summary = []
     for row in rows:
         found = [(entries[row["name"]]["value"], where) for where, entries in by_where.items() if row["name"] in entries]
@@ -317,7 +325,7 @@ def spec_section(cell, rows, values, identity):
                                          if row["name"] in entries else "not run" for row in chunk]
                               + [", ".join(netlists), run_name])
         lines += rst_table(header, table_rows) + [""]
-    return lines
+    return lines + list(open_cases)
 
 
 def worst(row, found):
@@ -489,7 +497,8 @@ def main(argv=None):
             rows = spec_rows(cell, ROOT / args.config)
             if rows:
                 values_path = ROOT / args.values
-                sections.append(spec_section(cell, rows, read_values(values_path), run_identity(values_path)))
+                sections.append(spec_section(cell, rows, read_values(values_path), run_identity(values_path),
+                                             cell_lines(name, "spec_conditions"), cell_lines(name, "spec_open_cases")))
             for own in [own for own in bench.BENCHES.values() if own.cell == name]:
                 sections.append(bench_section(own, bench.read_rows(ROOT / args.bench_dir / f"{own.name}.csv")))
             if args.compare:

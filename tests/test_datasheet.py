@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from bridgepads import characterise, datasheet
+from bridgepads import ROOT, characterise, datasheet
 
 from conftest import CHARACTERISE_CASES as CASES, SYNTHETIC
 
@@ -145,6 +145,33 @@ def test_upset_rows_point_to_their_own_page(run):
     text = out.read_text()
     assert "least critical charge" not in text
     assert "The critical charge of every internal node of bp_schmitt is tabulated in doc/upset.rst." in text
+
+
+# text that a cell module places around its specification tables
+
+def test_open_case_follows_the_specification_tables(run):
+    code, out = generate(run)
+    text = out.read_text()
+    sentence = "The voltage across the LV PMOS passes the 1.45 V rating"
+    spec, delays = text.index("\nSpecification\n"), text.index("\nDelays\n")
+    last_table = text.rindex("====\n", spec, delays)
+    assert last_table < text.index(sentence) < delays
+
+
+def test_power_up_conditions_precede_the_specification_tables():
+    cell = characterise.find_cell("bp_pad_out_standard")
+    values = ROOT / "doc/reports/out_standard_values.csv"
+    lines = datasheet.spec_section(cell, datasheet.spec_rows(cell, ROOT / datasheet.CONFIG),
+                                   datasheet.read_values(values), datasheet.run_identity(values),
+                                   datasheet.cell_lines(cell.name, "spec_conditions"))
+    condition = next(number for number, line in enumerate(lines) if line.startswith("The power-up rows hold c2p_en low"))
+    first_table = next(number for number, line in enumerate(lines) if line.startswith("===="))
+    assert 2 < condition < first_table
+
+
+def test_a_cell_without_a_hook_gets_no_lines():
+    assert datasheet.cell_lines("bp_level_up", "spec_conditions") == []
+    assert datasheet.cell_lines("bp_level_up", "spec_open_cases") == []
 
 
 # three-state pad

@@ -665,3 +665,11 @@ def notes():
         lines += [f"   * - {name}", f"     - {bottom:g} to {top:g}",
                   f"     - {template.PAD_WIDTH * (top - bottom):,.0f}", f"     - {holds}"]
     return lines
+
+
+def spec_conditions():
+    return [
+        "The power-up rows hold c2p_en low and tie the pad to vddio/2 through 10 kOhm. For the pad current,",
+        "vddio ramps from 0 V in 10 us and in 1 ms, and for the gate overdrive in 100 ns, with vdd at 0 V.",
+        "For the pad movement, vdd ramps up and down in 10 us and in 1 ms with vddio up.",
+    ]

@@ -264,3 +264,10 @@ def build():
 
     draw.finish()
     return cell
+
+
+def spec_open_cases():
+    return [
+        "The voltage across the LV PMOS passes the 1.45 V rating at the 3.6 V, -40 C corners. This is an",
+        "open case in signoff/pending.",
+    ]

@@ -73,6 +73,10 @@ Specification
 
 The rows of the specification that bp_pad_out_standard must meet were measured by `signoff sim signoff/bridgepads.toml out_standard`, whose spec/values.csv is committed as doc/reports/out_standard_values.csv and compared with the sign-off run's own by `make test`, on the extracted netlist, and are read from its spec/values.csv. The first table gives each row's worst point: the largest figure of a row with an upper limit or none, the smallest of a row with a lower limit.
 
+The power-up rows hold c2p_en low and tie the pad to vddio/2 through 10 kOhm. For the pad current,
+vddio ramps from 0 V in 10 us and in 1 ms, and for the gate overdrive in 100 ns, with vdd at 0 V.
+For the pad movement, vdd ramps up and down in 10 us and in 1 ms with vddio up.
+
 ==================================================================================================================  ============  =========  ===============================
 Row                                                                                                                 Limit         Worst      At
 ==================================================================================================================  ============  =========  ===============================

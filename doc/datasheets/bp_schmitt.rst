@@ -53,6 +53,9 @@ sf_1p08V_1p60V_125C    64.2                               52.3                  
 sf_1p08V_3p60V_m40C    63.2                               54.7                                8.5                          layout   signoff sim schmitt
 =====================  =================================  ==================================  ===========================  =======  ===================
 
+The voltage across the LV PMOS passes the 1.45 V rating at the 3.6 V, -40 C corners. This is an
+open case in signoff/pending.
+
 Delays
 ------
 
