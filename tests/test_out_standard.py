@@ -100,17 +100,11 @@ def switching_run(folder, cload, deck=DECK):
 
 def crossing(vectors, name, level, edge, window):
     """First time inside window at which a vector crosses level on the given edge."""
-    time, values = vectors["time"], vectors[name]
-    inside = (time >= window[0]) & (time <= window[1])
-    time, values = time[inside], values[inside]
-    above = values > level
-    starts = numpy.flatnonzero(above[1:] != above[:-1])
-    for index in starts:
-        if above[index + 1] == (edge == "rise"):
-            low, high = values[index], values[index + 1]
-            share = (level - low) / (high - low)
-            return time[index] + share * (time[index + 1] - time[index])
-    raise AssertionError(f"{name} never crosses {level:g} V on a {edge} between {window[0]:g} and {window[1]:g} s")
+    rows = numpy.column_stack([vectors["time"], vectors[name]])
+    found = [(time, kind) for time, kind in crossings(rows, 1, level) if window[0] <= time <= window[1]]
+    if edge not in {kind for _, kind in found}:
+        raise AssertionError(f"{name} never crosses {level:g} V on a {edge} between {window[0]:g} and {window[1]:g} s")
+    return first(found, edge)
 
 
 def turn_on_delays(path, vddio):
